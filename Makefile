@@ -1,0 +1,42 @@
+# KAIPRA receive slice
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/kaipra.toml
+LANE_RUN := build/signoff/kaipra.sim.lane/spec/lane/tt
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
+.PHONY: setup lane test pytest signoff tables plots clean
+
+# Python packages the benches, model and tests import
+setup: build/setup.stamp
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Main job: the whole lane at typical, with its eye plot
+lane: setup
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+	$(PYTHON) doc/plots/lane_eye.py $(LANE_RUN)/eye.npz doc/img/lane_eye_tt.png
+
+# What CI runs
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) -j 8
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+# Sizing tables from the kit, committed with their generator
+tables: setup
+	$(PYTHON) tables/sweep.py
+
+plots: setup
+	$(PYTHON) doc/plots/channel_loss.py
+
+clean:
+	rm -rf build

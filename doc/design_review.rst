@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan of the receive slice was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it and reported only faults they could show. The table keeps each case, how bad it was, what
+changed, and the test or run that must cover it. Where that test does not exist yet, the last column says so, and the
+item is on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A code with only 0.25 to 0.35 UI of opening at 1e-12 scans clean over all 16 trims at 1024 bits, so keeping
+       the lowest clean code keeps a closed eye.
+     - high
+     - The scan can only veto a code. Descent stops at the first failing code and ``GUARD`` codes are added, chosen
+       from the model's opening at every code.
+     - Not built yet: the logic bench case with an eye narrowing by 0.06 UI per code, and the model bench's opening
+       at every code.
+   * - R2
+     - A 16-bit cycle count and time-out wrap at DWELL 12 and at one scan of DWELL 14, so ``training_time`` could
+       pass on a wrapped count.
+     - medium
+     - 32-bit cycle count in two registers with a sticky overflow bit, DWELL at most 11, a time-out default above
+       one scan, and a settle after every code change.
+     - Not built yet: the logic bench case at DWELL 12.
+   * - R3
+     - Phase-trim steps set by transistor drive spread too far over corners to meet 10 ps at slow and 60 ps at fast
+       together.
+     - high
+     - The trimmed node is driven through a res_high_po resistor and the MIM units are at least 4 x 4 um.
+     - ``phase_trim`` deck (``benches/phase_trim.sp``); not yet in the sign-off configuration.
+   * - R4
+     - Standard-threshold inverters have almost no overdrive at slow cold, and the chain falls below 68 dBohm and
+       1.2 GHz.
+     - high
+     - lvt gain stages and headers, sized at slow cold for at least 0.25 V of overdrive sum.
+     - ``frontend_ac`` at every corner (slow_cold included).
+   * - R5
+     - Bank switches at mid-rail with bodies at the rails barely conduct at slow cold.
+     - high
+     - lvt transmission gates with bodies tied to their sources, each at most 10% of its segment at slow cold.
+     - ``code_span`` and ``frontend_ac``; a bank deck printing segment resistance over swing is not built yet.
+   * - R6
+     - The offset loop's replica on the main supply pulls the output away from the stage trip point at low codes,
+       and on a bright input the transconductor rails.
+     - medium
+     - The replica runs from the second post-amplifier's virtual supply, and the sink is sized for 120 uA plus the
+       code shift.
+     - The offset-loop design runs at codes 0 and 7 (recorded in ``doc/failures.rst`` where they failed);
+       ``code_span`` prints no sink current yet.
+   * - R7
+     - A dead or reversed offset loop passes every bench started at its operating point.
+     - high
+     - The wander bench also starts the filter 0.1 V away and prints ``residual_pct`` (row ``offset_removal``).
+       Training waits ``SETTLE`` before its first scan.
+     - Not built yet: ``wander`` in the configuration, and the planted fault with the transconductor's inputs
+       swapped.
+   * - R8
+     - Each demultiplexer retimed on its own phase 0, so a word held even group n with odd group n-1 and per-bank
+       checkers still read clean.
+     - high
+     - Both demultiplexers retime on the even bank's phase 0, the logic runs on the even bank's phase 2, and a third
+       checker checks the interleaved stream.
+     - The lane rebuilds the time-ordered stream from both banks and compares it with the bits sent
+       (``tests/test_bits.py`` has a bank one word late). The logic's checker case is not built yet.
+   * - R9
+     - Lower codes add up to 250 ps of group delay and the trim cannot follow, so training keeps a phase off the
+       eye centre.
+     - medium
+     - ``kp_clock_trim`` carries three MIM loads switched by the inverse of ``bw_code``.
+     - Not built yet: the model bench's distance from the trained phase to each edge.
+   * - R10
+     - The lane never ran at the top code.
+     - medium
+     - The lane runs at the top code with ``TOP_TRIMS`` and again at the trained code.
+     - The lane runs at the top code now, with fixed trims of 8; the trained-code run waits for training.
+   * - R11
+     - Peak distortion summed the offset loop's tail over every cursor and counted wander twice.
+     - medium
+     - A 16 UI window, with the tail left to the wander term.
+     - Not built yet: the model and its unit test.
+   * - R12
+     - A scan charged each trim code with bits of the previous one, and two code changes had no settle.
+     - medium
+     - Three cycles of blanking and a checker reseed after every trim change, and a settle after every code change.
+     - Not built yet: the logic bench cases.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The front-end rows and the lane could pass on schematics, though the extracted layout is what must meet them.
+       A 10% layout penalty takes a 1.3 GHz slow-cold bandwidth below 1.2 GHz unseen.
+     - high
+     - The drawn TIA and first post-amplifier get their own configuration of kind analog, and once drawn their
+       ``layout`` key in ``signoff/kaipra.toml`` makes every row and the lane read the extracted netlist. The
+       sign-off report names the source of each figure.
+     - Not built yet: the layout is on ``signoff/pending`` (``layout_frontend``).
+   * - S2
+     - Data polarity between the slicers and the logic was not defined, and the natural wiring inverts it, so
+       training would always fail and the word would be inverted.
+     - high
+     - Light gives 1 at the latch, the demultiplexer outputs and the word. Each slicer takes the threshold on ``inp``
+       and the signal on ``inn``, and the lane compares with the bits sent, uninverted.
+     - The lane (``kaipra/lane.py``), and ``tests/test_bits.py`` (inverted data counts as errors).

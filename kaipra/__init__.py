@@ -1,0 +1,1 @@
+"""Bench-side measurement code of the KAIPRA receive slice."""

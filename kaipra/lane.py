@@ -1,0 +1,191 @@
+"""The lane bench: PRBS7 from the photodiode model through every transistor block to the demultiplexer outputs.
+
+Run by the sign-off command at each corner (it sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_VDD), or by hand with the same variables. Prints bits, errors and the slicer-input eye.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .bits import compare, interleave, logic_levels, rising_edges
+from .eye import eye_height
+from .prbs import PERIOD, prbs7
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 500e-12
+PREAMBLE_BITS = 24
+PRBS_BITS = 160
+DATA_START = 2e-9
+EDGE = 40e-12
+
+# Bench clock phase: from the start of a bit at the laser drive to the bench clock edge that samples it.
+# Chosen once at tt and the top code so that trim code 8 samples the peak of the pulse response at the
+# slicer input; the same value serves every corner and code.
+SAMPLE_DELAY = 750e-12
+
+FIRST_WORD_AFTER = DATA_START + 12e-9
+TOP_CODE = 7
+MID_TRIM = 8
+
+
+def bits_sent():
+    """Preamble of ones and zeros, then PRBS7 repeated."""
+    return [1, 0] * (PREAMBLE_BITS // 2) + prbs7(PRBS_BITS)
+
+
+def pwl(bits, low, high):
+    """Laser drive: mid level until DATA_START, then bits with real edges."""
+    points = [(0.0, (low + high) / 2), (DATA_START, (low + high) / 2)]
+    level = (low + high) / 2
+    for n, bit in enumerate(bits):
+        start = DATA_START + n * UI
+        new = high if bit else low
+        if new != level:
+            points += [(start, level), (start + EDGE, new)]
+            level = new
+    points.append((DATA_START + len(bits) * UI + 1e-9, level))
+    return " ".join(f"{time * 1e12:.1f}p {volts:g}" for time, volts in points)
+
+
+def clock(name, node, period, delay, vdd):
+    high = period / 2 - EDGE
+    return (f"V{name} {node}_source 0 PULSE(0 {vdd} {delay * 1e12:.1f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+            f"{high * 1e12:.1f}p {period * 1e12:.1f}p)\nR{name} {node}_source {node} 50")
+
+
+def levels(prefix, value, count, vdd):
+    return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(count))
+
+
+def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop):
+    start = DATA_START + SAMPLE_DELAY
+    lines = [
+        f"* KAIPRA lane, PRBS7, bw_code {bw_code}, trims {trim_even} and {trim_odd}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/cells/kp_frontend.spice"',
+        f'.include "{ROOT}/cells/kp_slice.spice"',
+        f'.include "{ROOT}/benches/optical_path.spice"',
+        f'.include "{ROOT}/benches/logic_load.spice"',
+        "",
+        "* supplies",
+        f"Vfrontend vdd_frontend 0 {vdd}",
+        f"Vslice vdd_slice 0 {vdd}",
+        "",
+        "* laser drive and optical path",
+        f"Vdata data_source 0 PWL({pwl(bits_sent(), 0.0, 1.0)})",
+        "Rdata data_source data 50",
+        "Xpath data pad 0 optical_path",
+        "",
+        "* front end",
+        "Xfrontend pad sig threshold code0 code1 code2 vdd_frontend 0 kp_frontend",
+        levels("code", bw_code, 3, vdd),
+        "",
+        "* clocks",
+        clock("clk0", "clk0", 1e-9, start, vdd),
+        clock("clk180", "clk180", 1e-9, start + UI, vdd),
+        *(clock(f"even{phase}", f"phase_even{phase}", 4e-9, start + 0.5e-9 + phase * 1e-9, vdd) for phase in range(4)),
+        *(clock(f"odd{phase}", f"phase_odd{phase}", 4e-9, start + 1e-9 + phase * 1e-9, vdd) for phase in range(4)),
+        levels("trim_even", trim_even, 4, vdd),
+        levels("trim_odd", trim_odd, 4, vdd),
+        "",
+        "* sampling half",
+        "Xslice sig threshold clk0 clk180 trim_even0 trim_even1 trim_even2 trim_even3",
+        "+ trim_odd0 trim_odd1 trim_odd2 trim_odd3 code0 code1 code2",
+        "+ phase_even0 phase_even1 phase_even2 phase_even3 phase_odd0 phase_odd1 phase_odd2 phase_odd3",
+        "+ data_even0 data_even1 data_even2 data_even3 data_odd0 data_odd1 data_odd2 data_odd3 vdd_slice 0 kp_slice",
+        *(f"Xload_{bank}{bit} data_{bank}{bit} vdd_slice 0 logic_load" for bank in ("even", "odd") for bit in range(4)),
+        "",
+        f".tran 5p {stop * 1e12:.0f}p 0 10p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata lane.txt v(sig) v(threshold) v(phase_even2) "
+        + " ".join(f"v(data_{bank}{bit})" for bank in ("even", "odd") for bit in range(4))
+        + " i(Vfrontend) i(Vslice)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, text):
+    (folder / "lane.sp").write_text(text)
+    log = folder / "lane.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    problems = [line for line in output.splitlines()
+                if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+                or "could not find a valid modelname" in line]
+    if done.returncode or problems or not (folder / "lane.txt").is_file():
+        detail = problems[0] if problems else f"exit code {done.returncode}, or no lane.txt"
+        raise RuntimeError(f"ngspice failed on the lane: {detail}; see {log}")
+    table = np.loadtxt(folder / "lane.txt", skiprows=1)
+    names = (folder / "lane.txt").read_text().split("\n", 1)[0].split()
+    if table.ndim != 2 or table.shape[1] != len(names) or table.shape[0] < 100:
+        raise RuntimeError(f"the lane's waveform file is garbled: {table.shape} against {len(names)} names")
+    return {name.lower(): table[:, column] for column, name in enumerate(names)}
+
+
+def received_bits(waves, vdd):
+    time = waves["time"]
+    edges = [edge for edge in rising_edges(time, waves["v(phase_even2)"], vdd / 2) if edge > FIRST_WORD_AFTER]
+    words = {bank: list(zip(*(logic_levels(time, waves[f"v(data_{bank}{bit})"], edges, vdd) for bit in range(4))))
+             for bank in ("even", "odd")}
+    return interleave(words["even"], words["odd"])
+
+
+def slicer_eye(waves):
+    """Eye at the slicer input, oriented so that light (a one) is high, over the PRBS bits."""
+    time, sent = waves["time"], bits_sent()
+    eye_volts = waves["v(threshold)"] - waves["v(sig)"]
+    count = len(sent)
+    centres = DATA_START + SAMPLE_DELAY + np.arange(count) * UI
+    keep = (np.arange(count) >= PREAMBLE_BITS) & (centres + UI < time[-1])
+    phases = np.linspace(-UI / 2, UI / 2, 51)
+    return eye_height(time, eye_volts, centres[keep], np.array(sent)[keep], phases), time, eye_volts, centres[keep]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--bw-code", type=int, default=TOP_CODE)
+    parser.add_argument("--trim-even", type=int, default=MID_TRIM)
+    parser.add_argument("--trim-odd", type=int, default=MID_TRIM)
+    args = parser.parse_args(argv)
+    if not 0 <= args.bw_code <= 7 or not 0 <= args.trim_even <= 15 or not 0 <= args.trim_odd <= 15:
+        parser.error("bw_code is 0 to 7 and each trim 0 to 15")
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        sys.exit(f"lane: {missing} is not set; run it through 'signoff sim signoff/kaipra.toml lane'")
+    folder = Path(folder)
+    sent = bits_sent()
+    stop = DATA_START + len(sent) * UI + 1e-9
+
+    waves = simulate(folder, deck(header, netlist, vdd, args.bw_code, args.trim_even, args.trim_odd, stop))
+    result = compare(received_bits(waves, vdd), sent, PREAMBLE_BITS, PERIOD)
+    eye, time, eye_volts, centres = slicer_eye(waves)
+    np.savez_compressed(folder / "eye.npz", time=time, volts=eye_volts, centres=centres, ui=UI,
+                        phase=eye.phase, height=eye.height, bw_code=args.bw_code)
+
+    print(f"bw_code = {args.bw_code}")
+    print(f"trim_even = {args.trim_even}")
+    print(f"trim_odd = {args.trim_odd}")
+    print(f"bits = {result.bits}")
+    print(f"errors = {result.errors}")
+    print(f"unknown_bits = {result.unknown}")
+    print(f"latency_bits = {-result.offset}")
+    print(f"eye_height_mv = {eye.height * 1e3:.2f}")
+    print(f"eye_phase_ps = {eye.phase * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    main()
