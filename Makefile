@@ -6,7 +6,7 @@ CONFIG := signoff/kaipra.toml
 LANE_RUN := build/signoff/kaipra.sim.lane/spec/lane/tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup lane test pytest signoff tables plots clean
+.PHONY: setup cells lane test pytest signoff tables plots clean
 
 # Python packages the benches, model and tests import
 setup: build/setup.stamp
@@ -16,12 +16,16 @@ build/setup.stamp: requirements.txt
 	touch $@
 
 # Main job: the whole lane at typical, with its eye plot
-lane: setup
+lane: setup cells
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 	$(PYTHON) doc/plots/lane_eye.py $(LANE_RUN)/eye.npz doc/img/lane_eye_tt.png
 
+# Generated cells
+cells:
+	$(PYTHON) cells/make_demux4.py
+
 # What CI runs
-test: setup pytest signoff
+test: setup cells pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

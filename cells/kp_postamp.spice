@@ -2,13 +2,13 @@
 .subckt kp_postamp in mid out vdd_stage vss
 
 * transconductor
-* gm about 1 mS sets a gain of 1.6 with the bank
-XMNA mid in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+* gm about 1.1 mS, gain near 1.65 with the 2 kOhm bank
+XMNA mid in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1
 * same 2:1 ratio as the TIA, so the trip points match
-XMPA mid in vdd_stage vdd_stage sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+XMPA mid in vdd_stage vdd_stage sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 mult=1
 
 * transimpedance stage
-* low 1/gm at mid keeps the inner pole above 4 GHz
+* 1/gm near 180 Ohm keeps mid a low-impedance node
 XMNB out mid vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 mult=1
 * same 2:1 ratio as the TIA
 XMPB out mid vdd_stage vdd_stage sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 mult=1

@@ -26,7 +26,11 @@ EDGE = 40e-12
 # Bench clock phase: from the start of a bit at the laser drive to the bench clock edge that samples it.
 # Chosen once at tt and the top code so that trim code 8 samples the peak of the pulse response at the
 # slicer input; the same value serves every corner and code.
-SAMPLE_DELAY = 750e-12
+SAMPLE_DELAY = 525e-12
+
+# The demultiplexers capture each latch output about halfway through the 1 ns it is held, which is
+# the slicer's clock-to-q (up to 0.47 ns at slow_cold) and the trim delay after the bench clock edge.
+DEMUX_DELAY = 1.2e-9
 
 FIRST_WORD_AFTER = DATA_START + 12e-9
 TOP_CODE = 7
@@ -89,8 +93,8 @@ def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop):
         "* clocks",
         clock("clk0", "clk0", 1e-9, start, vdd),
         clock("clk180", "clk180", 1e-9, start + UI, vdd),
-        *(clock(f"even{phase}", f"phase_even{phase}", 4e-9, start + 0.5e-9 + phase * 1e-9, vdd) for phase in range(4)),
-        *(clock(f"odd{phase}", f"phase_odd{phase}", 4e-9, start + 1e-9 + phase * 1e-9, vdd) for phase in range(4)),
+        *(clock(f"even{phase}", f"phase_even{phase}", 4e-9, start + DEMUX_DELAY + phase * 1e-9, vdd) for phase in range(4)),
+        *(clock(f"odd{phase}", f"phase_odd{phase}", 4e-9, start + DEMUX_DELAY + UI + phase * 1e-9, vdd) for phase in range(4)),
         levels("trim_even", trim_even, 4, vdd),
         levels("trim_odd", trim_odd, 4, vdd),
         "",
@@ -106,7 +110,7 @@ def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop):
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata lane.txt v(sig) v(threshold) v(phase_even2) "
+        "wrdata lane.txt v(sig) v(threshold) v(phase_even2) v(xslice.clk_even) v(xslice.clk_odd) "
         + " ".join(f"v(data_{bank}{bit})" for bank in ("even", "odd") for bit in range(4))
         + " i(Vfrontend) i(Vslice)",
         ".endc",
@@ -142,12 +146,29 @@ def received_bits(waves, vdd):
     return interleave(words["even"], words["odd"])
 
 
-def slicer_eye(waves):
-    """Eye at the slicer input, oriented so that light (a one) is high, over the PRBS bits."""
+def trim_delays(waves, vdd):
+    """Median delay from each bench clock edge to the trimmed clock at the slicer, even and odd banks."""
+    delays = []
+    for name, offset in (("v(xslice.clk_even)", 0.0), ("v(xslice.clk_odd)", UI)):
+        edges = np.array(rising_edges(waves["time"], waves[name], vdd / 2))
+        bench = DATA_START + SAMPLE_DELAY + offset + np.round((edges - DATA_START - SAMPLE_DELAY - offset) / 1e-9) * 1e-9
+        late = edges > DATA_START + 4e-9
+        if late.sum() < 8:
+            raise RuntimeError(f"the trimmed clock {name} has too few edges")
+        delays.append(float(np.median((edges - bench)[late])))
+    return delays
+
+
+def slicer_eye(waves, delays):
+    """Eye at the slicer input, oriented so that light (a one) is high, over the PRBS bits.
+
+    Bit n is nominally sampled at its bench clock edge plus the measured trim delay of its bank.
+    """
     time, sent = waves["time"], bits_sent()
     eye_volts = waves["v(threshold)"] - waves["v(sig)"]
     count = len(sent)
-    centres = DATA_START + SAMPLE_DELAY + np.arange(count) * UI
+    bank_delay = np.where(np.arange(count) % 2 == 0, delays[0], delays[1])
+    centres = DATA_START + SAMPLE_DELAY + np.arange(count) * UI + bank_delay
     keep = (np.arange(count) >= PREAMBLE_BITS) & (centres + UI < time[-1])
     phases = np.linspace(-UI / 2, UI / 2, 51)
     return eye_height(time, eye_volts, centres[keep], np.array(sent)[keep], phases), time, eye_volts, centres[keep]
@@ -172,7 +193,8 @@ def main(argv=None):
 
     waves = simulate(folder, deck(header, netlist, vdd, args.bw_code, args.trim_even, args.trim_odd, stop))
     result = compare(received_bits(waves, vdd), sent, PREAMBLE_BITS, PERIOD)
-    eye, time, eye_volts, centres = slicer_eye(waves)
+    delays = trim_delays(waves, vdd)
+    eye, time, eye_volts, centres = slicer_eye(waves, delays)
     np.savez_compressed(folder / "eye.npz", time=time, volts=eye_volts, centres=centres, ui=UI,
                         phase=eye.phase, height=eye.height, bw_code=args.bw_code)
 
@@ -182,9 +204,11 @@ def main(argv=None):
     print(f"bits = {result.bits}")
     print(f"errors = {result.errors}")
     print(f"unknown_bits = {result.unknown}")
-    print(f"latency_bits = {-result.offset}")
+    print(f"alignment_offset_bits = {result.offset}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_phase_ps = {eye.phase * 1e12:.1f}")
+    print(f"trim_delay_even_ps = {delays[0] * 1e12:.1f}")
+    print(f"trim_delay_odd_ps = {delays[1] * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,107 @@
+KAIPRA front end, baseline wander and offset removal at the top code
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/kp_input_esd.spice
+.include ../cells/kp_tia.spice
+.include ../cells/kp_postamp.spice
+.include ../cells/kp_feedback_bank.spice
+.include ../cells/kp_current_array.spice
+.include ../cells/kp_offset_loop.spice
+.include ../cells/kp_frontend.spice
+
+.param vdd=1.8
+.param iavg=67u ipp=80u
+.param polarity=1 wander_run=1 vstart=0.8
+.param ione={iavg+polarity*ipp/2} izero={iavg-polarity*ipp/2}
+
+* supplies, code 7
+Vdd vdd 0 {vdd}
+Vcode code 0 {vdd}
+
+* photodiode and pad
+Cpd pad 0 100f
+
+* Wander pattern: average until 2 ns, four blocks of 4 ones and 4 zeros, then 32 ones from 18 ns to 34 ns.
+* With polarity=-1 the same pattern ends in 32 zeros instead.
+Ipd_wander 0 pad PWL(0 {wander_run*iavg} 1.975n {wander_run*iavg} 2.025n {wander_run*ione}
++ 3.975n {wander_run*ione} 4.025n {wander_run*izero} 5.975n {wander_run*izero} 6.025n {wander_run*ione}
++ 7.975n {wander_run*ione} 8.025n {wander_run*izero} 9.975n {wander_run*izero} 10.025n {wander_run*ione}
++ 11.975n {wander_run*ione} 12.025n {wander_run*izero} 13.975n {wander_run*izero} 14.025n {wander_run*ione}
++ 15.975n {wander_run*ione} 16.025n {wander_run*izero} 17.975n {wander_run*izero} 18.025n {wander_run*ione}
++ 33.975n {wander_run*ione} 34.025n {wander_run*izero})
+
+* balanced 1100 pattern for the settling run
+Ipd_settle 0 pad PULSE({(1-wander_run)*(iavg-ipp/2)} {(1-wander_run)*(iavg+ipp/2)} 0.975n 50p 50p 0.95n 2n)
+
+Xfe pad sig threshold code code code vdd 0 kp_frontend
+
+* slicer input gates, signal and threshold sides
+XLS1 0 sig 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1
+XLS2 0 sig 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1
+XLT1 0 threshold 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1
+XLT2 0 threshold 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1
+
+* The filter start is set from the operating point in the control block. Holding the node at its own
+* operating-point value changes nothing, so the wander runs start there and only the settling run is offset.
+.ic v(threshold)={vstart}
+
+.save v(sig) v(threshold) v(pad) @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+
+.control
+set num_threads=1
+
+* filter operating point
+op
+let threshold_op = v(threshold)
+set threshold_op = "$&threshold_op"
+alterparam vstart = $threshold_op
+reset
+
+* 32 ones
+tran 5p 36n 0 20p
+meas tran ones_ref avg v(sig) from=15.5n to=16n
+meas tran ones_other avg v(sig) from=17.5n to=18n
+meas tran ones_end avg v(sig) from=33.5n to=34n
+let ones_swing = abs(ones_other - ones_ref)
+let ones_pct = 100 * abs(ones_end - ones_ref) / ones_swing
+let swing_mv = 1e3 * ones_swing
+set ones_pct = "$&ones_pct"
+set swing_mv = "$&swing_mv"
+
+* 32 zeros
+alterparam polarity = -1
+reset
+tran 5p 36n 0 20p
+meas tran zeros_ref avg v(sig) from=15.5n to=16n
+meas tran zeros_other avg v(sig) from=17.5n to=18n
+meas tran zeros_end avg v(sig) from=33.5n to=34n
+let zeros_swing = abs(zeros_other - zeros_ref)
+let zeros_pct = 100 * abs(zeros_end - zeros_ref) / zeros_swing
+let ones_pct = $ones_pct
+let wander_pct = ones_pct
+if zeros_pct > ones_pct
+  let wander_pct = zeros_pct
+end
+echo "swing_mv = $swing_mv"
+echo "wander_ones_pct = $&ones_pct"
+echo "wander_zeros_pct = $&zeros_pct"
+echo "wander_pct = $&wander_pct"
+
+* settling from 0.1 V above the operating point
+let threshold_start = $threshold_op + 0.1
+set threshold_start = "$&threshold_start"
+alterparam polarity = 1
+alterparam wander_run = 0
+alterparam vstart = $threshold_start
+reset
+* The sink is cut off until the filter slews back into range, about 1.5 us at slow, so the run is 6 us.
+tran 20p 6u 0 100p
+meas tran sink_avg avg @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id] from=5.8u to=6u
+meas tran threshold_end avg v(threshold) from=5.8u to=6u
+let residual_pct = 100 * abs(67e-6 - sink_avg) / 67e-6
+let threshold_shift_mv = 1e3 * (threshold_end - $threshold_op)
+echo "threshold_shift_mv = $&threshold_shift_mv"
+echo "residual_pct = $&residual_pct"
+.endc
+
+.end
