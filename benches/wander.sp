@@ -59,9 +59,9 @@ reset
 
 * 32 ones
 tran 5p 36n 0 20p
-meas tran ones_ref avg v(sig) from=15.5n to=16n
-meas tran ones_other avg v(sig) from=17.5n to=18n
-meas tran ones_end avg v(sig) from=33.5n to=34n
+meas tran ones_ref avg v(sig) from=15.45n to=15.95n
+meas tran ones_other avg v(sig) from=17.45n to=17.95n
+meas tran ones_end avg v(sig) from=33.45n to=33.95n
 let ones_swing = abs(ones_other - ones_ref)
 let ones_pct = 100 * abs(ones_end - ones_ref) / ones_swing
 let swing_mv = 1e3 * ones_swing
@@ -72,9 +72,9 @@ set swing_mv = "$&swing_mv"
 alterparam polarity = -1
 reset
 tran 5p 36n 0 20p
-meas tran zeros_ref avg v(sig) from=15.5n to=16n
-meas tran zeros_other avg v(sig) from=17.5n to=18n
-meas tran zeros_end avg v(sig) from=33.5n to=34n
+meas tran zeros_ref avg v(sig) from=15.45n to=15.95n
+meas tran zeros_other avg v(sig) from=17.45n to=17.95n
+meas tran zeros_end avg v(sig) from=33.45n to=33.95n
 let zeros_swing = abs(zeros_other - zeros_ref)
 let zeros_pct = 100 * abs(zeros_end - zeros_ref) / zeros_swing
 let ones_pct = $ones_pct
@@ -96,7 +96,9 @@ alterparam vstart = $threshold_start
 reset
 * The sink is cut off until the filter slews back into range, about 1.5 us at slow, so the run is 6 us.
 tran 20p 6u 0 100p
-meas tran sink_avg avg @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id] from=5.8u to=6u
+* A missing sink device must void the run, and meas alone would read it as 0 A.
+let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran sink_avg avg sink_current from=5.8u to=6u
 meas tran threshold_end avg v(threshold) from=5.8u to=6u
 let residual_pct = 100 * abs(67e-6 - sink_avg) / 67e-6
 let threshold_shift_mv = 1e3 * (threshold_end - $threshold_op)

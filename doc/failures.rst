@@ -1,0 +1,125 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic simulation
+(transistors with junction areas and estimated wire loads) unless an entry says otherwise.
+
+Kit and simulator
+-----------------
+
+``mult=`` does not multiply a kit device
+   The first inverter fan-out-of-4 table read 25 ps instead of 67 ps, and an offset-loop filter built from 100 MIM
+   units with ``mult=100`` gave 34 fF instead of 3.4 pF. In the kit's subcircuits ``mult`` only scales mismatch. Every
+   cell now uses ``m=N`` for parallel copies, and the table test checks the multiplier.
+
+BSIM4 ``cgg`` leaves out the overlap capacitance
+   ft computed from ``cgg`` alone came out high. The sizing tables add cgso, cgdo and cgbo, and agree within 7% with
+   an AC current-gain check.
+
+Model checks without ``ngbehavior=hsa``
+   Scratch runs without the sign-off start-up options aborted on BSIM4 parameter checks at ss and read clock-to-q
+   about 40 ps slow. Every hand run now uses the same start-up options as the sign-off command. Separately, the
+   nf=2 bin of nfet_01v8_lvt at L=1, W=4 fails the model check (Pclm not positive), so that device has one finger.
+
+Comparisons in ngspice's control language
+   ``<`` and ``>`` in a ``.control`` block redirect output to a file, so a bisection and a monotonic check read wrong
+   values and left stray files. The decks use ``lt`` and ``gt``.
+
+Front end
+---------
+
+ESD diode to vdd leaks round-off current
+   With ``diode_pd2nw_05v5`` from pad to vdd, ngspice showed 15 uA steps of spurious current at the pad, which shifted
+   the operating point and cut the transient gain about eight times. The model's series resistance is tiny, and with
+   the anode away from ground the current is lost to round-off. The clamp to vdd is now the drain junction of an off
+   pfet_01v8 (gate and source at vdd), which is the kit's device and gives the same capacitance. The pad-to-vss diode
+   (``diode_pw2nd_05v5``, anode at vss) is not affected.
+
+Post-amplifier gain too low
+   With a 1.2/2.4 um transconductor each post-amplifier gave a gain of 1.1 and the chain fell to 66.5 dBohm. The
+   Cherry-Hooper gain is gm_a R_f less gm_a/gm_b, and the second term dominates when gm_a is small. A 1.8/3.6 um
+   transconductor gives 1.65 a stage.
+
+Bank switch PMOS cost bandwidth
+   Transmission gates with the PMOS twice the NMOS width (L = 0.35 um) loaded every stage output and took the
+   bandwidth from 2.6 to 2.1 GHz. Equal widths (1.5, 3 and 6 um) restore 2.59 GHz and keep each switch below 5% of
+   its segment at slow_cold.
+
+Middle codes carry too much gain (open)
+   The transimpedance rises by up to 8 dB at codes 1 to 3, and code 1 already draws 70% of the top-code power. The
+   header array saturates within the first code step, while the bank's conductance falls linearly with the code.
+   Codes 0 and 7 meet their rows. A graded power profile needs another array coding, which is open work.
+
+Chain offset defeats the offset loop's residual (open)
+   The offset loop nulls ``sig`` to the replica's trip point, but with no input the chain's own offset puts ``sig``
+   48 mV to 137 mV below that point, so the loop sinks 12 uA to 30 uA more than the average photocurrent. The
+   post-amplifier's input inverter trips a few millivolts away from the others, and the post-amplifiers multiply
+   that about six times. A copy with matched finger widths cut the offset to 1 uA to 5 uA at tt and slow but not at
+   the cold corners. ``offset_removal`` stays pending until the chain's offset is trimmed at its cause.
+
+Offset loop
+-----------
+
+Replica with narrow fingers
+   A replica with narrower fingers than the output inverter tripped 22 mV higher (narrow-width effect). The replica
+   is now a third of the output inverter with the same 3 um fingers.
+
+Loop noise
+   With a 10-unit filter on the sink's gate, the loop doubled the input-referred noise (0.447 against 0.219 uA rms),
+   because bias, tail and pair noise reach the sink. Twenty units give 0.369 uA rms with at most 6% overshoot, and
+   the same pole keeps the wander under 2%.
+
+Settling run too short
+   A 3 us settling run read 9.1% residual at slow, because after a +0.1 V start the sink stays off for about 1.5 us
+   while the filter slews back. The wander bench's settling run is 6 us.
+
+Slicer and latch
+----------------
+
+NAND latch loads the slicer unequally
+   A slicer driving the NAND latch directly gave stuck decisions at 10 mV, because the latch input on top of each
+   stack loads its driver according to the held state. The latch inputs drive the bottom NMOS of each stack, and the
+   slicer outputs are buffered.
+
+NMOS lvt input pair at low common mode
+   An lvt NMOS input pair gave no decision at 0.65 V to 0.75 V at slow_cold, where its threshold is 0.6 V to 0.69 V.
+   The first cut moved to a PMOS lvt input stage. The front end's output common mode turned out higher (0.81 V at
+   slow_cold), which reopens an NMOS-input StrongARM.
+
+Decision memory and offset spread
+   Unequal recovery of the stack nodes left about 4 mV of memory of the previous bit, fixed by a small precharge on
+   each stack node. Early regeneration (lvt second-stage inputs) gave an offset sigma of 12 mV to 20 mV, and
+   standard-threshold second-stage inputs with a current-limited tail brought it to 5.2 mV.
+
+Clock trim
+----------
+
+Restorer slope effect
+   In the first cut the steps at tt ran from 19.5 ps down to 8.6 ps, because the restoring inverter's delay grew
+   steeply with its input slope over the first codes. A stronger restorer and a fixed load of eight units on the
+   trimmed node move it out of that region.
+
+Duty cycle at slow_cold
+   A P/N ratio of 2 gave 56.6% duty at slow_cold (slow PMOS when cold). A ratio of 3 on every stage gives 49% to 54%,
+   and 3.2 on the current-driven ``bw_code`` node keeps every code within 47% to 54%.
+
+Demultiplexer
+-------------
+
+Weak master pass gate at slow_cold
+   A scratch transient at slow_cold read one bit wrong when the data edge came only 180 ps before the capture clock,
+   because the master's keeper overpowered a master node at 1.3 V. The master pass PMOS went from 0.42 um to
+   0.84 um, which cut the capture setup time from 74 ps to 31 ps.
+
+Lane
+----
+
+Bench clock phase
+   The first lane run at tt sampled 230 ps after the eye centre and still read 0 errors in 153 bits, because the
+   eye is open over about 0.9 UI. The trim delay at code 8 is 330 ps to 430 ps, more than first assumed. The bench
+   clock phase was moved 225 ps earlier, which puts trim code 8 within 20 ps of the eye centre at tt.
+
+Demultiplexer phase
+   The slicer's clock-to-q (up to 0.47 ns at slow_cold) plus the trim delay (up to 0.43 ns) is close to the 0.5 ns
+   first planned between the slicer clock and the demultiplexer's capture. The demultiplexer phases now start 1.2 ns
+   after the bench slicer clock, in the middle of the latch's hold window at every corner.
