@@ -31,7 +31,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run $(CONFIG) -j 8
+	$(SIGNOFF) run $(CONFIG) -j $(shell nproc)
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 

@@ -6,102 +6,89 @@ KAIPRA clock trim delay against trim code at bw_code 7
 Vclk clk_source 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)
 
 * One buffer per trim code, each with its own 50 ohm, its own supply for the power figure
-* and the slicer's clocked devices as load (tail and four reset switches, about 15 fF).
+* and a slicer as load. The slicers hold their inputs at the front end's output level and
+* run from their own supply.
+Vslicer vdd_slicer 0 {vdd}
+Vcommon common 0 0.83
 Vsupply0 supply0 0 {vdd}
 Rsource0 clk_source clk_in0 50
 Xtrim0 clk_in0 clk0 0 0 0 0 supply0 supply0 supply0 supply0 0 kp_clock_trim
-XLN0 0 clk0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP0 supply0 clk0 supply0 supply0 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer0 common common clk0 slicer_p0 slicer_n0 vdd_slicer 0 kp_slicer
 
 Vsupply1 supply1 0 {vdd}
 Rsource1 clk_source clk_in1 50
 Xtrim1 clk_in1 clk1 supply1 0 0 0 supply1 supply1 supply1 supply1 0 kp_clock_trim
-XLN1 0 clk1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP1 supply1 clk1 supply1 supply1 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer1 common common clk1 slicer_p1 slicer_n1 vdd_slicer 0 kp_slicer
 
 Vsupply2 supply2 0 {vdd}
 Rsource2 clk_source clk_in2 50
 Xtrim2 clk_in2 clk2 0 supply2 0 0 supply2 supply2 supply2 supply2 0 kp_clock_trim
-XLN2 0 clk2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP2 supply2 clk2 supply2 supply2 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer2 common common clk2 slicer_p2 slicer_n2 vdd_slicer 0 kp_slicer
 
 Vsupply3 supply3 0 {vdd}
 Rsource3 clk_source clk_in3 50
 Xtrim3 clk_in3 clk3 supply3 supply3 0 0 supply3 supply3 supply3 supply3 0 kp_clock_trim
-XLN3 0 clk3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP3 supply3 clk3 supply3 supply3 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer3 common common clk3 slicer_p3 slicer_n3 vdd_slicer 0 kp_slicer
 
 Vsupply4 supply4 0 {vdd}
 Rsource4 clk_source clk_in4 50
 Xtrim4 clk_in4 clk4 0 0 supply4 0 supply4 supply4 supply4 supply4 0 kp_clock_trim
-XLN4 0 clk4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP4 supply4 clk4 supply4 supply4 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer4 common common clk4 slicer_p4 slicer_n4 vdd_slicer 0 kp_slicer
 
 Vsupply5 supply5 0 {vdd}
 Rsource5 clk_source clk_in5 50
 Xtrim5 clk_in5 clk5 supply5 0 supply5 0 supply5 supply5 supply5 supply5 0 kp_clock_trim
-XLN5 0 clk5 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP5 supply5 clk5 supply5 supply5 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer5 common common clk5 slicer_p5 slicer_n5 vdd_slicer 0 kp_slicer
 
 Vsupply6 supply6 0 {vdd}
 Rsource6 clk_source clk_in6 50
 Xtrim6 clk_in6 clk6 0 supply6 supply6 0 supply6 supply6 supply6 supply6 0 kp_clock_trim
-XLN6 0 clk6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP6 supply6 clk6 supply6 supply6 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer6 common common clk6 slicer_p6 slicer_n6 vdd_slicer 0 kp_slicer
 
 Vsupply7 supply7 0 {vdd}
 Rsource7 clk_source clk_in7 50
 Xtrim7 clk_in7 clk7 supply7 supply7 supply7 0 supply7 supply7 supply7 supply7 0 kp_clock_trim
-XLN7 0 clk7 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP7 supply7 clk7 supply7 supply7 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer7 common common clk7 slicer_p7 slicer_n7 vdd_slicer 0 kp_slicer
 
 Vsupply8 supply8 0 {vdd}
 Rsource8 clk_source clk_in8 50
 Xtrim8 clk_in8 clk8 0 0 0 supply8 supply8 supply8 supply8 supply8 0 kp_clock_trim
-XLN8 0 clk8 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP8 supply8 clk8 supply8 supply8 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer8 common common clk8 slicer_p8 slicer_n8 vdd_slicer 0 kp_slicer
 
 Vsupply9 supply9 0 {vdd}
 Rsource9 clk_source clk_in9 50
 Xtrim9 clk_in9 clk9 supply9 0 0 supply9 supply9 supply9 supply9 supply9 0 kp_clock_trim
-XLN9 0 clk9 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP9 supply9 clk9 supply9 supply9 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer9 common common clk9 slicer_p9 slicer_n9 vdd_slicer 0 kp_slicer
 
 Vsupply10 supply10 0 {vdd}
 Rsource10 clk_source clk_in10 50
 Xtrim10 clk_in10 clk10 0 supply10 0 supply10 supply10 supply10 supply10 supply10 0 kp_clock_trim
-XLN10 0 clk10 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP10 supply10 clk10 supply10 supply10 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer10 common common clk10 slicer_p10 slicer_n10 vdd_slicer 0 kp_slicer
 
 Vsupply11 supply11 0 {vdd}
 Rsource11 clk_source clk_in11 50
 Xtrim11 clk_in11 clk11 supply11 supply11 0 supply11 supply11 supply11 supply11 supply11 0 kp_clock_trim
-XLN11 0 clk11 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP11 supply11 clk11 supply11 supply11 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer11 common common clk11 slicer_p11 slicer_n11 vdd_slicer 0 kp_slicer
 
 Vsupply12 supply12 0 {vdd}
 Rsource12 clk_source clk_in12 50
 Xtrim12 clk_in12 clk12 0 0 supply12 supply12 supply12 supply12 supply12 supply12 0 kp_clock_trim
-XLN12 0 clk12 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP12 supply12 clk12 supply12 supply12 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer12 common common clk12 slicer_p12 slicer_n12 vdd_slicer 0 kp_slicer
 
 Vsupply13 supply13 0 {vdd}
 Rsource13 clk_source clk_in13 50
 Xtrim13 clk_in13 clk13 supply13 0 supply13 supply13 supply13 supply13 supply13 supply13 0 kp_clock_trim
-XLN13 0 clk13 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP13 supply13 clk13 supply13 supply13 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer13 common common clk13 slicer_p13 slicer_n13 vdd_slicer 0 kp_slicer
 
 Vsupply14 supply14 0 {vdd}
 Rsource14 clk_source clk_in14 50
 Xtrim14 clk_in14 clk14 0 supply14 supply14 supply14 supply14 supply14 supply14 supply14 0 kp_clock_trim
-XLN14 0 clk14 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP14 supply14 clk14 supply14 supply14 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer14 common common clk14 slicer_p14 slicer_n14 vdd_slicer 0 kp_slicer
 
 Vsupply15 supply15 0 {vdd}
 Rsource15 clk_source clk_in15 50
 Xtrim15 clk_in15 clk15 supply15 supply15 supply15 supply15 supply15 supply15 supply15 supply15 0 kp_clock_trim
-XLN15 0 clk15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XLP15 supply15 clk15 supply15 supply15 sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1
+Xslicer15 common common clk15 slicer_p15 slicer_n15 vdd_slicer 0 kp_slicer
 
 .control
 set num_threads=1

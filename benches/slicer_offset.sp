@@ -2,7 +2,7 @@ slicer_offset: input offset of one kp_slicer loaded by a kp_sr_latch
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8
-.param vcm=0.85
+.param vcm=0.83
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -12,14 +12,15 @@ Vss vss 0 0
 Vclock clock_source 0 pulse(0 {vdd} 0.5n 40p 40p 0.46n 1n)
 Rclock clock_source clk 50
 
-* threshold node and post-amplifier output stand-ins
+* Source impedances of the front end: the threshold is the offset loop's filter node (3.2 pF behind
+* a large resistor) and the signal comes from the second post-amplifier (about 150 ohm).
 Vthreshold threshold_source 0 {vcm}
-Rthreshold threshold_source inp 1k
-Cthreshold inp 0 1p
+Rthreshold threshold_source inp 100k
+Cthreshold inp 0 3.2p
 
 * inp - inn ramps from -48 mV to +48 mV and back at 0.5 mV a clock cycle
 Vsignal signal_source 0 pwl(0 {vcm+0.048} 4n {vcm+0.048} 196n {vcm-0.048} 388n {vcm+0.048})
-Rsignal signal_source inn 100
+Rsignal signal_source inn 150
 
 * device under test
 Xslicer inp inn clk outp outn vdd vss kp_slicer

@@ -1,63 +1,66 @@
-* kp_slicer: double-tail latch, PMOS lvt input stage
+* kp_slicer: StrongARM latch, lvt NMOS input pair
 .subckt kp_slicer inp inn clk outp outn vdd vss
 
-* clock inverter
-XMP0 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ tail and two reset gates, about 22 fF
-XMN0 clk_b clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=1 $ falling clk_b starts evaluation, so the stronger side
+* clocked tail
+XMN0 tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 mult=1 $ peak drop 30 mV at slow_cold, 6 um cost up to 25 ps
 
-* The input pair is PMOS lvt because an lvt NMOS pair of this width carries
-* under 20 uA at a 0.7 V common mode at slow cold.
-* Its area is set by matching, not speed, since pfet_01v8_lvt mismatch is
-* twice that of the lvt NMOS.
-* input stage
-XMP1 tail clk_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 mult=1 $ tail reaches vdd 20 ps after clk_b at slow cold
-XMP2 integ_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1 $ 4 um2 for 7.7 mV sigma of the pair
-XMP3 integ_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1 $ 4 um2 for 7.7 mV sigma of the pair
-XMN1 integ_p clk_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 $ near minimum, 500 ps of reset is ample
-XMN2 integ_n clk_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 $ near minimum, 500 ps of reset is ample
+* input pair
+* The lvt NMOS passes about as much current per um at L = 0.15 as at 0.5 here,
+* so we take the shortest L and spend the gate area on width.
+XMN1 pair_p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9 nf=4 ad=1.305 as=1.9575 pd=10.16 ps=15.24 mult=1 $ 1.35 um2 for 6.6 mV pair sigma, wider passes 15 fF on inn
+XMN2 pair_n inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9 nf=4 ad=1.305 as=1.9575 pd=10.16 ps=15.24 mult=1 $ matches XMN1
 
-* second-stage inputs
-* Standard Vt on purpose: the integrators must climb further before the
-* latch is released, which raises the first-stage gain and hides the
-* latch mismatch.
-XMN5 stack_p integ_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ trips near 0.7 V at slow cold
-XMN6 stack_n integ_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ trips near 0.7 V at slow cold
+* clocked cascode
+* These switches open in reset, so the pair drains and the tail stay near
+* ground and hardly move at the clock edge. With the gates on vdd instead, the
+* falling tail and drains kicked inn through its 150 ohm source by 6 mV of
+* offset and the decision came 45 ps later at slow_cold.
+XMN3 source_p clk pair_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1 $ carries the pair current with little drop
+XMN4 source_n clk pair_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1 $ matches XMN3
 
-* latch
-XMP6 latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ restores the losing side
-XMP7 latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ restores the losing side
-XMN3 latch_p latch_n stack_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=1 $ lvt for regeneration at slow cold
-XMN4 latch_n latch_p stack_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=1 $ lvt for regeneration at slow cold
+* cross-coupled pair
+XMN5 latch_p latch_n source_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ lvt, its source sits near 0.6 V at slow_cold
+XMN6 latch_n latch_p source_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ matches XMN5
+XMP1 latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ lvt, svt PMOS needs 0.92 V at slow_cold; small to load the latch lightly
+XMP2 latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ matches XMP1
 
-* reset
-XMP4 latch_p clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 $ recharges the latch node and a buffer gate in the low phase
-XMP5 latch_n clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 $ recharges the latch node and a buffer gate in the low phase
-* The stack nodes are precharged too. Left to the cross-coupled NMOS they
-* settle unequally after a decision and give about 4 mV of memory.
-XMP13 stack_p clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ minimum, only removes memory
-XMP14 stack_n clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ minimum, only removes memory
+* precharge
+XMP3 latch_p clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ latch node and buffer gate recharge within 220 ps at slow_cold
+XMP4 latch_n clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ matches XMP3
+XMP5 source_p clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ back to 90% of vdd within 170 ps at slow_cold
+XMP6 source_n clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ matches XMP5
+
+* kickback compensation
+* The threshold on inp sits on 3.2 pF and hardly moves, but inn is driven
+* through about 150 ohm, so the charge that the pair draws at the clock edge
+* becomes offset on inn alone (6 mV at tt). XMN7 grows its channel as clk_b
+* falls and returns an opposite charge to inn, which leaves about 2 mV at
+* every corner. It sits on inn only on purpose.
+XMP7 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ drives only the dummy channel
+XMN8 clk_b clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ drives only the dummy channel
+XMN7 clk_b inn clk_b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 mult=1 $ same device as the pair so it tracks, width set for least offset at tt
 
 * output buffers
-* Two inverters keep the SR latch off the latch nodes, because a NAND input
-* loads its driver differently with q high and q low.
-XMP9 mid_p latch_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=1 $ skewed high to catch the falling latch node early
-XMN9 mid_p latch_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 $ only restores during reset
-XMP10 mid_n latch_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=1 $ skewed high to catch the falling latch node early
-XMN10 mid_n latch_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 $ only restores during reset
-XMP11 outp mid_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ restores during reset
-XMN11 outp mid_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=1 $ drives one NAND input of the SR latch
-XMP12 outn mid_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ restores during reset
-XMN12 outn mid_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=1 $ drives one NAND input of the SR latch
+* The inp side drives outn. The first inverters must trip below the dip of
+* the losing latch node (1.1 V at tt for 10 mV), or both outputs pulse low.
+XMP8 mid_n latch_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ lvt, so mid rises soon after the latch node falls at slow_cold
+XMN9 mid_n latch_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ holds mid low in reset, weak to keep the trip point low
+XMP9 mid_p latch_n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ matches XMP8
+XMN10 mid_p latch_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 $ matches XMN9
+XMP10 outn mid_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 $ restores the NAND input in reset
+XMN11 outn mid_n vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ lvt, pulls one NAND input of the SR latch down early
+XMP11 outp mid_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 $ matches XMP10
+XMN12 outp mid_p vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 mult=1 $ matches XMN11
 
 * wire estimates
-Cw_clk_b clk_b vss 1.5f
 Cw_tail tail vss 1f
-Cw_integ_p integ_p vss 0.8f
-Cw_integ_n integ_n vss 0.8f
-Cw_stack_p stack_p vss 0.5f
-Cw_stack_n stack_n vss 0.5f
+Cw_pair_p pair_p vss 0.5f
+Cw_pair_n pair_n vss 0.5f
+Cw_source_p source_p vss 0.8f
+Cw_source_n source_n vss 0.8f
 Cw_latch_p latch_p vss 0.8f
 Cw_latch_n latch_n vss 0.8f
+Cw_clk_b clk_b vss 1f
 Cw_mid_p mid_p vss 0.5f
 Cw_mid_n mid_n vss 0.5f
 Cw_outp outp vss 1f

@@ -86,6 +86,23 @@ NMOS lvt input pair at low common mode
    The first cut moved to a PMOS lvt input stage. The front end's output common mode turned out higher (0.81 V at
    slow_cold), which reopens an NMOS-input StrongARM.
 
+PMOS-input StrongARM too slow, and a double-tail latch in its place
+   A StrongARM with its lvt PMOS pair (L = 0.35 um) in the regeneration loop took 430 ps to 450 ps at tt for 10 mV.
+   The first cut was therefore a double-tail latch, which met the function but is not a StrongARM and loaded the
+   signal node with 31 fF while evaluating. The released slicer is a StrongARM with an lvt NMOS pair, which decides
+   10 mV in 318 ps at slow_cold at the front end's real common mode, with 14 fF on ``inn``.
+
+Kickback offset on the signal side
+   The plain StrongARM showed a 15 mV systematic offset, and 10 mV decisions came out wrong at tt, because the
+   threshold sits on 3.2 pF while the signal comes through about 150 ohm, so only ``inn`` moves with the kickback.
+   A cascode clocked by ``clk`` between the pair and the latch keeps the pair's drains still, and a small lvt dummy
+   channel on ``inn``, switched by ``clk_b``, returns an opposite charge. About 2 mV is left at every corner.
+
+Output buffers slow at slow_cold
+   Standard PMOS in the output buffers need 0.92 V of gate drive at slow_cold, so the outputs waited until the latch
+   node was near 0.5 V, which cost 130 ps to 180 ps. The first buffer's PMOS and the latch's cross-coupled devices
+   are lvt.
+
 Decision memory and offset spread
    Unequal recovery of the stack nodes left about 4 mV of memory of the previous bit, fixed by a small precharge on
    each stack node. Early regeneration (lvt second-stage inputs) gave an offset sigma of 12 mV to 20 mV, and

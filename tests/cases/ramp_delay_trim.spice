@@ -44,7 +44,12 @@ Eout clk_out vss smooth vss 1
 Rsupply vdd vss 18k
 .ends
 
-* bench load devices
+* bench loads
+.subckt kp_slicer inp inn clk outp outn vdd vss
+Cclock clk vss 20f
+Routp outp vdd 1k
+Routn outn vdd 1k
+.ends
 .subckt sky130_fd_pr__nfet_01v8 d g s b L=0.15 W=1 nf=1 ad=0 as=0 pd=0 ps=0 mult=1
 Cgate g s 1f
 .ends
