@@ -253,6 +253,27 @@ def test_wander_without_the_sink_device_gives_no_residual(tmp_path):
     assert_no_figure(run, "residual_pct")
 
 
+# frontend_noise
+
+BOLTZMANN = 1.380649e-23
+
+
+@pytest.mark.parametrize("resistance", [1e3, 4e3])
+def test_frontend_noise_reads_a_resistor(tmp_path, resistance):
+    # 4kT/R over 100 kHz to 1.5 GHz at ngspice's default 27 C; the pad's 100 fF makes no difference
+    # to an input-referred figure.
+    expected = math.sqrt(4 * BOLTZMANN * 300.15 / resistance * (1.5e9 - 1e5)) * 1e6
+    run = run_bench(tmp_path, "frontend_noise.sp", "resistor_frontend.spice", {"frontend_resistance": resistance})
+    assert_clean(run, "noise_ua")
+    assert run.figures["noise_ua"] == pytest.approx(expected, rel=0.02)
+
+
+def test_frontend_noise_without_gain_fails(tmp_path):
+    standin = (CASES / "resistor_frontend.spice").read_text().replace("Esig sig vss pad vss 1", "Rsig sig vss 1k")
+    (tmp_path / "deaf_frontend.spice").write_text(standin)
+    run = run_bench(tmp_path, "frontend_noise.sp", tmp_path / "deaf_frontend.spice")
+    assert_no_figure(run, "noise_ua")
+
 # phase_trim
 
 def trim_params(steps, first=100.0):
