@@ -9,7 +9,7 @@ Vclk clk_source 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)
 * and a slicer as load. The slicers hold their inputs at the front end's output level and
 * run from their own supply.
 Vslicer vdd_slicer 0 {vdd}
-Vcommon common 0 0.83
+Vcommon common 0 0.93
 Vsupply0 supply0 0 {vdd}
 Rsource0 clk_source clk_in0 50
 Xtrim0 clk_in0 clk0 0 0 0 0 supply0 supply0 supply0 supply0 0 kp_clock_trim

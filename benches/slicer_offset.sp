@@ -2,7 +2,7 @@ slicer_offset: input offset of one kp_slicer loaded by a kp_sr_latch
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8
-.param vcm=0.83
+.param vcm=0.93
 
 * supplies
 Vdd vdd 0 {vdd}

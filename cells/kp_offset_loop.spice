@@ -8,9 +8,11 @@ XRF sense threshold vss sky130_fd_pr__res_xhigh_po w=0.35 l=165
 XCF threshold vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=100
 
 * trip-point replica
-* A third of the output inverter, with its 3 um fingers, because narrower fingers trip up to 20 mV higher.
-XMRN trip trip vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1
-XMRP trip trip vdd_stage vdd_stage sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 mult=1
+* One unit of the post-amplifier's inverter, a fifth of its output inverter. A copy with other finger
+* widths or counts trips elsewhere, and the loop would null sig to that point.
+XMRN trip trip vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 mult=1
+* same 4.5:1 as every stage
+XMRP trip trip vdd_stage vdd_stage sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.075 nf=1 ad=1.762 as=1.762 pd=12.73 ps=12.73 mult=1
 
 * tail bias
 * about 10 uA from vdd

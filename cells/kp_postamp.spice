@@ -2,16 +2,20 @@
 .subckt kp_postamp in mid out vdd_stage vss
 
 * transconductor
-* gm about 1.1 mS, gain near 1.65 with the 2 kOhm bank
-XMNA mid in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1
-* same 2:1 ratio as the TIA, so the trip points match
-XMPA mid in vdd_stage vdd_stage sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 mult=1
+* This pair is the chain's unit inverter. The TIA, the output inverter and the loop replica are whole
+* copies of it (m=), because another finger width or count trips at another point.
+* gm about 1.0 mS, gain near 1.7 with the 2 kOhm bank
+XMNA mid in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 mult=1
+* The PMOS is 4.5 times the NMOS, not twice, so that its bend matches the near-threshold NMOS at slow
+* cold. At 2:1 the stage rectified the data swing and the offset loop sank about 13 uA less than the
+* photocurrent. The trip point moves up to about 0.9 V.
+XMPA mid in vdd_stage vdd_stage sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.075 nf=1 ad=1.762 as=1.762 pd=12.73 ps=12.73 mult=1
 
 * transimpedance stage
-* 1/gm near 180 Ohm keeps mid a low-impedance node
-XMNB out mid vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 mult=1
-* same 2:1 ratio as the TIA
-XMPB out mid vdd_stage vdd_stage sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 mult=1
+* five units, 1/gm near 190 Ohm keeps mid a low-impedance node
+XMNB out mid vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 m=5 mult=5
+* five units of the transconductor's PMOS
+XMPB out mid vdd_stage vdd_stage sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.075 nf=1 ad=1.762 as=1.762 pd=12.73 ps=12.73 m=5 mult=5
 
 * wire estimate
 Cw_mid mid vss 2f

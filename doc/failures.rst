@@ -50,12 +50,33 @@ Middle codes carry too much gain (open)
    header array saturates within the first code step, while the bank's conductance falls linearly with the code.
    Codes 0 and 7 meet their rows. A graded power profile needs another array coding, which is open work.
 
-Chain offset defeats the offset loop's residual (open)
-   The offset loop nulls ``sig`` to the replica's trip point, but with no input the chain's own offset puts ``sig``
-   48 mV to 137 mV below that point, so the loop sinks 12 uA to 30 uA more than the average photocurrent. The
-   post-amplifier's input inverter trips a few millivolts away from the others, and the post-amplifiers multiply
-   that about six times. A copy with matched finger widths cut the offset to 1 uA to 5 uA at tt and slow but not at
-   the cold corners. ``offset_removal`` stays pending until the chain's offset is trimmed at its cause.
+Chain offset defeats the offset loop's residual
+   The offset loop nulls ``sig`` to the replica's trip point, but with no input the chain's own offset put ``sig``
+   28 mV to 43 mV below that point, so the loop sank up to 12 uA more than the average photocurrent and
+   ``residual_pct`` read 11.8% at fast. The post-amplifier's transconductor, with single narrow fingers, tripped
+   5 mV to 12 mV above the TIA and output inverters (narrow-width effect), and the post-amplifiers multiplied that
+   about four times. Every inverter of the chain and the loop's replica is now a whole number of copies of one
+   unit inverter, so the trip points agree by construction, and the zero-input offset is 1 mV to 7 mV at every
+   corner. Earlier offset figures from hand runs without ngspice's ``hsa`` compatibility mode read up to 137 mV and
+   were wrong.
+
+Stages rectify the data swing
+   With the offset gone and the PMOS at twice the NMOS width, the stages bent the 1100 pattern unequally (the NMOS
+   near threshold at slow_cold bends more), so the average of ``sig`` sat 43 mV high and the loop sank 18.8% too
+   little. The unit's PMOS is 4.5 times the NMOS width, which brings the rectification at ``sig`` to within 15 mV
+   at every corner. The output common mode moved up to 0.87 V to 0.95 V, and the top-code power rose from 3.9 mW to
+   4.6 mW at tt.
+
+Offset loop's comparator balance (open)
+   With the threshold at the trip point, the sink carries 67 uA at tt but 29 uA at slow and 141 uA at fast, and the
+   loop gain is only 10 to 30. This leaves -3.8% to +5.1% of residual even with no pattern, and ``residual_pct``
+   at slow_cold has little margin. More comparator gain, or a balance current that tracks the average photocurrent
+   across corners, is open work.
+
+Clock trim tracking loads against the front end's group delay (open)
+   The trim's three ``bw_code`` loads add 25 ps to 200 ps at tt for codes 6 to 0, sized before the front end's
+   figures existed. The front end adds 11 ps to 228 ps, and at the middle codes the two differ by up to 87 ps
+   (code 3). The loads must be resized to the front end's figures before training relies on them.
 
 Offset loop
 -----------

@@ -1,8 +1,4 @@
-"""The lane bench: PRBS7 from the photodiode model through every transistor block to the demultiplexer outputs.
-
-Run by the sign-off command at each corner (it sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD), or by hand with the same variables. Prints bits, errors and the slicer-input eye.
-"""
+"""Lane bench: PRBS7 from the photodiode model through every transistor block to the demultiplexer outputs."""
 
 import argparse
 import os
@@ -24,8 +20,8 @@ DATA_START = 2e-9
 EDGE = 40e-12
 
 # Bench clock phase: from the start of a bit at the laser drive to the bench clock edge that samples it.
-# Chosen once at tt and the top code so that trim code 8 samples the peak of the pulse response at the
-# slicer input; the same value serves every corner and code.
+# Chosen once at tt and the top code so that trim code 8 samples where the inner eye at the slicer input
+# is highest (within 20 ps); the same value serves every corner and code.
 SAMPLE_DELAY = 525e-12
 
 # The demultiplexers capture each latch output about halfway through the 1 ns it is held, which is
@@ -175,7 +171,7 @@ def slicer_eye(waves, delays):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bw-code", type=int, default=TOP_CODE)
     parser.add_argument("--trim-even", type=int, default=MID_TRIM)
     parser.add_argument("--trim-odd", type=int, default=MID_TRIM)
