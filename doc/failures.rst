@@ -119,6 +119,14 @@ Kickback offset on the signal side
    A cascode clocked by ``clk`` between the pair and the latch keeps the pair's drains still, and a small lvt dummy
    channel on ``inn``, switched by ``clk_b``, returns an opposite charge. About 2 mV is left at every corner.
 
+Offset grew with the front end's common mode
+   When the front end's output common mode moved from 0.83 V to 0.93 V, the untrimmed offset over the 30 mismatch
+   samples grew from a worst of 24 mV to 38.25 mV. The pair integrates for less time at the higher overdrive, so the
+   mismatch of the small cross-coupled NMOS and the clocked cascodes counts for more. The cascodes went from 4 um to
+   12 um and the cross-coupled NMOS from 2 um to 6 um, with the precharge devices and the kickback dummy resized to
+   match. The worst sample is now 19.75 mV, and a 10 mV decision at slow_cold takes 336 ps. A longer input pair
+   (L = 0.25 um) made the offset worse and was dropped.
+
 Output buffers slow at slow_cold
    Standard PMOS in the output buffers need 0.92 V of gate drive at slow_cold, so the outputs waited until the latch
    node was near 0.5 V, which cost 130 ps to 180 ps. The first buffer's PMOS and the latch's cross-coupled devices
