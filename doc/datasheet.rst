@@ -20,6 +20,11 @@ every bank. At code 7 every header is on and every bank is at its lowest resista
 bandwidth. At code 0 only the always-on headers conduct, the virtual supplies drop, and the banks raise their
 resistance so that the transimpedance stays within 2 dB while the power falls to about a quarter.
 
+Every inverter of the chain, and the offset loop's replica, is a whole number of copies of one unit inverter
+(lvt NMOS 1.35 um at L 0.15 um, lvt PMOS 6.075 um at L 0.35 um): seven in the TIA, one in each post-amplifier's
+transconductor and five in its output inverter. Inverters with other finger widths trip several millivolts apart,
+and the post-amplifiers would multiply that into an offset that the offset loop then removes as if it were light.
+
 The chain inverts once: more light lowers the slicer input. ``kp_offset_loop`` low-pass filters the slicer input
 through a res_xhigh_po resistor and a 3.2 pF MIM capacitor (100 units of 4 x 4 um), compares the filtered node
 with a trip-point replica on the second post-amplifier's virtual supply, and sinks the average photocurrent
@@ -53,7 +58,7 @@ the lane bench, so that the front-end power and the sampling power can be measur
      - photodiode anode, current into the TIA input; the ESD clamps sit here
    * - sig
      - out
-     - slicer input (second post-amplifier output), about 0.83 V average at tt
+     - slicer input (second post-amplifier output), about 0.93 V average at tt and 0.87 V at slow_cold
    * - threshold
      - out
      - offset loop's filtered node, the slicers' threshold

@@ -38,7 +38,8 @@ First review
        together.
      - high
      - The trimmed node is driven through a res_high_po resistor and the MIM units are at least 4 x 4 um.
-     - ``phase_trim`` deck (``benches/phase_trim.sp``); not yet in the sign-off configuration.
+     - ``phase_trim`` at every corner (rows ``trim_step``, ``trim_range``, ``trim_monotonic``). The make target
+       that sweeps the unit size is not built yet.
    * - R4
      - Standard-threshold inverters have almost no overdrive at slow cold, and the chain falls below 68 dBohm and
        1.2 GHz.
@@ -56,15 +57,16 @@ First review
      - medium
      - The replica runs from the second post-amplifier's virtual supply, and the sink is sized for 120 uA plus the
        code shift.
-     - The offset-loop design runs at codes 0 and 7 (recorded in ``doc/failures.rst`` where they failed);
-       ``code_span`` prints no sink current yet.
+     - Hand runs of the loop at codes 0 and 7 with 40, 67 and 120 uA (kept in ``doc/failures.rst`` where they
+       failed). ``code_span`` does not print the sink current and trip-point gap yet.
    * - R7
      - A dead or reversed offset loop passes every bench started at its operating point.
      - high
      - The wander bench also starts the filter 0.1 V away and prints ``residual_pct`` (row ``offset_removal``).
        Training waits ``SETTLE`` before its first scan.
-     - Not built yet: ``wander`` in the configuration, and the planted fault with the transconductor's inputs
-       swapped.
+     - ``wander`` at every corner prints ``residual_pct`` (row ``offset_removal``). Not built yet: the planted fault
+       with the transconductor's inputs swapped, and the make target that starts the slice from a discharged
+       filter.
    * - R8
      - Each demultiplexer retimed on its own phase 0, so a word held even group n with odd group n-1 and per-bank
        checkers still read clean.

@@ -12,7 +12,7 @@ import numpy as np
 def main(source, target):
     run = np.load(source)
     time, volts, centres, ui = run["time"], run["volts"], run["centres"], float(run["ui"])
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     span = np.linspace(-ui, ui, 201)
     for centre in centres[1:-1]:
         axes.plot(span / ui, 1e3 * np.interp(centre + span, time, volts), color="tab:blue", linewidth=0.5, alpha=0.35)

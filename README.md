@@ -40,11 +40,30 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 All figures below are from schematic simulation in ngspice (transistors with junction areas and estimated wire
 loads, no layout), at the corners of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C,
 high R and C), slow_cold (ss, 1.71 V, -40 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). They come
-from the CI run `signoff run signoff/kaipra.toml` of this commit, whose tables are in
-`build/signoff/kaipra/spec/table.md` and `values.csv`. The lane runs at bw_code 7 with both trims at 8, because
+from one run of `make test` (`signoff run signoff/kaipra.toml`) on a clean clone, with the cells, benches and
+configuration of this release. The run leaves its tables in `build/signoff/kaipra/spec/table.md` and `values.csv`. The lane runs at bw_code 7 with both trims at 8, because
 training does not exist yet.
 
-RESULTS_TABLE
+| row of the specification | limit | tt | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| transimpedance, photodiode to slicer input, top code (dBΩ) | ≥ 68 | 74.2 | 73.2 | 73.0 | 74.7 |
+| -3 dB bandwidth, top code (GHz) | ≥ 1.2 | 2.49 | 2.00 | 2.38 | 3.03 |
+| lowest-code power over top-code power | ≤ 0.30 at tt | 0.230 | | | |
+| transimpedance change, top to lowest code (dB) | ≤ 2 at tt | 0.78 | | | |
+| input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.37 | 0.38 | 0.32 | 0.40 |
+| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 0.23 | 0.09 | 0.37 | 1.23 |
+| average photocurrent left after the offset loop settles (% of 67 µA) | ≤ 10 | 2.2 | 5.2 | 8.2 | 7.3 |
+| slicer offset, worst of 30 mismatch samples (mV) | ≤ 25 | 19.75 | | | |
+| largest phase-trim step (ps) | ≤ 10 | 6.8 | 8.8 | 9.4 | 4.9 |
+| phase-trim range, code 0 to 15 (ps) | ≥ 60 | 81.1 | 95.7 | 102.2 | 64.8 |
+| phase trim monotonic | 1 | 1 | 1 | 1 | 1 |
+| lane: PRBS7 bits compared, errors (bw_code 7, trims 8) | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 |
+
+The lane also prints the inner eye at the slicer input over the PRBS bits: 387 mV at tt, 347 mV at slow, 342 mV at
+slow_cold and 395 mV at fast, with its best phase within 120 ps of trim code 8's sampling instant
+(`doc/img/lane_eye_tt.png` is the tt eye of the same run). The rows on horizontal opening, training time, the
+trained-code lane, model agreement, energy, the logic bench and the logic's timing have no bench yet and stand in
+`signoff/pending`. The stretch rows are not measured yet.
 
 No row gives a bit error rate. The lane compares about 150 bits per corner, and ngspice's devices are noiseless in
 a transient, so a clean run shows only that the lane carries data with its noiseless eye at that corner.
