@@ -18,7 +18,8 @@ inverter Cherry-Hooper post-amplifiers. Each of the three gain stages runs from 
 (res_high_po segments switched by lvt transmission gates). One 3-bit code, ``bw_code``, drives every array and
 every bank. At code 7 every header is on and every bank is at its lowest resistance, which gives the widest
 bandwidth. At code 0 only the always-on headers conduct, the virtual supplies drop, and the banks raise their
-resistance so that the transimpedance stays within 2 dB while the power falls to about a quarter.
+resistance so that the transimpedance stays within 2 dB while the power falls to about a quarter (0.23 at tt in
+the CI run whose figures the README gives, on the schematic).
 
 Every inverter of the chain, and the offset loop's replica, is a whole number of copies of one unit inverter
 (lvt NMOS 1.35 um at L 0.15 um, lvt PMOS 6.075 um at L 0.35 um): seven in the TIA, one in each post-amplifier's
@@ -28,7 +29,8 @@ and the post-amplifiers would multiply that into an offset that the offset loop 
 The chain inverts once: more light lowers the slicer input. ``kp_offset_loop`` low-pass filters the slicer input
 through a res_xhigh_po resistor and a 3.2 pF MIM capacitor (100 units of 4 x 4 um), compares the filtered node
 with a trip-point replica on the second post-amplifier's virtual supply, and sinks the average photocurrent
-(40 uA to 120 uA) from the TIA input. Its closed-loop time constant is about 200 ns at tt. The filtered node is also
+(40 uA to 120 uA) from the TIA input. Its closed-loop time constant is about 200 ns at tt (a hand run of the
+schematic front end with a 5 uA step, not repeated by CI). The filtered node is also
 the slicers' threshold, so each slicer compares the signal with its own average.
 
 Sampling

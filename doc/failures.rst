@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic simulation
-(transistors with junction areas and estimated wire loads) unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Every figure here is from schematic
+simulation (transistors with junction areas and estimated wire loads), made by hand runs of scratch decks at the
+corner named while the block was designed. Those decks are not kept and CI does not repeat them; the figures that
+CI makes are in the README.
 
 Kit and simulator
 -----------------
