@@ -9,7 +9,7 @@ LANES = 4
 
 def rising_edges(times, volts, level):
     """Times at which volts crosses level going up, linearly interpolated."""
-    times, volts = _checked(times, volts)
+    times, volts = checked_waveform(times, volts)
     above = volts >= level
     found = np.nonzero(~above[:-1] & above[1:])[0]
     return [float(times[k] + (level - volts[k]) * (times[k + 1] - times[k]) / (volts[k + 1] - volts[k])) for k in found]
@@ -17,7 +17,7 @@ def rising_edges(times, volts, level):
 
 def logic_levels(times, volts, instants, vdd, margin=0.3):
     """0 or 1 at each instant, or None where the level lies within margin·vdd of mid-rail."""
-    times, volts = _checked(times, volts)
+    times, volts = checked_waveform(times, volts)
     if vdd <= 0:
         raise ValueError(f"vdd must be positive, not {vdd}")
     levels = []
@@ -80,7 +80,7 @@ def compare(received, sent, first, minimum_bits):
     return best
 
 
-def _checked(times, volts):
+def checked_waveform(times, volts):
     times, volts = np.asarray(times, dtype=float), np.asarray(volts, dtype=float)
     if times.ndim != 1 or times.shape != volts.shape or len(times) < 2:
         raise ValueError("a waveform needs equal 1-D arrays of at least two times and voltages")

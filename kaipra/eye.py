@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .bits import _checked
+from .bits import checked_waveform
 
 
 @dataclass
@@ -21,7 +21,7 @@ def eye_height(times, volts, centres, bits, phases):
     centres[n] is the nominal centre of bit n at the slicer input and volts is oriented so that a one is
     high. At phase p the height is the lowest one minus the highest zero, sampled at centres + p.
     """
-    times, volts = _checked(times, volts)
+    times, volts = checked_waveform(times, volts)
     centres, bits, phases = np.asarray(centres, dtype=float), np.asarray(bits), np.asarray(phases, dtype=float)
     if centres.shape != bits.shape or centres.ndim != 1:
         raise ValueError("each bit needs one centre time")

@@ -107,8 +107,7 @@ def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata lane.txt v(sig) v(threshold) v(phase_even2) v(xslice.clk_even) v(xslice.clk_odd) "
-        + " ".join(f"v(data_{bank}{bit})" for bank in ("even", "odd") for bit in range(4))
-        + " i(Vfrontend) i(Vslice)",
+        + " ".join(f"v(data_{bank}{bit})" for bank in ("even", "odd") for bit in range(4)),
         ".endc",
         ".end",
     ]
