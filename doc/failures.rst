@@ -112,8 +112,8 @@ NMOS lvt input pair at low common mode
 PMOS-input StrongARM too slow, and a double-tail latch in its place
    A StrongARM with its lvt PMOS pair (L = 0.35 um) in the regeneration loop took 430 ps to 450 ps at tt for 10 mV.
    The first cut was therefore a double-tail latch, which met the function but is not a StrongARM and loaded the
-   signal node with 31 fF while evaluating. The released slicer is a StrongARM with an lvt NMOS pair, which decides
-   10 mV in 318 ps at slow_cold at the front end's real common mode, with 14 fF on ``inn``.
+   signal node with 31 fF while evaluating. It was replaced by a StrongARM with an lvt NMOS pair, which decided
+   10 mV in 318 ps at slow_cold at the front end's common mode of that time (0.81 V), with 14 fF on ``inn``.
 
 Kickback offset on the signal side
    The plain StrongARM showed a 15 mV systematic offset, and 10 mV decisions came out wrong at tt, because the
