@@ -4,6 +4,8 @@ import argparse
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -107,7 +109,7 @@ def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata lane.txt v(sig) v(threshold) v(phase_even2) v(xslice.clk_even) v(xslice.clk_odd) "
-        + " ".join(f"v(data_{bank}{bit})" for bank in ("even", "odd") for bit in range(4)),
+        "i(vfrontend) i(vslice) " + " ".join(f"v(data_{bank}{bit})" for bank in ("even", "odd") for bit in range(4)),
         ".endc",
         ".end",
     ]
@@ -169,41 +171,107 @@ def slicer_eye(waves, delays):
     return eye_height(time, eye_volts, centres[keep], np.array(sent)[keep], phases), time, eye_volts, centres[keep]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bw-code", type=int, default=TOP_CODE)
-    parser.add_argument("--trim-even", type=int, default=MID_TRIM)
-    parser.add_argument("--trim-odd", type=int, default=MID_TRIM)
-    args = parser.parse_args(argv)
-    if not 0 <= args.bw_code <= 7 or not 0 <= args.trim_even <= 15 or not 0 <= args.trim_odd <= 15:
-        parser.error("bw_code is 0 to 7 and each trim 0 to 15")
+def energy_per_bit(waves, vdd, start, stop):
+    """Supply energy per bit between start and stop, in joules: front end and sampling side."""
+    time = waves["time"]
+    window = (time >= start) & (time <= stop)
+    if stop <= start or window.sum() < 10:
+        raise ValueError(f"no waveform between {start:g} s and {stop:g} s to take the energy from")
+    bits = (stop - start) / UI
+    shares = {}
+    for share, column in (("frontend", "i(vfrontend)"), ("sampling", "i(vslice)")):
+        if column not in waves:
+            raise ValueError(f"the lane wrote no {column}")
+        energy = np.trapezoid(-vdd * waves[column][window], time[window]) / bits
+        if not energy > 0:
+            raise ValueError(f"the {share} supply delivered no energy ({energy:g} J a bit)")
+        shares[share] = float(energy)
+    return shares
+
+
+@dataclass
+class LaneRun:
+    bw_code: int
+    trims: tuple
+    result: object
+    eye: object
+    delays: list
+    energy: dict
+
+
+def run_lane(folder, header, netlist, vdd, bw_code, trims):
+    """One transient of the whole lane at a bandwidth code and a pair of trims, with its bits, eye and energy."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sent = bits_sent()
+    stop = DATA_START + len(sent) * UI + 1e-9
+    waves = simulate(folder, deck(header, netlist, vdd, bw_code, trims[0], trims[1], stop))
+    result = compare(received_bits(waves, vdd), sent, PREAMBLE_BITS, PERIOD)
+    delays = trim_delays(waves, vdd)
+    eye, time, eye_volts, centres = slicer_eye(waves, delays)
+    np.savez_compressed(folder / "eye.npz", time=time, volts=eye_volts, centres=centres, ui=UI,
+                        phase=eye.phase, height=eye.height, bw_code=bw_code)
+    energy = energy_per_bit(waves, vdd, DATA_START + PREAMBLE_BITS * UI, DATA_START + len(sent) * UI)
+    return LaneRun(bw_code, tuple(trims), result, eye, delays, energy)
+
+
+def environment():
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         sys.exit(f"lane: {missing} is not set; run it through 'signoff sim signoff/kaipra.toml lane'")
-    folder = Path(folder)
-    sent = bits_sent()
-    stop = DATA_START + len(sent) * UI + 1e-9
+    return header, netlist, Path(folder), vdd
 
-    waves = simulate(folder, deck(header, netlist, vdd, args.bw_code, args.trim_even, args.trim_odd, stop))
-    result = compare(received_bits(waves, vdd), sent, PREAMBLE_BITS, PERIOD)
-    delays = trim_delays(waves, vdd)
-    eye, time, eye_volts, centres = slicer_eye(waves, delays)
-    np.savez_compressed(folder / "eye.npz", time=time, volts=eye_volts, centres=centres, ui=UI,
-                        phase=eye.phase, height=eye.height, bw_code=args.bw_code)
 
-    print(f"bw_code = {args.bw_code}")
-    print(f"trim_even = {args.trim_even}")
-    print(f"trim_odd = {args.trim_odd}")
-    print(f"bits = {result.bits}")
-    print(f"errors = {result.errors}")
-    print(f"unknown_bits = {result.unknown}")
-    print(f"alignment_offset_bits = {result.offset}")
-    print(f"eye_height_mv = {eye.height * 1e3:.2f}")
-    print(f"eye_phase_ps = {eye.phase * 1e12:.1f}")
-    print(f"trim_delay_even_ps = {delays[0] * 1e12:.1f}")
-    print(f"trim_delay_odd_ps = {delays[1] * 1e12:.1f}")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("model", "lane"),
+                        help="model: block simulations, model and training; lane: the same, then the transistor lane")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= 8:
+        parser.error("jobs is 1 to 8")
+    header, netlist, folder, vdd = environment()
+
+    from .model_bench import report, study
+    found = study(header, netlist, vdd, folder / "model", jobs=args.jobs)
+    report(found)
+    if args.mode == "model":
+        return
+
+    # top code with the trims found there, then the trained code and its trims
+    plans = {"top": (TOP_CODE, found.top_trims), "trained": (found.trained_code, found.trained_trims)}
+    with ThreadPoolExecutor(max_workers=min(2, args.jobs)) as pool:
+        futures = {name: pool.submit(run_lane, folder / name, header, netlist, vdd, code, trims)
+                   for name, (code, trims) in plans.items()}
+        runs = {name: future.result() for name, future in futures.items()}
+    top, trained = runs["top"], runs["trained"]
+
+    print("Lane figures, from ngspice transients of the schematic transistors:")
+    print(f"bw_code = {top.bw_code}")
+    print(f"trim_even = {top.trims[0]}")
+    print(f"trim_odd = {top.trims[1]}")
+    print(f"bits = {top.result.bits}")
+    print(f"errors = {top.result.errors}")
+    print(f"unknown_bits = {top.result.unknown}")
+    print(f"eye_height_mv = {top.eye.height * 1e3:.2f}")
+    print(f"eye_phase_ps = {top.eye.phase * 1e12:.1f}")
+    print(f"trim_delay_even_ps = {top.delays[0] * 1e12:.1f}")
+    print(f"trim_delay_odd_ps = {top.delays[1] * 1e12:.1f}")
+    print(f"bw_code_trained = {trained.bw_code}")
+    print(f"trim_even_trained = {trained.trims[0]}")
+    print(f"trim_odd_trained = {trained.trims[1]}")
+    print(f"bits_trained = {trained.result.bits}")
+    print(f"errors_trained = {trained.result.errors}")
+    print(f"unknown_bits_trained = {trained.result.unknown}")
+    print(f"eye_height_trained_mv = {trained.eye.height * 1e3:.2f}")
+    frontend, sampling = trained.energy["frontend"], trained.energy["sampling"]
+    print(f"energy_frontend_pj = {frontend * 1e12:.3f}")
+    print(f"energy_sampling_pj = {sampling * 1e12:.3f}")
+    print(f"energy_pj = {(frontend + sampling) * 1e12:.3f}")
+    model_height = found.prbs_eye_mv[TOP_CODE] * 1e-3
+    print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
+    print(f"eye_error_pct = {100 * abs(model_height - top.eye.height) / top.eye.height:.2f}")
 
 
 if __name__ == "__main__":

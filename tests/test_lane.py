@@ -75,12 +75,13 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
-        lane.main([])
+        lane.main(["lane"])
 
 
-def test_bad_codes_fail():
+@pytest.mark.parametrize("argv", [[], ["eye"], ["lane", "--jobs", "0"]])
+def test_bad_arguments_fail(argv):
     with pytest.raises(SystemExit):
-        lane.main(["--bw-code", "8"])
+        lane.main(argv)
 
 
 def test_garbled_waveform_file_fails(tmp_path, monkeypatch):

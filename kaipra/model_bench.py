@@ -1,0 +1,220 @@
+"""Model bench: block simulations at one corner, the peak-distortion model at every code, and training in the RTL."""
+
+import json
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from model import pda
+
+from .characterise import characterise
+from .lane import ROOT, SAMPLE_DELAY, TOP_CODE, UI
+
+CODES = range(8)
+TRIMS = 16
+MID_TRIM = 8
+
+# The slicer_offset row holds every mismatch sample's untrimmed offset within 25 mV, so the model takes that
+# bound as the slicer's offset unless the nominal slicer at a code's own common mode is already further off.
+SLICER_OFFSET_BOUND = 25e-3
+
+RANDOM_JITTER = 3e-12
+TARGET_BER = 1e-12
+# A closed code reads as a coin toss on every trim, which is what the transistors do there.
+CLOSED_BER = 0.5
+
+
+@dataclass
+class Study:
+    corner: str
+    analyses: dict
+    decided: dict
+    delays: np.ndarray
+    phases: np.ndarray
+    table: dict
+    training: dict
+    prbs_eye_mv: dict
+    tracking_ps: dict
+    noise_mv: dict
+    wander_mv: dict
+    slicer: dict
+    common_mode: dict
+    top_trims: tuple = field(default=(MID_TRIM, MID_TRIM))
+    trained_code: int = TOP_CODE
+    trained_trims: tuple = field(default=(MID_TRIM, MID_TRIM))
+
+
+def sampling_phases(delays, sample_delay=SAMPLE_DELAY):
+    """Sampling instant of each code and trim, from the start of the bit at the laser drive."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (len(CODES), TRIMS) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"trim delays must be a finite {len(CODES)} x {TRIMS} array, not {delays.shape}")
+    return sample_delay + delays
+
+
+def eye_centre(analysis):
+    """Centre of the 1e-12 opening, or of the worst-case eye where the code has no opening."""
+    if analysis.opening_ui > 0:
+        return analysis.centre
+    return float(analysis.phases[int(np.argmax(analysis.eye))])
+
+
+def tracking_errors(centres, delays):
+    """Error of the clock trims' bw_code loads at each code, in seconds.
+
+    The eye centre moves by centre[c] - centre[7] at code c, and the clock at the mid trim moves by
+    delay[c][8] - delay[7][8]; their difference is what training has to find with the fine trim.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if set(centres) != set(CODES):
+        raise ValueError("an eye centre is needed at every code")
+    return {code: (centres[code] - centres[TOP_CODE]) - (delays[code][MID_TRIM] - delays[TOP_CODE][MID_TRIM])
+            for code in CODES}
+
+
+def ber_table(analyses, phases, corner, generator):
+    """BER of every code, bank and trim at its sampling phase, in the format the logic bench reads.
+
+    Both banks see the same pulse and the same trim cell half a clock apart, so they share one list.
+    """
+    codes = {}
+    for code in CODES:
+        analysis = analyses[code]
+        if analysis is None:
+            rates = [CLOSED_BER] * TRIMS
+            opening = 0.0
+        else:
+            rates = [min(CLOSED_BER, float(analysis.ber(phase))) for phase in phases[code]]
+            opening = float(analysis.opening_ui)
+        if not all(np.isfinite(rate) and 0 <= rate <= 1 for rate in rates):
+            raise ValueError(f"the model gave a bit error rate outside 0 to 1 at code {code}")
+        codes[str(code)] = {"ber_even": rates, "ber_odd": list(rates), "opening_ui": opening}
+    return {"corner": corner, "generator": generator, "codes": codes}
+
+
+def run_training(table_path, folder, trace):
+    """Training in the RTL with the link model driven from the table; the logic bench's own figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, "-m", "kaipra.rtl_bench", "--table", str(table_path), "--case", "training",
+               "--folder", str(folder), "--trace", str(trace)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / "training.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise RuntimeError(f"training in the RTL failed (exit {done.returncode}); see {folder / 'training.log'}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                continue
+    wanted = ("train_done", "trained_code", "trained_trim_even", "trained_trim_odd", "top_trim_even",
+              "top_trim_odd", "train_cycles", "train_ui")
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise RuntimeError(f"training printed no {', '.join(missing)}; see {folder / 'training.log'}")
+    return figures
+
+
+def study(header, netlist, vdd, folder, jobs=2):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    blocks = characterise(header, netlist, vdd, folder / "blocks", jobs=jobs)
+
+    analyses, decided, prbs_eye_mv, noise_mv, wander_mv, slicer, common_mode = {}, {}, {}, {}, {}, {}, {}
+    for code in CODES:
+        pulse = blocks.pulses[code]
+        noise = blocks.noise[code]
+        figures = blocks.slicer[code]
+        common_mode[code] = pulse.common_mode
+        noise_mv[code] = noise.output_v * 1e3
+        slicer[code] = figures
+        heights = pda.prbs7_eye(pulse.time, pulse.volts, UI, pulse.time[(pulse.time > 0) & (pulse.time < 3 * UI)])
+        prbs_eye_mv[code] = float(np.max(heights)) * 1e3
+        peak = float(pulse.time[int(np.argmax(pulse.volts))])
+        wander = pda.wander(pulse.time, pulse.volts, peak, UI)
+        wander_mv[code] = wander * 1e3
+        decided[code] = bool(figures.decided)
+        analyses[code] = pda.analyse(pulse.time, pulse.volts, UI, noise_v=noise.output_v,
+                                     offset_v=max(abs(figures.offset_v), SLICER_OFFSET_BOUND),
+                                     sensitivity_v=figures.sensitivity_v, wander_v=wander,
+                                     rj_s=RANDOM_JITTER, target_ber=TARGET_BER)
+
+    phases = sampling_phases(blocks.delays)
+    centres = {code: eye_centre(analyses[code]) for code in CODES}
+    tracking = tracking_errors(centres, blocks.delays)
+
+    generator = f"kaipra/model_bench.py at {corner}, schematic transistors"
+    table = ber_table({code: analyses[code] if decided[code] else None for code in CODES}, phases, corner, generator)
+    table_path = folder / "ber_table.json"
+    table_path.write_text(json.dumps(table, indent=1) + "\n")
+    training = run_training(table_path, folder / "rtl", folder / "training_trace.csv")
+
+    found = Study(corner, analyses, decided, np.asarray(blocks.delays), phases, table, training, prbs_eye_mv,
+                  {code: error * 1e12 for code, error in tracking.items()}, noise_mv, wander_mv, slicer, common_mode)
+    found.top_trims = (int(training["top_trim_even"]), int(training["top_trim_odd"]))
+    found.trained_code = int(training["trained_code"])
+    found.trained_trims = (int(training["trained_trim_even"]), int(training["trained_trim_odd"]))
+    return found
+
+
+def report(found):
+    print("Model figures, from block simulations of the schematic transistors at this corner:")
+    for code in CODES:
+        opening = found.analyses[code].opening_ui if found.decided[code] else 0.0
+        print(f"slicer_decides_code{code} = {int(found.decided[code])}")
+        print(f"opening_ui_code{code} = {opening:.4f}")
+        print(f"prbs_eye_mv_code{code} = {found.prbs_eye_mv[code]:.2f}")
+        print(f"noise_mv_code{code} = {found.noise_mv[code]:.3f}")
+        print(f"wander_mv_code{code} = {found.wander_mv[code]:.3f}")
+        print(f"common_mode_code{code} = {found.common_mode[code]:.4f}")
+        print(f"tracking_ps_code{code} = {found.tracking_ps[code]:.1f}")
+    print(f"tracking_error_ps = {max(abs(error) for error in found.tracking_ps.values()):.1f}")
+
+    training = found.training
+    print(f"train_done = {int(training['train_done'])}")
+    print(f"train_cycles = {int(training['train_cycles'])}")
+    print(f"train_ui = {int(training['train_ui'])}")
+    print(f"top_trim_even = {found.top_trims[0]}")
+    print(f"top_trim_odd = {found.top_trims[1]}")
+    print(f"trained_code = {found.trained_code}")
+    print(f"trained_trim_even = {found.trained_trims[0]}")
+    print(f"trained_trim_odd = {found.trained_trims[1]}")
+
+    code = found.trained_code
+    analysis = found.analyses[code]
+    print(f"opening_ui = {analysis.opening_ui if found.decided[code] else 0.0:.4f}")
+    if code > 0:
+        print(f"opening_ui_below = {found.analyses[code - 1].opening_ui if found.decided[code - 1] else 0.0:.4f}")
+    if not (found.decided[code] and analysis.opening_ui > 0):
+        print(f"note: the trained code {code} has no opening at 1e-12, so it has no margins to print")
+        return
+    for bank, trim in (("even", found.trained_trims[0]), ("odd", found.trained_trims[1])):
+        left, right = analysis.margins(found.phases[code][trim])
+        print(f"margin_left_{bank}_ps = {left * 1e12:.1f}")
+        print(f"margin_right_{bank}_ps = {right * 1e12:.1f}")
+
+
+def write_case(source, target):
+    """Copy a model bench's BER table into a logic-bench case, saying where it came from."""
+    table = json.loads(Path(source).read_text())
+    if set(table.get("codes", {})) != {str(code) for code in CODES}:
+        raise ValueError(f"{source} is not a model bench's BER table of all eight codes")
+    table["generator"] = (f"generated by 'make model-case' from the model bench at {table.get('corner')}; "
+                          "do not edit by hand")
+    Path(target).write_text(json.dumps(table, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Write the logic bench's typical-corner case from a model bench run.")
+    parser.add_argument("--case", nargs=2, metavar=("TABLE", "CASE"), required=True)
+    arguments = parser.parse_args()
+    write_case(*arguments.case)

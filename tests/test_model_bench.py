@@ -1,0 +1,116 @@
+import json
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from kaipra import lane, model_bench
+
+
+class StepEye:
+    """An eye open between two phases, with a fixed rate inside and a coin toss outside."""
+
+    def __init__(self, left, right, inside=1e-15, opening_ui=0.5):
+        self.left, self.right, self.inside, self.opening_ui = left, right, inside, opening_ui
+
+    def ber(self, phase):
+        return self.inside if self.left <= phase <= self.right else 0.5
+
+
+def flat_delays(step=6e-12, code_shift=0.0):
+    return np.array([[300e-12 + trim * step + (7 - code) * code_shift for trim in range(16)] for code in range(8)])
+
+
+def test_sampling_phases_add_the_bench_phase():
+    phases = model_bench.sampling_phases(flat_delays(), sample_delay=500e-12)
+    assert phases[7][0] == pytest.approx(800e-12)
+    assert phases[7][15] - phases[7][0] == pytest.approx(90e-12)
+
+
+def test_sampling_phases_need_every_code_and_trim():
+    with pytest.raises(ValueError):
+        model_bench.sampling_phases(flat_delays()[:7])
+    broken = flat_delays()
+    broken[3][4] = np.nan
+    with pytest.raises(ValueError):
+        model_bench.sampling_phases(broken)
+
+
+def test_tracking_error_is_eye_shift_less_clock_shift():
+    delays = flat_delays(code_shift=8e-12)
+    centres = {code: 1.0e-9 + (7 - code) * 10e-12 for code in range(8)}
+    errors = model_bench.tracking_errors(centres, delays)
+    assert errors[7] == pytest.approx(0.0)
+    assert errors[0] == pytest.approx(7 * 2e-12)
+    # an eye that moves less than the clock gives the opposite sign
+    centres = {code: 1.0e-9 + (7 - code) * 5e-12 for code in range(8)}
+    assert model_bench.tracking_errors(centres, delays)[0] == pytest.approx(-7 * 3e-12)
+
+
+def test_tracking_error_needs_every_code():
+    with pytest.raises(ValueError):
+        model_bench.tracking_errors({code: 0.0 for code in range(7)}, flat_delays())
+
+
+def test_ber_table_reads_each_trim_at_its_phase():
+    phases = model_bench.sampling_phases(flat_delays(step=10e-12), sample_delay=0.0)
+    # open from trim 5 (350 ps) to trim 12 (420 ps) at code 7; code 2's slicer makes no decision
+    analyses = {code: StepEye(345e-12, 425e-12) for code in range(8)}
+    analyses[2] = None
+    table = model_bench.ber_table(analyses, phases, "tt", "test")
+    top = table["codes"]["7"]["ber_even"]
+    assert top[:5] == [0.5] * 5 and top[5:13] == [1e-15] * 8 and top[13:] == [0.5] * 3
+    assert table["codes"]["7"]["ber_odd"] == top
+    assert table["codes"]["2"]["ber_even"] == [0.5] * 16 and table["codes"]["2"]["opening_ui"] == 0.0
+    assert json.loads(json.dumps(table)) == table
+
+
+def test_ber_table_refuses_a_rate_above_one():
+    class Broken(StepEye):
+        def ber(self, phase):
+            return float("nan")
+    phases = model_bench.sampling_phases(flat_delays(), sample_delay=0.0)
+    with pytest.raises(ValueError):
+        model_bench.ber_table({code: Broken(0, 1) for code in range(8)}, phases, "tt", "test")
+
+
+def test_training_without_its_figures_fails(tmp_path, monkeypatch):
+    def fake_run(*args, **kwargs):
+        return SimpleNamespace(returncode=0, stdout="train_done = 1\ntrained_code = 5\n", stderr="")
+    monkeypatch.setattr(model_bench.subprocess, "run", fake_run)
+    with pytest.raises(RuntimeError, match="train_cycles"):
+        model_bench.run_training(tmp_path / "table.json", tmp_path / "rtl", tmp_path / "trace.csv")
+
+
+def test_training_that_exits_badly_fails(tmp_path, monkeypatch):
+    def fake_run(*args, **kwargs):
+        return SimpleNamespace(returncode=1, stdout="", stderr="TRAIN_CYCLES disagrees")
+    monkeypatch.setattr(model_bench.subprocess, "run", fake_run)
+    with pytest.raises(RuntimeError):
+        model_bench.run_training(tmp_path / "table.json", tmp_path / "rtl", tmp_path / "trace.csv")
+
+
+# energy per bit of the lane
+
+def supply_waves(frontend_amps, sampling_amps):
+    time = np.linspace(0, 100e-9, 2001)
+    return {"time": time, "i(vfrontend)": np.full_like(time, -frontend_amps),
+            "i(vslice)": np.full_like(time, -sampling_amps)}
+
+
+@pytest.mark.parametrize("frontend, sampling", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_energy_per_bit_of_each_supply(frontend, sampling):
+    shares = lane.energy_per_bit(supply_waves(frontend, sampling), 1.8, 10e-9, 90e-9)
+    assert shares["frontend"] == pytest.approx(1.8 * frontend * lane.UI, rel=1e-6)
+    assert shares["sampling"] == pytest.approx(1.8 * sampling * lane.UI, rel=1e-6)
+
+
+def test_energy_needs_current_drawn_and_a_window():
+    with pytest.raises(ValueError):
+        lane.energy_per_bit(supply_waves(1e-3, 0.0), 1.8, 10e-9, 90e-9)
+    with pytest.raises(ValueError):
+        lane.energy_per_bit(supply_waves(1e-3, 1e-3), 1.8, 90e-9, 10e-9)
+    waves = supply_waves(1e-3, 1e-3)
+    del waves["i(vslice)"]
+    with pytest.raises(ValueError):
+        lane.energy_per_bit(waves, 1.8, 10e-9, 90e-9)
