@@ -58,9 +58,9 @@ def sampling_phases(delays, sample_delay=SAMPLE_DELAY):
 
 def eye_centre(analysis):
     """Centre of the 1e-12 opening, or of the worst-case eye where the code has no opening."""
-    if analysis.opening_ui > 0:
-        return analysis.centre
-    return float(analysis.phases[int(np.argmax(analysis.eye))])
+    if analysis.is_open:
+        return analysis.centre_s
+    return float(analysis.phases[int(np.argmax(analysis.eye_v))])
 
 
 def tracking_errors(centres, delays):
@@ -135,15 +135,13 @@ def study(header, netlist, vdd, folder, jobs=2):
         common_mode[code] = pulse.common_mode
         noise_mv[code] = noise.output_v * 1e3
         slicer[code] = figures
-        heights = pda.prbs7_eye(pulse.time, pulse.volts, UI, pulse.time[(pulse.time > 0) & (pulse.time < 3 * UI)])
-        prbs_eye_mv[code] = float(np.max(heights)) * 1e3
         peak = float(pulse.time[int(np.argmax(pulse.volts))])
-        wander = pda.wander(pulse.time, pulse.volts, peak, UI)
-        wander_mv[code] = wander * 1e3
+        prbs_eye_mv[code] = pda.prbs7_eye(pulse.time, pulse.volts, UI, peak + np.linspace(-UI / 2, UI / 2, 101)).height * 1e3
+        wander_mv[code] = pda.wander(pulse.time, pulse.volts, peak, UI) * 1e3
         decided[code] = bool(figures.decided)
         analyses[code] = pda.analyse(pulse.time, pulse.volts, UI, noise_v=noise.output_v,
                                      offset_v=max(abs(figures.offset_v), SLICER_OFFSET_BOUND),
-                                     sensitivity_v=figures.sensitivity_v, wander_v=wander,
+                                     sensitivity_v=figures.sensitivity_v,
                                      rj_s=RANDOM_JITTER, target_ber=TARGET_BER)
 
     phases = sampling_phases(blocks.delays)
@@ -161,6 +159,11 @@ def study(header, netlist, vdd, folder, jobs=2):
     found.top_trims = (int(training["top_trim_even"]), int(training["top_trim_odd"]))
     found.trained_code = int(training["trained_code"])
     found.trained_trims = (int(training["trained_trim_even"]), int(training["trained_trim_odd"]))
+
+    trained = analyses[found.trained_code]
+    np.savez_compressed(folder / "bathtub.npz", phase_s=trained.phases, ber=trained.error_rate, ui=UI,
+                        sample_phase_s=[phases[found.trained_code][trim] for trim in found.trained_trims],
+                        code=found.trained_code, corner=corner, rj_s=RANDOM_JITTER)
     return found
 
 
