@@ -1,4 +1,4 @@
-KAIPRA front end, power and transimpedance from code 7 to code 0
+KAIPRA front end, power, transimpedance and bandwidth at every bandwidth code
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/kp_input_esd.spice
@@ -11,55 +11,183 @@ KAIPRA front end, power and transimpedance from code 7 to code 0
 .include ../cells/kp_frontend.spice
 
 .param vdd=1.8
+.param bit0=1 bit1=1 bit2=1 iavg=67u
 
-* slicers held in reset, on their own supply
+* supply and code bits, set for each code in the control block
+Vdd vdd 0 {vdd}
+Vbit0 code0 0 {bit0*vdd}
+Vbit1 code1 0 {bit1*vdd}
+Vbit2 code2 0 {bit2*vdd}
+
+* photodiode and pad
+Cpd pad 0 100f
+Ipd 0 pad dc {iavg} ac 1
+
+Xfe pad sig threshold code0 code1 code2 vdd 0 kp_frontend
+
+* both slicers, held in reset, on their own supply
 Vslicer vdd_slicer 0 {vdd}
 Vclk clk 0 0
+Xslicer_even threshold sig clk even_p even_n vdd_slicer 0 kp_slicer
+Xslicer_odd threshold sig clk odd_p odd_n vdd_slicer 0 kp_slicer
 
-* top code
-Vdd7 vdd7 0 {vdd}
-Vcode7 code7 0 {vdd}
-Cpd7 pad7 0 100f
-Ipd7 0 pad7 dc 67u ac 1
-Xfe7 pad7 sig7 threshold7 code7 code7 code7 vdd7 0 kp_frontend
-Xslicer_even7 threshold7 sig7 clk even7_p even7_n vdd_slicer 0 kp_slicer
-Xslicer_odd7 threshold7 sig7 clk odd7_p odd7_n vdd_slicer 0 kp_slicer
-
-* lowest code
-Vdd0 vdd0 0 {vdd}
-Vcode0 code0 0 0
-Cpd0 pad0 0 100f
-Ipd0 0 pad0 dc 67u ac 1
-Xfe0 pad0 sig0 threshold0 code0 code0 code0 vdd0 0 kp_frontend
-Xslicer_even0 threshold0 sig0 clk even0_p even0_n vdd_slicer 0 kp_slicer
-Xslicer_odd0 threshold0 sig0 clk odd0_p odd0_n vdd_slicer 0 kp_slicer
+* The offset loop also has a latched state, in which the sink takes more than the photocurrent plus
+* the TIA's array current and the TIA's virtual supply collapses. These guesses start every operating
+* point on the working branch.
+.nodeset v(threshold)=0.8 v(sig)=0.8 v(pad)=0.75 v(xfe.tia_out)=0.75 v(xfe.vdd_stage_tia)=1.3
++ v(xfe.xoffset.drive)=0.85 v(xfe.xoffset.trip)=0.8
 
 .control
 set num_threads=1
-op
-let power7 = -i(Vdd7) * v(vdd7)
-let power0 = -i(Vdd0) * v(vdd0)
-let power_ratio = power0 / power7
-let power7_mw = power7 * 1e3
-let power0_mw = power0 * 1e3
-echo "power7_mw = $&power7_mw"
-echo "power0_mw = $&power0_mw"
-echo "power_ratio = $&power_ratio"
-echo "sig7_dc = $&v(sig7)"
-echo "sig0_dc = $&v(sig0)"
-echo "vdd_stage0_post2 = $&v(xfe0.vdd_stage_post2)"
+set powers = ( )
+set zts = ( )
 
-ac dec 50 1e6 2e10
-let zt7 = db(v(sig7))
-let zt0 = db(v(sig0))
-meas ac zt7_db find zt7 at=1e8
-meas ac zt0_db find zt0 at=1e8
-let zt_change_db = abs(zt0_db - zt7_db)
-let zt0_3db = zt0_db - 3
-meas ac bw0 when zt0=zt0_3db fall=1 from=1e8
-let bw0_ghz = bw0 / 1e9
+* one operating point and one AC run for each code
+foreach k 0 1 2 3 4 5 6 7
+  let bit2 = floor($k / 4)
+  let bit1 = floor(($k - 4 * bit2) / 2)
+  let bit0 = $k - 4 * bit2 - 2 * bit1
+  alterparam bit0 = $&bit0
+  alterparam bit1 = $&bit1
+  alterparam bit2 = $&bit2
+  reset
+  op
+  let power = -1e3 * i(Vdd) * v(vdd)
+  let vcm = v(sig)
+  let vdd_stage_tia = v(xfe.vdd_stage_tia)
+  let vdd_stage_post1 = v(xfe.vdd_stage_post1)
+  let vdd_stage_post2 = v(xfe.vdd_stage_post2)
+  let trip_tia = v(pad)
+  let trip_post1 = v(xfe.mid1)
+  let trip_post2 = v(xfe.mid2)
+  echo "power_mw_code$k = $&power"
+  echo "vcm_code$k = $&vcm"
+  echo "vdd_stage_tia_code$k = $&vdd_stage_tia"
+  echo "vdd_stage_post1_code$k = $&vdd_stage_post1"
+  echo "vdd_stage_post2_code$k = $&vdd_stage_post2"
+  echo "trip_tia_code$k = $&trip_tia"
+  echo "trip_post1_code$k = $&trip_post1"
+  echo "trip_post2_code$k = $&trip_post2"
+  set powers = ( $powers "$&power" )
+
+  ac dec 50 1e6 2e10
+  let zt = db(v(sig))
+  let zt_tia = db(v(xfe.tia_out))
+  let gain_post1 = mag(v(xfe.post1_out)) / mag(v(xfe.tia_out))
+  let gain_post2 = mag(v(sig)) / mag(v(xfe.post1_out))
+  meas ac zt_db find zt at=1e8
+  meas ac zt_tia_db find zt_tia at=1e8
+  meas ac gain_post1_100m find gain_post1 at=1e8
+  meas ac gain_post2_100m find gain_post2 at=1e8
+  let level = zt_db - 3
+  meas ac bw when zt=level fall=1 from=1e8
+  meas ac zt_peak max zt from=1e8 to=2e10
+  let bw_ghz = bw / 1e9
+  let peaking_db = zt_peak - zt_db
+  echo "zt_db_code$k = $&zt_db"
+  echo "bw_ghz_code$k = $&bw_ghz"
+  echo "peaking_db_code$k = $&peaking_db"
+  echo "zt_tia_db_code$k = $&zt_tia_db"
+  echo "gain_post1_code$k = $&gain_post1_100m"
+  echo "gain_post2_code$k = $&gain_post2_100m"
+  set zts = ( $zts "$&zt_db" )
+end
+
+* A front end that draws nothing has no power profile, and would divide by zero below.
+let power_top = $powers[8]
+if power_top le 0
+  echo "Error: the top code draws $&power_top mW"
+  quit 1
+end
+
+* power rows
+let power_low = $powers[1]
+let power_ratio = power_low / power_top
+let power_step_max = -1
+let power_monotonic = 1
+let power_before = power_low
+foreach power $powers[2-8]
+  let power_step = ($power - power_before) / power_top
+  if power_step gt power_step_max
+    let power_step_max = power_step
+  end
+  if power_step le 0
+    let power_monotonic = 0
+  end
+  let power_before = $power
+end
+echo "power_ratio = $&power_ratio"
+echo "power_step_max = $&power_step_max"
+echo "power_monotonic = $&power_monotonic"
+
+* transimpedance rows
+let zt_low_code = $zts[1]
+let zt_top_code = $zts[8]
+let zt_change_db = abs(zt_low_code - zt_top_code)
+let zt_high = zt_low_code
+let zt_low = zt_low_code
+foreach zt $zts
+  if $zt gt zt_high
+    let zt_high = $zt
+  end
+  if $zt lt zt_low
+    let zt_low = $zt
+  end
+end
+let zt_spread_db = zt_high - zt_low
 echo "zt_change_db = $&zt_change_db"
-echo "bw0_ghz = $&bw0_ghz"
+echo "zt_spread_db = $&zt_spread_db"
+
+* Offset loop at the lowest and top codes against average photocurrent. The gap is sig's average
+* less the replica's trip point, and the sink must carry the photocurrent at both codes.
+alterparam bit0 = 0
+alterparam bit1 = 0
+alterparam bit2 = 0
+alterparam iavg = 40u
+reset
+op
+let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+echo "sink_ua_code0_i40 = $&sink_ua"
+echo "gap_mv_code0_i40 = $&gap_mv"
+alterparam iavg = 67u
+reset
+op
+let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+echo "sink_ua_code0_i67 = $&sink_ua"
+echo "gap_mv_code0_i67 = $&gap_mv"
+alterparam iavg = 120u
+reset
+op
+let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+echo "sink_ua_code0_i120 = $&sink_ua"
+echo "gap_mv_code0_i120 = $&gap_mv"
+alterparam bit0 = 1
+alterparam bit1 = 1
+alterparam bit2 = 1
+alterparam iavg = 40u
+reset
+op
+let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+echo "sink_ua_code7_i40 = $&sink_ua"
+echo "gap_mv_code7_i40 = $&gap_mv"
+alterparam iavg = 67u
+reset
+op
+let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+echo "sink_ua_code7_i67 = $&sink_ua"
+echo "gap_mv_code7_i67 = $&gap_mv"
+alterparam iavg = 120u
+reset
+op
+let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+echo "sink_ua_code7_i120 = $&sink_ua"
+echo "gap_mv_code7_i120 = $&gap_mv"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-KAIPRA front end, baseline wander and offset removal at the top code
+KAIPRA front end, baseline wander at the top code and offset removal at the top and lowest codes
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/kp_input_esd.spice
@@ -11,12 +11,12 @@ KAIPRA front end, baseline wander and offset removal at the top code
 
 .param vdd=1.8
 .param iavg=67u ipp=80u
-.param polarity=1 wander_run=1 vstart=0.8
+.param polarity=1 wander_run=1 vstart=0.8 code_level=1
 .param ione={iavg+polarity*ipp/2} izero={iavg-polarity*ipp/2}
 
-* supplies, code 7
+* supplies, code 7 unless the settling run asks for code 0
 Vdd vdd 0 {vdd}
-Vcode code 0 {vdd}
+Vcode code 0 {code_level*vdd}
 
 * photodiode and pad
 Cpd pad 0 100f
@@ -44,6 +44,12 @@ XLT2 0 threshold 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=
 * The filter start is set from the operating point in the control block. Holding the node at its own
 * operating-point value changes nothing, so the wander runs start there and only the settling run is offset.
 .ic v(threshold)={vstart}
+
+* The offset loop also has a latched state, in which the sink takes more than the photocurrent plus
+* the TIA's array current and the TIA's virtual supply collapses. These guesses start every operating
+* point on the working branch.
+.nodeset v(sig)=0.8 v(pad)=0.75 v(xfe.tia_out)=0.75 v(xfe.vdd_stage_tia)=1.3
++ v(xfe.xoffset.drive)=0.85 v(xfe.xoffset.trip)=0.8
 
 .save v(sig) v(threshold) v(pad) @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
 
@@ -87,7 +93,7 @@ echo "wander_ones_pct = $&ones_pct"
 echo "wander_zeros_pct = $&zeros_pct"
 echo "wander_pct = $&wander_pct"
 
-* settling from 0.1 V above the operating point
+* settling from 0.1 V above the operating point, at code 7
 let threshold_start = $threshold_op + 0.1
 set threshold_start = "$&threshold_start"
 alterparam polarity = 1
@@ -100,9 +106,34 @@ tran 20p 6u 0 100p
 let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran sink_avg avg sink_current from=5.8u to=6u
 meas tran threshold_end avg v(threshold) from=5.8u to=6u
-let residual_pct = 100 * abs(67e-6 - sink_avg) / 67e-6
+let residual_code7_pct = 100 * abs(67e-6 - sink_avg) / 67e-6
 let threshold_shift_mv = 1e3 * (threshold_end - $threshold_op)
+set residual_code7_pct = "$&residual_code7_pct"
 echo "threshold_shift_mv = $&threshold_shift_mv"
+echo "residual_code7_pct = $&residual_code7_pct"
+
+* the same at code 0, from its own operating point
+alterparam code_level = 0
+alterparam wander_run = 1
+reset
+op
+let threshold_op_code0 = v(threshold)
+set threshold_op_code0 = "$&threshold_op_code0"
+let threshold_start = $threshold_op_code0 + 0.1
+set threshold_start = "$&threshold_start"
+alterparam wander_run = 0
+alterparam vstart = $threshold_start
+reset
+tran 20p 6u 0 100p
+let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran sink_avg_code0 avg sink_current from=5.8u to=6u
+let residual_code0_pct = 100 * abs(67e-6 - sink_avg_code0) / 67e-6
+echo "residual_code0_pct = $&residual_code0_pct"
+
+let residual_pct = $residual_code7_pct
+if residual_code0_pct gt residual_pct
+  let residual_pct = residual_code0_pct
+end
 echo "residual_pct = $&residual_pct"
 .endc
 

@@ -121,34 +121,100 @@ def test_frontend_ac_without_a_3db_point_gives_no_bandwidth(tmp_path):
 
 # code_span
 
-def code_span_answer(zt_code0, zt_code7, current_code0, current_code7):
-    return current_code0 / current_code7, abs(20 * math.log10(zt_code0 / zt_code7))
+CODED = "coded_frontend.spice"
 
 
-@pytest.mark.parametrize("zt_code0, current_code0", [(8e3, 0.25e-3), (2e3, 4e-3)])
-def test_code_span_reads_power_ratio_and_zt_change(tmp_path, zt_code0, current_code0):
-    params = {"frontend_zt_code0": zt_code0, "frontend_zt_code7": 4e3,
-              "frontend_current_code0": current_code0, "frontend_current_code7": 2e-3}
-    run = run_bench(tmp_path, "code_span.sp", "first_order_frontend.spice", params)
-    assert_clean(run, "power_ratio", "zt_change_db", "power7_mw", "power0_mw", "bw0_ghz")
+def coded_params(zts, currents, **extra):
+    params = {f"coded_zt{code}": zt for code, zt in enumerate(zts)}
+    params.update({f"coded_current{code}": current for code, current in enumerate(currents)})
+    params.update(extra)
+    return params
 
-    ratio, change = code_span_answer(zt_code0, 4e3, current_code0, 2e-3)
+
+def power_rows(currents, vdd=1.8):
+    powers = [vdd * current * 1e3 for current in currents]
+    steps = [(after - before) / powers[7] for before, after in zip(powers, powers[1:])]
+    return powers, powers[0] / powers[7], max(steps), int(all(step > 0 for step in steps))
+
+
+GRADED_ZTS = [4e3, 4.4e3, 4.2e3, 3.9e3, 4.1e3, 4.3e3, 3.8e3, 4e3]
+GRADED_CURRENTS = [0.3e-3, 0.45e-3, 0.55e-3, 0.7e-3, 0.75e-3, 0.8e-3, 0.9e-3, 1e-3]
+
+
+def test_code_span_reads_every_code(tmp_path):
+    run = run_bench(tmp_path, "code_span.sp", CODED, coded_params(GRADED_ZTS, GRADED_CURRENTS))
+    assert_clean(run, "power_ratio", "power_step_max", "power_monotonic", "zt_change_db", "zt_spread_db")
+
+    powers, ratio, step, monotonic = power_rows(GRADED_CURRENTS)
+    response = [one_pole_zt_db(zt, 2e9, 1e8) for zt in GRADED_ZTS]
+    for code in range(8):
+        assert run.figures[f"power_mw_code{code}"] == pytest.approx(powers[code], rel=1e-3)
+        assert run.figures[f"zt_db_code{code}"] == pytest.approx(response[code], abs=0.02)
+        assert run.figures[f"zt_tia_db_code{code}"] == pytest.approx(20 * math.log10(GRADED_ZTS[code] / 4), abs=0.01)
+        assert run.figures[f"gain_post1_code{code}"] == pytest.approx(2, rel=1e-3)
+        assert run.figures[f"gain_post2_code{code}"] == pytest.approx(2 / math.sqrt(1 + (1e8 / 2e9) ** 2), rel=1e-3)
+        assert run.figures[f"bw_ghz_code{code}"] == pytest.approx(one_pole_bw(2e9) / 1e9, rel=0.01)
+        assert abs(run.figures[f"peaking_db_code{code}"]) < 0.01
+        assert run.figures[f"vcm_code{code}"] == pytest.approx(0.9 - GRADED_ZTS[code] * 67e-6, abs=1e-3)
+        assert run.figures[f"vdd_stage_tia_code{code}"] == pytest.approx(0.9, abs=1e-3)
     assert run.figures["power_ratio"] == pytest.approx(ratio, rel=1e-3)
-    assert run.figures["zt_change_db"] == pytest.approx(change, abs=0.01)
-    assert run.figures["power7_mw"] == pytest.approx(1.8 * 2e-3 * 1e3, rel=1e-3)
-    assert run.figures["power0_mw"] == pytest.approx(1.8 * current_code0 * 1e3, rel=1e-3)
-    assert run.figures["bw0_ghz"] == pytest.approx(one_pole_bw(2e9) / 1e9, rel=0.01)
+    assert run.figures["power_step_max"] == pytest.approx(step, rel=1e-3)
+    assert run.figures["power_monotonic"] == monotonic == 1
+    assert run.figures["zt_change_db"] == pytest.approx(0, abs=0.01)
+    assert run.figures["zt_spread_db"] == pytest.approx(20 * math.log10(4.4 / 3.8), abs=0.01)
+
+
+def test_code_span_reads_the_offset_loop(tmp_path):
+    run = run_bench(tmp_path, "code_span.sp", CODED, coded_params([4e3] * 8, [1e-3] * 8, coded_sink_overdrive=0.3))
+    assert_clean(run)
+    for code in (0, 7):
+        for current in (40, 67, 120):
+            assert run.figures[f"sink_ua_code{code}_i{current}"] == pytest.approx(0.5 * 1e-3 * 0.3 ** 2 * 1e6, rel=1e-3)
+            gap = 0.9 - 4e3 * current * 1e-6 - 0.88
+            assert run.figures[f"gap_mv_code{code}_i{current}"] == pytest.approx(gap * 1e3, abs=0.1)
+
+
+@pytest.mark.parametrize("highest, lowest", [(1, 6), (6, 1)])
+def test_code_span_spread_takes_highest_less_lowest(tmp_path, highest, lowest):
+    zts = [4e3] * 8
+    zts[highest], zts[lowest] = 5e3, 3e3
+    run = run_bench(tmp_path, "code_span.sp", CODED, coded_params(zts, GRADED_CURRENTS))
+    assert_clean(run, "zt_spread_db", "zt_change_db")
+    assert run.figures["zt_spread_db"] == pytest.approx(20 * math.log10(5 / 3), abs=0.01)
+    assert run.figures["zt_change_db"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("big_step", [1, 6])
+def test_code_span_power_step_takes_the_largest(tmp_path, big_step):
+    currents = [0.2e-3 + 0.1e-3 * code for code in range(8)]
+    for code in range(big_step, 8):
+        currents[code] += 0.15e-3
+    run = run_bench(tmp_path, "code_span.sp", CODED, coded_params([4e3] * 8, currents))
+    assert_clean(run, "power_step_max", "power_monotonic", "power_ratio")
+    powers, ratio, step, monotonic = power_rows(currents)
+    assert run.figures["power_step_max"] == pytest.approx(step, rel=1e-3)
+    assert run.figures["power_step_max"] == pytest.approx(0.25 / 1.05, rel=1e-3)
+    assert run.figures["power_ratio"] == pytest.approx(ratio, rel=1e-3)
+    assert run.figures["power_monotonic"] == 1
+
+
+@pytest.mark.parametrize("dip", [2, 7])
+def test_code_span_power_dip_is_not_monotonic(tmp_path, dip):
+    currents = list(GRADED_CURRENTS)
+    currents[dip] = currents[dip - 1] - 0.01e-3
+    run = run_bench(tmp_path, "code_span.sp", CODED, coded_params([4e3] * 8, currents))
+    assert_clean(run, "power_monotonic")
+    assert run.figures["power_monotonic"] == 0
 
 
 def test_code_span_without_supply_draw_gives_no_ratio(tmp_path):
-    run = run_bench(tmp_path, "code_span.sp", "first_order_frontend.spice",
-                    {"frontend_current_code0": 0, "frontend_current_code7": 0})
+    run = run_bench(tmp_path, "code_span.sp", CODED, coded_params([4e3] * 8, [0] * 8))
     assert_no_figure(run, "power_ratio")
 
 
 def test_code_span_without_a_3db_point_gives_no_bandwidth(tmp_path):
-    run = run_bench(tmp_path, "code_span.sp", "first_order_frontend.spice", {"frontend_pole": "1t"})
-    assert_no_figure(run, "bw0_ghz")
+    run = run_bench(tmp_path, "code_span.sp", CODED, coded_params([4e3] * 8, [1e-3] * 8, coded_pole="1t"))
+    assert_no_figure(run, "bw_ghz_code0")
 
 
 # wander
@@ -228,16 +294,33 @@ def test_wander_picks_the_worse_run(tmp_path, above, below):
 
 @pytest.mark.parametrize("overdrive", [0.35, 0.38])
 def test_wander_reads_sink_residual_and_filter_settling(tmp_path, overdrive):
-    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice", {"offset_sink_overdrive": overdrive})
-    assert_clean(run, "residual_pct", "threshold_shift_mv")
+    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
+                    {"offset_sink_overdrive": overdrive, "offset_sink_overdrive_code0": overdrive})
+    assert_clean(run, "residual_pct", "residual_code7_pct", "residual_code0_pct", "threshold_shift_mv")
 
     sink = 0.5 * 100e-6 * 10 * overdrive ** 2
-    assert run.figures["residual_pct"] == pytest.approx(100 * abs(67e-6 - sink) / 67e-6, abs=0.01)
+    residual = 100 * abs(67e-6 - sink) / 67e-6
+    assert run.figures["residual_code7_pct"] == pytest.approx(residual, abs=0.01)
+    assert run.figures["residual_code0_pct"] == pytest.approx(residual, abs=0.01)
+    assert run.figures["residual_pct"] == pytest.approx(residual, abs=0.01)
 
     # filter of 1 us released 0.1 V above its operating point, averaged from 5.8 us to 6 us
     tau = 1e-6
     shift = 0.1 * tau / 0.2e-6 * (math.exp(-5.8e-6 / tau) - math.exp(-6e-6 / tau))
     assert run.figures["threshold_shift_mv"] == pytest.approx(shift * 1e3, rel=0.02)
+
+
+@pytest.mark.parametrize("code7, code0", [(0.33, 0.36), (0.36, 0.33)])
+def test_wander_residual_takes_the_worse_code(tmp_path, code7, code0):
+    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
+                    {"offset_sink_overdrive": code7, "offset_sink_overdrive_code0": code0})
+    assert_clean(run, "residual_pct", "residual_code7_pct", "residual_code0_pct")
+
+    residual = {name: 100 * abs(67e-6 - 0.5 * 100e-6 * 10 * overdrive ** 2) / 67e-6
+                for name, overdrive in (("code7", code7), ("code0", code0))}
+    assert run.figures["residual_code7_pct"] == pytest.approx(residual["code7"], abs=0.01)
+    assert run.figures["residual_code0_pct"] == pytest.approx(residual["code0"], abs=0.01)
+    assert run.figures["residual_pct"] == pytest.approx(max(residual.values()), abs=0.01)
 
 
 def test_wander_without_swing_gives_no_figure(tmp_path):
@@ -274,3 +357,35 @@ def test_frontend_noise_without_gain_fails(tmp_path):
     run = run_bench(tmp_path, "frontend_noise.sp", tmp_path / "deaf_frontend.spice")
     assert_no_figure(run, "noise_ua")
 
+
+
+# bank_resistance
+
+def ideal_bank_resistance(code, top=1e3, base=4e3, legs=(40e3, 20e3, 10e3), switch=1e3):
+    conductance = 1 / base + sum(1 / (leg + switch) for bit, leg in enumerate(legs) if code >> bit & 1)
+    return top + 1 / conductance
+
+
+def test_bank_resistance_reads_every_code(tmp_path):
+    run = run_bench(tmp_path, "bank_resistance.sp", "ideal_bank.spice")
+    assert_clean(run)
+    for code in range(8):
+        for side in ("low", "mid", "high"):
+            for bank in ("tia", "post"):
+                assert run.figures[f"r_{bank}_{side}_code{code}"] == pytest.approx(ideal_bank_resistance(code), rel=1e-3)
+    for leg, resistance in enumerate((40e3, 20e3, 10e3)):
+        assert run.figures[f"switch_pct_tia_leg{leg}_mid"] == pytest.approx(100 * 1e3 / (resistance + 1e3), rel=1e-3)
+
+
+def test_bank_resistance_doubled_switch_doubles_its_share(tmp_path):
+    run = run_bench(tmp_path, "bank_resistance.sp", "ideal_bank.spice", {"bank_switch": "2k"})
+    assert_clean(run)
+    assert run.figures["switch_pct_post_leg2_high"] == pytest.approx(100 * 2e3 / 12e3, rel=1e-3)
+    assert run.figures["r_post_mid_code7"] == pytest.approx(ideal_bank_resistance(7, switch=2e3), rel=1e-3)
+
+
+def test_bank_resistance_open_bank_gives_no_figure(tmp_path):
+    standin = (CASES / "ideal_bank.spice").read_text().replace("Rtop a node {bank_top}", "Rtop a node 1e15")
+    (tmp_path / "open_bank.spice").write_text(standin)
+    run = run_bench(tmp_path, "bank_resistance.sp", tmp_path / "open_bank.spice")
+    assert_no_figure(run, "r_tia_mid_code0")
