@@ -361,8 +361,12 @@ def test_frontend_noise_without_gain_fails(tmp_path):
 
 # bank_resistance
 
-def ideal_bank_resistance(code, top=1e3, base=4e3, legs=(40e3, 20e3, 10e3), switch=1e3):
-    conductance = 1 / base + sum(1 / (leg + switch) for bit, leg in enumerate(legs) if code >> bit & 1)
+BANK_LEGS = (70e3, 60e3, 50e3, 40e3, 30e3, 20e3, 10e3)
+
+
+def ideal_bank_resistance(code, top=1e3, base=4e3, legs=BANK_LEGS, switch=1e3):
+    # leg k is in at code k and above
+    conductance = 1 / base + sum(1 / (leg + switch) for number, leg in enumerate(legs, 1) if code >= number)
     return top + 1 / conductance
 
 
@@ -373,15 +377,52 @@ def test_bank_resistance_reads_every_code(tmp_path):
         for side in ("low", "mid", "high"):
             for bank in ("tia", "post"):
                 assert run.figures[f"r_{bank}_{side}_code{code}"] == pytest.approx(ideal_bank_resistance(code), rel=1e-3)
-    for leg, resistance in enumerate((40e3, 20e3, 10e3)):
-        assert run.figures[f"switch_pct_tia_leg{leg}_mid"] == pytest.approx(100 * 1e3 / (resistance + 1e3), rel=1e-3)
+    for leg, resistance in enumerate(BANK_LEGS, 1):
+        for side in ("low", "mid", "high"):
+            for bank in ("tia", "post"):
+                share = run.figures[f"switch_pct_{bank}_{side}_leg{leg}"]
+                assert share == pytest.approx(100 * 1e3 / (resistance + 1e3), rel=1e-3)
 
 
 def test_bank_resistance_doubled_switch_doubles_its_share(tmp_path):
     run = run_bench(tmp_path, "bank_resistance.sp", "ideal_bank.spice", {"bank_switch": "2k"})
     assert_clean(run)
-    assert run.figures["switch_pct_post_leg2_high"] == pytest.approx(100 * 2e3 / 12e3, rel=1e-3)
+    assert run.figures["switch_pct_post_high_leg7"] == pytest.approx(100 * 2e3 / 12e3, rel=1e-3)
+    assert run.figures["switch_pct_tia_low_leg1"] == pytest.approx(100 * 2e3 / 72e3, rel=1e-3)
     assert run.figures["r_post_mid_code7"] == pytest.approx(ideal_bank_resistance(7, switch=2e3), rel=1e-3)
+
+
+def test_bank_resistance_checks_each_end_of_the_bias_range(tmp_path):
+    # A switch whose resistance follows its stage-side voltage shows where each bank is checked.
+    standin = (CASES / "ideal_bank.spice").read_text().replace("? {bank_switch} :", "? {bank_switch}*v(b,vss) :")
+    (tmp_path / "biased_bank.spice").write_text(standin)
+    run = run_bench(tmp_path, "bank_resistance.sp", tmp_path / "biased_bank.spice")
+    assert_clean(run)
+    for bank, swing in (("tia", 0.08), ("post", 0.15)):
+        for side, bias in (("low", 0.70 - swing), ("mid", 0.775), ("high", 0.85 + swing)):
+            switch = 1e3 * bias
+            assert run.figures[f"switch_pct_{bank}_{side}_leg7"] == pytest.approx(100 * switch / (10e3 + switch), rel=1e-3)
+    assert run.figures["switch_pct_post_high_leg7"] > run.figures["switch_pct_tia_high_leg7"]
+
+
+@pytest.mark.parametrize("code", [1, 6])
+def test_bank_resistance_tells_each_code_apart(tmp_path, code):
+    # A leg dropped from one code must show at that code and no other.
+    standin = (CASES / "ideal_bank.spice").read_text()
+    threshold = f"v(code,vss) > {code - 0.5}"
+    assert threshold in standin
+    standin = standin.replace(threshold, f"v(code,vss) > {code + 0.5}")
+    (tmp_path / "late_bank.spice").write_text(standin)
+    run = run_bench(tmp_path, "bank_resistance.sp", tmp_path / "late_bank.spice")
+    assert_clean(run)
+    for other in range(8):
+        expected = ideal_bank_resistance(other)
+        if other == code:
+            legs = list(BANK_LEGS)
+            legs[code - 1] = 1e15
+            expected = ideal_bank_resistance(other, legs=legs)
+            assert expected > ideal_bank_resistance(other) * 1.01
+        assert run.figures[f"r_tia_mid_code{other}"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_bank_resistance_open_bank_gives_no_figure(tmp_path):
