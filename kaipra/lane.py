@@ -26,9 +26,11 @@ EDGE = 40e-12
 # is highest (within 20 ps); the same value serves every corner and code.
 SAMPLE_DELAY = 525e-12
 
-# The demultiplexers capture each latch output about halfway through the 1 ns it is held, which is
-# the slicer's clock-to-q (up to 0.47 ns at slow_cold) and the trim delay after the bench clock edge.
-DEMUX_DELAY = 1.2e-9
+# The demultiplexers capture each latch output within the 1 ns it is held. The latch output changes a trim delay
+# (0.24 ns at fast and the top code to 0.79 ns at slow_cold and code 0) plus the slicer's clock-to-q (0.2 ns to
+# 0.35 ns) after the bench clock edge, so 1.3 ns sits inside every code's and corner's hold window.
+DEMUX_DELAY = 1.3e-9
+CLOCK_PERIOD = 1e-9
 
 FIRST_WORD_AFTER = DATA_START + 12e-9
 TOP_CODE = 7
@@ -144,15 +146,17 @@ def received_bits(waves, vdd):
 
 
 def trim_delays(waves, vdd):
-    """Median delay from each bench clock edge to the trimmed clock at the slicer, even and odd banks."""
+    """Median delay from each bench clock edge to the trimmed clock at the slicer, even and odd banks.
+
+    The delay is taken modulo the 1 ns clock period, because at low codes and slow corners it passes half a period.
+    """
     delays = []
     for name, offset in (("v(xslice.clk_even)", 0.0), ("v(xslice.clk_odd)", UI)):
         edges = np.array(rising_edges(waves["time"], waves[name], vdd / 2))
-        bench = DATA_START + SAMPLE_DELAY + offset + np.round((edges - DATA_START - SAMPLE_DELAY - offset) / 1e-9) * 1e-9
         late = edges > DATA_START + 4e-9
         if late.sum() < 8:
             raise RuntimeError(f"the trimmed clock {name} has too few edges")
-        delays.append(float(np.median((edges - bench)[late])))
+        delays.append(float(np.median(np.mod(edges[late] - DATA_START - SAMPLE_DELAY - offset, CLOCK_PERIOD))))
     return delays
 
 

@@ -88,10 +88,11 @@ def ber_table(analyses, phases, corner, generator):
             rates = [CLOSED_BER] * TRIMS
             opening = 0.0
         else:
-            rates = [min(CLOSED_BER, float(analysis.ber(phase))) for phase in phases[code]]
+            rates = [float(analysis.ber(phase)) for phase in phases[code]]
             opening = float(analysis.opening_ui)
         if not all(np.isfinite(rate) and 0 <= rate <= 1 for rate in rates):
             raise ValueError(f"the model gave a bit error rate outside 0 to 1 at code {code}")
+        rates = [min(CLOSED_BER, rate) for rate in rates]
         codes[str(code)] = {"ber_even": rates, "ber_odd": list(rates), "opening_ui": opening}
     return {"corner": corner, "generator": generator, "codes": codes}
 
@@ -138,11 +139,12 @@ def study(header, netlist, vdd, folder, jobs=2):
         peak = float(pulse.time[int(np.argmax(pulse.volts))])
         prbs_eye_mv[code] = pda.prbs7_eye(pulse.time, pulse.volts, UI, peak + np.linspace(-UI / 2, UI / 2, 101)).height * 1e3
         wander_mv[code] = pda.wander(pulse.time, pulse.volts, peak, UI) * 1e3
+        # A code whose slicer makes no decision still gets its eye, for the tracking figure, but no opening.
         decided[code] = bool(figures.decided)
-        analyses[code] = pda.analyse(pulse.time, pulse.volts, UI, noise_v=noise.output_v,
-                                     offset_v=max(abs(figures.offset_v), SLICER_OFFSET_BOUND),
-                                     sensitivity_v=figures.sensitivity_v,
-                                     rj_s=RANDOM_JITTER, target_ber=TARGET_BER)
+        offset = max(abs(figures.offset_v), SLICER_OFFSET_BOUND) if decided[code] else SLICER_OFFSET_BOUND
+        sensitivity = figures.sensitivity_v if decided[code] else 0.0
+        analyses[code] = pda.analyse(pulse.time, pulse.volts, UI, noise_v=noise.output_v, offset_v=offset,
+                                     sensitivity_v=sensitivity, rj_s=RANDOM_JITTER, target_ber=TARGET_BER)
 
     phases = sampling_phases(blocks.delays)
     centres = {code: eye_centre(analyses[code]) for code in CODES}

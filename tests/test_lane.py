@@ -56,6 +56,17 @@ def test_trim_delays_per_bank_and_unequal():
     assert (even, odd) == (pytest.approx(180e-12, abs=3e-12), pytest.approx(330e-12, abs=3e-12))
 
 
+def test_trim_delays_past_half_a_period():
+    time = np.arange(0, 30e-9, 2e-12)
+    start = lane.DATA_START + lane.SAMPLE_DELAY
+    waves = {"time": time,
+             "v(xslice.clk_even)": _square(time, 1e-9, start + 720e-12 - 1e-9),
+             "v(xslice.clk_odd)": _square(time, 1e-9, start + lane.UI + 260e-12 - 1e-9)}
+    even, odd = lane.trim_delays(waves, VDD)
+    assert even == pytest.approx(720e-12, abs=3e-12)
+    assert odd == pytest.approx(260e-12, abs=3e-12)
+
+
 def test_trim_delays_need_a_running_clock():
     time = np.arange(0, 30e-9, 2e-12)
     waves = {"time": time, "v(xslice.clk_even)": np.zeros_like(time), "v(xslice.clk_odd)": np.zeros_like(time)}
