@@ -45,12 +45,6 @@ XLT2 0 threshold 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=
 * operating-point value changes nothing, so the wander runs start there and only the settling run is offset.
 .ic v(threshold)={vstart}
 
-* The offset loop also has a latched state, in which the sink takes more than the photocurrent plus
-* the TIA's array current and the TIA's virtual supply collapses. These guesses start every operating
-* point on the working branch.
-.nodeset v(sig)=0.8 v(pad)=0.75 v(xfe.tia_out)=0.75 v(xfe.vdd_stage_tia)=1.3
-+ v(xfe.xoffset.drive)=0.85 v(xfe.xoffset.trip)=0.8
-
 .save v(sig) v(threshold) v(pad) @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control

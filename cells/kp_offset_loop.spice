@@ -13,29 +13,43 @@ XCF threshold vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=100
 XMRN trip trip vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 mult=1
 * same 4.5:1 as every stage
 XMRP trip trip vdd_stage vdd_stage sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.075 nf=1 ad=1.762 as=1.762 pd=12.73 ps=12.73 mult=1
+* The chain's compression lifts sig's average above its zero-current level, by up to 33 mV at code 0
+* and up to 16 mV at code 7. About 9 uA into the replica lifts its trip by 22 mV at code 0 and 10 mV at
+* code 7 at tt, because the replica's own gm follows the code, and so centres the residual.
+XMI trip pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * tail bias
-* about 10 uA from vdd
-XRB vdd nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
-* long channel for a steady mirror
-XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-* Twice the reference for a 20 uA tail. One finger, because this bin at nf=2 fails the BSIM model check.
-XMT tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+* about 9 uA
+XRB pbias vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
+XMB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* twice the reference
+XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 
-* comparator pair
-* near weak inversion, gm/ID about 20 at 9 uA each
-XM1 drive threshold tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-XM2 spill trip tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 mult=1
-* about 1 V at half the tail, so the pair balances near 75 uA of sink at tt
-XRL1 vdd drive vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
-XRL2 vdd spill vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
-* Keeps bias, pair and resistor noise out of the sink above 2 MHz. Its 75 ns pole also holds the sink nearly still
-* through a 32-bit run, which is most of why the wander stays small. More capacitance costs phase margin at ff.
-XCG drive vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=20
+* comparator
+* PMOS pair into an NMOS mirror, so at balance the sink's gate sits at the mirror diode's gate and the
+* sink carries eight times half the tail over corners. XRSH sets the gain between the two halves.
+XMA drive threshold tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+XMBB mirror trip tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+XMC mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMD drive mirror vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* about 150 kOhm, loop gain 8 to 20
+XRSH drive mirror vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+* An 80 ns pole that keeps pair and mirror noise out of the sink. More capacitance costs phase margin at ff.
+XCG drive vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=15
+
+* start-up guard
+* When the sink takes more than the photocurrent plus the TIA's array current, the TIA's virtual supply
+* collapses, sig falls and the loop would hold the sink on. The TIA input then sits some tenths of a volt
+* below the trip point, and XMG empties the tail into tia_in, which turns the sink off. XMX puts XMG's gate one
+* threshold above the trip point, so in normal operation XMG passes only XMX's 0.2 uA.
+XMXB gate_guard pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMX gate_guard gate_guard trip vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+* minimum size, under 1 fF on the TIA input
+XMG tail gate_guard tia_in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * sink
-* short and narrow for about 1 fF of drain at the pad, still 160 uA at slow within the drive range
-XMS tia_in drive vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1
+* eight copies of the mirror unit, about 70 uA at the working point at tt and about 2 fF at the pad
+XMS tia_in drive vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 
 * wire estimate
 Cw_threshold threshold vss 10f
@@ -44,12 +58,14 @@ Cw_tia_in tia_in vss 2f
 * wire estimate
 Cw_trip trip vss 1f
 * wire estimate
-Cw_nbias nbias vss 1f
+Cw_pbias pbias vss 1f
 * wire estimate
 Cw_tail tail vss 1f
 * wire estimate
 Cw_drive drive vss 2f
 * wire estimate
-Cw_spill spill vss 1f
+Cw_mirror mirror vss 1f
+* wire estimate
+Cw_gate_guard gate_guard vss 1f
 
 .ends kp_offset_loop

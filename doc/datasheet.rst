@@ -4,8 +4,10 @@ KAIPRA receive slice datasheet
 KAIPRA is the 2 Gb/s NRZ receive slice of an active optical cable, for SKY130 at 1.8 V (1.71 V to 1.89 V) from
 -40 °C to 105 °C. Photodiode current enters one pad. An inverter front end amplifies it to a single-ended voltage
 at the slicer input, and two half-rate slicers with their latches and 1:4 demultiplexers hand eight bits every
-4 ns to the logic, which forms a 32-bit word at 62.5 MHz. This release holds the transistor blocks of the whole data
-path as schematics. The logic, the layout and training are not built yet (``signoff/pending`` lists them).
+4 ns to the logic, which forms a 32-bit word at 62.5 MHz. The logic also trains the slice: it finds each bank's
+phase trim and then the lowest-power bandwidth code that keeps the eye open. The analog blocks are schematics in
+this release. The drawn front end and the logic's place and route are not built yet (``signoff/pending`` lists
+them).
 
 Front end
 ---------
@@ -14,12 +16,23 @@ The front end is a variable-bandwidth, power-scalable inverter chain after the t
 Power-Scalable Optical Receiver Front-End" (P. P. Dash, Concordia University, 2013), sections 3.5 (TIA design),
 3.7 (post-amplifier design), 3.8 (offset compensation) and 3.9 (PMOS array and resistive bank). A self-biased lvt inverter TIA drives two
 inverter Cherry-Hooper post-amplifiers. Each of the three gain stages runs from its own virtual supply, fed by a
-``kp_current_array`` (an always-on PMOS and three binary-weighted PMOS) and has its own ``kp_feedback_bank``
-(res_high_po segments switched by lvt transmission gates). One 3-bit code, ``bw_code``, drives every array and
-every bank. At code 7 every header is on and every bank is at its lowest resistance, which gives the widest
-bandwidth. At code 0 only the always-on headers conduct, the virtual supplies drop, and the banks raise their
-resistance so that the transimpedance stays within 2 dB while the power falls to about a quarter (0.23 at tt in
-the CI run whose figures the README gives, on the schematic).
+``kp_current_array`` and has its own ``kp_feedback_bank``. One 3-bit code, ``bw_code``, drives every array and
+every bank, and code 7 is the top code (widest bandwidth, most power).
+
+The array is reference-biased. A res_high_po resistor sets about 21 uA in a diode-connected lvt PMOS, and the legs
+mirror it: an always-on leg of three weights and legs of two, four and eight weights switched between the bias and
+vdd by the code bits. Each weight is 1.2 um of lvt PMOS for every unit inverter of the stage, so the TIA (seven
+units), the first post-amplifier (six) and the second post-amplifier with the offset loop's replica (seven) run
+every unit at the same current and trip at the same point at every code. The power then rises by one weight a
+code step, from 3/17 of the top-code current at code 0.
+
+The bank holds each stage's gain as the current changes. It decodes ``bw_code`` to a thermometer, so that leg k of
+seven res_high_po legs is switched in at codes k and above, in parallel with an always-in base leg. Every code
+therefore has its own resistance. The post-amplifier banks follow 1/gm of their transconductor (about 4.6 kOhm at
+code 0 to 2.2 kOhm at code 7), while the TIA's bank rises only as much as its A/(1+A) falls, about 10%. Legs 1 to
+4 carry a small MIM across their resistor to hold the peaking down at the upper codes. The switches are lvt
+transmission gates with their bodies tied to their sources, each at most 10% of its leg over the signal swing at
+every corner (``bank_resistance``).
 
 Every inverter of the chain, and the offset loop's replica, is a whole number of copies of one unit inverter
 (lvt NMOS 1.35 um at L 0.15 um, lvt PMOS 6.075 um at L 0.35 um): seven in the TIA, one in each post-amplifier's
@@ -106,13 +119,135 @@ After each retime edge the eight outputs hold consecutive bit times in the order
 ``data_even1``, ``data_odd1``, ``data_even2``, ``data_odd2``, ``data_even3``, ``data_odd3``. The logic must sample
 them on the even bank's phase 2, which is 2 ns after the retime edge.
 
+Logic
+-----
+
+``kp_logic`` (``rtl/``, SystemVerilog) runs on one 250 MHz clock, the even bank's phase 2, with an asynchronous
+active-low reset that is released on the second clock edge. It registers both banks, forms the word, checks the
+data with three PRBS7 checkers and trains the slice. The codes it drives go straight to the arrays, banks and
+clock trims.
+
+.. list-table:: ``kp_logic`` ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - use
+   * - clk, rst_n
+     - in
+     - 1
+     - 250 MHz clock, asynchronous active-low reset
+   * - data_even, data_odd
+     - in
+     - 4 each
+     - demultiplexer outputs, sampled on every clock edge
+   * - reg_address, reg_write_data, reg_write, reg_read
+     - in
+     - 4, 16, 1, 1
+     - register bus
+   * - reg_read_data
+     - out
+     - 16
+     - read data, valid after the edge that samples ``reg_read``
+   * - word, word_valid
+     - out
+     - 32, 1
+     - received word, earliest bit in ``word[0]``, held four cycles with ``word_valid`` high for one
+   * - bw_code, trim_even, trim_odd
+     - out
+     - 3, 4, 4
+     - to the arrays and banks, and to each bank's clock trim
+
+In the word, bit 8k + 2j is ``data_even[j]`` of the k-th cycle and bit 8k + 2j + 1 is ``data_odd[j]``. Decimating
+PRBS7 by two gives PRBS7 again, so the even and odd checkers each check their own bank, and the word checker checks
+the interleaved stream, which catches a bank that arrives a cycle late. Each checker seeds itself from the received
+bits after a reseed.
+
+.. list-table:: Register map (16-bit registers; unused bits and addresses 0xD to 0xF read 0)
+   :header-rows: 1
+
+   * - address
+     - register
+     - field
+     - bits
+     - reset
+   * - 0x0
+     - CONTROL
+     - start (writing 1 starts training when idle), override (codes from CODES), checker enable (writing 1 also
+       reseeds the checkers)
+     - 0, 1, 2
+     - 0
+   * - 0x1
+     - STATUS (read only)
+     - busy, done, fail; fail cause (1 no PRBS lock, 2 no error-free trim at the top code, 3 time-out); cycle-count
+       overflow (sticky until the next start); sequencer state
+     - 0, 1, 2; 4:3; 5; 11:8
+     - 0
+   * - 0x2
+     - CODES
+     - bw_code, trim_even, trim_odd (written for override, read back as the codes in use)
+     - 2:0, 7:4, 11:8
+     - 7, 8, 8
+   * - 0x3
+     - TOP_TRIMS (read only)
+     - trim_even, trim_odd found at the top code
+     - 7:4, 11:8
+     - 8, 8
+   * - 0x4
+     - DWELL
+     - log2 of the bits per bank at each trim code (at most 11 keeps training within 1,000,000 UI)
+     - 3:0
+     - 10
+   * - 0x5
+     - SETTLE
+     - cycles waited after start and after every bandwidth-code change
+     - 15:0
+     - 1024
+   * - 0x6
+     - GUARD
+     - codes added above the lowest passing code
+     - 2:0
+     - 2
+   * - 0x7
+     - TIMEOUT
+     - cycles allowed in one step, in units of 16 cycles
+     - 15:0
+     - 4096 (65,536 cycles)
+   * - 0x8 to 0xA
+     - ERRORS_EVEN, ERRORS_ODD, ERRORS_WORD
+     - saturating error counts while the checker enable is set (a write clears)
+     - 15:0
+     - 0
+   * - 0xB, 0xC
+     - TRAIN_CYCLES_LOW, TRAIN_CYCLES_HIGH
+     - cycles spent by the last training
+     - 15:0 each
+     - 0
+
+Training
+--------
+
+Writing start runs one training. The sequencer waits SETTLE cycles for the offset loop, then looks for PRBS lock
+(64 clean bits on both banks after a reseed, moving the trims one code from 8 on each of at most 32 attempts). At
+the top code it scans the 16 trim codes of both banks together, with three blank cycles and a checker reseed after
+every trim change and 2^DWELL bits a bank at each trim. Each bank is set to the centre of its widest error-free run,
+and those trims are kept in TOP_TRIMS. The sequencer then steps ``bw_code`` down one code at a time, waits SETTLE
+and scans again. A code passes only if all 16 trim codes are error-free on both banks, because a scan of 1024 bits
+can only veto a code and never prove a 1e-12 eye. Descent stops at the first failing code. Training keeps the
+lowest passing code plus GUARD (at most 7), waits SETTLE and scans once more to set the trims there. Every step
+has a time-out. Training ends with done, or with fail and its cause, and the outputs then return to code 7 with
+both trims at 8.
+
 Bench clocking
 --------------
 
 The lane bench (``kaipra/lane.py``) feeds every clock through 50 ohm with 40 ps edges. The bench clock edge of the
 even slicer comes 525 ps after the start of the bit it samples at the laser drive, so that trim code 8 samples the
-centre of the eye at tt and the top code. This one phase serves every corner. The demultiplexer phases start 1.2 ns
-after the bench slicer clock, which is the middle of the latch's 1 ns hold window at every corner.
+centre of the eye at tt and the top code. This one phase serves every corner. The demultiplexer phases start 1.3 ns
+after the bench slicer clock. The latch output changes a trim delay (0.24 ns at fast and the top code to 0.79 ns at
+slow_cold and code 0) plus the slicer's clock-to-q after the bench clock edge, so 1.3 ns lies inside the latch's
+1 ns hold window at every code and corner.
 
 Cells
 -----

@@ -47,10 +47,10 @@ Bank switch PMOS cost bandwidth
    bandwidth from 2.6 to 2.1 GHz. Equal widths (1.5, 3 and 6 um) restore 2.59 GHz and keep each switch below 5% of
    its segment at slow_cold.
 
-Middle codes carry too much gain (open)
-   The transimpedance rises by up to 8 dB at codes 1 to 3, and code 1 already draws 70% of the top-code power. The
-   header array saturates within the first code step, while the bank's conductance falls linearly with the code.
-   Codes 0 and 7 meet their rows. A graded power profile needs another array coding, which is open work.
+Middle codes carried too much gain
+   In the first lane the transimpedance rose by up to 8 dB at codes 1 to 3, and code 1 already drew 70% of the
+   top-code power, because the header legs were switches and the array stopped limiting after the first code
+   step. The code table was reworked in three recorded attempts, below under "Code table".
 
 Chain offset defeats the offset loop's residual
    The offset loop nulls ``sig`` to the replica's trip point, but with no input the chain's own offset put ``sig``
@@ -79,6 +79,54 @@ Clock trim tracking loads against the front end's group delay (open)
    The trim's three ``bw_code`` loads add 25 ps to 200 ps at tt for codes 6 to 0, sized before the front end's
    figures existed. The front end adds 11 ps to 228 ps, and at the middle codes the two differ by up to 87 ps
    (code 3). The loads must be resized to the front end's figures before training relies on them.
+
+Code table
+----------
+
+The figures in this section come from the ``code_span``, ``frontend_ac`` and ``bank_resistance`` decks at the
+corner named, run on the schematic with plain ngspice on the sign-off corner headers or with ``signoff sim``.
+
+Too little current at the top code with the first reference
+   The reference-biased arrays first used a 17 uA reference and legs of two, one, two and four 1.6 um weights a
+   unit. That gave 2.33 mW at the top code at tt and 68.6 dBohm with 1.7 dB of peaking, and at slow_cold the header
+   dropped 142 mV. The legs are now weights of 1.2 um (three always on, and two, four and eight switched, per unit)
+   on a 21 uA reference: 2.71 mW at tt, 1.23 mW at slow_cold with 120 mV across the header, 3.78 mW at fast.
+
+Constant banks leave the low codes 15 dB short
+   With every bank at its top-code value, code 0 gave 55.9 dBohm against 71.6 dBohm at code 7 at tt, because each
+   post-amplifier's gain fell from 1.34 to 0.59. The TIA lost only 1.0 dB, the fall of its A/(1+A). The
+   post-amplifier banks now follow 1/gm, and the TIA's bank rises only by that 1.0 dB.
+
+Binary banks cannot follow the stage gm (attempts 1 and 2)
+   Two fits of binary-weighted bank segments to the measured gm gave a transimpedance spread of 3.32 dB and then
+   2.46 dB at tt (71.2, 73.6 and 71.3 dBohm at codes 0, 4 and 7). The stage gm goes about as the square root of the
+   current, and the header current compresses at the top codes as the legs' drain voltage shrinks, so the
+   conductance each code needs is not a sum of one weight a bit.
+
+Thermometer banks (attempt 3, met)
+   Each bank now decodes ``bw_code`` to a thermometer inside the cell: seven legs in parallel with a base leg, leg k
+   in at codes k and above, so every code has its own resistance. The array keeps its binary legs. The spread is
+   0.16 dB at tt, 0.80 dB at slow and 1.17 dB at slow_cold. The first pass sized the switches 1.6 times too wide,
+   which took the top-code bandwidth from 2.42 GHz to 1.87 GHz at tt, and they were resized from their measured
+   share of each leg.
+
+A capacitor on every leg stops the bandwidth rising with the code
+   A minimum MIM across each of the seven leg resistors held peaking under 0.95 dB at every code, but the bandwidth
+   read 1.690, 1.686 and 1.670 GHz at codes 5, 6 and 7 at tt, because the feedback capacitance grew with the code as
+   fast as the resistance fell. Only legs 1 to 4 carry a MIM, so the capacitance holds from code 4 up. One fixed
+   16 fF capacitor across the post-amplifier banks gave 1.17 dB of peaking but took code 0 from 0.84 GHz to
+   0.57 GHz, so it was not used.
+
+Switch share checked below the real top of the swing
+   The stages sit at up to 0.85 V at the top code, so ``sig`` reaches 1.0 V, where the post-amplifier switches took
+   13.1% of their legs and the TIA switches 11.0% at slow_cold. ``bank_resistance`` now checks each bank from 0.70 V
+   less its swing to 0.85 V plus its swing, and the post-amplifier switches were widened 1.47 times, to at most 8.9%
+   at slow_cold. The wider switches took the top-code bandwidth from 1.41 GHz to 1.33 GHz at slow.
+
+Bandwidth against peaking (open)
+   The number of legs that carry a MIM sets the trade at the top code: legs 1 to 4 give 1.49 dB of peaking and
+   1.73 GHz at tt and 1.33 GHz at slow, legs 1 to 3 give 1.77 dB, 1.80 GHz and 1.40 GHz. The cell has legs 1 to 4,
+   which leaves 11% on the 1.2 GHz row at slow before extraction.
 
 Offset loop
 -----------
