@@ -1,12 +1,37 @@
-slicer_offset: input offset of one kp_slicer loaded by a kp_sr_latch
+slicer_offset: input offset of one kp_slicer at the top and lowest codes' common modes
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/kp_input_esd.spice
+.include ../cells/kp_tia.spice
+.include ../cells/kp_postamp.spice
+.include ../cells/kp_feedback_bank.spice
+.include ../cells/kp_current_array.spice
+.include ../cells/kp_offset_loop.spice
+.include ../cells/kp_slicer.spice
+.include ../cells/kp_sr_latch.spice
+.include ../cells/kp_frontend.spice
 
 .param vdd=1.8
-.param vcm=0.93
+.param vcm=0.9
+.param code_level=1
+.param frontend_on=1
 
 * supplies
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+
+* Front end, for its output common mode only. It drives nothing here and is switched off for the
+* ramps.
+Vfrontend vdd_frontend 0 {vdd * frontend_on}
+Vcode code 0 {vdd * code_level * frontend_on}
+Cpd pad 0 100f
+Ipd 0 pad dc {67u * frontend_on}
+Xfe pad sig threshold code code code vdd_frontend 0 kp_frontend
+
+* The offset loop also has a latched state. These guesses start the operating point on the
+* working branch, as in the code_span bench.
+.nodeset v(threshold)=0.8 v(sig)=0.8 v(pad)=0.75 v(xfe.tia_out)=0.75 v(xfe.vdd_stage_tia)=1.3
++ v(xfe.xoffset.drive)=0.85 v(xfe.xoffset.trip)=0.8
 
 * 1 GHz clock, rising edges at 0.5 ns + k ns
 Vclock clock_source 0 pulse(0 {vdd} 0.5n 40p 40p 0.46n 1n)
@@ -18,8 +43,8 @@ Vthreshold threshold_source 0 {vcm}
 Rthreshold threshold_source inp 100k
 Cthreshold inp 0 3.2p
 
-* inp - inn ramps from -48 mV to +48 mV and back at 0.5 mV a clock cycle
-Vsignal signal_source 0 pwl(0 {vcm+0.048} 4n {vcm+0.048} 196n {vcm-0.048} 388n {vcm+0.048})
+* inp - inn ramps from -48 mV to +48 mV and back at 1 mV a clock cycle
+Vsignal signal_source 0 pwl(0 {vcm+0.048} 4n {vcm+0.048} 100n {vcm-0.048} 196n {vcm+0.048})
 Rsignal signal_source inn 150
 
 * device under test
@@ -31,23 +56,61 @@ Cload q 0 5f
 
 .control
 set num_threads=1
+
+* Common modes. Values are kept in variables, because every analysis and reset starts a new plot.
+op
+set vcm_code7 = "$&v(sig)"
+alterparam code_level=0
+reset
+op
+set vcm_code0 = "$&v(sig)"
+echo "vcm_code7 = $vcm_code7"
+echo "vcm_code0 = $vcm_code0"
+
+alterparam frontend_on=0
+set failed = 0
 save v(q) v(vdd)
-tran 2p 392n 0 5p
-let half = v(vdd)[0] / 2
+foreach code 7 0
+  if $code eq 7
+    alterparam vcm=$vcm_code7
+  else
+    alterparam vcm=$vcm_code0
+  end
+  reset
+  tran 5p 200n 0 20p
+  let half = v(vdd)[0] / 2
 
-* q first rises on the way up and first falls on the way down
-meas tran q_up when v(q)=$&half rise=1 from=4.5n
-meas tran q_down when v(q)=$&half fall=1 from=196.5n
+  * q first rises on the way up and first falls on the way down
+  let q_up = -1
+  let q_down = -1
+  meas tran q_up when v(q)=$&half rise=1 from=4.5n
+  meas tran q_down when v(q)=$&half fall=1 from=100.5n
+  if q_up lt 0 or q_down lt 0
+    echo "slicer_offset: no flip at code $code"
+    set failed = 1
+  end
 
-* the decision came from the last clock edge before q moved
-let edge_up = 0.5n + floor((q_up - 0.5n) / 1n) * 1n + 20p
-let edge_down = 0.5n + floor((q_down - 0.5n) / 1n) * 1n + 20p
-let flip_up = -48 + 96 * (edge_up - 4n) / 192n
-let flip_down = 48 - 96 * (edge_down - 196n) / 192n
-let offset_signed = (flip_up + flip_down) / 2
-let offset_mv = abs(offset_signed)
-echo "decisions flip at $&flip_up mV going up and $&flip_down mV going down"
-echo "offset_mv = $&offset_mv"
+  * the decision came from the last clock edge before q moved
+  let edge_up = 0.5n + floor((q_up - 0.5n) / 1n) * 1n + 20p
+  let edge_down = 0.5n + floor((q_down - 0.5n) / 1n) * 1n + 20p
+  let flip_up = -48 + 96 * (edge_up - 4n) / 96n
+  let flip_down = 48 - 96 * (edge_down - 100n) / 96n
+  let offset_code = abs((flip_up + flip_down) / 2)
+  echo "code $code: decisions flip at $&flip_up mV going up and $&flip_down mV going down"
+  if $code eq 7
+    set offset_code7 = "$&offset_code"
+  else
+    set offset_code0 = "$&offset_code"
+  end
+end
+
+if $failed eq 1
+  quit 1
+end
+echo "offset_code7_mv = $offset_code7"
+echo "offset_code0_mv = $offset_code0"
+echo "offset_mv = $offset_code7"
+echo "offset_mv = $offset_code0"
 .endc
 
 .end

@@ -69,11 +69,11 @@ Stages rectify the data swing
    at every corner. The output common mode moved up to 0.87 V to 0.95 V, and the top-code power rose from 3.9 mW to
    4.6 mW at tt.
 
-Offset loop's comparator balance (open)
-   With the threshold at the trip point, the sink carries 67 uA at tt but 29 uA at slow and 141 uA at fast, and the
-   loop gain is only 10 to 30. This leaves -3.8% to +5.1% of residual even with no pattern, and ``residual_pct``
-   at slow_cold has little margin. More comparator gain, or a balance current that tracks the average photocurrent
-   across corners, is open work.
+Offset loop's comparator balance
+   With the first resistor-loaded comparator the sink carried 67 uA at tt but 29 uA at slow and 141 uA at fast
+   with the threshold at the trip point, and the loop gain was only 10 to 30. The comparator is now a PMOS pair
+   into an NMOS mirror whose sink is eight copies of the mirror device, so the balance current tracks the corner.
+   The rework is under "Offset loop" below.
 
 Clock trim tracking loads against the front end's group delay (open)
    The trim's three ``bw_code`` loads add 25 ps to 200 ps at tt for codes 6 to 0, sized before the front end's
@@ -130,6 +130,44 @@ Bandwidth against peaking (open)
 
 Offset loop
 -----------
+
+Latched state with current-limited arrays
+   With the reference-biased arrays the first loop had a second stable state. A broken-loop sweep (the filter node
+   held at a swept voltage, every zero crossing of sig less that voltage an equilibrium) found three equilibria at
+   code 0 at every corner: the working point, an unstable one, and a latched state with the pad at 0.08 V to
+   0.16 V and 162 uA to 254 uA of sink, where the TIA's virtual supply had collapsed. A discharged filter settled
+   there, and the ``wander`` settling run at fast and code 0 read 279% residual. A sink bounded below the
+   photocurrent plus the TIA's code-0 array current cannot work, because at slow_cold that is 40 uA + 62 uA while
+   the sink must reach 120 uA. A minimum NMOS, with its gate one threshold above the trip point, now drains the
+   comparator's tail into the pad when the pad falls some tenths of a volt under the trip point, so the mirror and
+   the sink turn off. It passes 0.2 uA in normal operation. The sweep now finds one equilibrium at codes 0 and 7 at
+   every corner for 1, 40, 67 and 120 uA, and a filter started at 0 V or at vdd reaches the working point.
+
+Residual from the chain's compression
+   With the latch removed, the residual read up to 11.6% (slow_cold, code 0), because the 1100 pattern lowers the
+   sink by 12% to 13% at code 0: the post-amplifiers compress the swing unevenly and lift sig's average by 2 mV to
+   33 mV. Loop gain cannot remove an error at the comparator's input. About 9 uA from the bias into the replica's
+   diode node lifts its trip by 22 mV at code 0 and 10 mV at code 7 at tt, following the code because the
+   replica's own gm does. ``residual_pct`` is now 2.65% and 2.44% at tt (codes 7 and 0), 0.20% and 1.58% at slow,
+   7.62% and 5.13% at slow_cold, 5.87% and 2.61% at fast (``wander``, ``signoff sim``).
+
+Corner spread of the residual (open, best 7.6%)
+   The row is met at every corner, but slow_cold at code 7 sits 4.9 uA under the photocurrent and fast 4.0 uA over
+   it, because the compression lifts sig's average by about 16 mV at slow_cold and not at all at fast. A third
+   attempt with 50% more injection moved both by the same 2%, so the spread stays near 13% from corner to corner.
+   It needs an offset that grows at slow_cold against fast, or post-amplifiers that compress less there.
+
+Closed-loop time constant away from tt (open)
+   A 20 mV step of the filter node settles to 1/e in 195 ns and 280 ns at tt (codes 7 and 0), 375 ns and 565 ns at
+   slow, 355 ns and 720 ns at slow_cold and 65 ns and 150 ns at fast. The cell before this rework gave nearly the
+   same spread. The filter's RC and the loop gain both move with the corner, so holding 150 ns to 300 ns everywhere
+   needs a loop gain that rises where the filter slows. Wander stays within 3.2% at every corner.
+
+Start-up longer than the settle count
+   From a filter at 0 V or at vdd the loop takes 2.5 us to 18.4 us (slow_cold, code 0) to come within 5 mV of its
+   working point, longer than ``SETTLE`` at its default (4.1 us). Training after power-up must wait for the loop,
+   so the default SETTLE is short for a cold start. The make target that starts the slice from a discharged
+   filter is later work.
 
 Replica with narrow fingers
    A replica with narrower fingers than the output inverter tripped 22 mV higher (narrow-width effect). The replica
