@@ -225,6 +225,26 @@ Decision memory and offset spread
    each stack node. Early regeneration (lvt second-stage inputs) gave an offset sigma of 12 mV to 20 mV, and
    standard-threshold second-stage inputs with a current-limited tail brought it to 5.2 mV.
 
+Slicer at the lowest code's common mode (open, three attempts)
+   The slicer must decide at the lowest common mode that any code gives. With the graded code table that is
+   0.72 V at tt and 0.71 V to 0.78 V over the corners at code 0. In scratch decks the lane's slicer made no
+   decision on 10 mV at 0.55 V to 0.70 V at slow_cold and took 542 ps at 0.75 V for one sign only. At slow_cold's
+   own code-0 common mode (0.776 V) it takes 411 ps (``slicer_decision``), against 400 ps aimed at, and it keeps no
+   margin below that. Three reworks were tried. An lvt pair in an isolated p-well tied to its sources changed
+   nothing, because the tail sits within 30 mV of ground while the pair conducts. A native NMOS pair
+   (``nfet_03v3_nvt``) under the clocked cascode decided everywhere but sat in triode under the cascode, so the
+   cascodes set the current and the worst of 30 mismatch samples reached 44.5 mV. A plain native StrongARM without
+   the cascode met every figure alone (221 ps to 265 ps at code 0 at every corner, 14.5 mV worst over 30 samples),
+   but with the second slicer on the same ``sig`` and ``threshold`` its drains kicked ``inn`` by up to 66 mV as the
+   other bank sampled, and a two-slicer ramp never flipped within 48 mV. The cell stays the first lane's, whose
+   cascode keeps the drains still in reset. The model bench takes each code's slicer figures at that code's own
+   common mode and prints ``slicer_decides_codeN``.
+
+Offset bench read the offset loop's latched state
+   The first cut of the two-code offset bench took the front end's operating point without guesses, and over 30
+   mismatch samples at tt the code-0 common mode spread from 0.40 V to 0.74 V, because some samples landed on the
+   offset loop's latched branch of that time. The sampling decks start the operating point from node guesses.
+
 Clock trim
 ----------
 
