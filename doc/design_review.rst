@@ -24,15 +24,17 @@ First review
      - high
      - The scan can only veto a code. Descent stops at the first failing code and ``GUARD`` codes are added, chosen
        from the model's opening at every code.
-     - Not built yet: the logic bench case with an eye narrowing by 0.06 UI per code, and the model bench's opening
-       at every code.
+     - Logic bench case ``training_narrowing_eye`` (an eye narrowing by 0.06 UI a code must keep a code with at least
+       0.40 UI). The model bench prints the opening at every code (``opening_ui_codeN``), at the kept code
+       (``opening_ui``, row ``horizontal_opening``) and at the code below it (``opening_ui_below``).
    * - R2
      - A 16-bit cycle count and time-out wrap at DWELL 12 and at one scan of DWELL 14, so ``training_time`` could
        pass on a wrapped count.
      - medium
      - 32-bit cycle count in two registers with a sticky overflow bit, DWELL at most 11, a time-out default above
        one scan, and a settle after every code change.
-     - Not built yet: the logic bench case at DWELL 12.
+     - Logic bench case ``training_dwell_12`` (more than 1,000,000 UI, with the register matching the bench's own
+       count). The model bench fails when TRAIN_CYCLES disagrees with the bench's count (row ``training_time``).
    * - R3
      - Phase-trim steps set by transistor drive spread too far over corners to meet 10 ps at slow and 60 ps at fast
        together.
@@ -50,23 +52,24 @@ First review
      - Bank switches at mid-rail with bodies at the rails barely conduct at slow cold.
      - high
      - lvt transmission gates with bodies tied to their sources, each at most 10% of its segment at slow cold.
-     - ``code_span`` and ``frontend_ac``; a bank deck printing segment resistance over swing is not built yet.
+     - ``bank_resistance`` prints every bank's resistance at every code and each switch's share of its leg from 0.70 V
+       less the swing to 0.85 V plus the swing, at every corner; ``code_span`` at slow_cold.
    * - R6
      - The offset loop's replica on the main supply pulls the output away from the stage trip point at low codes,
        and on a bright input the transconductor rails.
      - medium
      - The replica runs from the second post-amplifier's virtual supply, and the sink is sized for 120 uA plus the
        code shift.
-     - Hand runs of the loop at codes 0 and 7 with 40, 67 and 120 uA (kept in ``doc/failures.rst`` where they
-       failed). ``code_span`` does not print the sink current and trip-point gap yet.
+     - ``code_span`` prints the sink current and the gap between the output average and the trip point at codes 0
+       and 7 for 40, 67 and 120 uA, at every corner.
    * - R7
      - A dead or reversed offset loop passes every bench started at its operating point.
      - high
      - The wander bench also starts the filter 0.1 V away and prints ``residual_pct`` (row ``offset_removal``).
        Training waits ``SETTLE`` before its first scan.
-     - ``wander`` at every corner prints ``residual_pct`` (row ``offset_removal``). Not built yet: the planted fault
-       with the transconductor's inputs swapped, and the make target that starts the slice from a discharged
-       filter.
+     - ``wander`` at every corner prints ``residual_pct`` at codes 7 and 0 (row ``offset_removal``). Training waits
+       SETTLE after start. Not built yet: the planted fault with the transconductor's inputs swapped, and the make
+       target that starts the slice from a discharged filter.
    * - R8
      - Each demultiplexer retimed on its own phase 0, so a word held even group n with odd group n-1 and per-bank
        checkers still read clean.
@@ -74,28 +77,35 @@ First review
      - Both demultiplexers retime on the even bank's phase 0, the logic runs on the even bank's phase 2, and a third
        checker checks the interleaved stream.
      - The lane rebuilds the time-ordered stream from both banks and compares it with the bits sent
-       (``tests/test_bits.py`` has a bank one word late). The logic's checker case is not built yet.
+       (``tests/test_bits.py`` has a bank one word late). Logic bench case ``odd_bank_late``: the bank checkers read
+       clean and the word checker counts errors.
    * - R9
      - Lower codes add up to 250 ps of group delay and the trim cannot follow, so training keeps a phase off the
        eye centre.
      - medium
-     - ``kp_clock_trim`` carries three MIM loads switched by the inverse of ``bw_code``.
-     - Not built yet: the model bench's distance from the trained phase to each edge.
+     - ``kp_clock_trim`` carries MIM loads switched by ``bw_code`` (three binary loads today, seven thermometer loads
+       in later work, F6).
+     - The model bench prints the distance from each bank's trained phase to each 1e-12 edge
+       (``margin_left_even_ps`` and the like). Logic bench case ``training_centre_outside`` vetoes a code whose eye
+       centre lies outside the trim window. The loads themselves are reworked later (F2, F6).
    * - R10
      - The lane never ran at the top code.
      - medium
      - The lane runs at the top code with ``TOP_TRIMS`` and again at the trained code.
-     - The lane runs at the top code now, with fixed trims of 8; the trained-code run waits for training.
+     - The lane runs at the top code with TOP_TRIMS and at the trained code with its trims, and prints each run's
+       ``bw_code`` (rows ``prbs_errors``, ``prbs_bits``, ``prbs_trained_errors``, ``prbs_trained_bits``).
    * - R11
      - Peak distortion summed the offset loop's tail over every cursor and counted wander twice.
      - medium
      - A 16 UI window, with the tail left to the wander term.
-     - Not built yet: the model and its unit test.
+     - ``tests/test_pda.py`` checks a first-order high-pass pulse whose windowed and beyond-window sums are known.
+       The lane prints the model's noiseless PRBS7 eye and the transistor eye (row ``model_agreement``).
    * - R12
      - A scan charged each trim code with bits of the previous one, and two code changes had no settle.
      - medium
      - Three cycles of blanking and a checker reseed after every trim change, and a settle after every code change.
-     - Not built yet: the logic bench cases.
+     - Logic bench cases ``training_low_trims_fail`` (trims 0 to 4 failing give 11 clean codes centred on 10) and
+       ``training_settle_penalty`` (a high error rate after each code change leaves the result unchanged).
 
 Second review
 -------------
