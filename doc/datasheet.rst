@@ -239,6 +239,26 @@ lowest passing code plus GUARD (at most 7), waits SETTLE and scans once more to 
 has a time-out. Training ends with done, or with fail and its cause, and the outputs then return to code 7 with
 both trims at 8.
 
+Model
+-----
+
+The model (``model/pda.py``) is a peak-distortion analysis of the pulse response at the slicer input. The model
+bench (``kaipra/model_bench.py``) simulates, at each corner and for each of the eight codes, the front end's
+response to one bit of light against all zeros through the optical path, the output noise from 100 kHz to 10 GHz,
+the slicer's offset and sensitivity at that code's own common mode, and the clock trims' delay at every trim and
+code. The model then takes, at each sampling phase, the worst-case eye over a 16 UI window (2 pre-cursors, the main
+cursor and 13 post-cursors), and subtracts the noise at Q(1e-12), the slicer's offset and sensitivity, and the
+wander from the cursors of a 32-bit run that lie beyond the window. The slicer's offset is taken as the 25 mV that
+the ``slicer_offset`` row bounds over its mismatch samples, unless the nominal slicer is already further off. The
+bit error rate at a phase averages the Gaussian noise tail over 3 ps rms of random jitter, and the horizontal
+opening is the width of the phases where that rate is at most 1e-12. Every rate the model gives is an estimate
+under these assumptions of noise and jitter. It is not a measured rate.
+
+The same script trains the RTL on the model. It turns the model's rate at each code, bank and trim into a table,
+and the logic bench's link model flips each received bit with that probability while ``kp_logic`` trains. The
+lane bench then runs the transistor lane at the top code with the trims found there and at the trained code with
+its trims.
+
 Bench clocking
 --------------
 

@@ -1,23 +1,27 @@
 # KAIPRA receive slice
 
 KAIPRA is the 2 Gb/s NRZ receive slice of an active optical cable, IP for SKY130 at 1.8 V ±5% from -40 to 105 °C.
-Photodiode current goes in, and eight bits every 4 ns come out of two half-rate banks, which the logic will turn
-into a 32-bit word at 62.5 MHz. The front end is a variable-bandwidth, power-scalable inverter chain: a TIA and
-two Cherry-Hooper post-amplifiers, each on a PMOS current array and a switched res_high_po feedback bank, all set
-by one 3-bit bandwidth code. After it come two StrongARM slicers on phase-trimmed 1 GHz clocks, NAND
-latches and transistor 1:4 demultiplexers.
+Photodiode current goes in, and a 32-bit word at 62.5 MHz comes out. The front end is a variable-bandwidth,
+power-scalable inverter chain: a TIA and two Cherry-Hooper post-amplifiers, each on a reference-biased PMOS current
+array and a switched res_high_po feedback bank, all set by one 3-bit bandwidth code. After it come two StrongARM
+slicers on phase-trimmed 1 GHz clocks, NAND latches and transistor 1:4 demultiplexers, and then `kp_logic`, which
+forms the word, checks PRBS7 and trains the slice.
 
-This release is the first transistor cut of the whole data path, carrying PRBS7 from the photodiode model to the
-demultiplexer outputs. Every cell is a hand-written SPICE subcircuit of SKY130 devices, simulated as a schematic
-with junction areas and estimated wire loads. The logic, the peak-distortion model, training and the layout are
-not built yet. `signoff/pending` lists every open row and part.
+Training runs in the RTL against a peak-distortion model of the slice. It first finds each bank's phase trim at the
+top code, then steps the bandwidth code down while every trim still reads clean, and keeps the lowest clean code
+plus a guard. The transistor lane then carries PRBS7 at the top code and at the trained code. Every analog cell is
+a hand-written SPICE subcircuit of SKY130 devices, simulated as a schematic with junction areas and estimated wire
+loads. The layout of the front end and the logic's place and route are not built yet, and `signoff/pending` lists
+every open row and part.
 
 ```
  photodiode model         front end, one bw_code for every stage                    sampling, half-rate
- VCSEL+fibre+PD ──pad──┬─ kp_tia ── kp_postamp ── kp_postamp ──┬── sig ───── kp_slicer ─ kp_sr_latch ─ kp_demux4 ── data_even[3:0]
- 80 uA pp on 67 uA     │  (array+bank) (array+bank) (array+bank)│  threshold ─ kp_slicer ─ kp_sr_latch ─ kp_demux4 ── data_odd[3:0]
- 100 fF + kp_input_esd └──────────── kp_offset_loop ◄─────────┘                ▲ clk0      ▲ clk180     250 MHz phases
-                                                1 GHz bench clocks ─ kp_clock_trim x2 (4-bit trim, bw_code tracking)
+ VCSEL+fibre+PD ──pad──┬─ kp_tia ── kp_postamp ── kp_postamp ──┬── sig ───── kp_slicer ─ kp_sr_latch ─ kp_demux4 ─┐
+ 80 uA pp on 67 uA     │  (array+bank) (array+bank) (array+bank)│  threshold ─ kp_slicer ─ kp_sr_latch ─ kp_demux4 ─┤
+ 100 fF + kp_input_esd └──────────── kp_offset_loop ◄─────────┘                ▲ clk0      ▲ clk180   250 MHz   │
+                                                1 GHz bench clocks ─ kp_clock_trim x2 (4-bit trim, bw_code tracking)│
+                  kp_logic (RTL): deserialiser, three PRBS7 checkers, registers, training ── word[31:0] ◄──────────┘
+                  bw_code, trim_even, trim_odd ──► arrays, banks and clock trims
 ```
 
 ## Using it
@@ -26,47 +30,75 @@ Two commands do everything on a fresh machine with the tools below; each install
 
 | command | what it does |
 |---|---|
-| `make lane` | the main job: the whole transistor lane at the typical corner, printing bits and errors, and writing `doc/img/lane_eye_tt.png` |
+| `make lane` | the main job: block simulations, the model and training at the typical corner, then the transistor lane at the top and the trained code, printing bits, errors and energy, and writing the eye, bathtub and training plots in `doc/img/` |
 | `make test` | what CI runs: the unit tests, then `signoff run signoff/kaipra.toml`, then the pending list |
 
-The project needs ngspice (45 is used here), Python 3.11 with the packages in `requirements.txt`, the SKY130 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
+`make model-case` rewrites `tests/cases/model_typical.json`, the logic bench's typical-corner case, from the model
+bench at tt.
+
+The project needs ngspice (45 is used here), Icarus Verilog (13 here; `.ci/run` installs Debian's where none is
+found) and Yosys with `read_slang`, Python 3.11 with the packages in `requirements.txt` (cocotb among them), the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows of the specification stay open, `make test` ends SIGNOFF OPEN, which lists
 the open items of `signoff/pending` and passes CI. One bench can be run alone at one corner while designing, for
 example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 
 ## Results
 
-All figures below are from schematic simulation in ngspice (transistors with junction areas and estimated wire
-loads, no layout), at the corners of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C,
-high R and C), slow_cold (ss, 1.71 V, -40 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). They come
-from one run of `make test` (`signoff run signoff/kaipra.toml`) on a clean clone, with the cells, benches and
-configuration of this release. The run leaves its tables in `build/signoff/kaipra/spec/table.md` and `values.csv`. The lane runs at bw_code 7 with both trims at 8, because
-training does not exist yet.
+The figures below come from one `signoff run signoff/kaipra.toml -j 8` in the work tree on 2026-12-20, on the
+cells, benches, logic and model of this release (the commit that brings this table changes only documents and
+`signoff/pending`). The analog figures are schematic: ngspice on transistors with junction areas and estimated
+wire loads, no layout. The opening and training figures are the model's, from block simulations of the same
+schematics at the same corner. Corners are those of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss,
+1.71 V, 105 °C, high R and C), slow_cold (ss, 1.71 V, -40 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R
+and C). A run leaves its tables in `build/signoff/kaipra/spec/table.md` and `values.csv`.
 
-| row of the specification | limit | tt | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| transimpedance, photodiode to slicer input, top code (dBΩ) | ≥ 68 | 74.2 | 73.2 | 73.0 | 74.7 |
-| -3 dB bandwidth, top code (GHz) | ≥ 1.2 | 2.49 | 2.00 | 2.38 | 3.03 |
-| lowest-code power over top-code power | ≤ 0.30 at tt | 0.230 | | | |
-| transimpedance change, top to lowest code (dB) | ≤ 2 at tt | 0.78 | | | |
-| input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.37 | 0.38 | 0.32 | 0.40 |
-| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 0.23 | 0.09 | 0.37 | 1.23 |
-| average photocurrent left after the offset loop settles (% of 67 µA) | ≤ 10 | 2.2 | 5.2 | 8.2 | 7.3 |
-| slicer offset, worst of 30 mismatch samples (mV) | ≤ 25 | 19.75 | | | |
-| largest phase-trim step (ps) | ≤ 10 | 6.8 | 8.8 | 9.4 | 4.9 |
-| phase-trim range, code 0 to 15 (ps) | ≥ 60 | 81.1 | 95.7 | 102.2 | 64.8 |
-| phase trim monotonic | 1 | 1 | 1 | 1 | 1 |
-| lane: PRBS7 bits compared, errors (bw_code 7, trims 8) | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 |
+| row of the specification | limit | tt | slow | slow_cold | fast | source |
+|---|---|---|---|---|---|---|
+| transimpedance, photodiode to slicer input, top code (dBΩ) | ≥ 68 | 71.3 | 70.6 | 69.9 | 71.3 | schematic |
+| -3 dB bandwidth, top code (GHz) | ≥ 1.2 | 1.72 | 1.33 | 1.53 | 2.18 | schematic |
+| lowest-code power over top-code power | ≤ 0.30 at tt | 0.283 | | | | schematic |
+| transimpedance change, top to lowest code (dB) | ≤ 2 at tt | 0.16 | | | | schematic |
+| transimpedance spread over the eight codes (dB) | ≤ 2 at tt | 0.16 | | | | schematic |
+| largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.128 | | | | schematic |
+| power rises at every code step | 1 at tt | 1 | | | | schematic |
+| input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.45 | 0.49 | 0.40 | 0.47 | schematic |
+| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 1.4 | 1.0 | 3.0 | 2.4 | schematic |
+| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 3.2 | 2.6 | 6.8 | 5.9 | schematic |
+| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 13 | | | | schematic |
+| largest phase-trim step (ps) | ≤ 10 | 6.8 | 8.8 | 9.4 | 4.9 | schematic |
+| phase-trim range, code 0 to 15 (ps) | ≥ 60 | 81.1 | 95.7 | 102.2 | 64.8 | schematic |
+| phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic |
+| clock-trim tracking error over the codes (ps) | ≤ 25 | 85.5 | 148.5 | 158.7 | 65.9 | model (pending) |
+| trained bandwidth code | | 3 | 7 | 4 | 3 | model and RTL |
+| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.661 | 0.599 | 0.577 | 0.675 | model |
+| training time (UI) | ≤ 1,000,000 | 374,640 | 124,992 | 333,032 | 374,640 | model and RTL |
+| lane, top code with TOP_TRIMS: PRBS7 bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | schematic |
+| lane, trained code: bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | schematic |
+| model eye height against the transistor lane, top code (%) | ≤ 20 | 4.5 | 4.0 | 10.3 | 3.0 | model and schematic |
+| analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 4.84 | 4.12 | 3.78 | 5.33 | schematic |
+| logic bench: failed checks, cases, unknown outputs after reset | 0, ≥ 1, 0 | 0, 16, 0 | | | | Icarus |
 
-The lane also prints the inner eye at the slicer input over the PRBS bits: 387 mV at tt, 347 mV at slow, 342 mV at
-slow_cold and 395 mV at fast, with its best phase within 120 ps of trim code 8's sampling instant
-(`doc/img/lane_eye_tt.png` is the tt eye of the same run). The rows on horizontal opening, training time, the
-trained-code lane, model agreement, energy, the logic bench and the logic's timing have no bench yet and stand in
-`signoff/pending`. The stretch rows are not measured yet.
+The opening is a model estimate at 1e-12 that assumes 3 ps rms of random jitter and the simulated output noise, with
+the slicer's offset taken at the 25 mV that its row bounds. No row gives a measured bit error rate. Each lane run
+compares 152 bits, and ngspice's devices are noiseless in a transient, so a clean run shows only that the lane
+carries data with its noiseless eye at that corner and code.
 
-No row gives a bit error rate. The lane compares about 150 bits per corner, and ngspice's devices are noiseless in
-a transient, so a clean run shows only that the lane carries data with its noiseless eye at that corner.
+At slow, training keeps the top code. The clock trims' `bw_code` loads add less delay than the front end at the
+middle codes there (up to 96 ps short at code 3), so at code 6 the eye already leaves the trim window and trims 0
+to 2 read errors, which vetoes the code as it must. That is the open `trim_tracking` row, and its fix (seven
+thermometer loads on lvt drivers) is later work. Of the energy, the sampling side (clock trims, slicers, latches and
+demultiplexers) takes 3.1 pJ/bit to 4.2 pJ/bit and the front end 0.5 pJ/bit to 1.2 pJ/bit.
+
+The plots in `doc/img/` come from the tt runs of the same `signoff run`: `lane_eye_tt.png` (transistor lane at the
+top code), `bathtub_tt.png` (model at the trained code) and `training_trace_tt.png` (the RTL's codes during
+training on the model). `channel_loss.png` is the optical path's model.
+
+A whole `signoff run` took 46 minutes of wall time for its rows on 8 cores here, above the 30 minutes that CI aims
+at. Most of it is the 30 mismatch samples of `slicer_offset` (two ramps and two front-end operating points each),
+the four `wander` decks (two 6 us settling runs each) and the model and lane benches, which each simulate the blocks
+at all eight codes. The decks `bank_resistance` and `slicer_decision` hold no row, so `signoff run` does not run
+them; they are run with `signoff sim`, and their figures are in `doc/datasheet.rst`.
 
 ## Layout of the project
 
@@ -74,12 +106,13 @@ a transient, so a clean run shows only that the lane carries data with its noise
 |---|---|
 | `cells/` | one SPICE subcircuit per leaf cell, and the parents `kp_frontend` and `kp_slice` |
 | `benches/` | plain ngspice decks, the optical path and the logic load |
-| `kaipra/` | the lane bench and its measurement code (PRBS7, bit rebuilding and alignment, eye height) |
-| `model/` | the optical path's transfer function |
+| `kaipra/` | the model and lane benches (block characterisation, training, the lane), the logic bench runner, and their measurement code (PRBS7, bit rebuilding and alignment, eye height, energy) |
+| `model/` | the optical path's transfer function, the peak-distortion model and the link model that injects its errors into the logic bench |
+| `rtl/` | `kp_logic` in SystemVerilog, and its cocotb bench in `rtl/bench/` |
 | `tables/` | gm/ID and inverter-delay tables swept from the kit (`make tables`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
-| `tests/` | pytest tests; `tests/cases/` holds the stand-in circuits that the tests write |
+| `tests/` | pytest tests; `tests/cases/` holds the stand-in circuits and tables that the tests use, `tests/faults/` the planted faults |
 
 The datasheet is `doc/datasheet.rst`. `doc/design_review.rst` keeps the review of the plan and `doc/failures.rst`
 every design failure met, with its cause and fix.
