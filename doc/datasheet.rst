@@ -40,11 +40,201 @@ transconductor and five in its output inverter. Inverters with other finger widt
 and the post-amplifiers would multiply that into an offset that the offset loop then removes as if it were light.
 
 The chain inverts once: more light lowers the slicer input. ``kp_offset_loop`` low-pass filters the slicer input
-through a res_xhigh_po resistor and a 3.2 pF MIM capacitor (100 units of 4 x 4 um), compares the filtered node
-with a trip-point replica on the second post-amplifier's virtual supply, and sinks the average photocurrent
-(40 uA to 120 uA) from the TIA input. Its closed-loop time constant is about 200 ns at tt (a hand run of the
-schematic front end with a 5 uA step, not repeated by CI). The filtered node is also
-the slicers' threshold, so each slicer compares the signal with its own average.
+through a res_xhigh_po resistor and a 3.2 pF MIM capacitor (100 units of 4 x 4 um). The filtered node is also the
+slicers' threshold, so each slicer compares the signal with its own average. A PMOS pair compares that node with a
+trip-point replica on the second post-amplifier's virtual supply, and drives an NMOS mirror whose sink, eight mirror
+units wide, takes the average photocurrent (40 uA to 120 uA) from the TIA input. At balance the sink carries eight
+times half the comparator's tail, so the balance tracks the corner. About 9 uA into the replica lifts its trip
+point by 22 mV at code 0 and 10 mV at code 7 at tt, which cancels the rise of the signal's average that the
+post-amplifiers' compression causes. A minimum NMOS guard turns the sink off when the TIA input falls some tenths
+of a volt under the trip point, so the loop has one operating point at every code and corner and recovers from a
+discharged filter. Its closed-loop time constant is 195 ns at tt and the top code, and 65 ns (fast) to 720 ns
+(slow_cold, code 0) over the corners, from scratch runs of the schematic front end with a 20 mV step that CI does
+not repeat.
+
+Bank switches, from ``signoff sim`` of ``bank_resistance`` while the banks were designed (schematic): the largest
+share of any switch in its leg, from 0.70 V less the swing to 0.85 V plus the swing, is 3.5% at tt, 6.2% at slow,
+8.9% at slow_cold and 2.1% at fast.
+
+The slicer decides 10 mV at code 0's common mode in 307 ps at tt (0.720 V) and 411 ps at slow_cold (0.776 V), from
+``signoff sim`` of ``slicer_decision`` during design with the front end of that time (schematic). It makes no
+decision below about 0.70 V at slow_cold, so it keeps little margin under the lowest common mode (see
+``doc/failures.rst``).
+
+Code table
+----------
+
+All eight codes at tt, from ``code_span`` in the ``signoff run`` that the README's results come from (schematic).
+The front end alone is counted in the power, at 67 uA of average photocurrent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bw_code
+     - power (mW)
+     - transimpedance (dBohm)
+     - bandwidth (GHz)
+     - peaking (dB)
+     - slicer-input common mode (V)
+   * - 0
+     - 0.768
+     - 71.50
+     - 0.57
+     - 0.00
+     - 0.720
+   * - 1
+     - 1.116
+     - 71.47
+     - 1.00
+     - 0.01
+     - 0.748
+   * - 2
+     - 1.438
+     - 71.43
+     - 1.26
+     - 0.04
+     - 0.770
+   * - 3
+     - 1.739
+     - 71.40
+     - 1.39
+     - 0.14
+     - 0.788
+   * - 4
+     - 2.018
+     - 71.38
+     - 1.46
+     - 0.35
+     - 0.804
+   * - 5
+     - 2.274
+     - 71.36
+     - 1.57
+     - 0.81
+     - 0.818
+   * - 6
+     - 2.508
+     - 71.35
+     - 1.66
+     - 1.19
+     - 0.830
+   * - 7
+     - 2.718
+     - 71.34
+     - 1.72
+     - 1.52
+     - 0.841
+
+The code rows are held at tt. ``signoff sim`` of ``code_span`` at the other corners (schematic) gave a power
+ratio of 0.305, 0.342 and 0.270, a transimpedance spread of 0.80 dB, 1.17 dB and 1.29 dB and a largest power step
+of 0.134, 0.135 and 0.124 at slow, slow_cold and fast, with the power rising at every step. The top-code power is
+2.72 mW at tt, 1.97 mW at slow, 1.23 mW at slow_cold and 3.79 mW at fast (``frontend_ac``).
+
+The model's horizontal opening at 1e-12 at each code, from the model bench of the same run (model on schematic block
+simulations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 0
+     - 0.58
+     - 0.64
+     - 0.66
+     - 0.67
+     - 0.69
+     - 0.70
+     - 0.70
+   * - slow
+     - 0
+     - 0.28
+     - 0.54
+     - 0.57
+     - 0.59
+     - 0.59
+     - 0.60
+     - 0.60
+   * - slow_cold
+     - 0
+     - 0
+     - 0.49
+     - 0.55
+     - 0.58
+     - 0.59
+     - 0.60
+     - 0.61
+   * - fast
+     - 0.30
+     - 0.60
+     - 0.65
+     - 0.67
+     - 0.69
+     - 0.70
+     - 0.71
+     - 0.71
+
+A code can read clean over all 16 trims with less than 0.40 UI at 1e-12 (code 1 at slow, code 0 at fast), so the
+GUARD default of 2 is set from this table: two codes above the lowest code that can scan clean, every corner
+keeps at least 0.55 UI. One code would keep 0.49 UI.
+
+Trained codes
+-------------
+
+From the model and lane benches of the same run. The trims are the same for both banks, because both see the same
+pulse and the same trim cell half a clock apart. Margins are from the trained phase to the left and right 1e-12
+edges (model). Energy is the lane's supply energy per bit at the trained code over the PRBS bits (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - TOP_TRIMS
+     - trained code, trims
+     - opening (UI)
+     - margins (ps)
+     - training (UI)
+     - energy, front end + sampling (pJ/bit)
+   * - tt
+     - 8, 8
+     - 3, 8 and 8
+     - 0.661
+     - 124, 207
+     - 374,640
+     - 0.87 + 3.97 = 4.84
+   * - slow
+     - 10, 10
+     - 7, 10 and 10
+     - 0.599
+     - 22, 278
+     - 124,992
+     - 0.99 + 3.14 = 4.12
+   * - slow_cold
+     - 8, 8
+     - 4, 8 and 8
+     - 0.577
+     - 144, 144
+     - 333,032
+     - 0.49 + 3.29 = 3.78
+   * - fast
+     - 8, 8
+     - 3, 8 and 8
+     - 0.675
+     - 109, 228
+     - 374,640
+     - 1.18 + 4.16 = 5.33
+
+At slow the trims sit late in the eye at the top code and the eye leaves the trim window at code 6, so training
+keeps the top code and the phase sits 22 ps from the left edge. The clock trims' ``bw_code`` loads are 66 ps
+(fast) to 159 ps (slow_cold) off the front end's eye-centre shift, which is the open ``trim_tracking`` row.
 
 Sampling
 --------
@@ -73,7 +263,7 @@ the lane bench, so that the front-end power and the sampling power can be measur
      - photodiode anode, current into the TIA input; the ESD clamps sit here
    * - sig
      - out
-     - slicer input (second post-amplifier output), about 0.93 V average at tt and 0.87 V at slow_cold
+     - slicer input (second post-amplifier output), 0.72 V (code 0) to 0.84 V (code 7) average at tt
    * - threshold
      - out
      - offset loop's filtered node, the slicers' threshold
@@ -263,8 +453,11 @@ Bench clocking
 --------------
 
 The lane bench (``kaipra/lane.py``) feeds every clock through 50 ohm with 40 ps edges. The bench clock edge of the
-even slicer comes 525 ps after the start of the bit it samples at the laser drive, so that trim code 8 samples the
-centre of the eye at tt and the top code. This one phase serves every corner. The demultiplexer phases start 1.3 ns
+even slicer comes 525 ps after the start of the bit it samples at the laser drive. This was chosen on the first
+lane's front end so that trim code 8 sampled the eye centre at tt and the top code. With the graded front end it
+samples about 40 ps before the centre at tt (margins of 124 ps and 207 ps to the 1e-12 edges at the trained code),
+and at slow the eye sits late enough that trims 0 to 4 read errors at the top code. This one phase serves every
+corner. The demultiplexer phases start 1.3 ns
 after the bench slicer clock. The latch output changes a trim delay (0.24 ns at fast and the top code to 0.79 ns at
 slow_cold and code 0) plus the slicer's clock-to-q after the bench clock edge, so 1.3 ns lies inside the latch's
 1 ns hold window at every code and corner.
