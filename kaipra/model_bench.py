@@ -119,6 +119,14 @@ def run_training(table_path, folder, trace):
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise RuntimeError(f"training printed no {', '.join(missing)}; see {folder / 'training.log'}")
+    return checked_training(figures)
+
+
+def checked_training(figures):
+    """The training figures, if training ended in done; a failed training voids the bench."""
+    if figures.get("train_done") != 1:
+        raise RuntimeError(f"training ended without done (fail cause {figures.get('train_fail_cause', 'not printed')}), "
+                           "so there is no trained code to judge")
     return figures
 
 

@@ -82,6 +82,26 @@ def test_training_without_its_figures_fails(tmp_path, monkeypatch):
         model_bench.run_training(tmp_path / "table.json", tmp_path / "rtl", tmp_path / "trace.csv")
 
 
+def test_training_must_end_in_done():
+    figures = {"train_done": 1.0, "trained_code": 4.0}
+    assert model_bench.checked_training(figures) is figures
+    with pytest.raises(RuntimeError, match="fail cause 2"):
+        model_bench.checked_training({"train_done": 0.0, "train_fail_cause": 2.0, "trained_code": 7.0})
+
+
+def test_training_that_ends_in_fail_voids_the_bench(tmp_path, monkeypatch):
+    printed = "\n".join(f"{name} = {value}" for name, value in (
+        ("train_done", 0), ("train_fail_cause", 1), ("trained_code", 7), ("trained_trim_even", 8),
+        ("trained_trim_odd", 8), ("top_trim_even", 8), ("top_trim_odd", 8), ("train_cycles", 900),
+        ("train_ui", 7200)))
+
+    def fake_run(*args, **kwargs):
+        return SimpleNamespace(returncode=0, stdout=printed, stderr="")
+    monkeypatch.setattr(model_bench.subprocess, "run", fake_run)
+    with pytest.raises(RuntimeError, match="without done"):
+        model_bench.run_training(tmp_path / "table.json", tmp_path / "rtl", tmp_path / "trace.csv")
+
+
 def test_training_that_exits_badly_fails(tmp_path, monkeypatch):
     def fake_run(*args, **kwargs):
         return SimpleNamespace(returncode=1, stdout="", stderr="TRAIN_CYCLES disagrees")
