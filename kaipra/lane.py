@@ -22,8 +22,8 @@ DATA_START = 2e-9
 EDGE = 40e-12
 
 # Bench clock phase: from the start of a bit at the laser drive to the bench clock edge that samples it.
-# Chosen once at tt and the top code so that trim code 8 samples where the inner eye at the slicer input
-# is highest (within 20 ps); the same value serves every corner and code.
+# One value serves every corner and code. It was chosen on the first lane's front end, where trim code 8 sampled
+# the top code's eye centre at tt; the graded front end puts trim 8 about 40 ps before the centre there.
 SAMPLE_DELAY = 525e-12
 
 # The demultiplexers capture each latch output within the 1 ns it is held. The latch output changes a trim delay
@@ -34,7 +34,6 @@ CLOCK_PERIOD = 1e-9
 
 FIRST_WORD_AFTER = DATA_START + 12e-9
 TOP_CODE = 7
-MID_TRIM = 8
 
 
 def bits_sent():
