@@ -277,3 +277,13 @@ Demultiplexer phase
    The slicer's clock-to-q (up to 0.47 ns at slow_cold) plus the trim delay (up to 0.43 ns) is close to the 0.5 ns
    first planned between the slicer clock and the demultiplexer's capture. The demultiplexer phases now start 1.2 ns
    after the bench slicer clock, in the middle of the latch's hold window at every corner.
+
+Trim delay read a period low
+   At code 0 the trimmed clock reaches the slicer 560 ps (tt) to 790 ps (slow_cold) after its bench edge, more than
+   half a period, and the lane's delay measure rounded to the nearest bench edge, so it read -435.5 ps where the
+   waveform gave 564.5 ps. The delay is now taken modulo the 1 ns period, and a test holds a 720 ps case.
+
+Demultiplexer phase with the slower low codes
+   With the graded front end the trim delay runs from 0.24 ns (fast, top code) to 0.79 ns (slow_cold, code 0), and
+   with the slicer's clock-to-q the latch output changes up to 1.14 ns after the bench edge, too close to the
+   1.2 ns capture. The demultiplexer phases now start 1.3 ns after the bench slicer clock.
