@@ -64,7 +64,7 @@ decision below about 0.70 V at slow_cold, so it keeps little margin under the lo
 Code table
 ----------
 
-All eight codes at tt, from ``code_span`` in the ``signoff run`` that the README's results come from (schematic).
+All eight codes at tt, from ``code_span`` in the CI run that the README's results come from (schematic).
 The front end alone is counted in the power, at 67 uA of average photocurrent.
 
 .. list-table::

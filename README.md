@@ -45,9 +45,10 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 
 ## Results
 
-The figures below come from one `signoff run signoff/kaipra.toml -j 8` in the work tree on 2026-12-20, on the
-cells, benches, logic and model of this release (the commit that brings this table changes only documents and
-`signoff/pending`). The analog figures are schematic: ngspice on transistors with junction areas and estimated
+The figures below come from `bash .ci/run` (`make test`) on a clean clone of commit 5319aeb with an empty HOME on
+2026-12-20, which ended SIGNOFF OPEN. An earlier `signoff run` in the work tree on the same cells, benches, logic
+and model gave an identical `values.csv`. Later commits change documents, and make the model and lane benches fail
+when training ends without done or the top-code eye is closed, which no corner of that run met. The analog figures are schematic: ngspice on transistors with junction areas and estimated
 wire loads, no layout. The opening and training figures are the model's, from block simulations of the same
 schematics at the same corner. Corners are those of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss,
 1.71 V, 105 °C, high R and C), slow_cold (ss, 1.71 V, -40 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R
@@ -90,12 +91,12 @@ to 2 read errors, which vetoes the code as it must. That is the open `trim_track
 thermometer loads on lvt drivers) is later work. Of the energy, the sampling side (clock trims, slicers, latches and
 demultiplexers) takes 3.1 pJ/bit to 4.2 pJ/bit and the front end 0.5 pJ/bit to 1.2 pJ/bit.
 
-The plots in `doc/img/` come from the tt runs of the same `signoff run`: `lane_eye_tt.png` (transistor lane at the
+The plots in `doc/img/` come from the tt runs of the work-tree `signoff run`: `lane_eye_tt.png` (transistor lane at the
 top code), `bathtub_tt.png` (model at the trained code) and `training_trace_tt.png` (the RTL's codes during
 training on the model). `channel_loss.png` is the optical path's model.
 
-A whole `signoff run` took 46 minutes of wall time for its rows on 8 cores here, above the 30 minutes that CI aims
-at. Most of it is the 30 mismatch samples of `slicer_offset` (two ramps and two front-end operating points each),
+That CI run took 45 minutes 44 seconds on 8 cores (unit tests 2 minutes 46 seconds, rows 38 minutes, planted
+faults 4.6 minutes), above the 30 minutes that CI aims at. Most of it is the 30 mismatch samples of `slicer_offset` (two ramps and two front-end operating points each),
 the four `wander` decks (two 6 us settling runs each) and the model and lane benches, which each simulate the blocks
 at all eight codes. The decks `bank_resistance` and `slicer_decision` hold no row, so `signoff run` does not run
 them; they are run with `signoff sim`, and their figures are in `doc/datasheet.rst`.
