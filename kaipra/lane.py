@@ -273,8 +273,10 @@ def main(argv=None):
     print(f"energy_sampling_pj = {sampling * 1e12:.3f}")
     print(f"energy_pj = {(frontend + sampling) * 1e12:.3f}")
     if not top.eye.height > 0:
-        raise RuntimeError(f"the transistor eye at the top code is closed ({top.eye.height * 1e3:.1f} mV), "
-                           "so the model has nothing to agree with")
+        # The lane's own figures above stand; the agreement row gets no value, which signoff counts as a failure.
+        print(f"note: the transistor eye at the top code is closed ({top.eye.height * 1e3:.1f} mV), so there is no "
+              "eye height for the model to agree with")
+        return
     model_height = found.prbs_eye_mv[TOP_CODE] * 1e-3
     print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
     print(f"eye_error_pct = {100 * abs(model_height - top.eye.height) / top.eye.height:.2f}")

@@ -122,12 +122,27 @@ def run_training(table_path, folder, trace):
     return checked_training(figures)
 
 
+FAIL_CAUSES = {1: "no lock", 2: "no eye", 3: "time-out"}
+
+
 def checked_training(figures):
-    """The training figures, if training ended in done; a failed training voids the bench."""
-    if figures.get("train_done") != 1:
-        raise RuntimeError(f"training ended without done (fail cause {figures.get('train_fail_cause', 'not printed')}), "
-                           "so there is no trained code to judge")
-    return figures
+    """The training figures, with a failed training's cause named.
+
+    A training that ends in fail is a result, not a void bench: the logic then holds its fall-back code 7 with
+    the mid trims, and the figures below are taken there. It has no time to done, so none is kept.
+    """
+    done = figures.get("train_done")
+    if done == 1:
+        return figures
+    if done != 0:
+        raise RuntimeError(f"training printed train_done = {done}, neither 0 nor 1")
+    cause = figures.get("train_fail_cause")
+    if cause not in FAIL_CAUSES:
+        raise RuntimeError(f"training ended without done and with no known fail cause ({cause})")
+    failed = dict(figures)
+    failed.pop("train_ui")
+    failed["fail_reason"] = FAIL_CAUSES[int(cause)]
+    return failed
 
 
 def study(header, netlist, vdd, folder, jobs=2):
@@ -192,8 +207,13 @@ def report(found):
 
     training = found.training
     print(f"train_done = {int(training['train_done'])}")
-    print(f"train_cycles = {int(training['train_cycles'])}")
-    print(f"train_ui = {int(training['train_ui'])}")
+    if training["train_done"] != 1:
+        print(f"train_fail_cause = {int(training['train_fail_cause'])}")
+        print(f"note: training ended in fail ({training['fail_reason']}), so there is no time to done; the logic "
+              f"holds its fall-back code {found.trained_code}, and the figures below are taken there")
+    else:
+        print(f"train_cycles = {int(training['train_cycles'])}")
+        print(f"train_ui = {int(training['train_ui'])}")
     print(f"top_trim_even = {found.top_trims[0]}")
     print(f"top_trim_odd = {found.top_trims[1]}")
     print(f"trained_code = {found.trained_code}")

@@ -82,14 +82,31 @@ def test_training_without_its_figures_fails(tmp_path, monkeypatch):
         model_bench.run_training(tmp_path / "table.json", tmp_path / "rtl", tmp_path / "trace.csv")
 
 
-def test_training_must_end_in_done():
-    figures = {"train_done": 1.0, "trained_code": 4.0}
+def test_training_in_done_keeps_its_time():
+    figures = {"train_done": 1.0, "trained_code": 4.0, "train_ui": 7200.0}
     assert model_bench.checked_training(figures) is figures
-    with pytest.raises(RuntimeError, match="fail cause 2"):
-        model_bench.checked_training({"train_done": 0.0, "train_fail_cause": 2.0, "trained_code": 7.0})
 
 
-def test_training_that_ends_in_fail_voids_the_bench(tmp_path, monkeypatch):
+@pytest.mark.parametrize("cause, reason", [(1.0, "no lock"), (2.0, "no eye"), (3.0, "time-out")])
+def test_training_in_fail_names_its_cause_and_has_no_time_to_done(cause, reason):
+    failed = model_bench.checked_training({"train_done": 0.0, "train_fail_cause": cause, "trained_code": 7.0,
+                                           "train_ui": 7200.0})
+    assert failed["fail_reason"] == reason
+    assert "train_ui" not in failed
+    assert failed["trained_code"] == 7.0
+
+
+@pytest.mark.parametrize("figures", [
+    {"train_done": 0.0, "train_fail_cause": 0.0, "train_ui": 1.0},   # fail without a cause
+    {"train_done": 0.0, "train_ui": 1.0},                            # cause not printed
+    {"train_done": 2.0, "train_fail_cause": 1.0, "train_ui": 1.0},   # garbled done
+])
+def test_garbled_training_end_fails(figures):
+    with pytest.raises(RuntimeError):
+        model_bench.checked_training(figures)
+
+
+def test_training_that_ends_in_fail_is_reported_at_the_fall_back_code(tmp_path, monkeypatch):
     printed = "\n".join(f"{name} = {value}" for name, value in (
         ("train_done", 0), ("train_fail_cause", 1), ("trained_code", 7), ("trained_trim_even", 8),
         ("trained_trim_odd", 8), ("top_trim_even", 8), ("top_trim_odd", 8), ("train_cycles", 900),
@@ -98,8 +115,9 @@ def test_training_that_ends_in_fail_voids_the_bench(tmp_path, monkeypatch):
     def fake_run(*args, **kwargs):
         return SimpleNamespace(returncode=0, stdout=printed, stderr="")
     monkeypatch.setattr(model_bench.subprocess, "run", fake_run)
-    with pytest.raises(RuntimeError, match="without done"):
-        model_bench.run_training(tmp_path / "table.json", tmp_path / "rtl", tmp_path / "trace.csv")
+    figures = model_bench.run_training(tmp_path / "table.json", tmp_path / "rtl", tmp_path / "trace.csv")
+    assert figures["trained_code"] == 7 and figures["fail_reason"] == "no lock"
+    assert "train_ui" not in figures
 
 
 def test_training_that_exits_badly_fails(tmp_path, monkeypatch):
