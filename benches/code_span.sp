@@ -2,7 +2,7 @@ KAIPRA front end, power, transimpedance and bandwidth at every bandwidth code
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/kp_input_esd.spice
-.include ../cells/kp_tia.spice
+.include ../cells/kp_gain_core.spice
 .include ../cells/kp_postamp.spice
 .include ../cells/kp_feedback_bank.spice
 .include ../cells/kp_current_array.spice
@@ -34,7 +34,7 @@ Xslicer_odd threshold sig clk odd_p odd_n vdd_slicer 0 kp_slicer
 * The offset loop also has a latched state, in which the sink takes more than the photocurrent plus
 * the TIA's array current and the TIA's virtual supply collapses. These guesses start every operating
 * point on the working branch.
-.nodeset v(threshold)=0.8 v(sig)=0.8 v(pad)=0.75 v(xfe.tia_out)=0.75 v(xfe.vdd_stage_tia)=1.3
+.nodeset v(threshold)=0.8 v(sig)=0.8 v(pad)=0.75 v(xfe.xcore.tia_out)=0.75 v(xfe.xcore.vdd_tia)=1.3
 + v(xfe.xoffset.drive)=0.85 v(xfe.xoffset.trip)=0.8
 
 .control
@@ -54,11 +54,11 @@ foreach k 0 1 2 3 4 5 6 7
   op
   let power = -1e3 * i(Vdd) * v(vdd)
   let vcm = v(sig)
-  let vdd_stage_tia = v(xfe.vdd_stage_tia)
-  let vdd_stage_post1 = v(xfe.vdd_stage_post1)
+  let vdd_stage_tia = v(xfe.xcore.vdd_tia)
+  let vdd_stage_post1 = v(xfe.xcore.vdd_post1)
   let vdd_stage_post2 = v(xfe.vdd_stage_post2)
   let trip_tia = v(pad)
-  let trip_post1 = v(xfe.mid1)
+  let trip_post1 = v(xfe.xcore.mid1)
   let trip_post2 = v(xfe.mid2)
   echo "power_mw_code$k = $&power"
   echo "vcm_code$k = $&vcm"
@@ -72,8 +72,8 @@ foreach k 0 1 2 3 4 5 6 7
 
   ac dec 50 1e6 2e10
   let zt = db(v(sig))
-  let zt_tia = db(v(xfe.tia_out))
-  let gain_post1 = mag(v(xfe.post1_out)) / mag(v(xfe.tia_out))
+  let zt_tia = db(v(xfe.xcore.tia_out))
+  let gain_post1 = mag(v(xfe.post1_out)) / mag(v(xfe.xcore.tia_out))
   let gain_post2 = mag(v(sig)) / mag(v(xfe.post1_out))
   meas ac zt_db find zt at=1e8
   meas ac zt_tia_db find zt_tia at=1e8

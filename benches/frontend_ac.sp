@@ -2,7 +2,7 @@ KAIPRA front end, small-signal transimpedance at the top code
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/kp_input_esd.spice
-.include ../cells/kp_tia.spice
+.include ../cells/kp_gain_core.spice
 .include ../cells/kp_postamp.spice
 .include ../cells/kp_feedback_bank.spice
 .include ../cells/kp_current_array.spice
@@ -31,8 +31,8 @@ Xslicer_odd threshold sig clk odd_p odd_n vdd_slicer 0 kp_slicer
 .control
 set num_threads=1
 op
-echo "vdd_stage_tia = $&v(xfe.vdd_stage_tia)"
-echo "vdd_stage_post1 = $&v(xfe.vdd_stage_post1)"
+echo "vdd_stage_tia = $&v(xfe.xcore.vdd_tia)"
+echo "vdd_stage_post1 = $&v(xfe.xcore.vdd_post1)"
 echo "vdd_stage_post2 = $&v(xfe.vdd_stage_post2)"
 echo "sig_dc = $&v(sig)"
 echo "threshold_dc = $&v(threshold)"

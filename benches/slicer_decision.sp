@@ -2,7 +2,7 @@ slicer_decision: kp_slicer decision time for 10 mV of each sign at the lowest co
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/kp_input_esd.spice
-.include ../cells/kp_tia.spice
+.include ../cells/kp_gain_core.spice
 .include ../cells/kp_postamp.spice
 .include ../cells/kp_feedback_bank.spice
 .include ../cells/kp_current_array.spice
@@ -27,7 +27,7 @@ Xfe pad sig threshold 0 0 0 vdd_frontend 0 kp_frontend
 
 * The offset loop also has a latched state. These guesses start the operating point on the
 * working branch, as in the code_span bench.
-.nodeset v(threshold)=0.8 v(sig)=0.8 v(pad)=0.75 v(xfe.tia_out)=0.75 v(xfe.vdd_stage_tia)=1.3
+.nodeset v(threshold)=0.8 v(sig)=0.8 v(pad)=0.75 v(xfe.xcore.tia_out)=0.75 v(xfe.xcore.vdd_tia)=1.3
 + v(xfe.xoffset.drive)=0.85 v(xfe.xoffset.trip)=0.8
 
 * 1 GHz clock, rising edges at 0.5 ns + k ns

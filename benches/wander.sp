@@ -2,7 +2,7 @@ KAIPRA front end, baseline wander at the top code and offset removal at the top 
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/kp_input_esd.spice
-.include ../cells/kp_tia.spice
+.include ../cells/kp_gain_core.spice
 .include ../cells/kp_postamp.spice
 .include ../cells/kp_feedback_bank.spice
 .include ../cells/kp_current_array.spice

@@ -27,13 +27,19 @@ Bsupply vdd vss i = v(code) < 0.5 ? {coded_current0} : v(code) < 1.5 ? {coded_cu
 + : v(code) < 5.5 ? {coded_current5} : v(code) < 6.5 ? {coded_current6} : {coded_current7}
 
 * nets the deck prints, drawing nothing from vdd
-Estage_tia vdd_stage_tia vss vdd vss 0.5
-Estage_post1 vdd_stage_post1 vss vdd vss 0.5
+Xcore tia_out post1_out vdd vss coded_core
 Estage_post2 vdd_stage_post2 vss vdd vss 0.5
-Emid1 mid1 vss post1_out vss 1
 Emid2 mid2 vss sig vss 1
 Vthreshold threshold vss 0.9
 Xoffset sig pad threshold vdd_stage_post2 vdd vss kp_offset_loop
+.ends
+
+* the gain core's inner nets, where the deck finds them
+.subckt coded_core tia_outer post1_outer vdd vss
+Etia tia_out vss tia_outer vss 1
+Estage_tia vdd_tia vss vdd vss 0.5
+Estage_post1 vdd_post1 vss vdd vss 0.5
+Emid1 mid1 vss post1_outer vss 1
 .ends
 
 .subckt kp_offset_loop sense tia_in threshold vdd_stage vdd vss

@@ -19,9 +19,14 @@ Bsupply vdd vss i = {frontend_current_code0} + ({frontend_current_code7} - {fron
 
 * nets the decks print, drawing nothing from vdd
 Vthreshold threshold vss 0.9
-Estage_tia vdd_stage_tia vss vdd vss 0.5
-Estage_post1 vdd_stage_post1 vss vdd vss 0.5
+Xcore vdd vss first_order_core
 Estage_post2 vdd_stage_post2 vss vdd vss 0.5
+.ends
+
+* the gain core's stage supplies, where the decks find them
+.subckt first_order_core vdd vss
+Estage_tia vdd_tia vss vdd vss 0.5
+Estage_post1 vdd_post1 vss vdd vss 0.5
 .ends
 
 .subckt kp_slicer inp inn clk outp outn vdd vss

@@ -1,0 +1,52 @@
+KAIPRA gain core, bandwidth from the photodiode model to the first post-amplifier output at the top code
+
+.include ../cells/kp_input_esd.spice
+.include ../cells/kp_gain_core.spice
+.include ../cells/kp_postamp.spice
+.include ../cells/kp_feedback_bank.spice
+.include ../cells/kp_current_array.spice
+
+.param vdd=1.8
+
+* supplies, code 7
+Vdd vdd 0 {vdd}
+Vcode code 0 {vdd}
+
+* Photodiode model and pad clamp. No average photocurrent: in the front end the offset loop sinks it at
+* the pad, so the TIA sits at this same bias.
+Cpd in 0 100f
+Ipd 0 in dc 0 ac 1
+Xesd in vdd 0 kp_input_esd
+
+Xdut in out code code code vdd 0 kp_gain_core
+
+* Load: the second post-amplifier with its bank and array as kp_frontend has them, and the wire estimate
+* between the two that kp_frontend carries.
+Cw_out out 0 5f
+Xpost2 out mid2 sig vdd_post2 0 kp_postamp
+Xbank_post2 mid2 sig code code code vdd 0 kp_feedback_bank
++ ltop=1 wtop=2.85 lbase=8.26 wbase=0.69 l1=10.97 l2=15.68 l3=21.06 l4=27.63 l5=35.19 l6=44.96 l7=57.85
++ wsw1=6 wsw2=4.72 wsw3=3.69 wsw4=2.9 wsw5=2.37 wsw6=1.92 wsw7=1.54
+Xarray_post2 vdd vdd_post2 code code code 0 kp_current_array units=7
+
+.control
+set num_threads=1
+op
+echo "in_dc = $&v(in)"
+echo "out_dc = $&v(out)"
+let core_ma = -i(Vdd) * 1e3
+echo "supply_ma = $&core_ma"
+
+ac dec 50 1e6 2e10
+let zt = db(v(out))
+meas ac zt_db find zt at=1e8
+let zt_3db = zt_db - 3
+meas ac bw when zt=zt_3db fall=1 from=1e8
+meas ac zt_peak max zt from=1e8 to=2e10
+let peaking_db = zt_peak - zt_db
+let bw_ghz = bw / 1e9
+echo "bw_ghz = $&bw_ghz"
+echo "peaking_db = $&peaking_db"
+.endc
+
+.end
