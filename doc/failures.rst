@@ -287,3 +287,15 @@ Demultiplexer phase with the slower low codes
    With the graded front end the trim delay runs from 0.24 ns (fast, top code) to 0.79 ns (slow_cold, code 0), and
    with the slicer's clock-to-q the latch output changes up to 1.14 ns after the bench edge, too close to the
    1.2 ns capture. The demultiplexer phases now start 1.3 ns after the bench slicer clock.
+
+Benches and planted faults
+--------------------------
+
+A failed training voided the model bench, so a planted fault went uncaught
+   The model bench was changed to raise when training ended without done. Under the planted one-unit filter
+   capacitor, training at fast ends in fail (no lock), so the bench exited 1 and the row ``horizontal_opening`` had no
+   value there instead of a failing one, and CI failed with the fault not caught (CI run of commit 154dc84, 2483 s). A
+   training that fails is a result of the lane, not a broken bench. The bench now prints ``train_done = 0`` and the
+   fail cause, takes its figures at the code the logic falls back to (code 7, mid trims), and prints no time to done,
+   which leaves ``training_time`` without a value. A run of ``signoff sim ... model --corner fast`` on a patched copy
+   then gave 0 UI of opening at code 7 (60 mV of wander), so ``horizontal_opening`` fails there.
