@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -217,6 +218,14 @@ def run_lane(folder, header, netlist, vdd, bw_code, trims):
     return LaneRun(bw_code, tuple(trims), result, eye, delays, energy)
 
 
+def core_source(netlist):
+    """Whether the netlist holds kp_gain_core as its schematic (device-only leaves) or as its flat extraction."""
+    text = Path(netlist).read_text()
+    if not re.search(r"(?im)^\.subckt\s+kp_gain_core\b", text):
+        raise RuntimeError(f"{netlist} holds no kp_gain_core")
+    return "schematic" if re.search(r"(?im)^\.subckt\s+kp_tia_dev\b", text) else "extracted layout"
+
+
 def environment():
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -235,6 +244,7 @@ def main(argv=None):
     if not 1 <= args.jobs <= 8:
         parser.error("jobs is 1 to 8")
     header, netlist, folder, vdd = environment()
+    print(f"note: the gain core is simulated from its {core_source(netlist)}")
 
     from .model_bench import report, study
     found = study(header, netlist, vdd, folder / "model", jobs=args.jobs)

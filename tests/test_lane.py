@@ -106,3 +106,25 @@ def test_garbled_waveform_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lane.subprocess, "run", fake_run)
     with pytest.raises(RuntimeError):
         lane.simulate(tmp_path, "* empty\n.end\n")
+
+
+# which netlist of the gain core a run reads
+
+def test_core_source_tells_schematic_from_extraction(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt kp_gain_core in out code0 code1 code2 vdd vss\nXtia in tia_out vdd_tia vss kp_tia_dev\n"
+                         ".ends\n.subckt kp_tia_dev in out vdd_stage vss\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* kp_gain_core\n.subckt kp_gain_core in out code0 code1 code2 vdd vss\n"
+                         "X0 tia_out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15\n.ends\n")
+    assert lane.core_source(schematic) == "schematic"
+    assert lane.core_source(extracted) == "extracted layout"
+
+
+def test_core_source_needs_the_core(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt kp_tia_dev in out vdd_stage vss\n.ends\n")
+    with pytest.raises(RuntimeError):
+        lane.core_source(netlist)
+    with pytest.raises(FileNotFoundError):
+        lane.core_source(tmp_path / "missing.spice")
