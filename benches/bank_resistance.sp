@@ -21,7 +21,7 @@ Vbit2 code2 0 {bit2*vdd}
 Vtia_b tia_b 0 {bias_tia}
 Vtia_a tia_a 0 {bias_tia+0.01}
 Xtia tia_a tia_b code0 code1 code2 vdd 0 kp_feedback_bank
-+ ltop=0.5 wtop=0.69 lbase=1.86 wbase=0.69 l1=65.66 l2=62.96 l3=60.28 l4=57.69 l5=55.17 l6=52.67 l7=50.24
++ ltop=0.52 wtop=0.69 lbase=1.86 wbase=0.69 l1=65.66 l2=62.96 l3=60.28 l4=57.69 l5=55.17 l6=52.67 l7=50.24
 + wsw1=1.05 wsw2=1.08 wsw3=1.11 wsw4=1.15 wsw5=1.19 wsw6=1.23 wsw7=1.28
 Vpost_b post_b 0 {bias_post}
 Vpost_a post_a 0 {bias_post+0.01}

@@ -9,8 +9,10 @@
 Xtia in tia_out vdd_tia vss kp_tia_dev
 * Rises only as much as the TIA's A/(1+A) falls, about 10% from code 7 to code 0, not as 1/gm, so the
 * transimpedance holds over the codes (design review F4); legs of 50 um to 66 um of 0.35 um high-po.
+* The top segment is 0.52 um long, not 0.5, because Magic reads a high-po body 0.16 um shorter than drawn
+* and refuses one under 0.35 um (P+poly.1a).
 Xbank_tia in tia_out code0 code1 code2 vdd vss kp_feedback_bank_dev
-+ ltop=0.5 wtop=0.69 lbase=1.86 wbase=0.69 l1=65.66 l2=62.96 l3=60.28 l4=57.69 l5=55.17 l6=52.67 l7=50.24
++ ltop=0.52 wtop=0.69 lbase=1.86 wbase=0.69 l1=65.66 l2=62.96 l3=60.28 l4=57.69 l5=55.17 l6=52.67 l7=50.24
 + wsw1=1.05 wsw2=1.08 wsw3=1.11 wsw4=1.15 wsw5=1.19 wsw6=1.23 wsw7=1.28
 * seven units, one for each TIA inverter
 Xarray_tia vdd vdd_tia code0 code1 code2 vss kp_current_array_dev units=7
