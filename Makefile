@@ -68,8 +68,9 @@ signoff: layout
 tables: setup
 	$(PYTHON) tables/sweep.py
 
-plots: setup
+plots: setup layout
 	$(PYTHON) doc/plots/channel_loss.py
+	$(PYTHON) doc/plots/layout.py build/gds/kp_gain_core.gds doc/img/kp_gain_core_layout.png
 
 clean:
 	rm -rf build

@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix. Every figure here is from schematic
-simulation (transistors with junction areas and estimated wire loads), made by hand runs of scratch decks at the
-corner named while the block was designed. Those decks are not kept and CI does not repeat them; the figures that
-CI makes are in the README.
+Each entry is a failure met while designing, with its cause and the fix. Unless an entry says otherwise, its
+figures are from schematic simulation (transistors with junction areas and estimated wire loads), made by hand runs
+of scratch decks at the corner named while the block was designed. The gain core's layout entries name the
+``signoff`` runs of ``signoff/kp_gain_core.toml`` they come from, and their bandwidths are from the extracted netlist.
+Those decks and runs are not kept and CI does not repeat them; the figures that CI makes are in the README.
 
 Kit and simulator
 -----------------
@@ -287,6 +288,50 @@ Demultiplexer phase with the slower low codes
    With the graded front end the trim delay runs from 0.24 ns (fast, top code) to 0.79 ns (slow_cold, code 0), and
    with the slicer's clock-to-q the latch output changes up to 1.14 ns after the bench edge, too close to the
    1.2 ns capture. The demultiplexer phases now start 1.3 ns after the bench slicer clock.
+
+Gain core layout
+----------------
+
+Array risers crossed every rail
+   The first layout shorted ``code0`` to ``code2`` and ``vdd`` to the substrate, and LVS and extraction refused it.
+   The met2-to-met1 crossing of the array's code risers was placed at the switch logic's own height in the array's
+   frame, so its met1 ran through every rail. A met1 ground join in the post-amplifier column also crossed the output
+   inverter's gate line. The channel edge is now passed in the caller's frame, and the transconductor's ground is
+   bridged on met3.
+
+Via enclosures, the lone reference resistor and tap contacts
+   The next runs failed DRC on via enclosures, ``rpm.1a``, ``licon.7`` and ``m2.2``. The met2 drain straps ended
+   0.055 um past their via1 and now run 0.32 um past the strap. A lone 0.35 um reference resistor needs 1.27 um of
+   rpm, which is now drawn. Tap contacts are inset 0.12 um from the tap ends, and the channel's track pitch went from
+   0.45 um to 0.5 um so that the via2 landings fit.
+
+Array bias split three ways
+   LVS found the array's bias in three pieces. The bias riser's met2 started above its gate-bus via1, and the bias
+   MIM's met4 tab stopped short of its top plate. The riser now starts at the gate bus and the tab runs into the
+   capacitor.
+
+Top segment shorter than Magic allows
+   Magic reads a res_high_po body 0.16 um shorter than its marker, so the TIA bank's 0.5 um top segment read 0.34 um
+   and failed ``P+poly.1a`` (0.35 um). The kit's own Magic generator gives the same error at 0.5 um. Drawing 0.51 um
+   cleared DRC but failed LVS by 2% against the schematic. The segment is now 0.52 um in both the schematic and the
+   drawing, which the script reads from the schematic, and adds about 10 Ohm to the bank.
+
+Bank wiring cost the slow corner its bandwidth
+   The first layout that matched gave ``core_ac`` 1.073 GHz at slow, below 1.2 GHz. The deep n-well, its ring and the
+   p-well of each bank were all at ``b``, which put 103 fF on ``out`` and 78 fF on ``tia_out``, and the leg resistors
+   were aligned at the node end, so every leg ran up to 50 um of wire back to its switch. The resistors are now
+   aligned at the switch end with a staircase for the node across their far heads, the deep n-well covers only the
+   NMOS switches with its ring at ``vdd``, the PMOS switches have their own n-well at ``b``, each switch pair shares
+   one drain column, wide switches are folded in two fingers, and the drain metal of the wide PMOS fingers covers
+   only their first micron. Over those runs the slow-corner bandwidth went 1.073, 1.161, 1.178, 1.208, 1.221 and
+   1.228 GHz. What is left on the signal nets is 7.8 fF on ``in``, 31 fF on ``tia_out``, 8.1 fF on ``mid1`` and 42 fF
+   on ``out``.
+
+Contact arrays off the grid and a strap on the wrong pins
+   Contact arrays that started from unsnapped centres drew 0.165 um cuts; their start is now snapped to the 5 nm
+   grid. A later run shorted ``tia_out`` to the switch gates ``on1`` to ``on7``, because the switch island's ``b``
+   strap was measured from the slot origin instead of the device edge and landed on the last mirrored NMOS. The
+   island now ends past the device edge, and the pin columns are snapped to the grid.
 
 Benches and planted faults
 --------------------------

@@ -23,9 +23,10 @@ DATA_START = 2e-9
 EDGE = 40e-12
 
 # Bench clock phase: from the start of a bit at the laser drive to the bench clock edge that samples it.
-# One value serves every corner and code. It was chosen on the first lane's front end, where trim code 8 sampled
-# the top code's eye centre at tt; the graded front end puts trim 8 about 40 ps before the centre there.
-SAMPLE_DELAY = 525e-12
+# One value serves every corner and code, so it sits between the corners' eye centres. At 525 ps the extracted
+# gain core put the top code's eye centre about 200 ps after trim code 8 at slow, past the end of the trim range,
+# and about 50 ps after it at slow_cold; 650 ps puts trim 8 near the middle of that spread.
+SAMPLE_DELAY = 650e-12
 
 # The demultiplexers capture each latch output within the 1 ns it is held. The latch output changes a trim delay
 # (0.24 ns at fast and the top code to 0.79 ns at slow_cold and code 0) plus the slicer's clock-to-q (0.2 ns to
@@ -260,7 +261,7 @@ def main(argv=None):
         runs = {name: future.result() for name, future in futures.items()}
     top, trained = runs["top"], runs["trained"]
 
-    print("Lane figures, from ngspice transients of the schematic transistors:")
+    print("Lane figures, from ngspice transients of the transistors:")
     print(f"bw_code = {top.bw_code}")
     print(f"trim_even = {top.trims[0]}")
     print(f"trim_odd = {top.trims[1]}")

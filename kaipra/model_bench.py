@@ -12,7 +12,7 @@ import numpy as np
 from model import pda
 
 from .characterise import characterise
-from .lane import ROOT, SAMPLE_DELAY, TOP_CODE, UI
+from .lane import ROOT, SAMPLE_DELAY, TOP_CODE, UI, core_source
 
 CODES = range(8)
 TRIMS = 16
@@ -173,7 +173,7 @@ def study(header, netlist, vdd, folder, jobs=2):
     centres = {code: eye_centre(analyses[code]) for code in CODES}
     tracking = tracking_errors(centres, blocks.delays)
 
-    generator = f"kaipra/model_bench.py at {corner}, schematic transistors"
+    generator = f"kaipra/model_bench.py at {corner}, gain core from its {core_source(netlist)}"
     table = ber_table({code: analyses[code] if decided[code] else None for code in CODES}, phases, corner, generator)
     table_path = folder / "ber_table.json"
     table_path.write_text(json.dumps(table, indent=1) + "\n")
@@ -193,7 +193,7 @@ def study(header, netlist, vdd, folder, jobs=2):
 
 
 def report(found):
-    print("Model figures, from block simulations of the schematic transistors at this corner:")
+    print("Model figures, from block simulations of the transistors at this corner:")
     for code in CODES:
         opening = found.analyses[code].opening_ui if found.decided[code] else 0.0
         print(f"slicer_decides_code{code} = {int(found.decided[code])}")
