@@ -47,6 +47,9 @@ XLT2 0 threshold 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=
 
 .save v(sig) v(threshold) v(pad) @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
 
+* KLU, because the 6 us settling runs on the extracted gain core are slow on the default solver
+.options klu
+
 .control
 set num_threads=1
 

@@ -453,11 +453,11 @@ Bench clocking
 --------------
 
 The lane bench (``kaipra/lane.py``) feeds every clock through 50 ohm with 40 ps edges. The bench clock edge of the
-even slicer comes 525 ps after the start of the bit it samples at the laser drive. This was chosen on the first
-lane's front end so that trim code 8 sampled the eye centre at tt and the top code. With the graded front end it
-samples about 40 ps before the centre at tt (margins of 124 ps and 207 ps to the 1e-12 edges at the trained code),
-and at slow the eye sits late enough that trims 0 to 4 read errors at the top code. This one phase serves every
-corner. The demultiplexer phases start 1.3 ns
+even slicer comes 650 ps after the start of the bit it samples at the laser drive, and this one phase serves every
+corner. The eye centre moves against the trimmed clock by much more over the corners than the trim's range, so the
+phase is set between the extremes. At 525 ps, the value chosen on the schematic front end, the extracted gain core
+put the top code's eye centre about 200 ps after trim code 8 at slow, beyond trim 15, and about 50 ps after it at
+slow_cold (model bench at slow with ``signoff sim``, and the schematic CI run's margins). The demultiplexer phases start 1.3 ns
 after the bench slicer clock. The latch output changes a trim delay (0.24 ns at fast and the top code to 0.79 ns at
 slow_cold and code 0) plus the slicer's clock-to-q after the bench clock edge, so 1.3 ns lies inside the latch's
 1 ns hold window at every code and corner.

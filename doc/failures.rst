@@ -289,6 +289,13 @@ Demultiplexer phase with the slower low codes
    with the slicer's clock-to-q the latch output changes up to 1.14 ns after the bench edge, too close to the
    1.2 ns capture. The demultiplexer phases now start 1.3 ns after the bench slicer clock.
 
+Bench clock phase on the extracted core
+   With the extracted gain core the front end's group delay at 500 MHz rose from 465 ps to 544 ps at slow, and the
+   model bench at slow (``signoff sim``, bench clock at 525 ps) trained with both trims at 15, the end of their range,
+   12 ps outside the 1e-12 eye on its early side. The eye centre there was about 200 ps after trim code 8, against
+   about 50 ps at slow_cold, and the trim spans about 100 ps. The bench clock phase moved to 650 ps, between those
+   extremes. The same run then trained at code 4 with trims 8 and 116 ps and 163 ps of margin to the 1e-12 edges.
+
 Gain core layout
 ----------------
 

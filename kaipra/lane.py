@@ -106,6 +106,8 @@ def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop):
         "+ data_even0 data_even1 data_even2 data_even3 data_odd0 data_odd1 data_odd2 data_odd3 vdd_slice 0 kp_slice",
         *(f"Xload_{bank}{bit} data_{bank}{bit} vdd_slice 0 logic_load" for bank in ("even", "odd") for bit in range(4)),
         "",
+        "* KLU, because the extracted gain core runs this transient about a quarter slower on the default solver",
+        ".options klu",
         f".tran 5p {stop * 1e12:.0f}p 0 10p",
         ".control",
         "run",

@@ -10,14 +10,17 @@ forms the word, checks PRBS7 and trains the slice.
 Training runs in the RTL against a peak-distortion model of the slice. It first finds each bank's phase trim at the
 top code, then steps the bandwidth code down while every trim still reads clean, and keeps the lowest clean code
 plus a guard. The transistor lane then carries PRBS7 at the top code and at the trained code. Every analog cell is
-a hand-written SPICE subcircuit of SKY130 devices, simulated as a schematic with junction areas and estimated wire
-loads. The layout of the front end and the logic's place and route are not built yet, and `signoff/pending` lists
-every open row and part.
+a hand-written SPICE subcircuit of SKY130 devices. The TIA and the first post-amplifier with their arrays and banks
+form one drawn block, `kp_gain_core`, laid out by a short gdstk script (`layout/kp_gain_core.py`). It is clean in
+DRC, matches in LVS, and every front-end row and the lane simulate its extracted netlist. The other cells are
+simulated as schematics with junction areas and estimated wire loads. The logic's place and route is not built yet,
+and `signoff/pending` lists every open row and part.
 
 ```
  photodiode model         front end, one bw_code for every stage                    sampling, half-rate
  VCSEL+fibre+PD ──pad──┬─ kp_tia ── kp_postamp ── kp_postamp ──┬── sig ───── kp_slicer ─ kp_sr_latch ─ kp_demux4 ─┐
  80 uA pp on 67 uA     │  (array+bank) (array+bank) (array+bank)│  threshold ─ kp_slicer ─ kp_sr_latch ─ kp_demux4 ─┤
+                       │  └── kp_gain_core (drawn) ─┘           │                                                   │
  100 fF + kp_input_esd └──────────── kp_offset_loop ◄─────────┘                ▲ clk0      ▲ clk180   250 MHz   │
                                                 1 GHz bench clocks ─ kp_clock_trim x2 (4-bit trim, bw_code tracking)│
                   kp_logic (RTL): deserialiser, three PRBS7 checkers, registers, training ── word[31:0] ◄──────────┘
@@ -31,14 +34,16 @@ Two commands do everything on a fresh machine with the tools below; each install
 | command | what it does |
 |---|---|
 | `make lane` | the main job: block simulations, the model and training at the typical corner, then the transistor lane at the top and the trained code, printing bits, errors and energy, and writing the eye, bathtub and training plots in `doc/img/` |
-| `make test` | what CI runs: the unit tests, then `signoff run signoff/kaipra.toml`, then the pending list |
+| `make test` | what CI runs: the unit tests, then `signoff run signoff/kp_gain_core.toml` (the drawn block's DRC, LVS, extraction and bandwidth), then `signoff run signoff/kaipra.toml`, then the pending list |
 
-`make model-case` rewrites `tests/cases/model_typical.json`, the logic bench's typical-corner case, from the model
-bench at tt.
+`make layout` writes the gain core's GDS to `build/gds/` (it is never committed), and `make plots` draws the
+channel-loss and layout plots. `make frontend-schematic` runs the front-end rows on the schematic at every corner and
+records them in `doc/results/frontend_schematic.csv`, beside the extracted figures of a whole run. `make model-case`
+rewrites `tests/cases/model_typical.json`, the logic bench's typical-corner case, from the model bench at tt.
 
 The project needs ngspice (45 is used here), Icarus Verilog (13 here; `.ci/run` installs Debian's where none is
-found) and Yosys with `read_slang`, Python 3.11 with the packages in `requirements.txt` (cocotb among them), the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
+found), Yosys with `read_slang`, Magic, Netgen and KLayout (which `signoff` runs on the drawn block), Python 3.11
+with the packages in `requirements.txt` (cocotb and gdstk among them), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows of the specification stay open, `make test` ends SIGNOFF OPEN, which lists
 the open items of `signoff/pending` and passes CI. One bench can be run alone at one corner while designing, for
 example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
@@ -105,13 +110,14 @@ them; they are run with `signoff sim`, and their figures are in `doc/datasheet.r
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per leaf cell, and the parents `kp_frontend` and `kp_slice` |
+| `cells/` | one SPICE subcircuit per leaf cell, the drawn block `kp_gain_core` with its generated device-only leaves, and the parents `kp_frontend` and `kp_slice` |
+| `layout/` | the gdstk script that draws `kp_gain_core` |
 | `benches/` | plain ngspice decks, the optical path and the logic load |
 | `kaipra/` | the model and lane benches (block characterisation, training, the lane), the logic bench runner, and their measurement code (PRBS7, bit rebuilding and alignment, eye height, energy) |
 | `model/` | the optical path's transfer function, the peak-distortion model and the link model that injects its errors into the logic bench |
 | `rtl/` | `kp_logic` in SystemVerilog, and its cocotb bench in `rtl/bench/` |
 | `tables/` | gm/ID and inverter-delay tables swept from the kit (`make tables`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the slice and of the drawn block, their locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
 | `tests/` | pytest tests; `tests/cases/` holds the stand-in circuits and tables that the tests use, `tests/faults/` the planted faults |
 
