@@ -5,9 +5,10 @@ KAIPRA is the 2 Gb/s NRZ receive slice of an active optical cable, for SKY130 at
 -40 °C to 105 °C. Photodiode current enters one pad. An inverter front end amplifies it to a single-ended voltage
 at the slicer input, and two half-rate slicers with their latches and 1:4 demultiplexers hand eight bits every
 4 ns to the logic, which forms a 32-bit word at 62.5 MHz. The logic also trains the slice: it finds each bank's
-phase trim and then the lowest-power bandwidth code that keeps the eye open. The analog blocks are schematics in
-this release. The drawn front end and the logic's place and route are not built yet (``signoff/pending`` lists
-them).
+phase trim and then the lowest-power bandwidth code that keeps the eye open. The TIA and the first post-amplifier
+with their arrays and banks are drawn as one block, ``kp_gain_core``, and every front-end figure here is simulated
+on its extracted netlist unless it says otherwise. The other analog blocks are schematics in this release, and the
+logic's place and route is not built yet (``signoff/pending`` lists it).
 
 Front end
 ---------
@@ -61,10 +62,87 @@ The slicer decides 10 mV at code 0's common mode in 307 ps at tt (0.720 V) and 4
 decision below about 0.70 V at slow_cold, so it keeps little margin under the lowest common mode (see
 ``doc/failures.rst``).
 
+Gain core layout
+----------------
+
+``kp_gain_core`` holds the TIA and the first post-amplifier with their two current arrays and two feedback banks
+(ports ``in``, ``out``, ``code0`` to ``code2``, ``vdd``, ``vss``). ``layout/kp_gain_core.py`` draws it with gdstk
+into ``build/gds/kp_gain_core.gds`` (``make layout``), 210.2 um by 84.9 um (17,845 um2). The TIA lies left of the
+centre line and the post-amplifier right of it, mirrored, so ``tia_out`` crosses the middle in a few microns. Each
+bank sits under its stage: the switch pairs with their decoder around a channel of met2 tracks, and the leg
+resistors stacked above them with their near heads over the switches, so every leg drops straight onto its switch.
+The NMOS switches sit in a p-well isolated by deep n-well, with their bodies at the stage side of the bank, and the
+PMOS switches in an n-well of their own at the same node. Each array's legs lie above its stage in two rows under
+its two 30 x 30 um decoupling MIMs, with the 10 x 10 um bias MIM beside them. Supplies and codes run on met3 at both
+outer edges, and every port is labelled on metal in the top cell.
+
+.. image:: img/kp_gain_core_layout.png
+
+The schematic of the block instantiates device-only copies of its leaves (``cells/kp_gain_core_leaves.spice``,
+written by ``cells/make_device_only.py``), because LVS cannot match the shared leaves' ideal wire estimates. The
+second post-amplifier keeps the shared leaves with their estimates. ``signoff run signoff/kp_gain_core.toml`` finds
+the block clean in the kit's KLayout deck and in Magic's full rules, matches it in LVS and extracts its capacitance:
+1,534 fF of wiring, of which the signal nets carry 7.8 fF (``in``), 31 fF (``tia_out``), 8.1 fF (``mid1``) and
+42 fF (``out``). Its own row is the bandwidth from the photodiode model to ``out``, loaded by the second
+post-amplifier (``core_ac``, at least 1.2 GHz).
+
+The front-end figures on both netlists follow. Schematic figures are from ``make frontend-schematic``
+(``doc/results/frontend_schematic.csv``) and, for the gain core's own row, ``signoff sim signoff/kp_gain_core.toml
+core_ac --schematic``; extracted figures are from the CI run that the README's results come from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, top code
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - gain core bandwidth (GHz), schematic / extracted
+     - 1.80 / 1.57
+     - 1.40 / 1.23
+     - 1.62 / 1.40
+     - 2.26 / 1.96
+   * - chain transimpedance (dBohm)
+     - 71.4 / 71.4
+     - 70.6 / 70.7
+     - 70.0 / 70.0
+     - 71.3 / 71.4
+   * - chain bandwidth (GHz)
+     - 1.74 / 1.57
+     - 1.34 / 1.22
+     - 1.55 / 1.39
+     - 2.19 / 1.97
+   * - chain peaking (dB)
+     - 1.19 / 1.62
+     - 0.97 / 1.36
+     - 1.07 / 1.55
+     - 1.12 / 1.55
+   * - input-referred noise (uA rms)
+     - 0.45 / 0.45
+     - 0.49 / 0.50
+     - 0.40 / 0.41
+     - 0.47 / 0.47
+   * - baseline wander (%)
+     - 1.4 / 1.5
+     - 1.2 / 0.2
+     - 3.0 / 2.9
+     - 2.5 / 2.5
+   * - offset removal, worse of codes 7 and 0 (%)
+     - 3.2 / 3.2
+     - 2.6 / 3.7
+     - 6.7 / 6.9
+     - 5.8 / 5.9
+
+The extraction costs the most bandwidth at slow, where the chain keeps 1.22 GHz against its 1.2 GHz row. While the
+block was drawn, dropping groups of the extracted capacitance from the netlist at slow showed that the bank legs'
+capacitance to ground, the wiring on ``tia_out`` and ``out`` and the gate-drain coupling inside the inverters each
+hold back roughly 0.04 GHz to 0.06 GHz.
+
 Code table
 ----------
 
-All eight codes at tt, from ``code_span`` in the CI run that the README's results come from (schematic).
+All eight codes at tt, from ``code_span`` in the CI run that the README's results come from (extracted gain core).
 The front end alone is counted in the power, at 67 uA of average photocurrent.
 
 .. list-table::
@@ -78,60 +156,60 @@ The front end alone is counted in the power, at 67 uA of average photocurrent.
      - slicer-input common mode (V)
    * - 0
      - 0.768
-     - 71.50
-     - 0.57
+     - 71.47
+     - 0.50
      - 0.00
      - 0.720
    * - 1
      - 1.116
-     - 71.47
-     - 1.00
-     - 0.01
+     - 71.48
+     - 0.91
+     - 0.00
      - 0.748
    * - 2
      - 1.438
-     - 71.43
-     - 1.26
-     - 0.04
+     - 71.45
+     - 1.15
+     - 0.01
      - 0.770
    * - 3
      - 1.739
-     - 71.40
-     - 1.39
-     - 0.14
+     - 71.43
+     - 1.27
+     - 0.04
      - 0.788
    * - 4
      - 2.018
-     - 71.38
-     - 1.46
-     - 0.35
+     - 71.42
+     - 1.34
+     - 0.28
      - 0.804
    * - 5
      - 2.274
-     - 71.36
-     - 1.57
-     - 0.81
+     - 71.41
+     - 1.44
+     - 0.80
      - 0.818
    * - 6
      - 2.508
-     - 71.35
-     - 1.66
-     - 1.19
+     - 71.40
+     - 1.51
+     - 1.25
      - 0.830
    * - 7
      - 2.718
-     - 71.34
-     - 1.72
-     - 1.52
+     - 71.41
+     - 1.57
+     - 1.62
      - 0.841
 
-The code rows are held at tt. ``signoff sim`` of ``code_span`` at the other corners (schematic) gave a power
-ratio of 0.305, 0.342 and 0.270, a transimpedance spread of 0.80 dB, 1.17 dB and 1.29 dB and a largest power step
-of 0.134, 0.135 and 0.124 at slow, slow_cold and fast, with the power rising at every step. The top-code power is
-2.72 mW at tt, 1.97 mW at slow, 1.23 mW at slow_cold and 3.79 mW at fast (``frontend_ac``).
+The code rows are held at tt. ``signoff sim`` of ``code_span`` at the other corners, on the schematic before the gain
+core was drawn, gave a power ratio of 0.305, 0.342 and 0.270, a transimpedance spread of 0.80 dB, 1.17 dB and 1.29 dB
+and a largest power step of 0.134, 0.135 and 0.124 at slow, slow_cold and fast, with the power rising at every step.
+The top-code power is 2.72 mW at tt, 1.97 mW at slow, 1.23 mW at slow_cold and 3.79 mW at fast (``frontend_ac``).
 
-The model's horizontal opening at 1e-12 at each code, from the model bench of the same run (model on schematic block
-simulations):
+The model's horizontal opening at 1e-12 at each code, from the model bench of the same run (model on block
+simulations with the extracted gain core):
 
 .. list-table::
    :header-rows: 1
@@ -147,51 +225,51 @@ simulations):
      - 7
    * - tt
      - 0
-     - 0.58
+     - 0.54
+     - 0.61
      - 0.64
+     - 0.65
      - 0.66
      - 0.67
-     - 0.69
-     - 0.70
-     - 0.70
+     - 0.68
    * - slow
-     - 0
-     - 0.28
-     - 0.54
-     - 0.57
-     - 0.59
-     - 0.59
-     - 0.60
-     - 0.60
-   * - slow_cold
      - 0
      - 0
      - 0.49
+     - 0.54
+     - 0.56
+     - 0.56
+     - 0.56
+     - 0.56
+   * - slow_cold
+     - 0
+     - 0
+     - 0.43
+     - 0.51
+     - 0.54
      - 0.55
-     - 0.58
-     - 0.59
-     - 0.60
-     - 0.61
+     - 0.56
+     - 0.56
    * - fast
-     - 0.30
-     - 0.60
-     - 0.65
+     - 0
+     - 0.58
+     - 0.64
      - 0.67
-     - 0.69
+     - 0.68
      - 0.70
      - 0.71
      - 0.71
 
-A code can read clean over all 16 trims with less than 0.40 UI at 1e-12 (code 1 at slow, code 0 at fast), so the
-GUARD default of 2 is set from this table: two codes above the lowest code that can scan clean, every corner
-keeps at least 0.55 UI. One code would keep 0.49 UI.
+A code can read clean over all 16 trims with less than 0.40 UI at 1e-12, so the GUARD default of 2 keeps two codes
+above the lowest code that scans clean. In this run every corner trains to a code with at least 0.55 UI.
 
 Trained codes
 -------------
 
 From the model and lane benches of the same run. The trims are the same for both banks, because both see the same
 pulse and the same trim cell half a clock apart. Margins are from the trained phase to the left and right 1e-12
-edges (model). Energy is the lane's supply energy per bit at the trained code over the PRBS bits (schematic).
+edges (model). Energy is the lane's supply energy per bit at the trained code over the PRBS bits (extracted gain
+core, other cells schematic).
 
 .. list-table::
    :header-rows: 1
@@ -206,35 +284,37 @@ edges (model). Energy is the lane's supply energy per bit at the trained code ov
    * - tt
      - 8, 8
      - 3, 8 and 8
-     - 0.661
-     - 124, 207
+     - 0.637
+     - 199, 120
      - 374,640
      - 0.87 + 3.97 = 4.84
    * - slow
-     - 10, 10
-     - 7, 10 and 10
-     - 0.599
-     - 22, 278
-     - 124,992
-     - 0.99 + 3.14 = 4.12
-   * - slow_cold
      - 8, 8
      - 4, 8 and 8
-     - 0.577
-     - 144, 144
+     - 0.558
+     - 116, 163
      - 333,032
-     - 0.49 + 3.29 = 3.78
+     - 0.76 + 3.39 = 4.15
+   * - slow_cold
+     - 8, 8
+     - 6, 8 and 8
+     - 0.562
+     - 178, 104
+     - 249,816
+     - 0.58 + 3.07 = 3.65
    * - fast
      - 8, 8
      - 3, 8 and 8
-     - 0.675
-     - 109, 228
+     - 0.669
+     - 197, 137
      - 374,640
-     - 1.18 + 4.16 = 5.33
+     - 1.18 + 4.15 = 5.33
 
-At slow the trims sit late in the eye at the top code and the eye leaves the trim window at code 6, so training
-keeps the top code and the phase sits 22 ps from the left edge. The clock trims' ``bw_code`` loads are 66 ps
-(fast) to 159 ps (slow_cold) off the front end's eye-centre shift, which is the open ``trim_tracking`` row.
+With the bench clock phase of 650 ps, trim code 8 sits inside the top code's eye at every corner and the scan finds
+all 16 trims clean there. Training then steps down until some trim reads an error. The clock trims' ``bw_code``
+loads are 85 ps (fast) to 187 ps (slow) off the front end's eye-centre shift, which is the open ``trim_tracking``
+row, so the eye leaves the trim window at a middle code before its opening runs out. At slow_cold it leaves at
+code 3, where the shift is 146 ps short, so the lowest clean code is 4 and training keeps code 6.
 
 Sampling
 --------
@@ -474,9 +554,12 @@ Cells
    * - kp_input_esd
      - pad vdd vss
      - ``cells/kp_input_esd.spice``
+   * - kp_gain_core
+     - in out code0 code1 code2 vdd vss
+     - ``cells/kp_gain_core.spice``, drawn by ``layout/kp_gain_core.py``
    * - kp_tia
      - in out vdd_stage vss
-     - ``cells/kp_tia.spice``
+     - ``cells/kp_tia.spice`` (in ``kp_gain_core`` as its device-only copy)
    * - kp_postamp
      - in mid out vdd_stage vss
      - ``cells/kp_postamp.spice``

@@ -129,8 +129,10 @@ Second review
      - ``signoff run signoff/kp_gain_core.toml``: DRC clean in both decks, LVS match, extraction, and
        ``core_bandwidth`` on the extracted netlist at every corner. In ``signoff run signoff/kaipra.toml`` the
        block's ``layout`` key makes ``frontend_ac``, ``code_span``, ``frontend_noise``, ``wander``,
-       ``slicer_offset``, ``model`` and ``lane`` simulate its extraction, and ``values.csv`` names the netlist of every
-       figure. The front-end figures on both netlists are in the table at the end of this document.
+       ``slicer_offset``, ``model`` and ``lane`` simulate its extraction. The report lists for every bench the cells
+       still simulated from their schematic, where ``kp_gain_core`` no longer appears, and the model and lane benches
+       print which netlist of the core they read. The front-end figures on both netlists are in the table at the end
+       of this document.
    * - S2
      - Data polarity between the slicers and the logic was not defined, and the natural wiring inverts it, so
        training would always fail and the word would be inverted.
@@ -211,3 +213,54 @@ stands in ``signoff/pending`` with its best figure.
      - ``signoff run signoff/kp_gain_core.toml`` reports an LVS match. ``tests/test_device_only.py`` shows that the
        device-only leaves differ from the shared leaves only in the dropped ``Cw_`` capacitors, and ``kp_frontend``
        keeps the second post-amplifier on the shared leaves with their wire loads, which ``frontend_ac`` simulates.
+
+Schematic against extraction
+----------------------------
+
+Case S1 asked that the front-end rows be judged on the drawn block. The table gives each front-end figure at the top
+code on both netlists, schematic first. The schematic figures are from ``make frontend-schematic`` and ``signoff sim
+signoff/kp_gain_core.toml core_ac --schematic``, the extracted ones from the CI run that the README's results come
+from. The gain core is 210.2 um by 84.9 um (17,845 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (limit)
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - gain core bandwidth, GHz (at least 1.2)
+     - 1.80 / 1.57
+     - 1.40 / 1.23
+     - 1.62 / 1.40
+     - 2.26 / 1.96
+   * - chain transimpedance, dBohm (at least 68)
+     - 71.4 / 71.4
+     - 70.6 / 70.7
+     - 70.0 / 70.0
+     - 71.3 / 71.4
+   * - chain bandwidth, GHz (at least 1.2)
+     - 1.74 / 1.57
+     - 1.34 / 1.22
+     - 1.55 / 1.39
+     - 2.19 / 1.97
+   * - input-referred noise, uA rms (at most 2)
+     - 0.45 / 0.45
+     - 0.49 / 0.50
+     - 0.40 / 0.41
+     - 0.47 / 0.47
+   * - baseline wander, % (at most 10)
+     - 1.4 / 1.5
+     - 1.2 / 0.2
+     - 3.0 / 2.9
+     - 2.5 / 2.5
+   * - offset removal, % (at most 10)
+     - 3.2 / 3.2
+     - 2.6 / 3.7
+     - 6.7 / 6.9
+     - 5.8 / 5.9
+
+The code rows at tt hold on both netlists: lowest-code power 0.283 on each, transimpedance spread 0.17 dB and
+0.08 dB, largest power step 0.128 on each. Every row met on the schematic stays met on the extracted netlist. The
+chain's bandwidth at slow keeps the least margin, 1.22 GHz against 1.2 GHz.

@@ -351,3 +351,11 @@ A failed training voided the model bench, so a planted fault went uncaught
    fail cause, takes its figures at the code the logic falls back to (code 7, mid trims), and prints no time to done,
    which leaves ``training_time`` without a value. A run of ``signoff sim ... model --corner fast`` on a patched copy
    then gave 0 UI of opening at code 7 (60 mV of wander), so ``horizontal_opening`` fails there.
+
+Benches timed out on the extracted core
+   The first whole ``signoff run`` with the extracted gain core, in the work tree with every core busy, stopped
+   ``wander`` at its 30-minute limit in its code-0 settling run and the lane bench at its 20-minute limit during its
+   two lane transients, so nine rows had no value. The extracted core adds about 940 capacitors, and a 10 ns piece of
+   the lane transient took 44 s on the default solver against 34 s with KLU on an idle machine. The lane and
+   ``wander`` decks now use KLU, and the wander, model and lane benches may take 60 minutes.
+

@@ -1,4 +1,4 @@
-"""Eye at the slicer input from a lane run (schematic transistors), folded over two unit intervals."""
+"""Eye at the slicer input from a lane run, folded over two unit intervals."""
 
 import sys
 
@@ -23,7 +23,7 @@ def main(source, target):
     axes.set_title(f"Slicer input, bw_code {int(run['bw_code'])}: inner eye {1e3 * float(run['height']):.0f} mV "
                    f"over {len(centres)} bits", fontsize=9)
     axes.legend(fontsize=8, loc="upper right")
-    figure.text(0.01, 0.01, "ngspice transient of the schematic lane, tt; see README for the run", fontsize=7)
+    figure.text(0.01, 0.01, "ngspice transient of the lane with the extracted gain core, tt; see README for the run", fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
 

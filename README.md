@@ -50,61 +50,69 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 
 ## Results
 
-The figures below come from `bash .ci/run` (`make test`) on a clean clone of commit 5319aeb with an empty HOME on
-2026-12-20, which ended SIGNOFF OPEN. An earlier `signoff run` in the work tree on the same cells, benches, logic
-and model gave an identical `values.csv`. Later commits change documents, and make the model and lane benches fail
-when training ends without done or the top-code eye is closed, which no corner of that run met. The analog figures are schematic: ngspice on transistors with junction areas and estimated
-wire loads, no layout. The opening and training figures are the model's, from block simulations of the same
-schematics at the same corner. Corners are those of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss,
-1.71 V, 105 °C, high R and C), slow_cold (ss, 1.71 V, -40 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R
-and C). A run leaves its tables in `build/signoff/kaipra/spec/table.md` and `values.csv`.
+The figures below come from `bash .ci/run` (`make test`) on a clean clone of commit bbbb2f6 with an empty HOME on
+2026-12-20, which ended SIGNOFF PASS for `kp_gain_core` and SIGNOFF OPEN for the slice. Every front-end figure, the
+model's block simulations and the lane simulate the extracted netlist of the drawn gain core; the second
+post-amplifier, the offset loop, the pad clamp and the sampling half are schematics with junction areas and
+estimated wire loads. Front-end rows give the schematic figure first, from `make frontend-schematic`
+(`doc/results/frontend_schematic.csv`, the same cells with the core's schematic), then the one with the extracted
+core. The opening and training figures are the model's, from block simulations at the same corner. Corners are
+those of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C), slow_cold (ss,
+1.71 V, -40 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). A run leaves its tables in
+`build/signoff/kaipra/spec/table.md` and `values.csv`. The netlist column of `values.csv` reads schematic wherever
+any cell of a bench is still a schematic, so it does for the front-end rows too; the report's notes name those
+cells, and `kp_gain_core` is not among them.
 
 | row of the specification | limit | tt | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
-| transimpedance, photodiode to slicer input, top code (dBΩ) | ≥ 68 | 71.3 | 70.6 | 69.9 | 71.3 | schematic |
-| -3 dB bandwidth, top code (GHz) | ≥ 1.2 | 1.72 | 1.33 | 1.53 | 2.18 | schematic |
-| lowest-code power over top-code power | ≤ 0.30 at tt | 0.283 | | | | schematic |
-| transimpedance change, top to lowest code (dB) | ≤ 2 at tt | 0.16 | | | | schematic |
-| transimpedance spread over the eight codes (dB) | ≤ 2 at tt | 0.16 | | | | schematic |
-| largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.128 | | | | schematic |
-| power rises at every code step | 1 at tt | 1 | | | | schematic |
-| input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.45 | 0.49 | 0.40 | 0.47 | schematic |
-| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 1.4 | 1.0 | 3.0 | 2.4 | schematic |
-| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 3.2 | 2.6 | 6.8 | 5.9 | schematic |
-| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 13 | | | | schematic |
+| gain core bandwidth, photodiode model to first post-amplifier output, top code (GHz) | ≥ 1.2 | 1.80 / 1.57 | 1.40 / 1.23 | 1.62 / 1.40 | 2.26 / 1.96 | schematic / extracted |
+| transimpedance, photodiode to slicer input, top code (dBΩ) | ≥ 68 | 71.4 / 71.4 | 70.6 / 70.7 | 70.0 / 70.0 | 71.3 / 71.4 | schematic / extracted |
+| -3 dB bandwidth, top code (GHz) | ≥ 1.2 | 1.74 / 1.57 | 1.34 / 1.22 | 1.55 / 1.39 | 2.19 / 1.97 | schematic / extracted |
+| lowest-code power over top-code power | ≤ 0.30 at tt | 0.283 / 0.283 | | | | schematic / extracted |
+| transimpedance change, top to lowest code (dB) | ≤ 2 at tt | 0.17 / 0.06 | | | | schematic / extracted |
+| transimpedance spread over the eight codes (dB) | ≤ 2 at tt | 0.17 / 0.08 | | | | schematic / extracted |
+| largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.128 / 0.128 | | | | schematic / extracted |
+| power rises at every code step | 1 at tt | 1 / 1 | | | | schematic / extracted |
+| input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.45 / 0.45 | 0.49 / 0.50 | 0.40 / 0.41 | 0.47 / 0.47 | schematic / extracted |
+| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 1.4 / 1.5 | 1.2 / 0.2 | 3.0 / 2.9 | 2.5 / 2.5 | schematic / extracted |
+| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 3.2 / 3.2 | 2.6 / 3.7 | 6.7 / 6.9 | 5.8 / 5.9 | schematic / extracted |
+| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 17 | | | | extracted core |
 | largest phase-trim step (ps) | ≤ 10 | 6.8 | 8.8 | 9.4 | 4.9 | schematic |
 | phase-trim range, code 0 to 15 (ps) | ≥ 60 | 81.1 | 95.7 | 102.2 | 64.8 | schematic |
 | phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic |
-| clock-trim tracking error over the codes (ps) | ≤ 25 | 85.5 | 148.5 | 158.7 | 65.9 | model (pending) |
-| trained bandwidth code | | 3 | 7 | 4 | 3 | model and RTL |
-| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.661 | 0.599 | 0.577 | 0.675 | model |
-| training time (UI) | ≤ 1,000,000 | 374,640 | 124,992 | 333,032 | 374,640 | model and RTL |
-| lane, top code with TOP_TRIMS: PRBS7 bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | schematic |
-| lane, trained code: bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | schematic |
-| model eye height against the transistor lane, top code (%) | ≤ 20 | 4.5 | 4.0 | 10.3 | 3.0 | model and schematic |
-| analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 4.84 | 4.12 | 3.78 | 5.33 | schematic |
+| clock-trim tracking error over the codes (ps) | ≤ 25 | 118.7 | 187.3 | 146.1 | 85.1 | model (pending) |
+| trained bandwidth code | | 3 | 4 | 6 | 3 | model and RTL |
+| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.637 | 0.558 | 0.562 | 0.669 | model |
+| training time (UI) | ≤ 1,000,000 | 374,640 | 333,032 | 249,816 | 374,640 | model and RTL |
+| lane, top code with TOP_TRIMS: PRBS7 bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
+| lane, trained code: bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
+| model eye height against the transistor lane, top code (%) | ≤ 20 | 1.9 | 1.2 | 10.0 | 1.3 | model and extracted core |
+| analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 4.84 | 4.15 | 3.65 | 5.33 | extracted core |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, ≥ 1, 0 | 0, 16, 0 | | | | Icarus |
+
+The gain core is 210.2 µm by 84.9 µm (17,845 µm²). `signoff run signoff/kp_gain_core.toml` finds it clean in the
+kit's KLayout deck and in Magic's full rules, LVS matches, and the capacitance-only extraction holds 1,534 fF of
+wiring. Its layout is `doc/img/kp_gain_core_layout.png`. The extraction costs the slow corner most: the chain's
+bandwidth there falls from 1.34 GHz to 1.22 GHz, 1.4% above its row, mostly through the wiring on `tia_out` (31 fF)
+and `out` (42 fF) and the bank legs' capacitance to ground.
 
 The opening is a model estimate at 1e-12 that assumes 3 ps rms of random jitter and the simulated output noise, with
 the slicer's offset taken at the 25 mV that its row bounds. No row gives a measured bit error rate. Each lane run
-compares 152 bits, and ngspice's devices are noiseless in a transient, so a clean run shows only that the lane
-carries data with its noiseless eye at that corner and code.
+compares 152 bits, and ngspice's devices are noiseless in a transient, so a clean run shows only that the
+lane carries data with its noiseless eye at that corner and code.
 
-At slow, training keeps the top code. The clock trims' `bw_code` loads add less delay than the front end at the
-middle codes there (up to 96 ps short at code 3), so at code 6 the eye already leaves the trim window and trims 0
-to 2 read errors, which vetoes the code as it must. That is the open `trim_tracking` row, and its fix (seven
-thermometer loads on lvt drivers) is later work. Of the energy, the sampling side (clock trims, slicers, latches and
-demultiplexers) takes 3.1 pJ/bit to 4.2 pJ/bit and the front end 0.5 pJ/bit to 1.2 pJ/bit.
+Training stops at the first code on the way down at which any trim reads an error, and then adds the guard of two
+codes. The clock trims' `bw_code` loads add less delay than the front end at the middle codes (up to 146 ps short
+at code 3 at slow_cold), so the eye leaves the trim window there before its opening runs out, which is why
+slow_cold keeps code 6. That is the open `trim_tracking` row, and its fix (seven thermometer loads on lvt drivers)
+is later work. Of the energy, the sampling side (clock trims, slicers, latches and demultiplexers) takes 3.1 pJ/bit to 4.2 pJ/bit and the front end 0.6 pJ/bit to 1.2 pJ/bit.
 
-The plots in `doc/img/` come from the tt runs of the work-tree `signoff run`: `lane_eye_tt.png` (transistor lane at the
-top code), `bathtub_tt.png` (model at the trained code) and `training_trace_tt.png` (the RTL's codes during
-training on the model). `channel_loss.png` is the optical path's model.
+The plots in `doc/img/` come from the tt runs of that CI run: `lane_eye_tt.png` (transistor lane at the top code),
+`bathtub_tt.png` (model at the trained code) and `training_trace_tt.png` (the RTL's codes during training on the
+model). `channel_loss.png` is the optical path's model, and `kp_gain_core_layout.png` is drawn from the GDS by
+`doc/plots/layout.py`.
 
-That CI run took 45 minutes 44 seconds on 8 cores (unit tests 2 minutes 46 seconds, rows 38 minutes, planted
-faults 4.6 minutes), above the 30 minutes that CI aims at. Most of it is the 30 mismatch samples of `slicer_offset` (two ramps and two front-end operating points each),
-the four `wander` decks (two 6 us settling runs each) and the model and lane benches, which each simulate the blocks
-at all eight codes. The decks `bank_resistance` and `slicer_decision` hold no row, so `signoff run` does not run
-them; they are run with `signoff sim`, and their figures are in `doc/datasheet.rst`.
+CI_TIME
 
 ## Layout of the project
 
