@@ -19,7 +19,7 @@ build/setup.stamp: requirements.txt
 # Main job: the whole lane at typical, trained on the model, with its eye, bathtub and training plots.
 # signoff sim exits 1 while a row the lane prints is still pending, so its status is not used;
 # a lane that did not run leaves no bits, errors or eye.npz, and the grep or a plot then fails.
-lane: setup cells
+lane: setup cells layout
 	-$(SIGNOFF) sim $(CONFIG) lane --corner tt
 	grep -E '^(bits|errors|bw_code_trained|bits_trained|errors_trained|energy_pj) = ' $(LANE_RUN)/command.log
 	$(PYTHON) doc/plots/lane_eye.py $(LANE_RUN)/top/eye.npz doc/img/lane_eye_tt.png
@@ -27,7 +27,7 @@ lane: setup cells
 	$(PYTHON) doc/plots/training_trace.py $(LANE_RUN)/model/training_trace.csv doc/img/training_trace_tt.png
 
 # The logic bench's typical-corner case, written by the model bench at tt
-model-case: setup cells
+model-case: setup cells layout
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) -m kaipra.model_bench --case $(MODEL_RUN)/model/ber_table.json tests/cases/model_typical.json
 

@@ -33,7 +33,7 @@ Two commands do everything on a fresh machine with the tools below; each install
 
 | command | what it does |
 |---|---|
-| `make lane` | the main job: block simulations, the model and training at the typical corner, then the transistor lane at the top and the trained code, printing bits, errors and energy, and writing the eye, bathtub and training plots in `doc/img/` |
+| `make lane` | the main job: the gain core's GDS and extraction, then block simulations, the model and training at the typical corner, then the transistor lane at the top and the trained code, printing bits, errors and energy, and writing the eye, bathtub and training plots in `doc/img/` |
 | `make test` | what CI runs: the unit tests, then `signoff run signoff/kp_gain_core.toml` (the drawn block's DRC, LVS, extraction and bandwidth), then `signoff run signoff/kaipra.toml`, then the pending list |
 
 `make layout` writes the gain core's GDS to `build/gds/` (it is never committed), and `make plots` draws the
