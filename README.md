@@ -51,12 +51,14 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 ## Results
 
 The figures below come from `bash .ci/run` (`make test`) on a clean clone of commit bbbb2f6 with an empty HOME on
-2026-12-20, which ended SIGNOFF PASS for `kp_gain_core` and SIGNOFF OPEN for the slice. Every front-end figure, the
+2026-12-20, which ended SIGNOFF PASS for `kp_gain_core` and SIGNOFF OPEN for the slice. Later commits change
+documents and plots, and make `make lane` and `make model-case` build the layout first, which `make test` already
+did. Every front-end figure, the
 model's block simulations and the lane simulate the extracted netlist of the drawn gain core; the second
 post-amplifier, the offset loop, the pad clamp and the sampling half are schematics with junction areas and
 estimated wire loads. Front-end rows give the schematic figure first, from `make frontend-schematic`
-(`doc/results/frontend_schematic.csv`, the same cells with the core's schematic), then the one with the extracted
-core. The opening and training figures are the model's, from block simulations at the same corner. Corners are
+(`doc/results/frontend_schematic.csv`, the same cells with the core's schematic; for the gain core's own row,
+`signoff sim signoff/kp_gain_core.toml core_ac --schematic`), then the one with the extracted core. The opening and training figures are the model's, from block simulations at the same corner. Corners are
 those of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C), slow_cold (ss,
 1.71 V, -40 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). A run leaves its tables in
 `build/signoff/kaipra/spec/table.md` and `values.csv`. The netlist column of `values.csv` reads schematic wherever
@@ -112,7 +114,13 @@ The plots in `doc/img/` come from the tt runs of that CI run: `lane_eye_tt.png` 
 model). `channel_loss.png` is the optical path's model, and `kp_gain_core_layout.png` is drawn from the GDS by
 `doc/plots/layout.py`.
 
-CI_TIME
+That CI run took 1 hour 56 minutes on 8 cores (unit tests 2 minutes 46 seconds, the gain core's sign-off under a
+minute, the slice's rows 61 minutes, planted faults 52 minutes), far above the 30 minutes that CI aims at. The
+extracted gain core slows every front-end simulation. Most of the time goes to the two 6 us settling runs of
+`wander` at each corner, which the transconductor-swap fault runs again on a patched copy, the 30 mismatch samples
+of `slicer_offset`, and the model and lane benches, which each simulate the blocks at all eight codes. The decks
+`bank_resistance` and `slicer_decision` hold no row, so `signoff run` does not run them; they are run with `signoff
+sim`, and their figures are in `doc/datasheet.rst`.
 
 ## Layout of the project
 
