@@ -21,7 +21,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * Front end, for its output common mode only. It drives nothing here and is switched off for the
-* ramps.
+* decisions.
 Vfrontend vdd_frontend 0 {vdd * frontend_on}
 Vcode code 0 {vdd * code_level * frontend_on}
 Cpd pad 0 100f
@@ -43,8 +43,8 @@ Vthreshold threshold_source 0 {vcm}
 Rthreshold threshold_source inp 100k
 Cthreshold inp 0 3.2p
 
-* inp - inn ramps from -48 mV to +48 mV and back at 1 mV a clock cycle
-Vsignal signal_source 0 pwl(0 {vcm+0.048} 4n {vcm+0.048} 100n {vcm-0.048} 196n {vcm+0.048})
+* inp - inn held at one difference a run, set by alter
+Vsignal signal_source 0 {vcm}
 Rsignal signal_source inn 150
 
 * device under test
@@ -67,36 +67,49 @@ set vcm_code0 = "$&v(sig)"
 echo "vcm_code7 = $vcm_code7"
 echo "vcm_code0 = $vcm_code0"
 
+* Each run holds inp - inn fixed for two clock edges and reads q after the second, so no decision
+* carries over from an earlier input. Eight halvings from +-48 mV leave 0.375 mV. The extracted
+* front end stays in the netlist, and its devices cost as much switched off as on, so we bisect
+* in short runs instead of ramping through 200 clock cycles, and step the signal source with alter
+* to save a reload of the netlist per run.
 alterparam frontend_on=0
 set failed = 0
 save v(q) v(vdd)
 foreach code 7 0
   if $code eq 7
-    alterparam vcm=$vcm_code7
+    set vcm = $vcm_code7
   else
-    alterparam vcm=$vcm_code0
+    set vcm = $vcm_code0
   end
+  alterparam vcm=$vcm
   reset
-  tran 5p 200n 0 20p
-  let half = v(vdd)[0] / 2
+  set low = -0.048
+  set high = 0.048
+  foreach step 1 2 3 4 5 6 7 8
+    let middle = ($low + $high) / 2
+    set difference = "$&middle"
+    let signal = $vcm - middle
+    alter vsignal dc = $&signal
+    tran 5p 2.4n 0 20p
+    let level = v(q)[length(v(q)) - 1] / v(vdd)[0]
+    if level gt 0.2 and level lt 0.8
+      echo "slicer_offset: q settles at $&level of vdd for $difference V at code $code"
+      set failed = 1
+    end
+    if level gt 0.5
+      set high = $difference
+    else
+      set low = $difference
+    end
+  end
 
-  * q first rises on the way up and first falls on the way down
-  let q_up = -1
-  let q_down = -1
-  meas tran q_up when v(q)=$&half rise=1 from=4.5n
-  meas tran q_down when v(q)=$&half fall=1 from=100.5n
-  if q_up lt 0 or q_down lt 0
-    echo "slicer_offset: no flip at code $code"
+  * an interval still at either end leaves the flip possibly beyond 48 mV
+  if $low eq -0.048 or $high eq 0.048
+    echo "slicer_offset: no flip within 48 mV at code $code"
     set failed = 1
   end
-
-  * the decision came from the last clock edge before q moved
-  let edge_up = 0.5n + floor((q_up - 0.5n) / 1n) * 1n + 20p
-  let edge_down = 0.5n + floor((q_down - 0.5n) / 1n) * 1n + 20p
-  let flip_up = -48 + 96 * (edge_up - 4n) / 96n
-  let flip_down = 48 - 96 * (edge_down - 100n) / 96n
-  let offset_code = abs((flip_up + flip_down) / 2)
-  echo "code $code: decisions flip at $&flip_up mV going up and $&flip_down mV going down"
+  let offset_code = 1e3 * abs($low + $high) / 2
+  echo "code $code: decisions flip between $low V and $high V"
   if $code eq 7
     set offset_code7 = "$&offset_code"
   else

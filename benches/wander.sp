@@ -12,6 +12,7 @@ KAIPRA front end, baseline wander at the top code and offset removal at the top 
 .param vdd=1.8
 .param iavg=67u ipp=80u
 .param polarity=1 wander_run=1 vstart=0.8 code_level=1
+.param pattern_start=1n
 .param ione={iavg+polarity*ipp/2} izero={iavg-polarity*ipp/2}
 
 * supplies, code 7 unless the settling run asks for code 0
@@ -30,8 +31,10 @@ Ipd_wander 0 pad PWL(0 {wander_run*iavg} 1.975n {wander_run*iavg} 2.025n {wander
 + 15.975n {wander_run*ione} 16.025n {wander_run*izero} 17.975n {wander_run*izero} 18.025n {wander_run*ione}
 + 33.975n {wander_run*ione} 34.025n {wander_run*izero})
 
-* balanced 1100 pattern for the settling run
-Ipd_settle 0 pad PULSE({(1-wander_run)*(iavg-ipp/2)} {(1-wander_run)*(iavg+ipp/2)} 0.975n 50p 50p 0.95n 2n)
+* Settling runs: the average alone, then a balanced 1100 pattern from pattern_start
+Ipd_settle_base 0 pad PWL(0 {(1-wander_run)*iavg} {pattern_start} {(1-wander_run)*iavg}
++ {pattern_start+50p} {(1-wander_run)*(iavg-ipp/2)})
+Ipd_settle_swing 0 pad PULSE(0 {(1-wander_run)*ipp} {pattern_start} 50p 50p 0.95n 2n)
 
 Xfe pad sig threshold code code code vdd 0 kp_frontend
 
@@ -90,48 +93,86 @@ echo "wander_ones_pct = $&ones_pct"
 echo "wander_zeros_pct = $&zeros_pct"
 echo "wander_pct = $&wander_pct"
 
-* settling from 0.1 V above the operating point, at code 7
+* Offset removal, in two runs a code. The filter first settles from 0.1 V above its operating point on
+* the average photocurrent alone, with 1 ns steps. The pattern run then starts from where that left the
+* filter and takes 1.5 us at 100 ps steps, because the chain's compression moves the filter again with a
+* time constant of about 0.35 us at code 0. With 1 ns steps through the pattern, the code-0 sink at tt
+* settled 1 uA (1.5% of 67 uA) low.
+
+* code 7, average alone
 let threshold_start = $threshold_op + 0.1
 set threshold_start = "$&threshold_start"
 alterparam polarity = 1
 alterparam wander_run = 0
+alterparam pattern_start = 10u
 alterparam vstart = $threshold_start
 reset
-* The sink is cut off until the filter slews back into range, about 1.5 us at slow, so the run is 6 us.
-tran 20p 6u 0 100p
+* The sink is cut off until the filter slews back into range, about 1.5 us at slow.
+tran 100p 4.5u 0 1n
 * A missing sink device must void the run, and meas alone would read it as 0 A.
 let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran sink_avg avg sink_current from=5.8u to=6u
-meas tran threshold_end avg v(threshold) from=5.8u to=6u
-let residual_code7_pct = 100 * abs(67e-6 - sink_avg) / 67e-6
-let threshold_shift_mv = 1e3 * (threshold_end - $threshold_op)
-set residual_code7_pct = "$&residual_code7_pct"
-echo "threshold_shift_mv = $&threshold_shift_mv"
-echo "residual_code7_pct = $&residual_code7_pct"
+meas tran sink_average_only avg sink_current from=4.3u to=4.5u
+let threshold_settled = v(threshold)[length(v(threshold)) - 1]
+set threshold_settled = "$&threshold_settled"
+let residual_average_pct = 100 * abs(67e-6 - sink_average_only) / 67e-6
+set residual_average_pct = "$&residual_average_pct"
+echo "residual_average_only_pct = $residual_average_pct"
 
-* the same at code 0, from its own operating point
-alterparam code_level = 0
-alterparam wander_run = 1
-reset
-op
-let threshold_op_code0 = v(threshold)
-set threshold_op_code0 = "$&threshold_op_code0"
-let threshold_start = $threshold_op_code0 + 0.1
-set threshold_start = "$&threshold_start"
-alterparam wander_run = 0
-alterparam vstart = $threshold_start
-reset
-tran 20p 6u 0 100p
-let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran sink_avg_code0 avg sink_current from=5.8u to=6u
-let residual_code0_pct = 100 * abs(67e-6 - sink_avg_code0) / 67e-6
-echo "residual_code0_pct = $&residual_code0_pct"
-
-let residual_pct = $residual_code7_pct
-if residual_code0_pct gt residual_pct
-  let residual_pct = residual_code0_pct
+* A loop that leaves more than half the average photocurrent here will not be mended by the pattern,
+* so that figure stands and the pattern runs are skipped.
+set loop_working = 1
+if residual_average_pct gt 50
+  set loop_working = 0
+  echo "residual_code7_pct = $residual_average_pct"
+  echo "residual_pct = $residual_average_pct"
 end
-echo "residual_pct = $&residual_pct"
+
+if $loop_working eq 1
+  * code 7, pattern
+  alterparam pattern_start = 1n
+  alterparam vstart = $threshold_settled
+  reset
+  tran 20p 1.5u 0 100p
+  let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+  meas tran sink_avg avg sink_current from=1.3u to=1.5u
+  meas tran threshold_end avg v(threshold) from=1.3u to=1.5u
+  let residual_code7_pct = 100 * abs(67e-6 - sink_avg) / 67e-6
+  let threshold_shift_mv = 1e3 * (threshold_end - $threshold_op)
+  set residual_code7_pct = "$&residual_code7_pct"
+  echo "threshold_shift_mv = $&threshold_shift_mv"
+  echo "residual_code7_pct = $&residual_code7_pct"
+
+  * code 0, from its own operating point
+  alterparam code_level = 0
+  alterparam wander_run = 1
+  reset
+  op
+  let threshold_op_code0 = v(threshold)
+  set threshold_op_code0 = "$&threshold_op_code0"
+  let threshold_start = $threshold_op_code0 + 0.1
+  set threshold_start = "$&threshold_start"
+  alterparam wander_run = 0
+  alterparam pattern_start = 10u
+  alterparam vstart = $threshold_start
+  reset
+  tran 100p 4.5u 0 1n
+  let threshold_settled = v(threshold)[length(v(threshold)) - 1]
+  set threshold_settled = "$&threshold_settled"
+  alterparam pattern_start = 1n
+  alterparam vstart = $threshold_settled
+  reset
+  tran 20p 1.5u 0 100p
+  let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+  meas tran sink_avg_code0 avg sink_current from=1.3u to=1.5u
+  let residual_code0_pct = 100 * abs(67e-6 - sink_avg_code0) / 67e-6
+  echo "residual_code0_pct = $&residual_code0_pct"
+
+  let residual_pct = $residual_code7_pct
+  if residual_code0_pct gt residual_pct
+    let residual_pct = residual_code0_pct
+  end
+  echo "residual_pct = $&residual_pct"
+end
 .endc
 
 .end

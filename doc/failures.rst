@@ -359,3 +359,27 @@ Benches timed out on the extracted core
    the lane transient took 44 s on the default solver against 34 s with KLU on an idle machine. The lane and
    ``wander`` decks now use KLU, and the wander, model and lane benches may take 60 minutes.
 
+
+CI ran past its two hours
+   The clean-clone CI of the commit that brought the extracted gain core took 6934 s on 8 cores here (rows 3631 s,
+   planted faults 3111 s), and on the CI machine it did not finish within 7200 s. The extracted core adds about 510
+   devices and 920 capacitors to every front-end deck, and device evaluation takes most of each time step. Four
+   benches carried the cost. ``slicer_offset`` ramped its input over 200 clock cycles per code with the front end in
+   the netlist (about 370 s a sample, 30 samples). ``wander`` ran two 6 us settling runs at 100 ps steps (about
+   1900 s a corner), and the planted transconductor swap repeated it at two corners at a time. The model and lane
+   benches each simulated the same 32 block decks at every corner. The fixes:
+
+   * ``slicer_offset`` bisects the input difference in runs of two clock edges, stepping the source with ``alter``
+     (about 60 s a sample). The first attempt removed the front end from the ramps with ``.if``, but ngspice then
+     read the kit's parameters in file order and failed on ``rrdl``.
+   * ``wander`` settles each code from 0.1 V off on the average photocurrent alone, with 1 ns steps, and then runs
+     1.5 us of the 1100 pattern at 100 ps steps from where that left the filter (about 13 minutes a corner under
+     load, against about 32). A first version ran the pattern at 1 ns steps, and its code-0 sink at tt settled at
+     65.9 uA against 66.9 uA at 100 ps (residual 1.7% against 0.15%). A zero-amplitude pulse source meant to hold the
+     step to 100 ps through the pattern changed nothing (1.9%). The pattern moves the filter again with a time
+     constant of about 0.35 us at code 0, so 1.2 us of it in one run left the sink short as well. The split runs give
+     3.17% and 0.17% at tt, against 3.18% and 0.13% from the 6 us runs. A loop that leaves more than half of the
+     67 uA after the average-only run is reported there, so the planted transconductor swap costs under 3 minutes a
+     corner.
+   * The model and lane benches keep each block deck's table in ``build/characterisation`` under a hash of the
+     deck and the files it includes, so the second bench at a corner copies what the first simulated.

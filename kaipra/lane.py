@@ -133,8 +133,14 @@ def simulate(folder, text):
     if done.returncode or problems or not (folder / "lane.txt").is_file():
         detail = problems[0] if problems else f"exit code {done.returncode}, or no lane.txt"
         raise RuntimeError(f"ngspice failed on the lane: {detail}; see {log}")
-    table = np.loadtxt(folder / "lane.txt", skiprows=1)
-    names = (folder / "lane.txt").read_text().split("\n", 1)[0].split()
+    return read_table(folder)
+
+
+def read_table(folder):
+    """The waveform table that a deck wrote with wrdata, by vector name in lower case."""
+    path = folder / "lane.txt"
+    names = path.read_text().split("\n", 1)[0].split()
+    table = np.loadtxt(path, skiprows=1)
     if table.ndim != 2 or table.shape[1] != len(names) or table.shape[0] < 100:
         raise RuntimeError(f"the lane's waveform file is garbled: {table.shape} against {len(names)} names")
     return {name.lower(): table[:, column] for column, name in enumerate(names)}

@@ -323,6 +323,22 @@ def test_wander_residual_takes_the_worse_code(tmp_path, code7, code0):
     assert run.figures["residual_pct"] == pytest.approx(max(residual.values()), abs=0.01)
 
 
+@pytest.mark.parametrize("overdrive", [0.15, 0.2])
+def test_wander_stops_on_a_loop_that_leaves_half_the_current(tmp_path, overdrive):
+    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
+                    {"offset_sink_overdrive": overdrive, "offset_sink_overdrive_code0": 0.35})
+    assert_clean(run, "residual_pct", "residual_code7_pct", "residual_average_only_pct")
+
+    sink = 0.5 * 100e-6 * 10 * overdrive ** 2
+    residual = 100 * abs(67e-6 - sink) / 67e-6
+    assert residual > 50
+    assert run.figures["residual_pct"] == pytest.approx(residual, abs=0.01)
+    assert run.figures["residual_code7_pct"] == pytest.approx(residual, abs=0.01)
+    # the pattern runs are skipped, code 0 included
+    assert "residual_code0_pct" not in run.figures
+    assert "threshold_shift_mv" not in run.figures
+
+
 def test_wander_without_swing_gives_no_figure(tmp_path):
     run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice", {"frontend_zt": 0})
     assert_no_figure(run, "wander_pct")

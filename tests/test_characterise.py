@@ -19,6 +19,7 @@ def start_up(tmp_path_factory, monkeypatch):
     folder = tmp_path_factory.mktemp("spiceinit")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    monkeypatch.setattr(blocks, "CACHE", tmp_path_factory.mktemp("characterisation"))
 
 
 def header(folder, temperature=27):
@@ -258,6 +259,60 @@ def test_slicer_with_swapped_outputs_fails(tmp_path):
                                              ".subckt kp_slicer inp inn clk outn outp vdd vss"))
     with pytest.raises(RuntimeError, match="swapped"):
         blocks.slicer_figures(header(tmp_path), path, VDD, tmp_path, [0.8])
+
+
+# decks shared between benches
+
+def test_deck_key_reads_includes_by_content(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    for folder in (first, second):
+        folder.mkdir()
+        (folder / "cells.spice").write_text("R1 a 0 1k\n")
+    deck = '* deck\n.include "{}"\n.end\n'
+    assert blocks.deck_key(deck.format(first / "cells.spice")) == blocks.deck_key(deck.format(second / "cells.spice"))
+
+    (second / "cells.spice").write_text("R1 a 0 2k\n")
+    assert blocks.deck_key(deck.format(first / "cells.spice")) != blocks.deck_key(deck.format(second / "cells.spice"))
+    assert blocks.deck_key(deck.format(first / "cells.spice")) != blocks.deck_key(deck.format(first / "cells.spice")
+                                                                                   .replace("* deck", "* other"))
+
+
+def test_deck_key_of_a_missing_include_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="does not exist"):
+        blocks.deck_key(f'* deck\n.include "{tmp_path / "absent.spice"}"\n.end\n')
+
+
+def test_deck_key_follows_the_start_up_file(tmp_path):
+    deck = "* deck\n.end\n"
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    with_init = blocks.deck_key(deck, tmp_path)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=ps\n")
+    assert blocks.deck_key(deck, tmp_path) != with_init
+    assert blocks.deck_key(deck) != with_init
+
+
+def test_identical_deck_in_another_folder_is_reused(tmp_path, monkeypatch):
+    runs = []
+    simulate = lane.simulate
+
+    def counted(folder, text):
+        runs.append(folder)
+        return simulate(folder, text)
+
+    monkeypatch.setattr(blocks, "simulate", counted)
+    corner = header(tmp_path)
+    path = netlist(tmp_path, "resistor_frontend.spice", params={"frontend_resistance": 1e3})
+    first = blocks.output_noise(corner, path, VDD, tmp_path / "model", codes=[7])[7]
+    second = blocks.output_noise(corner, path, VDD, tmp_path / "lane", codes=[7])[7]
+    assert len(runs) == 1
+    assert second.output_v == first.output_v
+    assert (tmp_path / "lane" / "noise_code7" / "reused.txt").is_file()
+    assert (tmp_path / "lane" / "noise_code7" / "lane.log").is_file()
+
+    # another netlist is simulated afresh
+    changed = netlist(tmp_path, "resistor_frontend.spice", params={"frontend_resistance": 2e3}, name="other.spice")
+    blocks.output_noise(corner, changed, VDD, tmp_path / "other", codes=[7])
+    assert len(runs) == 2
 
 
 # whole corner
