@@ -7,7 +7,8 @@ LANE_RUN := build/signoff/kaipra.sim.lane/spec/lane/tt
 MODEL_RUN := build/signoff/kaipra.sim.model/spec/model/tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup cells layout lane test pytest signoff signoff-core frontend-schematic tables plots model-case clean
+.PHONY: setup cells layout lane test pytest signoff signoff-core frontend-schematic tables plots model-case clean \
+	flow sweep-trim-unit sweep-discharged-start sweep-slicer-offset sweep-lane-corners sweep-crossed-corners
 
 # Python packages the benches, model and tests import
 setup: build/setup.stamp
@@ -63,6 +64,31 @@ signoff: layout
 	$(SIGNOFF) run $(CONFIG) -j $(shell nproc)
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
+
+# Logic through the kit's stock OpenROAD flow; layout and reports stay in build/flow
+flow:
+	flow/run.sh
+
+# Recorded sweeps, outside CI. Each writes its table into doc/sweeps/, failed points included.
+# The lane sweep runs at the code and trims that training selected at tt in the main job.
+SWEEP_CODE ?= 3
+SWEEP_TRIMS ?= 8 8
+SWEEP_JOBS ?= 2
+
+sweep-trim-unit: setup
+	$(PYTHON) -m sweeps.trim_unit -j $(SWEEP_JOBS)
+
+sweep-discharged-start: setup cells layout
+	$(PYTHON) -m sweeps.discharged_start run
+
+sweep-slicer-offset: setup cells layout
+	$(PYTHON) -m sweeps.slicer_offset --samples 200 -j $(SWEEP_JOBS)
+
+sweep-lane-corners: setup cells layout
+	$(PYTHON) -m sweeps.lane_corners run --code $(SWEEP_CODE) --trims $(SWEEP_TRIMS) -j $(SWEEP_JOBS)
+
+sweep-crossed-corners: setup cells layout
+	$(PYTHON) sweeps/crossed_corners.py --out build/sweeps/crossed_corners --table doc/sweeps/crossed_corners.csv
 
 # Sizing tables from the kit, committed with their generator
 tables: setup

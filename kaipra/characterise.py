@@ -51,6 +51,9 @@ TRIM_SLICER_COMMON = 0.9
 TRIM_MAX_STEP = 10e-12
 # Late edges that differ by more than this are not a settled buffer, so the run is rejected.
 TRIM_SPREAD = 10e-12
+# A clock's edges fix its delay only modulo the period, so delays are read in this window. The trimmed clock runs
+# from about 0.29 ns (fast, code 7, trim 0) to about 1 ns (slow, code 0, trim 11).
+DELAY_WINDOW_START = 150e-12
 
 # slicer
 DECISION_LEVEL = 10e-3
@@ -109,6 +112,7 @@ class Characterisation:
     noise: dict
     delays: np.ndarray
     slicer: dict
+    lost_clocks: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
 
 
@@ -426,35 +430,48 @@ def edge_delays(time, volts, vdd, start=CLOCK_START, period=CLOCK_PERIOD, settle
     """Median delay from the start of a bench clock edge to the clock crossing vdd/2, over the edges after
     `settle` periods.
 
-    The delay is taken modulo the period. A slow trim node can swallow the first bench edge, so the output's
-    edges cannot simply be counted off against the bench's.
+    The delay is taken modulo the period, about the late edges' own circular mean, so a delay close to a whole
+    period does not split into values near 0 and near the period, and then placed in the period from
+    DELAY_WINDOW_START. A slow trim node can swallow the first bench edge, so the output's edges cannot simply be
+    counted off against the bench's.
     """
     edges = np.array(rising_edges(time, volts, vdd / 2))
     late = edges[edges > start + settle * period]
     if len(late) < 3:
         raise ValueError(f"the clock has {len(late)} rising edges after {settle} periods, too few to measure")
-    delays = np.mod(late - start, period)
+    angles = 2 * np.pi * (late - start) / period
+    centre = np.angle(np.mean(np.exp(1j * angles))) * period / (2 * np.pi)
+    delays = centre + (np.mod(late - start - centre + period / 2, period) - period / 2)
     if np.ptp(delays) > TRIM_SPREAD:
         raise ValueError(f"the delay moves by {np.ptp(delays) * 1e12:.1f} ps over the late edges")
-    return float(np.median(delays))
+    return float(np.mod(np.median(delays) - DELAY_WINDOW_START, period) + DELAY_WINDOW_START)
 
 
 def _trim(header, netlist, vdd, folder, code):
+    """Delays at every trim of one code; NaN for a trim whose clock loses edges or wanders, with the reason.
+
+    Such a clock samples nothing reliably, so the model reads it as a coin toss rather than voiding the corner.
+    """
     what = f"clock-trim delays at bw_code {code}"
     waves = _run(Path(folder) / f"trim_code{code}", trim_deck(header, netlist, vdd, code), what)
-    delays = []
+    delays, lost = [], {}
     for trim in range(TRIMS):
         try:
             delays.append(edge_delays(waves["time"], _column(waves, f"v(clk{trim})", what), vdd))
         except ValueError as failure:
-            raise RuntimeError(f"{what}, trim {trim}: {failure}") from None
-    return delays
+            delays.append(float("nan"))
+            lost[trim] = str(failure)
+    if len(lost) == TRIMS:
+        raise RuntimeError(f"{what}: no trim gives a steady clock ({lost[0]})")
+    return delays, lost
 
 
 def trim_delays(header, netlist, vdd, folder, jobs=1):
     """delay[code][trim] in seconds, from the start of the bench clock edge at its source to the trimmed clock
-    at the slicer crossing vdd/2."""
-    return np.array(_gather(jobs, _trim, [(header, netlist, vdd, folder, code) for code in CODES]))
+    at the slicer crossing vdd/2, NaN where the clock loses edges, and the reasons by (code, trim)."""
+    found = _gather(jobs, _trim, [(header, netlist, vdd, folder, code) for code in CODES])
+    lost = {(code, trim): reason for code, (_, reasons) in zip(CODES, found) for trim, reason in reasons.items()}
+    return np.array([delays for delays, _ in found]), lost
 
 
 # slicer
@@ -626,7 +643,9 @@ def characterise(header, netlist, vdd, folder, jobs=2):
 
         found = Characterisation(pulses={code: run.result() for code, run in pulses.items()},
                                  noise={code: run.result() for code, run in noise.items()},
-                                 delays=np.array([run.result() for run in trims]),
+                                 delays=np.array([run.result()[0] for run in trims]),
+                                 lost_clocks={(code, trim): reason for code, run in zip(CODES, trims)
+                                              for trim, reason in run.result()[1].items()},
                                  slicer={code: run.result() for code, run in slicer.items()})
     finally:
         pool.shutdown(cancel_futures=True)

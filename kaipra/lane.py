@@ -25,8 +25,9 @@ EDGE = 40e-12
 # Bench clock phase: from the start of a bit at the laser drive to the bench clock edge that samples it.
 # One value serves every corner and code, so it sits between the corners' eye centres. At 525 ps the extracted
 # gain core put the top code's eye centre about 200 ps after trim code 8 at slow, past the end of the trim range,
-# and about 50 ps after it at slow_cold; 650 ps puts trim 8 near the middle of that spread.
-SAMPLE_DELAY = 650e-12
+# and about 50 ps after it at slow_cold; 650 ps put trim 8 near the middle of that spread. The clock trim's lvt
+# tracking chain then added 38 ps at tt to the code-7, trim-8 delay, so the phase moved back by as much.
+SAMPLE_DELAY = 612e-12
 
 # The demultiplexers capture each latch output within the 1 ns it is held. The latch output changes a trim delay
 # (0.24 ns at fast and the top code to 0.79 ns at slow_cold and code 0) plus the slicer's clock-to-q (0.2 ns to

@@ -46,13 +46,21 @@ class Study:
     top_trims: tuple = field(default=(MID_TRIM, MID_TRIM))
     trained_code: int = TOP_CODE
     trained_trims: tuple = field(default=(MID_TRIM, MID_TRIM))
+    lost_clocks: dict = field(default_factory=dict)
 
 
 def sampling_phases(delays, sample_delay=SAMPLE_DELAY):
-    """Sampling instant of each code and trim, from the start of the bit at the laser drive."""
+    """Sampling instant of each code and trim, from the start of the bit at the laser drive.
+
+    NaN marks a trim whose clock loses edges. Every code's mid trim must have a clock, because the tracking
+    figure and the lock search start there.
+    """
     delays = np.asarray(delays, dtype=float)
-    if delays.shape != (len(CODES), TRIMS) or not np.all(np.isfinite(delays)):
-        raise ValueError(f"trim delays must be a finite {len(CODES)} x {TRIMS} array, not {delays.shape}")
+    if delays.shape != (len(CODES), TRIMS) or np.any(np.isinf(delays)):
+        raise ValueError(f"trim delays must be a {len(CODES)} x {TRIMS} array without infinities, not {delays.shape}")
+    if not np.all(np.isfinite(delays[:, MID_TRIM])):
+        lost = [code for code in CODES if not np.isfinite(delays[code][MID_TRIM])]
+        raise ValueError(f"the clock at trim {MID_TRIM} loses edges at codes {lost}")
     return sample_delay + delays
 
 
@@ -88,7 +96,8 @@ def ber_table(analyses, phases, corner, generator):
             rates = [CLOSED_BER] * TRIMS
             opening = 0.0
         else:
-            rates = [float(analysis.ber(phase)) for phase in phases[code]]
+            # a trim whose clock loses edges samples nothing reliably
+            rates = [float(analysis.ber(phase)) if np.isfinite(phase) else CLOSED_BER for phase in phases[code]]
             opening = float(analysis.opening_ui)
         if not all(np.isfinite(rate) and 0 <= rate <= 1 for rate in rates):
             raise ValueError(f"the model gave a bit error rate outside 0 to 1 at code {code}")
@@ -181,6 +190,7 @@ def study(header, netlist, vdd, folder, jobs=2):
 
     found = Study(corner, analyses, decided, np.asarray(blocks.delays), phases, table, training, prbs_eye_mv,
                   {code: error * 1e12 for code, error in tracking.items()}, noise_mv, wander_mv, slicer, common_mode)
+    found.lost_clocks = dict(blocks.lost_clocks)
     found.top_trims = (int(training["top_trim_even"]), int(training["top_trim_odd"]))
     found.trained_code = int(training["trained_code"])
     found.trained_trims = (int(training["trained_trim_even"]), int(training["trained_trim_odd"]))
@@ -204,6 +214,10 @@ def report(found):
         print(f"common_mode_code{code} = {found.common_mode[code]:.4f}")
         print(f"tracking_ps_code{code} = {found.tracking_ps[code]:.1f}")
     print(f"tracking_error_ps = {max(abs(error) for error in found.tracking_ps.values()):.1f}")
+    print(f"lost_clock_trims = {len(found.lost_clocks)}")
+    for (code, trim), reason in sorted(found.lost_clocks.items()):
+        print(f"note: at code {code}, trim {trim} the clock trim loses edges ({reason}); the model reads that trim as "
+              f"errors")
 
     training = found.training
     print(f"train_done = {int(training['train_done'])}")

@@ -159,14 +159,35 @@ def test_band_rms_of_known_spectra():
 @pytest.mark.parametrize("trim_step, code_step", [(6e-12, 20e-12), (12e-12, 5e-12)])
 def test_trim_delays_follow_code_and_trim(tmp_path, trim_step, code_step):
     params = {"trim_base": "150p", "trim_step": trim_step, "code_step": code_step}
-    delays = blocks.trim_delays(header(tmp_path), netlist(tmp_path, "code_delay_trim.spice", params=params),
-                                VDD, tmp_path)
-    assert delays.shape == (8, 16)
+    delays, lost = blocks.trim_delays(header(tmp_path), netlist(tmp_path, "code_delay_trim.spice", params=params),
+                                      VDD, tmp_path)
+    assert delays.shape == (8, 16) and lost == {}
     code, trim = np.meshgrid(np.arange(8), np.arange(16), indexing="ij")
     expected = 150e-12 + trim_step * trim + code_step * (7 - code)
     # from the start of the source edge: half the 40 ps edge to the stand-in's midpoint, and about 2 ps of its own
     assert np.all(np.abs(delays - expected - 22e-12) < 2e-12)
     assert np.all(np.abs((delays - delays[7][0]) - (expected - expected[7][0])) < 0.5e-12)
+
+
+def test_trims_that_lose_the_clock_are_listed(tmp_path):
+    # the stand-in's ramp stops at about 0.5 V a cycle, so delays past about 480 ps never rise
+    params = {"trim_base": "200p", "trim_step": "20p", "code_step": 0}
+    delays, lost = blocks.trim_delays(header(tmp_path), netlist(tmp_path, "code_delay_trim.spice", params=params),
+                                      VDD, tmp_path)
+    assert {trim for code, trim in lost} >= {15} and {code for code, trim in lost} == set(range(8))
+    assert all(trim >= 13 for code, trim in lost)
+    assert np.all(np.isnan(delays[:, 15])) and np.all(np.isfinite(delays[:, :12]))
+
+
+def test_edge_delays_near_a_whole_period():
+    time = np.arange(0, 8e-9, 1e-12)
+    # edges alternate 996 ps and 1003 ps after their bench edge, so the delay straddles the period
+    starts = [blocks.CLOCK_START + k * 1e-9 + (996e-12 if k % 2 else 1003e-12) for k in range(7)]
+    volts = np.zeros_like(time)
+    for start in starts:
+        volts[(time >= start) & (time < start + 0.5e-9)] = VDD
+    # the median is one of the two, and neither reads as a delay near zero
+    assert blocks.edge_delays(time, volts, VDD) == pytest.approx(999.5e-12, abs=4e-12)
 
 
 def test_trim_that_never_rises_fails(tmp_path):

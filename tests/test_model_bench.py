@@ -27,13 +27,29 @@ def test_sampling_phases_add_the_bench_phase():
     assert phases[7][15] - phases[7][0] == pytest.approx(90e-12)
 
 
-def test_sampling_phases_need_every_code_and_trim():
+def test_sampling_phases_need_every_code_and_the_mid_trim():
     with pytest.raises(ValueError):
         model_bench.sampling_phases(flat_delays()[:7])
     broken = flat_delays()
-    broken[3][4] = np.nan
+    broken[3][model_bench.MID_TRIM] = np.nan
+    with pytest.raises(ValueError, match="codes \\[3\\]"):
+        model_bench.sampling_phases(broken)
+    broken = flat_delays()
+    broken[3][4] = np.inf
     with pytest.raises(ValueError):
         model_bench.sampling_phases(broken)
+
+
+def test_a_trim_without_a_clock_reads_as_errors():
+    delays = flat_delays(step=10e-12)
+    delays[7][14:] = np.nan
+    phases = model_bench.sampling_phases(delays, sample_delay=0.0)
+    assert np.isnan(phases[7][15]) and phases[7][13] == pytest.approx(430e-12)
+    analyses = {code: StepEye(345e-12, 455e-12) for code in range(8)}
+    table = model_bench.ber_table(analyses, phases, "tt", "test")
+    top = table["codes"]["7"]["ber_even"]
+    assert top[5:14] == [1e-15] * 9 and top[14:] == [0.5] * 2
+    assert table["codes"]["6"]["ber_even"][14:] == [1e-15] * 2
 
 
 def test_tracking_error_is_eye_shift_less_clock_shift():
