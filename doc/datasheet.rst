@@ -7,8 +7,8 @@ at the slicer input, and two half-rate slicers with their latches and 1:4 demult
 4 ns to the logic, which forms a 32-bit word at 62.5 MHz. The logic also trains the slice: it finds each bank's
 phase trim and then the lowest-power bandwidth code that keeps the eye open. The TIA and the first post-amplifier
 with their arrays and banks are drawn as one block, ``kp_gain_core``, and every front-end figure here is simulated
-on its extracted netlist unless it says otherwise. The other analog blocks are schematics in this release, and the
-logic's place and route is not built yet (``signoff/pending`` lists it).
+on its extracted netlist unless it says otherwise. The other analog blocks are schematics in this release. The
+logic goes through the kit's stock OpenROAD flow on sky130hd, and ``signoff/pending`` lists what is still open.
 
 Front end
 ---------
@@ -321,8 +321,13 @@ Sampling
 
 Each bank has a ``kp_clock_trim`` buffer, a ``kp_slicer``, a NAND ``kp_sr_latch`` and a ``kp_demux4``. The clock trim
 drives a res_high_po resistor into a node loaded by four binary-weighted groups of 4 x 4 um MIM units, switched by
-``trim[3:0]``, and a second node loaded by three MIM groups switched by the inverse of ``bw_code``, so that the
-clock follows the front end's extra group delay at lower codes. Each slicer takes the threshold on ``inp`` and the
+``trim[3:0]``. Three lvt inverters follow, and their outputs carry seven tracking loads, one for each code step,
+switched in by a thermometer decode of ``bw_code`` inside the cell (load k is in at codes below k). Each load is
+sized from the model's eye-centre shift at its code step, so the clock follows the front end's extra group delay at
+lower codes. The drivers are lvt like the front end, so both slow down together at slow_cold. The two largest loads
+sit behind narrow switches whose resistance rises when hot, which keeps the clock's spread over corners close to
+the front end's. Each tracking node adds at most about 150 ps at slow, so that it settles within half a clock
+period. Each slicer takes the threshold on ``inp`` and the
 signal on ``inn``, so a 1 at the latch, the demultiplexer and the word is light. Both demultiplexers retime on the
 even bank's phase 0, so that one retime edge holds the same eight bit times from both banks.
 
@@ -473,7 +478,7 @@ bits after a reseed.
      - SETTLE
      - cycles waited after start and after every bandwidth-code change
      - 15:0
-     - 1024
+     - 2048 (8.2 us)
    * - 0x6
      - GUARD
      - codes added above the lowest passing code
@@ -495,6 +500,19 @@ bits after a reseed.
      - 15:0 each
      - 0
 
+Bus timing, with E the clock edge that samples ``reg_write`` or ``reg_read``:
+
+* A start write takes effect at E+1, so ``busy`` rises one cycle after E and falls TRAIN_CYCLES + 1 cycles after
+  E. TRAIN_CYCLES counts the cycles while ``busy`` is high. A reseed (a CONTROL write with the checker enable set)
+  also acts at E+1, and the checks of the cycle that ends at E are not counted.
+* A bank error reaches ERRORS_EVEN or ERRORS_ODD three edges after the cycle in which it was checked, and
+  ERRORS_WORD two. The counters are registered ahead of their saturating adders so that they meet 250 MHz at the slow
+  corner.
+* ``reg_read_data`` comes from a 4:1 multiplexer behind registers that E loads, so it settles within the cycle
+  after E, may glitch just after E, and is held until the next read.
+* GUARD, SETTLE and TIMEOUT written during training take effect a cycle later. SETTLE and TIMEOUT must not be
+  written below a count that a running step has already passed.
+
 Training
 --------
 
@@ -508,6 +526,42 @@ can only veto a code and never prove a 1e-12 eye. Descent stops at the first fai
 lowest passing code plus GUARD (at most 7), waits SETTLE and scans once more to set the trims there. Every step
 has a time-out. Training ends with done, or with fail and its cause, and the outputs then return to code 7 with
 both trims at 8.
+
+Logic implementation
+--------------------
+
+``flow/run.sh`` (``make flow``, and the ``flow`` bench in CI) takes ``kp_logic`` through the kit's stock OpenROAD
+flow on sky130hd and then times the routed design with each Liberty alone: ss, 1.60 V, 100 °C and ff, 1.95 V,
+-40 °C, which bound the supply and temperature range from outside, with a 5% derate on both. The clock is 4.0 ns.
+``data_even`` and ``data_odd`` arrive 2 ns (half a period, from the even bank's phase 0 to its phase 2) plus the
+demultiplexer's clock-to-output after the clock, which ``benches/demux_clock_to_output.sp`` measures on the
+transistors: 195.7 ps to 217.4 ps at slow and 116.0 ps to 128.5 ps at fast. The register bus and the code outputs
+get a fifth of the period on the host's side. Synthesis maps on the slow Liberty without cells of four series PMOS,
+and ABC is given the 4 ns period.
+
+From ``signoff sim`` of the ``flow`` bench on the final RTL (routed, each Liberty alone, 5% derate, parasitics
+that the flow extracts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow (ss, 1.60 V, 100 °C)
+     - fast (ff, 1.95 V, -40 °C)
+   * - worst setup slack (ns)
+     - +0.028
+     - +1.928
+   * - worst hold slack (ns)
+     - +0.553
+     - +0.110
+   * - power, vectorless estimate (mW)
+     - 14.1
+     - 20.5
+
+Detailed routing ends with no violation. The core is 57,916 um² at 40% utilisation with 3,329 standard cells, taps
+included. The least setup margin is on the read stage (input buffers, the 4:1 read multiplexer's select and the
+read enable), which is why the read data comes from registers behind a multiplexer. The flow takes about 15 minutes
+on three cores with the machine busy.
 
 Model
 -----
@@ -541,6 +595,146 @@ slow_cold (model bench at slow with ``signoff sim``, and the schematic CI run's 
 after the bench slicer clock. The latch output changes a trim delay (0.24 ns at fast and the top code to 0.79 ns at
 slow_cold and code 0) plus the slicer's clock-to-q after the bench clock edge, so 1.3 ns lies inside the latch's
 1 ns hold window at every code and corner.
+
+Sweeps
+------
+
+The sweeps run outside CI as make targets and write their tables into ``doc/sweeps/``, failed points included. Each
+table's first line names the command that made it.
+
+Phase-trim unit
+~~~~~~~~~~~~~~~
+
+``make sweep-trim-unit`` runs ``phase_trim`` with the trim's MIM unit at 3, 4, 5 and 6 um a side at every corner
+(``doc/sweeps/trim_unit.csv``, schematic clock trim). The 4 um unit of the cell is the only one that meets the step
+and the range together at every corner. At 3 um the range falls to 53 ps at tt and 39 ps at fast, and at 5 um the
+step reaches 11 ps to 14 ps everywhere but fast.
+
+.. list-table:: Largest step and range (ps) at the 4 um unit
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - largest step (at most 10)
+     - 7.15
+     - 9.21
+     - 9.19
+     - 5.17
+   * - range (at least 60)
+     - 84.4
+     - 99.9
+     - 100.6
+     - 67.3
+
+Slicer offset over 200 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep-slicer-offset`` runs ``slicer_offset`` over 200 mismatch samples at tt, where the row holds 30
+(``doc/sweeps/slicer_offset.csv``). The table in the repository was made from ``signoff sim signoff/kaipra.toml
+slicer_offset --corner tt --samples 200 -j 2`` with the same deck, read from each sample's log. The slicer is the
+schematic, at the common modes that the extracted front end gives each sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - common mode
+     - samples
+     - mean of abs (mV)
+     - rms (mV)
+     - worst (mV)
+     - above 25 mV
+   * - code 7
+     - 200
+     - 5.41
+     - 6.84
+     - 19.31
+     - 0
+   * - code 0
+     - 200
+     - 5.28
+     - 6.68
+     - 18.56
+     - 0
+
+Start from a discharged filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep-discharged-start`` starts the front end at slow_cold and code 7 with the offset loop's filter at 0 V
+(``doc/sweeps/discharged_start.csv``, gain core extracted). The light holds its 67 uA average until 4.6 us while
+the filter charges, then carries PRBS7. Each bit is judged at the slicer input at its sampling instant (the bench
+clock phase plus the trim's delay at trim 8), and passes when threshold - sig has the bit's sign with at least the
+25 mV that the slicer offset row allows. Slicers and latches are not simulated in this run.
+
+The sink starts at 376 uA, 5.6 times the photocurrent, and the TIA input sits under the trip point until the filter
+has charged. Every bit is right from 6.35 us on (2906 bits compared after that, 25.7 mV least margin). The sink
+first comes within 2% of 67 uA at 7.1 us and is still settling at the end of the run (64.6 uA at 7.8 us). SETTLE's default of 2048 cycles (8.2 us) covers this, so training that starts
+with the light and the supply waits long enough before its top-code scan.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make sweep-crossed-corners`` runs each block's shortest bench at corners that cross the locked ones: fast
+transistors hot at the low supply, and slow or fast transistors with the resistors and capacitors at the other end
+(``doc/sweeps/crossed_corners.csv``, gain core extracted, other cells schematic, nominal slicer). The model, lane and
+``wander`` benches were not run there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - Zt (dBohm)
+     - bandwidth (GHz)
+     - noise (uA)
+     - trim step, range (ps)
+     - 10 mV decision at code 0
+   * - ss, 1.71 V, -40 C, R and C high (slow_cold)
+     - 70.0
+     - 1.39
+     - 0.41
+     - 9.19, 100.6
+     - 485 ps, past the 460 ps clock-high window
+   * - ff, 1.71 V, 105 C, R and C low
+     - 67.3
+     - 1.54
+     - 0.54
+     - 5.74, 72.2
+     - 235 ps
+   * - ss, 1.71 V, -40 C, R and C low
+     - 62.9
+     - 1.73
+     - 0.47
+     - 6.50, 82.7
+     - 413 ps
+   * - ss, 1.71 V, 105 C, R and C low
+     - 63.3
+     - 1.51
+     - 0.59
+     - 6.57, 81.8
+     - 349 ps
+   * - ff, 1.89 V, -40 C, R and C high
+     - 78.0
+     - 1.50
+     - 0.42
+     - 7.66, 83.1
+     - 253 ps
+   * - ff, 1.89 V, 105 C, R and C high
+     - 75.5
+     - 1.22
+     - 0.47
+     - 7.76, 82.2
+     - 227 ps
+
+Two limits of this release show there. The transimpedance follows the res_high_po sheet resistance through every
+stage (the TIA's feedback and each post-amplifier's bank), while the post-amplifiers' gm does not follow it, so slow
+transistors with low resistors lose 5 dB against the 68 dBohm row and fast transistors hot at 1.71 V lose 0.7 dB.
+The locked corners pair slow transistors with high resistors, which hides this. A bias that makes the
+post-amplifiers' gm follow 1/R would remove it. The slicer at slow_cold takes 485 ps to decide 10 mV at code 0's
+common mode with the extracted core (0.766 V), past the clock-high window, which is the open slicer item in the
+failure log. The model bench characterises each code's slicer at that code's own common mode and treats a code whose
+slicer makes no decision as closed.
 
 Cells
 -----

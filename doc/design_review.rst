@@ -40,8 +40,9 @@ First review
        together.
      - high
      - The trimmed node is driven through a res_high_po resistor and the MIM units are at least 4 x 4 um.
-     - ``phase_trim`` at every corner (rows ``trim_step``, ``trim_range``, ``trim_monotonic``). The make target
-       that sweeps the unit size is not built yet.
+     - ``phase_trim`` at every corner (rows ``trim_step``, ``trim_range``, ``trim_monotonic``).
+       ``make sweep-trim-unit`` runs it with 3, 4, 5 and 6 um units at every corner (``doc/sweeps/trim_unit.csv``):
+       only the 4 um unit meets both rows everywhere.
    * - R4
      - Standard-threshold inverters have almost no overdrive at slow cold, and the chain falls below 68 dBohm and
        1.2 GHz.
@@ -67,9 +68,11 @@ First review
      - high
      - The wander bench also starts the filter 0.1 V away and prints ``residual_pct`` (row ``offset_removal``).
        Training waits ``SETTLE`` before its first scan.
-     - ``wander`` at every corner prints ``residual_pct`` at codes 7 and 0 (row ``offset_removal``). Training waits
-       SETTLE after start. Not built yet: the planted fault with the transconductor's inputs swapped, and the make
-       target that starts the slice from a discharged filter.
+     - ``wander`` at every corner prints ``residual_pct`` at codes 7 and 0 (row ``offset_removal``), and the
+       planted fault ``transconductor_swap`` fails that row. ``make sweep-discharged-start`` starts the front end
+       from a discharged filter at slow_cold (``doc/sweeps/discharged_start.csv``): every bit is right at the slicer
+       input with 25 mV to spare from 6.35 us. SETTLE's default went from 1024 to 2048 cycles (8.2 us) to cover
+       that, because training starts with the top-code scan.
    * - R8
      - Each demultiplexer retimed on its own phase 0, so a word held even group n with odd group n-1 and per-bank
        checkers still read clean.
@@ -78,16 +81,16 @@ First review
        checker checks the interleaved stream.
      - The lane rebuilds the time-ordered stream from both banks and compares it with the bits sent
        (``tests/test_bits.py`` has a bank one word late). Logic bench case ``odd_bank_late``: the bank checkers read
-       clean and the word checker counts errors.
+       clean and the word checker counts errors. The flow's input delays on ``data_even`` and ``data_odd`` come from
+       ``benches/demux_clock_to_output.sp`` at slow and fast (rows ``setup_slack_*`` and ``hold_slack_*``).
    * - R9
      - Lower codes add up to 250 ps of group delay and the trim cannot follow, so training keeps a phase off the
        eye centre.
      - medium
-     - ``kp_clock_trim`` carries MIM loads switched by ``bw_code`` (three binary loads today, seven thermometer loads
-       in later work, F6).
+     - ``kp_clock_trim`` carries seven MIM loads switched by a thermometer decode of ``bw_code`` (F6).
      - The model bench prints the distance from each bank's trained phase to each 1e-12 edge
-       (``margin_left_even_ps`` and the like). Logic bench case ``training_centre_outside`` vetoes a code whose eye
-       centre lies outside the trim window. The loads themselves are reworked later (F2, F6).
+       (``margin_left_even_ps`` and the like), and the tracking error at every code (row ``trim_tracking``). Logic
+       bench case ``training_centre_outside`` vetoes a code whose eye centre lies outside the trim window.
    * - R10
      - The lane never ran at the top code.
      - medium
@@ -169,15 +172,16 @@ stands in ``signoff/pending`` with its best figure.
    * - F2
      - The clock trims' ``bw_code`` loads missed the front end's added delay by up to 87 ps at code 3.
      - medium
-     - Loads sized from the front end's per-code eye-centre shift (later work, with F6).
+     - Loads sized from the front end's per-code eye-centre shift (with F6).
      - ``model.tracking_error_ps`` at every corner (row ``trim_tracking``), printed per code as
-       ``tracking_ps_codeN``. The row stays pending until the loads are reworked.
+       ``tracking_ps_codeN``: TRACKING_FIGURES.
    * - F3
      - Thin margins on met rows (slicer offset, trim step at slow_cold, trim range at fast, offset removal at
        slow_cold).
      - low
      - No change to the plan. Reworked blocks keep their margins.
-     - The rows at every corner in CI. The 200-sample slicer-offset sweep is later work.
+     - The rows at every corner in CI, and ``make sweep-slicer-offset`` over 200 mismatch samples at tt
+       (``doc/sweeps/slicer_offset.csv``).
    * - F4
      - A TIA bank that follows gm raises the transimpedance by about 6 dB at code 0, because the TIA gives R·A/(1+A).
      - high
@@ -195,8 +199,11 @@ stands in ``signoff/pending`` with its best figure.
      - Three binary tracking loads cannot follow the front end's convex delay shift, and standard-threshold drivers
        slow more than the lvt front end at slow_cold.
      - medium
-     - Seven thermometer-decoded loads on a node driven by lvt inverters.
-     - Open: the clock trim is reworked in later work. ``trim_tracking`` is printed at every corner meanwhile.
+     - Seven thermometer-decoded loads on three nodes driven by lvt inverters, because one node cannot add 408 ps at
+       slow and still settle within half a period.
+     - The same model bench run as F2, slow_cold included. At slow, code 0 and trims 12 to 15 the nodes do not
+       settle and the clock loses edges; the model bench lists that (``lost_clock_trims``) and reads those trims as
+       errors, and code 0 has no opening there (``doc/failures.rst``).
    * - F7
      - The slicer-input common mode falls with the code, and the slicer was only checked at the top code's common
        mode.

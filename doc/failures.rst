@@ -76,10 +76,10 @@ Offset loop's comparator balance
    into an NMOS mirror whose sink is eight copies of the mirror device, so the balance current tracks the corner.
    The rework is under "Offset loop" below.
 
-Clock trim tracking loads against the front end's group delay (open)
+Clock trim tracking loads against the front end's group delay
    The trim's three ``bw_code`` loads add 25 ps to 200 ps at tt for codes 6 to 0, sized before the front end's
    figures existed. The front end adds 11 ps to 228 ps, and at the middle codes the two differ by up to 87 ps
-   (code 3). The loads must be resized to the front end's figures before training relies on them.
+   (code 3). The loads were rebuilt as seven thermometer loads on lvt drivers, under "Clock trim" below.
 
 Code table
 ----------
@@ -258,6 +258,42 @@ Duty cycle at slow_cold
    A P/N ratio of 2 gave 56.6% duty at slow_cold (slow PMOS when cold). A ratio of 3 on every stage gives 49% to 54%,
    and 3.2 on the current-driven ``bw_code`` node keeps every code within 47% to 54%.
 
+Seven tracking loads on lvt drivers
+   The model on the extracted gain core puts the eye centre 322, 191, 112, 73, 50, 27 and 11 ps later at codes 0 to
+   6 than at code 7 at tt, 408 ps to 14 ps at slow, 400 ps to 15 ps at slow_cold and 250 ps to 10 ps at fast. The
+   three binary loads missed that by 85 ps (fast) to 187 ps (slow). The rebuilt cell has a thermometer decode and one
+   load a code step behind lvt inverters. Tracking errors below are the schematic clock trim at trim 8 against
+   those eye-centre shifts, from a deck built with the model bench's trim functions.
+
+   1. Two lvt nodes and a standard-Vt output. Within 32 ps at tt, but at slow code 0 never switched (the clock
+      peaked at 0.34 V) and at slow_cold its delay moved by 128 ps from edge to edge. One node that adds more than
+      about 200 ps at slow does not settle within half a period, so the loads went onto three nodes.
+   2. Three nodes behind the old standard-Vt restoring inverter and a sharpener. The code-7 delay grew by 120 ps and
+      code 0 was dead at slow. The first lvt inverter now restores the RC node itself.
+   3. Wide switches. Code 1 was 52 ps off at slow and 57 ps at slow_cold, and code 0 27 ps at fast, because the MIM
+      corner adds to the drive spread, so the clock's shift spread over corners more than the front end's.
+   4. Narrow switches on every load (80 ps of R·C). Fast came right, but code 2 was 110 ps off at slow and code 0
+      did not settle at slow or slow_cold. With 30 ps and 45 ps of R·C, code 1 stayed 47 ps to 57 ps off at
+      slow_cold.
+   5. Load 2 and part of load 1 on the first node behind narrow switches, whose resistance rises when hot, loads 3
+      to 7 on the last node behind wide ones, and load 1 split over two nodes. After two trims of load 2 and load 1b
+      every code is within 22 ps at every corner (14.4 ps tt, 13.8 ps slow, 21.6 ps slow_cold, 22.0 ps fast). The
+      trim rows still hold (largest step 9.21 ps at slow, smallest range 67.3 ps at fast).
+   6. Stronger drivers on the last two nodes, to win back the 38 ps that the chain added to the code-7 delay at tt,
+      gained nothing, because their gates load the node before them. The bench clock phase moved from 650 ps to
+      612 ps instead.
+
+Tracking nodes do not settle at slow, code 0, high trims (open)
+   The first model bench run with the rebuilt trim (``signoff sim signoff/kaipra.toml model``, extracted gain core)
+   stopped at slow: at code 0 the delay is 840 ps at trim 0 and about 1 ns at trim 11, and from trim 12 the clock
+   loses edges (its swing falls to 1.28 V at trim 15). Every node of the chain slews there without settling, from the
+   trim node (0.28 V to 1.39 V at trim 15) to the third tracking node. Code 0 needs 408 ps of tracking at slow over
+   three nodes, and a node that adds more than about 140 ps there does not finish its edge within half a period.
+   The model bench now reads a trim whose clock loses edges as a coin toss at that code and lists it
+   (``lost_clock_trims``), and a delay near a whole period is read about its circular mean instead of splitting into
+   values near 0 and near 1 ns. Code 0 has no opening at any corner, so training never reaches it. A fourth
+   tracking node would cure it at the cost of about 50 ps more delay at code 7.
+
 Demultiplexer
 -------------
 
@@ -383,3 +419,50 @@ CI ran past its two hours
      corner.
    * The model and lane benches keep each block deck's table in ``build/characterisation`` under a hash of the
      deck and the files it includes, so the second bench at a corner copies what the first simulated.
+
+Sweeps
+------
+
+Start from a discharged filter
+   ``make sweep-discharged-start`` first simulated the whole slice, slicers and latches included, for 9 us at
+   slow_cold. At about 2 CPU seconds a simulated nanosecond that was five hours, and it was stopped. The deck now runs
+   the front end alone, on the average light with long steps while the loop is pinned (the filter read 0.204 V,
+   0.522 V and 0.746 V at 1, 3 and 5 us against 0.205 V, 0.523 V and 0.747 V with a 1100 pattern), and then PRBS7,
+   judging each bit at the slicer input against the 25 mV offset bound. From a discharged filter the sink starts at
+   376 uA, and every bit is right from 6.35 us. SETTLE's default of 1024 cycles (4.1 us) would have started the
+   top-code scan before that, so it is now 2048 (8.2 us).
+
+Crossed corners (listed, not mended)
+   ``make sweep-crossed-corners`` runs each block's shortest bench at corners that cross the locked ones. The
+   transimpedance falls to 62.9 dBohm (ss, -40 C) and 63.3 dBohm (ss, 105 C) with low resistors and capacitors, and to
+   67.3 dBohm with fast transistors at 105 C and 1.71 V, against the 68 dBohm row. The TIA follows the res_high_po
+   sheet resistance and each post-amplifier follows gm·R, with a gm that does not follow the poly resistor, so the
+   gain falls about 7 dB from the high to the low resistor corner at slow. A bias that makes the post-amplifiers' gm
+   follow 1/R would remove it, and is not built. At slow_cold the slicer takes 485 ps to decide 10 mV at code 0's
+   common mode with the extracted core (0.766 V), past the 460 ps clock-high window (the open slicer item above).
+   Every other figure met its limit at every crossing.
+
+Logic
+-----
+
+Timing at 250 MHz on the slow Liberty
+   The stock flow on the first RTL ended at -7.5 ns of setup slack at ss, 1.60 V, 100 C: a popcount and a ripple
+   saturating add behind each PRBS checker (full adders of 0.8 ns to 1.3 ns each there) in one 4 ns cycle. Turning
+   off the kit's adder map gave -3.6 ns, and registering the error increments ahead of the adders -1.9 ns after
+   placement. Synthesis on the typical Liberty chose or3 and or4 cells of about 1 ns each at slow, so it maps on the
+   slow Liberty without cells of four series PMOS (-1.2 ns). The default port buffer cost 0.5 ns on every bus input
+   and is now buf_4. Training's window ends, checker counts and time-out compare were registered one at a time
+   (-0.93, -0.74, -1.06, -0.61 and -0.20 ns after the clock tree). Routed wires then cost another 0.25 ns at slow,
+   and the first complete attempt stopped in detailed routing with 693 violations at 20 minutes, at -0.42 ns after
+   global routing.
+   ORFS read no clock period from the SDC, which sets it through a variable, so ABC mapped with no delay target; it
+   now gets 4000 ps. At a placement density of 0.50 instead of 0.60, with start and reseed registered, a staged
+   read port, one-hot training states and a registered any-error flag from each bank checker, the routed logic has
+   +0.024 ns of setup slack at slow and no routing violation (detailed routing converged in seven iterations). The
+   read stage keeps the least margin.
+
+The model bench's cycle check after start was registered
+   With start registered, training begins one cycle after the write from which the bench counts, and the model
+   bench failed at every corner with TRAIN_CYCLES one below its own count (46,975 against 46,976 at tt). The logic
+   bench had been told, the model bench's check had not. Both now expect exactly one cycle more on the bench's side,
+   and ``training_time`` takes the bench's count, from the start write to the fall of busy.

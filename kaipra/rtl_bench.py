@@ -124,6 +124,17 @@ def run_cases(folder, typical):
     return lines + [f"unknown_outputs = {unknown}"]
 
 
+def count_disagreement(train_cycles, train_ui):
+    """Why TRAIN_CYCLES and the bench's own count in UI disagree, or an empty string.
+
+    start is registered, so TRAIN_CYCLES counts from the cycle after the write that the bench counts from.
+    """
+    if (train_cycles + 1) * 8 == train_ui:
+        return ""
+    return (f"TRAIN_CYCLES ({train_cycles}) disagrees with the bench's count ({train_ui / 8:g} cycles, which must be "
+            f"one more)")
+
+
 def run_model_training(folder, table, trace):
     from model.link import read_table
     read_table(table)
@@ -138,9 +149,9 @@ def run_model_training(folder, table, trace):
         raise BenchError("training on the table did not finish")
     figures = json.loads(figures_file.read_text())
     lines = [f"{name} = {figures[name]}" for name in MODEL_FIGURES]
-    if figures["train_cycles"] * 8 != figures["train_ui"]:
-        raise BenchFailure(lines, f"TRAIN_CYCLES ({figures['train_cycles']}) disagrees with the bench's count "
-                                  f"({figures['train_ui'] // 8} cycles)")
+    disagreement = count_disagreement(figures["train_cycles"], figures["train_ui"])
+    if disagreement:
+        raise BenchFailure(lines, disagreement)
     if not results[MODEL_CASE]:
         raise BenchFailure(lines, f"training disagrees with the errors that the model injected; "
                                   f"see {folder / 'simulation.log'}")

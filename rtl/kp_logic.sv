@@ -37,6 +37,7 @@ module kp_logic #(
     logic [31:0] train_cycles;
     logic [2:0]  errors_even, errors_odd;
     logic [3:0]  errors_word;
+    logic        erred_even, erred_odd;
 
     // Reset is asserted at once and released on the second clock edge.
     always_ff @(posedge clk or negedge rst_n)
@@ -66,16 +67,16 @@ module kp_logic #(
     // checkers
     assign reseed = checker_reseed || training_reseed;
 
-    kp_prbs_checker #(.WIDTH(4)) even_checker (
-        .clk, .rst_n(reset_n), .reseed, .data(even_sampled), .errors(errors_even)
+    kp_prbs_checker #(.WIDTH(4), .REGISTERED(1'b1)) even_checker (
+        .clk, .rst_n(reset_n), .reseed, .data(even_sampled), .errors(errors_even), .erred(erred_even)
     );
 
-    kp_prbs_checker #(.WIDTH(4)) odd_checker (
-        .clk, .rst_n(reset_n), .reseed, .data(odd_sampled), .errors(errors_odd)
+    kp_prbs_checker #(.WIDTH(4), .REGISTERED(1'b1)) odd_checker (
+        .clk, .rst_n(reset_n), .reseed, .data(odd_sampled), .errors(errors_odd), .erred(erred_odd)
     );
 
-    kp_prbs_checker #(.WIDTH(8)) word_checker (
-        .clk, .rst_n(reset_n), .reseed, .data(bits), .errors(errors_word)
+    kp_prbs_checker #(.WIDTH(8), .REGISTERED(1'b1)) word_checker (
+        .clk, .rst_n(reset_n), .reseed, .data(bits), .errors(errors_word), .erred()
     );
 
     kp_registers #(.GUARD_DEFAULT(GUARD_DEFAULT)) registers (
@@ -92,7 +93,7 @@ module kp_logic #(
     kp_training training (
         .clk, .rst_n(reset_n),
         .start, .dwell, .settle, .guard, .timeout,
-        .errors_even, .errors_odd,
+        .erred_even, .erred_odd,
         .reseed(training_reseed),
         .bw_code(training_bw_code), .trim_even(training_trim_even), .trim_odd(training_trim_odd),
         .top_trim_even, .top_trim_odd,

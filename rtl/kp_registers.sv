@@ -62,11 +62,24 @@ module kp_registers #(
     localparam logic [3:0] TRAIN_CYCLES_HIGH = 4'hC;
 
     logic [15:0] count_even, count_odd, count_word;
-    logic        writing_control;
+    logic [2:0]  increment_even, increment_odd;
+    logic [3:0]  increment_word;
+    logic        writing_control, counting;
+    logic [1:0]  read_group;
+    logic [15:0] read_control, read_setup, read_errors, read_cycles;
 
     assign writing_control = reg_write && reg_address == CONTROL;
-    assign start           = writing_control && reg_write_data[0];
-    assign checker_reseed  = writing_control && reg_write_data[2];
+
+    // Start and reseed are registered, so they act one cycle after the write. Decoded straight from the bus
+    // they do not fit the training and checker paths at the slow corner.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            start          <= 1'b0;
+            checker_reseed <= 1'b0;
+        end else begin
+            start          <= writing_control && reg_write_data[0];
+            checker_reseed <= writing_control && reg_write_data[2];
+        end
 
     // writable registers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -77,7 +90,8 @@ module kp_registers #(
             override_trim_even <= 4'd8;
             override_trim_odd  <= 4'd8;
             dwell              <= 4'd10;
-            settle             <= 16'd1024;
+            // 8.2 us: from a discharged offset-loop filter at slow_cold the data is right at the slicer from 6.35 us
+            settle             <= 16'd2048;
             guard              <= GUARD_DEFAULT;
             timeout            <= 16'd4096;
         end else if (reg_write) begin
@@ -101,11 +115,35 @@ module kp_registers #(
     end
 
     // error counters
+    // The upper twelve bits take the carry of the low four, with their increment formed alongside the low sum.
     function automatic logic [15:0] saturating_add(input logic [15:0] count, input logic [3:0] increment);
-        logic [16:0] sum;
-        sum = {1'b0, count} + {13'd0, increment};
-        return sum[16] ? 16'hFFFF : sum[15:0];
+        logic [4:0]  low;
+        logic [11:0] high, high_next;
+        low       = {1'b0, count[3:0]} + {1'b0, increment};
+        high      = count[15:4];
+        high_next = high + 12'd1;
+        if (low[4] && high == 12'hFFF)
+            return 16'hFFFF;
+        return {low[4] ? high_next : high, low[3:0]};
     endfunction
+
+    // The checkers' counts are registered before the adders, so a count lands one cycle after its errors.
+    // The popcount and the 16-bit saturating add do not fit one 4 ns cycle together at the slow corner.
+    // Nothing is counted while a host reseed is pending, because the checkers' registered errors still
+    // belong to the old seed in that cycle.
+    assign counting = checker_enable && !checker_reseed;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            increment_even <= '0;
+            increment_odd  <= '0;
+            increment_word <= '0;
+        end else begin
+            increment_even <= counting ? errors_even : '0;
+            increment_odd  <= counting ? errors_odd  : '0;
+            increment_word <= counting ? errors_word : '0;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -115,43 +153,66 @@ module kp_registers #(
         end else begin
             if (reg_write && reg_address == ERRORS_EVEN)
                 count_even <= '0;
-            else if (checker_enable)
-                count_even <= saturating_add(count_even, {1'b0, errors_even});
+            else
+                count_even <= saturating_add(count_even, {1'b0, increment_even});
 
             if (reg_write && reg_address == ERRORS_ODD)
                 count_odd <= '0;
-            else if (checker_enable)
-                count_odd <= saturating_add(count_odd, {1'b0, errors_odd});
+            else
+                count_odd <= saturating_add(count_odd, {1'b0, increment_odd});
 
             if (reg_write && reg_address == ERRORS_WORD)
                 count_word <= '0;
-            else if (checker_enable)
-                count_word <= saturating_add(count_word, errors_word);
+            else
+                count_word <= saturating_add(count_word, increment_word);
         end
     end
 
     // read port
+    // A read registers the addressed word of each group of four and the group itself, and reg_read_data
+    // picks the group. A full 13-way decode from the bus pins does not fit the slow corner, and the host
+    // still sees the word after the edge that samples reg_read.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            reg_read_data <= '0;
+            read_group   <= '0;
+            read_control <= '0;
+            read_setup   <= '0;
+            read_errors  <= '0;
+            read_cycles  <= '0;
         end else if (reg_read) begin
-            case (reg_address)
-                CONTROL:           reg_read_data <= {13'd0, checker_enable, override, 1'b0};
-                STATUS:            reg_read_data <= {4'd0, training_state, 2'd0, cycles_overflow, fail_cause, fail, done, busy};
-                CODES:             reg_read_data <= {4'd0, trim_odd, trim_even, 1'b0, bw_code};
-                TOP_TRIMS:         reg_read_data <= {4'd0, top_trim_odd, top_trim_even, 4'd0};
-                DWELL:             reg_read_data <= {12'd0, dwell};
-                SETTLE:            reg_read_data <= settle;
-                GUARD:             reg_read_data <= {13'd0, guard};
-                TIMEOUT:           reg_read_data <= timeout;
-                ERRORS_EVEN:       reg_read_data <= count_even;
-                ERRORS_ODD:        reg_read_data <= count_odd;
-                ERRORS_WORD:       reg_read_data <= count_word;
-                TRAIN_CYCLES_LOW:  reg_read_data <= train_cycles[15:0];
-                TRAIN_CYCLES_HIGH: reg_read_data <= train_cycles[31:16];
-                default:           reg_read_data <= '0;
+            read_group <= reg_address[3:2];
+
+            case (reg_address[1:0])
+                2'd0:    read_control <= {13'd0, checker_enable, override, 1'b0};
+                2'd1:    read_control <= {4'd0, training_state, 2'd0, cycles_overflow, fail_cause, fail, done, busy};
+                2'd2:    read_control <= {4'd0, trim_odd, trim_even, 1'b0, bw_code};
+                default: read_control <= {4'd0, top_trim_odd, top_trim_even, 4'd0};
             endcase
+
+            case (reg_address[1:0])
+                2'd0:    read_setup <= {12'd0, dwell};
+                2'd1:    read_setup <= settle;
+                2'd2:    read_setup <= {13'd0, guard};
+                default: read_setup <= timeout;
+            endcase
+
+            case (reg_address[1:0])
+                2'd0:    read_errors <= count_even;
+                2'd1:    read_errors <= count_odd;
+                2'd2:    read_errors <= count_word;
+                default: read_errors <= train_cycles[15:0];
+            endcase
+
+            read_cycles <= (reg_address[1:0] == 2'd0) ? train_cycles[31:16] : '0;
         end
     end
+
+    always_comb
+        case (read_group)
+            2'd0:    reg_read_data = read_control;
+            2'd1:    reg_read_data = read_setup;
+            2'd2:    reg_read_data = read_errors;
+            default: reg_read_data = read_cycles;
+        endcase
 
 endmodule

@@ -13,8 +13,8 @@ module kp_training #(
     input  logic [15:0] settle,
     input  logic [2:0]  guard,
     input  logic [15:0] timeout,
-    input  logic [2:0]  errors_even,
-    input  logic [2:0]  errors_odd,
+    input  logic        erred_even,
+    input  logic        erred_odd,
     output logic        reseed,
     output logic [2:0]  bw_code,
     output logic [3:0]  trim_even,
@@ -55,10 +55,11 @@ module kp_training #(
     // outputs, so no scanned bit was sampled at the previous trim code.
     localparam logic [15:0] BLANK_LAST = 16'd2;
 
-    // two cycles of seeding, then 64 bits a bank
-    localparam logic [15:0] LOCK_LAST = 16'd17;
+    // two cycles of seeding, then 64 bits a bank, and one more for the registered counts
+    localparam logic [15:0] LOCK_LAST = 16'd18;
 
     state_t      state;
+    logic [6:0]  active;
     phase_t      phase;
     logic [15:0] count;
     logic [20:0] step_cycles;
@@ -68,55 +69,124 @@ module kp_training #(
     logic        seen_even, seen_odd;
 
     logic [3:0]  dwell_clamped;
-    logic [15:0] dwell_last;
+    logic [15:0] dwell_before_last, settle_before_last;
+    logic        blank_end, lock_end, dwell_end;
     logic        settled, timed_out, bank_errors;
+    logic        reached;
     logic        run_clear, run_update;
-    logic [15:0] map_even, map_odd;
+    logic        clean_even, clean_odd, all_clean;
     logic [4:0]  length_even, length_odd;
     logic [3:0]  centre_even, centre_odd;
-    logic [3:0]  keep_base;
-    logic [3:0]  keep_sum;
-    logic [2:0]  kept_code;
-    logic        all_clean;
+    logic [2:0]  kept_current, kept_lowest, kept_code;
+
+    // The state is held one-hot in active, one bit for each state_t value, and state is its encoding for
+    // STATUS. A decode of the encoded state took two gates of the 4 ns cycle at the slow corner.
+    function automatic logic [6:0] only(input state_t next);
+        return 7'd1 << next;
+    endfunction
+
+    always_comb begin
+        state = IDLE;
+        for (int index = 0; index < 7; index++)
+            if (active[index])
+                state = state_t'(state | 4'(index));
+    end
 
     assign state_code = state;
-    assign reseed     = (state == LOCK_BLANK) || (state == SCAN_BLANK);
+    assign reseed     = active[LOCK_BLANK] || active[SCAN_BLANK];
 
     // dwell window: two seeding cycles, then 2^DWELL bits a bank
     assign dwell_clamped = (dwell < 4'd2) ? 4'd2 : dwell;
-    assign dwell_last    = 16'd1 + (16'd1 << (dwell_clamped - 4'd2));
 
-    assign settled     = ({1'b0, count} + 17'd1) >= {1'b0, settle};
-    assign timed_out   = busy && (step_cycles >= {1'b0, timeout, 4'd0});
-    assign bank_errors = (errors_even != 3'd0) || (errors_odd != 3'd0);
+    // The ends of a dwell and a settle are registered from their bus registers, which the host writes before
+    // start, to keep the decode out of the state machine's 4 ns path at the slow corner. A dwell ends one cycle
+    // later than its bits, to match the registered error counts below.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            dwell_before_last  <= 16'd257;
+            settle_before_last <= 16'd1022;
+        end else begin
+            dwell_before_last  <= 16'd1 + (16'd1 << (dwell_clamped - 4'd2));
+            settle_before_last <= settle - 16'd2;
+        end
+
+    // Window ends, one cycle ahead
+    // Every state starts with count at zero and counts up by one until it leaves, so a flag set when count is
+    // one short of a state's last value stands for count == last in the next cycle. The flags are registered
+    // to keep the count compare out of the state machine's path at the slow corner. For the same reason the
+    // settle ends on an equal count, so SETTLE must not be lowered below a running settle's count.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            blank_end <= 1'b0;
+            lock_end  <= 1'b0;
+            dwell_end <= 1'b0;
+            settled   <= 1'b0;
+        end else begin
+            blank_end <= (active[LOCK_BLANK] || active[SCAN_BLANK]) && count == BLANK_LAST - 16'd1;
+            lock_end  <= active[LOCK_CHECK] && count == LOCK_LAST - 16'd1;
+            dwell_end <= active[SCAN_DWELL] && count == dwell_before_last;
+            settled   <= (settle <= 16'd1) || (active[SETTLING] && count == settle_before_last);
+        end
+
+    // The checkers register their mismatches, so their error flags reach the state machine one cycle late.
+    // The blank before every window forces the flag in its last cycle to zero, so the first cycle of a
+    // window reads zero and its last reads its last bits.
+
+    // Time-out
+    // A magnitude compare with TIMEOUT x 16 does not fit the state machine's cycle at the slow corner. Because
+    // step_cycles counts up by one from zero, we register the cycle it equals the limit and hold that until
+    // the next step starts. A time-out therefore takes effect one cycle after the limit, a step that ends
+    // training in that cycle is not timed out, and TIMEOUT must not be lowered below a running step's count.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            reached <= 1'b0;
+        else
+            reached <= (step_cycles[20:4] == {1'b0, timeout}) || (reached && step_cycles != 21'd0);
+
+    assign timed_out = busy && reached;
+    assign bank_errors = erred_even || erred_odd;
 
     // widest clean run of each bank
-    assign run_clear  = (state == SCAN_BLANK) && (scan_trim == 4'd0);
-    assign run_update = (state == SCAN_DWELL) && (count == dwell_last);
+    assign run_clear  = active[SCAN_BLANK] && (scan_trim == 4'd0);
+    assign run_update = active[SCAN_DWELL] && dwell_end;
 
     kp_clean_run even_run (
         .clk, .rst_n,
         .clear(run_clear), .update(run_update), .trim(scan_trim),
-        .clean(!seen_even && errors_even == 3'd0),
-        .clean_map(map_even), .best_length(length_even), .centre(centre_even)
+        .clean(!seen_even && !erred_even),
+        .all_clean(clean_even), .best_length(length_even), .centre(centre_even)
     );
 
     kp_clean_run odd_run (
         .clk, .rst_n,
         .clear(run_clear), .update(run_update), .trim(scan_trim),
-        .clean(!seen_odd && errors_odd == 3'd0),
-        .clean_map(map_odd), .best_length(length_odd), .centre(centre_odd)
+        .clean(!seen_odd && !erred_odd),
+        .all_clean(clean_odd), .best_length(length_odd), .centre(centre_odd)
     );
 
     // kept code
-    assign all_clean = (map_even == 16'hFFFF) && (map_odd == 16'hFFFF);
-    assign keep_base = {1'b0, (all_clean ? bw_code : lowest_code)};
-    assign keep_sum  = keep_base + {1'b0, guard};
-    assign kept_code = keep_sum[3] ? 3'd7 : keep_sum[2:0];
+    // Both candidates are registered from codes that hold through every scan, so DECIDE only picks one.
+    function automatic logic [2:0] guarded(input logic [2:0] code, input logic [2:0] guard);
+        logic [3:0] sum;
+        sum = {1'b0, code} + {1'b0, guard};
+        return sum[3] ? 3'd7 : sum[2:0];
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            kept_current <= 3'd7;
+            kept_lowest  <= 3'd7;
+        end else begin
+            kept_current <= guarded(bw_code, guard);
+            kept_lowest  <= guarded(lowest_code, guard);
+        end
+
+    assign all_clean = clean_even && clean_odd;
+    assign kept_code = all_clean ? kept_current : kept_lowest;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state           <= IDLE;
+            active          <= only(IDLE);
             phase           <= START;
             busy            <= 1'b0;
             done            <= 1'b0;
@@ -147,10 +217,10 @@ module kp_training #(
                     step_cycles <= step_cycles + 21'd1;
             end
 
-            case (state)
-                IDLE: begin
+            unique case (1'b1)
+                active[IDLE]: begin
                     if (start) begin
-                        state           <= SETTLING;
+                        active          <= only(SETTLING);
                         phase           <= START;
                         busy            <= 1'b1;
                         done            <= 1'b0;
@@ -166,17 +236,17 @@ module kp_training #(
                     end
                 end
 
-                SETTLING: begin
+                active[SETTLING]: begin
                     if (settled) begin
                         count       <= '0;
                         step_cycles <= '0;
                         if (phase == START) begin
-                            state     <= LOCK_BLANK;
+                            active    <= only(LOCK_BLANK);
                             attempt   <= '0;
                             trim_even <= 4'd8;
                             trim_odd  <= 4'd8;
                         end else begin
-                            state     <= SCAN_BLANK;
+                            active    <= only(SCAN_BLANK);
                             scan_trim <= 4'd0;
                             trim_even <= 4'd0;
                             trim_odd  <= 4'd0;
@@ -188,19 +258,19 @@ module kp_training #(
 
                 // Each lock attempt moves both trims one code on from 8, so an eye away from the middle of
                 // the window still locks.
-                LOCK_BLANK: begin
-                    if (count == BLANK_LAST) begin
-                        state <= LOCK_CHECK;
+                active[LOCK_BLANK]: begin
+                    if (blank_end) begin
+                        active <= only(LOCK_CHECK);
                         count <= '0;
                     end else begin
                         count <= count + 16'd1;
                     end
                 end
 
-                LOCK_CHECK: begin
+                active[LOCK_CHECK]: begin
                     if (bank_errors) begin
                         if (attempt == 5'(LOCK_ATTEMPTS - 1)) begin
-                            state      <= IDLE;
+                            active     <= only(IDLE);
                             busy       <= 1'b0;
                             fail       <= 1'b1;
                             fail_cause <= NO_LOCK;
@@ -208,14 +278,14 @@ module kp_training #(
                             trim_even  <= 4'd8;
                             trim_odd   <= 4'd8;
                         end else begin
-                            state     <= LOCK_BLANK;
+                            active    <= only(LOCK_BLANK);
                             count     <= '0;
                             attempt   <= attempt + 5'd1;
                             trim_even <= 4'd9 + attempt[3:0];
                             trim_odd  <= 4'd9 + attempt[3:0];
                         end
-                    end else if (count == LOCK_LAST) begin
-                        state       <= SCAN_BLANK;
+                    end else if (lock_end) begin
+                        active      <= only(SCAN_BLANK);
                         phase       <= TOP;
                         count       <= '0;
                         step_cycles <= '0;
@@ -227,9 +297,9 @@ module kp_training #(
                     end
                 end
 
-                SCAN_BLANK: begin
-                    if (count == BLANK_LAST) begin
-                        state     <= SCAN_DWELL;
+                active[SCAN_BLANK]: begin
+                    if (blank_end) begin
+                        active    <= only(SCAN_DWELL);
                         count     <= '0;
                         seen_even <= 1'b0;
                         seen_odd  <= 1'b0;
@@ -238,17 +308,17 @@ module kp_training #(
                     end
                 end
 
-                SCAN_DWELL: begin
-                    if (errors_even != 3'd0)
+                active[SCAN_DWELL]: begin
+                    if (erred_even)
                         seen_even <= 1'b1;
-                    if (errors_odd != 3'd0)
+                    if (erred_odd)
                         seen_odd <= 1'b1;
-                    if (count == dwell_last) begin
+                    if (dwell_end) begin
                         count <= '0;
                         if (scan_trim == 4'd15) begin
-                            state <= DECIDE;
+                            active <= only(DECIDE);
                         end else begin
-                            state     <= SCAN_BLANK;
+                            active    <= only(SCAN_BLANK);
                             scan_trim <= scan_trim + 4'd1;
                             trim_even <= scan_trim + 4'd1;
                             trim_odd  <= scan_trim + 4'd1;
@@ -258,13 +328,13 @@ module kp_training #(
                     end
                 end
 
-                DECIDE: begin
+                active[DECIDE]: begin
                     count       <= '0;
                     step_cycles <= '0;
                     case (phase)
                         TOP: begin
                             if (length_even == 5'd0 || length_odd == 5'd0) begin
-                                state      <= IDLE;
+                                active     <= only(IDLE);
                                 busy       <= 1'b0;
                                 fail       <= 1'b1;
                                 fail_cause <= NO_EYE;
@@ -272,7 +342,7 @@ module kp_training #(
                                 trim_even  <= 4'd8;
                                 trim_odd   <= 4'd8;
                             end else begin
-                                state         <= SETTLING;
+                                active        <= only(SETTLING);
                                 phase         <= DESCENT;
                                 lowest_code   <= bw_code;
                                 bw_code       <= bw_code - 3'd1;
@@ -284,7 +354,7 @@ module kp_training #(
                         end
 
                         DESCENT: begin
-                            state     <= SETTLING;
+                            active    <= only(SETTLING);
                             trim_even <= top_trim_even;
                             trim_odd  <= top_trim_odd;
                             if (all_clean && bw_code != 3'd0) begin
@@ -297,7 +367,7 @@ module kp_training #(
                         end
 
                         default: begin
-                            state <= IDLE;
+                            active <= only(IDLE);
                             busy  <= 1'b0;
                             if (length_even == 5'd0 || length_odd == 5'd0) begin
                                 fail       <= 1'b1;
@@ -314,12 +384,12 @@ module kp_training #(
                     endcase
                 end
 
-                default: state <= IDLE;
+                default: active <= only(IDLE);
             endcase
 
             // A time-out overrides whatever the step was about to do.
             if (timed_out) begin
-                state      <= IDLE;
+                active     <= only(IDLE);
                 busy       <= 1'b0;
                 done       <= 1'b0;
                 fail       <= 1'b1;

@@ -82,3 +82,11 @@ def test_design_has_no_initial_blocks_or_x_assignments():
         text = path.read_text()
         assert "initial" not in text, path.name
         assert "'x" not in text.lower() and "'bx" not in text.lower(), path.name
+
+
+def test_training_count_is_one_cycle_behind_the_bench():
+    assert rtl_bench.count_disagreement(46975, 46976 * 8) == ""
+    # equal counts, one cycle short, and a count in cycles where UI are due, each disagree
+    assert "46976" in rtl_bench.count_disagreement(46976, 46976 * 8)
+    assert rtl_bench.count_disagreement(46975, 46975 * 8)
+    assert rtl_bench.count_disagreement(46975, 46976)

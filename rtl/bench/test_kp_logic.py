@@ -80,7 +80,7 @@ async def register_reset_values(dut):
     bench = Bench(dut)
     await bench.start()
     guard = int(dut.GUARD_DEFAULT.value)
-    wanted = {CONTROL: 0, STATUS: 0, CODES: 0x887, TOP_TRIMS: 0x880, DWELL: 10, SETTLE: 1024, GUARD: guard,
+    wanted = {CONTROL: 0, STATUS: 0, CODES: 0x887, TOP_TRIMS: 0x880, DWELL: 10, SETTLE: 2048, GUARD: guard,
               TIMEOUT: 4096, ERRORS_EVEN: 0, ERRORS_ODD: 0, ERRORS_WORD: 0, TRAIN_CYCLES_LOW: 0,
               TRAIN_CYCLES_HIGH: 0, 0xD: 0, 0xE: 0, 0xF: 0}
     for address, value in wanted.items():
@@ -225,7 +225,8 @@ async def train(dut, table, registers=None, limit=400_000, **link_options):
 
 
 def check_count(checks, result):
-    checks.equal(result["train_cycles"], result["counted"], "TRAIN_CYCLES against the bench's count")
+    # start is registered, so training begins one cycle after the write that the bench counts from
+    checks.equal(result["train_cycles"], result["counted"] - 1, "TRAIN_CYCLES against the bench's count")
     checks.equal(result["overflow"], 0, "cycle-count overflow")
 
 
@@ -354,9 +355,9 @@ async def training_no_lock(dut):
 
 @cocotb.test()
 async def training_time_out(dut):
-    # 2,048 cycles: the settle and the lock fit, a scan of 4,176 cycles does not
+    # 2,048 cycles: a settle of 1,024 and the lock fit, a scan of 4,176 cycles does not
     checks, result = await training_fails(dut, read_table(CASES / "synthetic_wide.json"), TIME_OUT, 3,
-                                          {TIMEOUT: 128})
+                                          {TIMEOUT: 128, SETTLE: 1024})
     checks.expect(result["counted"] > 2048, f"time-out after only {result['counted']} cycles")
     checks.finish()
 
