@@ -418,7 +418,10 @@ CI ran past its two hours
      67 uA after the average-only run is reported there, so the planted transconductor swap costs under 3 minutes a
      corner.
    * The model and lane benches keep each block deck's table in ``build/characterisation`` under a hash of the
-     deck and the files it includes, so the second bench at a corner copies what the first simulated.
+     deck and the files it includes, so the second bench at a corner copies what the first simulated. Four ngspice
+     runs a bench instead of two then ran the machine out of memory: each block deck takes about 950 MB, the eight
+     model and lane benches ran 32 of them, and the kernel killed decks of the model bench at every corner in a
+     clean-clone CI run that had the 45-point lane sweep beside it. The benches are back at two runs each.
 
 Sweeps
 ------
