@@ -316,6 +316,27 @@ loads are 85 ps (fast) to 187 ps (slow) off the front end's eye-centre shift, wh
 row, so the eye leaves the trim window at a middle code before its opening runs out. At slow_cold it leaves at
 code 3, where the shift is 146 ps short, so the lowest clean code is 4 and training keeps code 6.
 
+Plots
+-----
+
+The plots come from the tt runs of the CI run that the README names, drawn by the scripts in ``doc/plots/``.
+
+.. image:: img/channel_loss.png
+
+The optical path's model, 3 dB down at 1 GHz.
+
+.. image:: img/lane_eye_tt.png
+
+The transistor lane's eye at the slicer input, top code with TOP_TRIMS (extracted gain core).
+
+.. image:: img/bathtub_tt.png
+
+The model's bit error rate against sampling phase at the trained code, with the trained phases marked.
+
+.. image:: img/training_trace_tt.png
+
+The codes that the RTL drives while it trains on the model.
+
 Sampling
 --------
 
@@ -587,14 +608,18 @@ Bench clocking
 --------------
 
 The lane bench (``kaipra/lane.py``) feeds every clock through 50 ohm with 40 ps edges. The bench clock edge of the
-even slicer comes 650 ps after the start of the bit it samples at the laser drive, and this one phase serves every
+even slicer comes 612 ps after the start of the bit it samples at the laser drive, and this one phase serves every
 corner. The eye centre moves against the trimmed clock by much more over the corners than the trim's range, so the
 phase is set between the extremes. At 525 ps, the value chosen on the schematic front end, the extracted gain core
 put the top code's eye centre about 200 ps after trim code 8 at slow, beyond trim 15, and about 50 ps after it at
-slow_cold (model bench at slow with ``signoff sim``, and the schematic CI run's margins). The demultiplexer phases start 1.3 ns
-after the bench slicer clock. The latch output changes a trim delay (0.24 ns at fast and the top code to 0.79 ns at
-slow_cold and code 0) plus the slicer's clock-to-q after the bench clock edge, so 1.3 ns lies inside the latch's
-1 ns hold window at every code and corner.
+slow_cold (model bench at slow with ``signoff sim``, and the schematic CI run's margins), so it moved to 650 ps. The
+clock trim's lvt tracking chain then added 38 ps to the code-7, trim-8 delay at tt, and the phase moved back to
+612 ps to keep trim 8 where it was. The demultiplexer phases start 1.3 ns after the bench slicer clock. The latch
+output changes a trim delay plus the slicer's clock-to-q after the bench clock edge. The trim delay runs from about
+0.28 ns (fast, top code, trim 0) to about 0.6 ns at the trained codes, so 1.3 ns lies inside the latch's 1 ns hold
+window at every code that the lane runs. At slow and code 0 the trim delay alone reaches about 1 ns, and the clock
+loses edges from trim 12, so the fixed demultiplexer phases would not hold that code there. Code 0 has no opening
+at any corner, and training never reaches it.
 
 Sweeps
 ------
@@ -672,6 +697,21 @@ The sink starts at 376 uA, 5.6 times the photocurrent, and the TIA input sits un
 has charged. Every bit is right from 6.35 us on (2906 bits compared after that, 25.7 mV least margin). The sink
 first comes within 2% of 67 uA at 7.1 us and is still settling at the end of the run (64.6 uA at 7.8 us). SETTLE's default of 2048 cycles (8.2 us) covers this, so training that starts
 with the light and the supply waits long enough before its top-code scan.
+
+Lane over 45 points
+~~~~~~~~~~~~~~~~~~~
+
+``make sweep-lane-corners`` runs the whole transistor lane at the code and trims that training selected at tt (code
+3, trims 8 and 8) over process tt, ss and ff (resistors and capacitors nominal, high and low with them), supply
+1.71 V, 1.8 V and 1.89 V, and -40 °C, 0 °C, 27 °C, 70 °C and 105 °C (``doc/sweeps/lane_corners.csv``, gain core
+extracted, other cells schematic). The codes are not trained again at each point, so every point runs at the tt
+training's sampling phase. At 39 of the 45 points the lane compared 152 bits with
+no error and no bit at an invalid level, with an eye at the slicer input of 140 mV (ff, 1.71 V, 105 °C) to 266 mV and
+3.9 pJ/bit to 6.1 pJ/bit. The six other points (ff at 1.8 V and every temperature, and ff at 1.89 V and -40 °C) gave
+no figure, because the kernel stopped their ngspice runs for memory while a CI run shared the machine, and they have
+not been run again. A clean run of 152 bits shows that the lane carries data with its noiseless eye there, not a
+low error rate. The table was taken from each point's own log (``--logs``), because signoff leaves a row out of its
+values file when any point gave it no value.
 
 Crossed corners
 ~~~~~~~~~~~~~~~

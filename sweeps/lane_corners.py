@@ -166,6 +166,43 @@ def read_values(values_csv):
     return figures
 
 
+# what the lane_fixed bench prints, by the table column it fills
+PRINTED = {"bits": "bits", "errors": "errors", "unknown_bits": "unknown_bits", "eye_height_mv": "eye_height_mv",
+           "energy_pj": "energy_pj", "bw_code": "code", "trim_even": "trim_even", "trim_odd": "trim_odd"}
+
+
+def read_logs(bench_folder, names):
+    """Figures by point from each point's command log, as the bench printed them.
+
+    signoff leaves a row out of values.csv when any point gave it no value, so one failed point would empty the
+    whole table; the logs keep what every other point printed. A log that prints a figure twice is refused.
+    """
+    folder = Path(bench_folder)
+    if not folder.is_dir():
+        raise RuntimeError(f"no run folder {folder}")
+    figures = {}
+    for name in names:
+        log = folder / name / "command.log"
+        if not log.is_file():
+            continue
+        found = {}
+        for line in log.read_text(errors="replace").splitlines():
+            words = line.split(" = ")
+            if len(words) != 2 or words[0] not in PRINTED:
+                continue
+            try:
+                value = float(words[1])
+            except ValueError:
+                raise RuntimeError(f"{log}: {words[0]} is {words[1]!r}") from None
+            column = PRINTED[words[0]]
+            if column in found:
+                raise RuntimeError(f"{log} prints {words[0]} twice")
+            if math.isfinite(value):
+                found[column] = value
+        figures[name] = found
+    return figures
+
+
 def gain_core(folder):
     """How a run's netlist holds the gain core; signoff's own netlist column says schematic while any block is."""
     try:
@@ -229,7 +266,10 @@ def run(args):
         # signoff sim also exits 1 when a point misses a row, which is a result and not a failed run
         failure = "" if done.returncode == 0 else f"signoff sim exited {done.returncode}"
     try:
-        figures = read_values(out / "spec" / "values.csv")
+        if args.logs:
+            figures = read_logs(out / "spec" / "lane_fixed", names)
+        else:
+            figures = read_values(out / "spec" / "values.csv")
     except RuntimeError as error:
         figures, failure = {}, "; ".join(filter(None, [failure, str(error)]))
     sources = {name: gain_core(out / "spec" / "lane_fixed" / name) for name in names}
@@ -238,6 +278,8 @@ def run(args):
     generator = f"python3 -m sweeps.lane_corners {args.mode} --code {args.code} --trims {args.trims[0]} {args.trims[1]}"
     if args.mode == "run":
         generator += f" -j {args.jobs}"
+    if args.logs:
+        generator += " --logs"
     for flag, value, default in (("--corner", args.corner, ""), ("--out", args.out, str(OUT)),
                                  ("--table", args.table, str(TABLE))):
         if value != default:
@@ -259,6 +301,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="", help="only these points, with commas between them")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--logs", action="store_true",
+                        help="take each point's figures from its command log instead of signoff's values.csv")
     args = parser.parse_args(argv)
     if args.mode == "corners":
         CONFIG.write_text(config_text())

@@ -13,8 +13,8 @@ plus a guard. The transistor lane then carries PRBS7 at the top code and at the 
 a hand-written SPICE subcircuit of SKY130 devices. The TIA and the first post-amplifier with their arrays and banks
 form one drawn block, `kp_gain_core`, laid out by a short gdstk script (`layout/kp_gain_core.py`). It is clean in
 DRC, matches in LVS, and every front-end row and the lane simulate its extracted netlist. The other cells are
-simulated as schematics with junction areas and estimated wire loads. The logic's place and route is not built yet,
-and `signoff/pending` lists every open row and part.
+simulated as schematics with junction areas and estimated wire loads. The logic goes through the kit's stock
+OpenROAD flow on sky130hd, and `signoff/pending` lists whatever is still open.
 
 ```
  photodiode model         front end, one bw_code for every stage                    sampling, half-rate
@@ -37,12 +37,15 @@ Two commands do everything on a fresh machine with the tools below; each install
 | `make test` | what CI runs: the unit tests, then `signoff run signoff/kp_gain_core.toml` (the drawn block's DRC, LVS, extraction and bandwidth), then `signoff run signoff/kaipra.toml`, then the pending list |
 
 `make layout` writes the gain core's GDS to `build/gds/` (it is never committed), and `make plots` draws the
-channel-loss and layout plots. `make frontend-schematic` runs the front-end rows on the schematic at every corner and
+channel-loss and layout plots. `make flow` takes `kp_logic` through the stock OpenROAD flow into `build/flow/`. The
+longer sweeps run outside CI and record their tables in `doc/sweeps/`: `make sweep-trim-unit`,
+`sweep-slicer-offset`, `sweep-discharged-start`, `sweep-lane-corners` and `sweep-crossed-corners`. `make frontend-schematic` runs the front-end rows on the schematic at every corner and
 records them in `doc/results/frontend_schematic.csv`, beside the extracted figures of a whole run. `make model-case`
 rewrites `tests/cases/model_typical.json`, the logic bench's typical-corner case, from the model bench at tt.
 
 The project needs ngspice (45 is used here), Icarus Verilog (13 here; `.ci/run` installs Debian's where none is
-found), Yosys with `read_slang`, Magic, Netgen and KLayout (which `signoff` runs on the drawn block), Python 3.11
+found), Yosys with `read_slang`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Magic, Netgen and KLayout
+(which `signoff` runs on the drawn block), Python 3.11
 with the packages in `requirements.txt` (cocotb and gdstk among them), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows of the specification stay open, `make test` ends SIGNOFF OPEN, which lists
 the open items of `signoff/pending` and passes CI. One bench can be run alone at one corner while designing, for
@@ -132,9 +135,11 @@ sim`, and their figures are in `doc/datasheet.rst`.
 | `kaipra/` | the model and lane benches (block characterisation, training, the lane), the logic bench runner, and their measurement code (PRBS7, bit rebuilding and alignment, eye height, energy) |
 | `model/` | the optical path's transfer function, the peak-distortion model and the link model that injects its errors into the logic bench |
 | `rtl/` | `kp_logic` in SystemVerilog, and its cocotb bench in `rtl/bench/` |
+| `flow/` | the script, design configuration and constraints that take `kp_logic` through the stock OpenROAD flow |
+| `sweeps/` | the recorded design sweeps and their configurations, run by the `sweep-*` make targets |
 | `tables/` | gm/ID and inverter-delay tables swept from the kit (`make tables`) |
 | `signoff/` | the sign-off configurations of the slice and of the drawn block, their locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures and plots |
+| `doc/` | datasheet, design review, design failures, plots, and the sweeps' tables in `doc/sweeps/` |
 | `tests/` | pytest tests; `tests/cases/` holds the stand-in circuits and tables that the tests use, `tests/faults/` the planted faults |
 
 The datasheet is `doc/datasheet.rst`. `doc/design_review.rst` keeps the review of the plan and `doc/failures.rst`
