@@ -266,7 +266,7 @@ above the lowest code that scans clean. In this run every corner trains to a cod
 Trained codes
 -------------
 
-From the model and lane benches of the same run. The trims are the same for both banks, because both see the same
+From the model and lane benches of the bbbb2f6 CI run, with the clock trim's three binary tracking loads. The trims are the same for both banks, because both see the same
 pulse and the same trim cell half a clock apart. Margins are from the trained phase to the left and right 1e-12
 edges (model). Energy is the lane's supply energy per bit at the trained code over the PRBS bits (extracted gain
 core, other cells schematic).
@@ -310,11 +310,13 @@ core, other cells schematic).
      - 374,640
      - 1.18 + 4.15 = 5.33
 
-With the bench clock phase of 650 ps, trim code 8 sits inside the top code's eye at every corner and the scan finds
-all 16 trims clean there. Training then steps down until some trim reads an error. The clock trims' ``bw_code``
-loads are 85 ps (fast) to 187 ps (slow) off the front end's eye-centre shift, which is the open ``trim_tracking``
-row, so the eye leaves the trim window at a middle code before its opening runs out. At slow_cold it leaves at
-code 3, where the shift is 146 ps short, so the lowest clean code is 4 and training keeps code 6.
+In that run the bench clock phase was 650 ps, and the three binary tracking loads were 85 ps (fast) to 187 ps (slow)
+off the front end's eye-centre shift, so the eye left the trim window at a middle code before its opening ran out,
+and slow_cold kept code 6. With the reworked trim (seven loads, within 22 ps at every code and corner) and the phase
+at 612 ps, the model bench at tt (``signoff sim signoff/kaipra.toml model --corner tt``) trains to code 3 with both
+trims at 8, 0.637 UI of opening and 449,536 UI of training (SETTLE 2048). Training on the same block simulations
+selected code 4 at slow_cold and code 3 at fast (model, from the first run with the reworked trim). The lane at the
+trained codes has not yet been run by a complete CI run with the reworked trim.
 
 Plots
 -----
@@ -705,13 +707,12 @@ Lane over 45 points
 3, trims 8 and 8) over process tt, ss and ff (resistors and capacitors nominal, high and low with them), supply
 1.71 V, 1.8 V and 1.89 V, and -40 °C, 0 °C, 27 °C, 70 °C and 105 °C (``doc/sweeps/lane_corners.csv``, gain core
 extracted, other cells schematic). The codes are not trained again at each point, so every point runs at the tt
-training's sampling phase. At 39 of the 45 points the lane compared 152 bits with
-no error and no bit at an invalid level, with an eye at the slicer input of 140 mV (ff, 1.71 V, 105 °C) to 266 mV and
-3.9 pJ/bit to 6.1 pJ/bit. The six other points (ff at 1.8 V and every temperature, and ff at 1.89 V and -40 °C) gave
-no figure, because the kernel stopped their ngspice runs for memory while a CI run shared the machine, and they have
-not been run again. A clean run of 152 bits shows that the lane carries data with its noiseless eye there, not a
-low error rate. The table was taken from each point's own log (``--logs``), because signoff leaves a row out of its
-values file when any point gave it no value.
+training's sampling phase. At every one of the 45 points the lane compared 152 bits with no error and no bit at an
+invalid level, with an eye at the slicer input of 140 mV (ff, 1.71 V, 105 °C) to 266 mV and 3.9 pJ/bit to 6.1 pJ/bit.
+Six ff points (1.8 V at every temperature, and 1.89 V at -40 °C) were stopped by the kernel for memory in the first
+run and were run again on their own with ``--corner``. The table was then taken from each point's own log
+(``--logs``), because signoff leaves a row out of its values file when any point gave it no value. A clean run of
+152 bits shows that the lane carries data with its noiseless eye there, not a low error rate.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -775,6 +776,14 @@ post-amplifiers' gm follow 1/R would remove it. The slicer at slow_cold takes 48
 common mode with the extracted core (0.766 V), past the clock-high window, which is the open slicer item in the
 failure log. The model bench characterises each code's slicer at that code's own common mode and treats a code whose
 slicer makes no decision as closed.
+
+Release
+-------
+
+``signoff run signoff/kp_gain_core.toml --release`` on commit b4937b1 ended ``SIGNOFF PASS kp_gain_core: 6
+passed; not applicable: lef, rebuilt, goals``. The release run of the slice, ``signoff run signoff/kaipra.toml
+--release``, has not been made yet: a whole run takes about an hour on this machine, and the time went to the
+clean-clone CI run instead.
 
 Cells
 -----

@@ -435,6 +435,14 @@ Start from a discharged filter
    376 uA, and every bit is right from 6.35 us. SETTLE's default of 1024 cycles (4.1 us) would have started the
    top-code scan before that, so it is now 2048 (8.2 us).
 
+Lane sweep points killed for memory
+   ``make sweep-lane-corners`` ran 45 lane transients five at a time while a clean-clone CI run shared the machine.
+   The CI run's model and lane benches then ran 32 block decks at once, and the kernel stopped six of the sweep's
+   ngspice runs (ff at 1.8 V at every temperature and ff at 1.89 V and -40 C) and the model bench's decks at every
+   corner of the CI run. signoff leaves a row out of its values file when any point gave it no value, so the table
+   came out empty, and the sweep's script now reads each point's own log (``--logs``). The six points were run again
+   on their own and are clean.
+
 Crossed corners (listed, not mended)
    ``make sweep-crossed-corners`` runs each block's shortest bench at corners that cross the locked ones. The
    transimpedance falls to 62.9 dBohm (ss, -40 C) and 63.3 dBohm (ss, 105 C) with low resistors and capacitors, and to

@@ -53,20 +53,19 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 
 ## Results
 
-The figures below come from `bash .ci/run` (`make test`) on a clean clone of commit bbbb2f6 with an empty HOME on
-2026-12-20, which ended SIGNOFF PASS for `kp_gain_core` and SIGNOFF OPEN for the slice. Later commits change
-documents and plots, and make `make lane` and `make model-case` build the layout first, which `make test` already
-did. Every front-end figure, the
-model's block simulations and the lane simulate the extracted netlist of the drawn gain core; the second
-post-amplifier, the offset loop, the pad clamp and the sampling half are schematics with junction areas and
-estimated wire loads. Front-end rows give the schematic figure first, from `make frontend-schematic`
-(`doc/results/frontend_schematic.csv`, the same cells with the core's schematic; for the gain core's own row,
-`signoff sim signoff/kp_gain_core.toml core_ac --schematic`), then the one with the extracted core. The opening and training figures are the model's, from block simulations at the same corner. Corners are
-those of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C), slow_cold (ss,
-1.71 V, -40 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). A run leaves its tables in
-`build/signoff/kaipra/spec/table.md` and `values.csv`. The netlist column of `values.csv` reads schematic wherever
-any cell of a bench is still a schematic, so it does for the front-end rows too; the report's notes name those
-cells, and `kp_gain_core` is not among them.
+The table gives the latest figure of every row with the run that made it. The last complete clean-clone CI run is
+that of commit bbbb2f6 (`bash .ci/run` with an empty HOME, 6934 s on 8 cores, SIGNOFF PASS for `kp_gain_core` and
+SIGNOFF OPEN for the slice). Later work rebuilt the clock trim, added the logic's flow and changed the `wander` and
+`slicer_offset` benches, and the rows it touched give the figure of a later `signoff sim` run instead, named in the
+last column. A clean-clone CI run of the current commit was started and had not finished when this was written, so
+no complete run of the current commit stands behind the table yet. Every front-end figure, the model's block
+simulations and the lane simulate the extracted netlist of the drawn gain core; the second post-amplifier, the offset
+loop, the pad clamp and the sampling half are schematics with junction areas and estimated wire loads. Front-end
+rows give the schematic figure first, from `make frontend-schematic` (`doc/results/frontend_schematic.csv`; for the
+gain core's own row, `signoff sim signoff/kp_gain_core.toml core_ac --schematic`), then the one with the extracted
+core. The opening and training figures are the model's, from block simulations at the same corner. Corners are those
+of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C), slow_cold (ss, 1.71 V,
+-40 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C).
 
 | row of the specification | limit | tt | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
@@ -79,21 +78,22 @@ cells, and `kp_gain_core` is not among them.
 | largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.128 / 0.128 | | | | schematic / extracted |
 | power rises at every code step | 1 at tt | 1 / 1 | | | | schematic / extracted |
 | input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.45 / 0.45 | 0.49 / 0.50 | 0.40 / 0.41 | 0.47 / 0.47 | schematic / extracted |
-| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 1.4 / 1.5 | 1.2 / 0.2 | 3.0 / 2.9 | 2.5 / 2.5 | schematic / extracted |
-| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 3.2 / 3.2 | 2.6 / 3.7 | 6.7 / 6.9 | 5.8 / 5.9 | schematic / extracted |
-| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 17 | | | | extracted core |
-| largest phase-trim step (ps) | ≤ 10 | 6.8 | 8.8 | 9.4 | 4.9 | schematic |
-| phase-trim range, code 0 to 15 (ps) | ≥ 60 | 81.1 | 95.7 | 102.2 | 64.8 | schematic |
-| phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic |
-| clock-trim tracking error over the codes (ps) | ≤ 25 | 118.7 | 187.3 | 146.1 | 85.1 | model (pending) |
-| trained bandwidth code | | 3 | 4 | 6 | 3 | model and RTL |
+| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 1.4 / 1.6 | 1.2 / 0.2 | 3.0 / 2.9 | 2.5 / 2.5 | schematic / extracted (tt: `signoff sim ... wander`, current bench) |
+| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 3.2 / 3.2 | 2.6 / 3.7 | 6.7 / 6.9 | 5.8 / 5.9 | schematic / extracted (tt: 3.17, current bench) |
+| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 17 (19.3 over 200 samples) | | | | extracted core; 200 samples from `make sweep-slicer-offset` |
+| largest phase-trim step (ps) | ≤ 10 | 7.15 | 9.21 | 9.19 | 5.17 | schematic, reworked trim (`doc/sweeps/trim_unit.csv`, 4 um unit) |
+| phase-trim range, code 0 to 15 (ps) | ≥ 60 | 84.4 | 99.9 | 100.6 | 67.3 | schematic, reworked trim |
+| phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic, reworked trim |
+| clock-trim tracking error over the codes (ps) | ≤ 25 | 14.1 | 13.8 | 22.0 | 22.3 | model, reworked trim; tt from the model bench, the others from its block simulations (see the design review, F2) |
+| trained bandwidth code | | 3 | 4 | 6 | 3 | model and RTL, bbbb2f6 (3 at tt with the reworked trim) |
 | horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.637 | 0.558 | 0.562 | 0.669 | model |
-| training time (UI) | ≤ 1,000,000 | 374,640 | 333,032 | 249,816 | 374,640 | model and RTL |
+| training time (UI) | ≤ 1,000,000 | 449,536 | 333,032 | 249,816 | 374,640 | model and RTL; tt with SETTLE 2048 and the pipelined RTL, the others bbbb2f6 |
 | lane, top code with TOP_TRIMS: PRBS7 bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
 | lane, trained code: bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
 | model eye height against the transistor lane, top code (%) | ≤ 20 | 1.9 | 1.2 | 10.0 | 1.3 | model and extracted core |
 | analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 4.84 | 4.15 | 3.65 | 5.33 | extracted core |
-| logic bench: failed checks, cases, unknown outputs after reset | 0, ≥ 1, 0 | 0, 16, 0 | | | | Icarus |
+| logic bench: failed checks, cases, unknown outputs after reset | 0, ≥ 1, 0 | 0, 16, 0 | | | | Icarus, current RTL |
+| routed logic: setup slack slow / fast, hold slack slow / fast (ns), route violations | ≥ 0, 0 | +0.028 / +1.928, +0.553 / +0.110, 0 | | | | OpenROAD flow, `signoff sim` of the `flow` bench |
 
 The gain core is 210.2 µm by 84.9 µm (17,845 µm²). `signoff run signoff/kp_gain_core.toml` finds it clean in the
 kit's KLayout deck and in Magic's full rules, LVS matches, and the capacitance-only extraction holds 1,534 fF of
@@ -107,23 +107,23 @@ compares 152 bits, and ngspice's devices are noiseless in a transient, so a clea
 lane carries data with its noiseless eye at that corner and code.
 
 Training stops at the first code on the way down at which any trim reads an error, and then adds the guard of two
-codes. The clock trims' `bw_code` loads add less delay than the front end at the middle codes (up to 146 ps short
-at code 3 at slow_cold), so the eye leaves the trim window there before its opening runs out, which is why
-slow_cold keeps code 6. That is the open `trim_tracking` row, and its fix (seven thermometer loads on lvt drivers)
-is later work. Of the energy, the sampling side (clock trims, slicers, latches and demultiplexers) takes 3.1 pJ/bit to 4.2 pJ/bit and the front end 0.6 pJ/bit to 1.2 pJ/bit.
+codes. With the reworked clock trim the eye stays within 22 ps of the trimmed clock's tracking at every code and
+corner, so the descent now stops where the eye closes rather than where it leaves the trim window. Of the energy,
+the sampling side (clock trims, slicers, latches and demultiplexers) takes 3.1 pJ/bit to 4.2 pJ/bit and the front end
+0.6 pJ/bit to 1.2 pJ/bit (bbbb2f6).
 
 The plots in `doc/img/` come from the tt runs of that CI run: `lane_eye_tt.png` (transistor lane at the top code),
 `bathtub_tt.png` (model at the trained code) and `training_trace_tt.png` (the RTL's codes during training on the
 model). `channel_loss.png` is the optical path's model, and `kp_gain_core_layout.png` is drawn from the GDS by
 `doc/plots/layout.py`.
 
-That CI run took 1 hour 56 minutes on 8 cores (unit tests 2 minutes 46 seconds, the gain core's sign-off under a
-minute, the slice's rows 61 minutes, planted faults 52 minutes), far above the 30 minutes that CI aims at. The
-extracted gain core slows every front-end simulation. Most of the time goes to the two 6 us settling runs of
-`wander` at each corner, which the transconductor-swap fault runs again on a patched copy, the 30 mismatch samples
-of `slicer_offset`, and the model and lane benches, which each simulate the blocks at all eight codes. The decks
-`bank_resistance` and `slicer_decision` hold no row, so `signoff run` does not run them; they are run with `signoff
-sim`, and their figures are in `doc/datasheet.rst`.
+The CI run of bbbb2f6 took 1 hour 56 minutes on 8 cores, and on the CI machine the same work did not finish within
+its two hours. The benches that carried that cost are now shorter (see `doc/failures.rst`, "CI ran past its two
+hours"): `slicer_offset` bisects in short runs (about 60 s a sample instead of 370 s), `wander` settles on the average
+light before its pattern runs (about 13 minutes a corner under load instead of 32, and under 3 minutes on a broken
+loop), and the model and lane benches share their block simulations. The logic's flow adds about 15 minutes on three
+cores beside the rest. The decks `bank_resistance`, `slicer_decision` and `demux_clock_to_output` hold no row, so
+`signoff run` does not run them; they are run with `signoff sim`, and their figures are in `doc/datasheet.rst`.
 
 ## Layout of the project
 
