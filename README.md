@@ -57,8 +57,9 @@ The table gives the latest figure of every row with the run that made it. The la
 that of commit bbbb2f6 (`bash .ci/run` with an empty HOME, 6934 s on 8 cores, SIGNOFF PASS for `kp_gain_core` and
 SIGNOFF OPEN for the slice). Later work rebuilt the clock trim, added the logic's flow and changed the `wander` and
 `slicer_offset` benches, and the rows it touched give the figure of a later `signoff sim` run instead, named in the
-last column. A clean-clone CI run of the current commit was started and had not finished when this was written, so
-no complete run of the current commit stands behind the table yet. Every front-end figure, the model's block
+last column. A clean-clone CI run of commit fb8480e (the same code as the current one) was started and had finished
+only its deck benches when this was written; the rows marked "current CI run" come from those, and no complete run
+of the current code stands behind the table yet. Every front-end figure, the model's block
 simulations and the lane simulate the extracted netlist of the drawn gain core; the second post-amplifier, the offset
 loop, the pad clamp and the sampling half are schematics with junction areas and estimated wire loads. Front-end
 rows give the schematic figure first, from `make frontend-schematic` (`doc/results/frontend_schematic.csv`; for the
@@ -78,9 +79,9 @@ of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, 
 | largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.128 / 0.128 | | | | schematic / extracted |
 | power rises at every code step | 1 at tt | 1 / 1 | | | | schematic / extracted |
 | input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.45 / 0.45 | 0.49 / 0.50 | 0.40 / 0.41 | 0.47 / 0.47 | schematic / extracted |
-| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 1.4 / 1.6 | 1.2 / 0.2 | 3.0 / 2.9 | 2.5 / 2.5 | schematic / extracted (tt: `signoff sim ... wander`, current bench) |
-| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 3.2 / 3.2 | 2.6 / 3.7 | 6.7 / 6.9 | 5.8 / 5.9 | schematic / extracted (tt: 3.17, current bench) |
-| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 17 (19.3 over 200 samples) | | | | extracted core; 200 samples from `make sweep-slicer-offset` |
+| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 1.4 / 1.6 | 1.2 / 0.2 | 3.0 / 2.8 | 2.5 / 2.5 | schematic / extracted (current CI run) |
+| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 3.2 / 3.2 | 2.6 / 3.7 | 6.7 / 7.0 | 5.8 / 5.9 | schematic / extracted (current CI run, current bench) |
+| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 16.7 (19.3 over 200 samples) | | | | extracted core, current CI run; 200 samples from `make sweep-slicer-offset` |
 | largest phase-trim step (ps) | ≤ 10 | 7.15 | 9.21 | 9.19 | 5.17 | schematic, reworked trim (`doc/sweeps/trim_unit.csv`, 4 um unit) |
 | phase-trim range, code 0 to 15 (ps) | ≥ 60 | 84.4 | 99.9 | 100.6 | 67.3 | schematic, reworked trim |
 | phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic, reworked trim |
