@@ -314,9 +314,10 @@ In that run the bench clock phase was 650 ps, and the three binary tracking load
 off the front end's eye-centre shift, so the eye left the trim window at a middle code before its opening ran out,
 and slow_cold kept code 6. With the reworked trim (seven loads, within 22 ps at every code and corner) and the phase
 at 612 ps, the model bench at tt (``signoff sim signoff/kaipra.toml model --corner tt``) trains to code 3 with both
-trims at 8, 0.637 UI of opening and 449,536 UI of training (SETTLE 2048). Training on the same block simulations
-selected code 4 at slow_cold and code 3 at fast (model, from the first run with the reworked trim). The lane at the
-trained codes has not yet been run by a complete CI run with the reworked trim.
+trims at 8, 0.637 UI of opening and 449,536 UI of training (SETTLE 2048). The same bench at the other corners
+trains to code 4 at slow (0.558 UI, 399,608 UI), code 4 at slow_cold (0.540 UI, 399,608 UI) and code 3 at fast
+(0.669 UI, 449,536 UI), with both trims at 8 everywhere. The lane at the trained codes has not yet been run by a
+complete CI run with the reworked trim; the lane sweep below runs code 3 with trims 8 at 45 points.
 
 Plots
 -----

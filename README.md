@@ -85,10 +85,10 @@ of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, 
 | largest phase-trim step (ps) | ≤ 10 | 7.15 | 9.21 | 9.19 | 5.17 | schematic, reworked trim (`doc/sweeps/trim_unit.csv`, 4 um unit) |
 | phase-trim range, code 0 to 15 (ps) | ≥ 60 | 84.4 | 99.9 | 100.6 | 67.3 | schematic, reworked trim |
 | phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic, reworked trim |
-| clock-trim tracking error over the codes (ps) | ≤ 25 | 14.1 | 13.8 | 22.0 | 22.3 | model, reworked trim; tt from the model bench, the others from its block simulations (see the design review, F2) |
-| trained bandwidth code | | 3 | 4 | 6 | 3 | model and RTL, bbbb2f6 (3 at tt with the reworked trim) |
-| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.637 | 0.558 | 0.562 | 0.669 | model |
-| training time (UI) | ≤ 1,000,000 | 449,536 | 333,032 | 249,816 | 374,640 | model and RTL; tt with SETTLE 2048 and the pipelined RTL, the others bbbb2f6 |
+| clock-trim tracking error over the codes (ps) | ≤ 25 | 14.1 | 13.8 | 22.0 | 22.3 | model, reworked trim, `signoff sim signoff/kaipra.toml model --corner X` at each corner |
+| trained bandwidth code | | 3 | 4 | 4 | 3 | model and RTL, reworked trim, same model bench runs |
+| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.637 | 0.558 | 0.540 | 0.669 | model, same model bench runs |
+| training time (UI) | ≤ 1,000,000 | 449,536 | 399,608 | 399,608 | 449,536 | model and RTL, same model bench runs (SETTLE 2048, pipelined RTL) |
 | lane, top code with TOP_TRIMS: PRBS7 bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
 | lane, trained code: bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
 | model eye height against the transistor lane, top code (%) | ≤ 20 | 1.9 | 1.2 | 10.0 | 1.3 | model and extracted core |
