@@ -124,14 +124,14 @@ core_ac --schematic``; extracted figures are from the CI run that the README's r
      - 0.40 / 0.41
      - 0.47 / 0.47
    * - baseline wander (%)
-     - 1.4 / 1.5
+     - 1.4 / 1.6
      - 1.2 / 0.2
-     - 3.0 / 2.9
+     - 3.0 / 2.8
      - 2.5 / 2.5
    * - offset removal, worse of codes 7 and 0 (%)
      - 3.2 / 3.2
      - 2.6 / 3.7
-     - 6.7 / 6.9
+     - 6.7 / 7.0
      - 5.8 / 5.9
 
 The extraction costs the most bandwidth at slow, where the chain keeps 1.22 GHz against its 1.2 GHz row. While the
@@ -266,10 +266,12 @@ above the lowest code that scans clean. In this run every corner trains to a cod
 Trained codes
 -------------
 
-From the model and lane benches of the bbbb2f6 CI run, with the clock trim's three binary tracking loads. The trims are the same for both banks, because both see the same
-pulse and the same trim cell half a clock apart. Margins are from the trained phase to the left and right 1e-12
-edges (model). Energy is the lane's supply energy per bit at the trained code over the PRBS bits (extracted gain
-core, other cells schematic).
+From the model and lane benches of the clean-clone CI run of commit 17dea74 (``bash .ci/run``, SIGNOFF PASS), with
+the reworked clock trim (seven thermometer-decoded tracking loads) and the bench clock phase at 612 ps. The trims are
+the same for both banks, because both see the same pulse and the same trim cell half a clock apart. Margins are from
+the trained phase to the left and right 1e-12 edges (model). Training time is the model bench's, with SETTLE at 2048
+cycles. Energy is the lane's supply energy per bit at the trained code over the PRBS bits (extracted gain core, other
+cells schematic).
 
 .. list-table::
    :header-rows: 1
@@ -285,39 +287,40 @@ core, other cells schematic).
      - 8, 8
      - 3, 8 and 8
      - 0.637
-     - 199, 120
-     - 374,640
-     - 0.87 + 3.97 = 4.84
+     - 121, 198
+     - 449,536
+     - 0.87 + 3.95 = 4.82
    * - slow
      - 8, 8
      - 4, 8 and 8
      - 0.558
-     - 116, 163
-     - 333,032
-     - 0.76 + 3.39 = 4.15
+     - 101, 178
+     - 399,608
+     - 0.76 + 3.52 = 4.28
    * - slow_cold
      - 8, 8
-     - 6, 8 and 8
-     - 0.562
-     - 178, 104
-     - 249,816
-     - 0.58 + 3.07 = 3.65
+     - 4, 8 and 8
+     - 0.540
+     - 134, 136
+     - 399,608
+     - 0.49 + 3.36 = 3.85
    * - fast
      - 8, 8
      - 3, 8 and 8
      - 0.669
-     - 197, 137
-     - 374,640
-     - 1.18 + 4.15 = 5.33
+     - 117, 218
+     - 449,536
+     - 1.18 + 4.20 = 5.37
 
-In that run the bench clock phase was 650 ps, and the three binary tracking loads were 85 ps (fast) to 187 ps (slow)
-off the front end's eye-centre shift, so the eye left the trim window at a middle code before its opening ran out,
-and slow_cold kept code 6. With the reworked trim (seven loads, within 22 ps at every code and corner) and the phase
-at 612 ps, the model bench at tt (``signoff sim signoff/kaipra.toml model --corner tt``) trains to code 3 with both
-trims at 8, 0.637 UI of opening and 449,536 UI of training (SETTLE 2048). The same bench at the other corners
-trains to code 4 at slow (0.558 UI, 399,608 UI), code 4 at slow_cold (0.540 UI, 399,608 UI) and code 3 at fast
-(0.669 UI, 449,536 UI), with both trims at 8 everywhere. The lane at the trained codes has not yet been run by a
-complete CI run with the reworked trim; the lane sweep below runs code 3 with trims 8 at 45 points.
+The lane at the trained code (extracted gain core, other cells schematic) compared 152 PRBS7 bits with no error at
+every corner, with an inner eye of 223 mV (tt), 169 mV (slow), 162 mV (slow_cold) and 248 mV (fast) at the slicer
+input. These are noiseless transients of 152 bits and show only that the eye is open at that corner and code; the
+1e-12 figures above are model estimates.
+
+The earlier CI run of commit bbbb2f6, with three binary tracking loads and the phase at 650 ps, trained slow_cold to
+code 6: its loads were 85 ps (fast) to 187 ps (slow) off the front end's eye-centre shift, so the eye left the trim
+window at a middle code before its opening ran out. With the seven loads the tracking error is at most 22.3 ps at
+every code and corner (``trim_tracking``), and the descent stops where the eye closes.
 
 Plots
 -----
@@ -636,7 +639,7 @@ Phase-trim unit
 ``make sweep-trim-unit`` runs ``phase_trim`` with the trim's MIM unit at 3, 4, 5 and 6 um a side at every corner
 (``doc/sweeps/trim_unit.csv``, schematic clock trim). The 4 um unit of the cell is the only one that meets the step
 and the range together at every corner. At 3 um the range falls to 53 ps at tt and 39 ps at fast, and at 5 um the
-step reaches 11 ps to 14 ps everywhere but fast.
+step reaches 11 ps to 14 ps everywhere but fast. At 6 um the step is 11.5 ps (fast) to 19.2 ps (slow_cold).
 
 .. list-table:: Largest step and range (ps) at the 4 um unit
    :header-rows: 1

@@ -174,7 +174,8 @@ stands in ``signoff/pending`` with its best figure.
      - medium
      - Loads sized from the front end's per-code eye-centre shift (with F6).
      - ``model.tracking_error_ps`` at every corner (row ``trim_tracking``), printed per code as
-       ``tracking_ps_codeN``. ``signoff sim signoff/kaipra.toml model --corner X`` with the reworked trim and the extracted core gives 14.1 ps at tt, 13.8 ps at slow, 22.0 ps at slow_cold and 22.3 ps at fast (model).
+       ``tracking_ps_codeN``. ``signoff sim signoff/kaipra.toml model --corner X`` with the reworked trim and the extracted core gives 14.1 ps at tt, 13.8 ps at slow, 22.0 ps at slow_cold and 22.3 ps at fast (model),
+       and the clean-clone CI run of commit 17dea74 gives the same four figures.
    * - F3
      - Thin margins on met rows (slicer offset, trim step at slow_cold, trim range at fast, offset removal at
        slow_cold).

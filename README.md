@@ -53,13 +53,9 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 
 ## Results
 
-The table gives the latest figure of every row with the run that made it. The last complete clean-clone CI run is
-that of commit bbbb2f6 (`bash .ci/run` with an empty HOME, 6934 s on 8 cores, SIGNOFF PASS for `kp_gain_core` and
-SIGNOFF OPEN for the slice). Later work rebuilt the clock trim, added the logic's flow and changed the `wander` and
-`slicer_offset` benches, and the rows it touched give the figure of a later `signoff sim` run instead, named in the
-last column. A clean-clone CI run of commit fb8480e (the same code as the current one) was started and had finished
-only its deck benches when this was written; the rows marked "current CI run" come from those, and no complete run
-of the current code stands behind the table yet. Every front-end figure, the model's block
+The table gives every row with the run that made it. The extracted, model and lane figures are from the
+clean-clone CI run of commit 17dea74 (`bash .ci/run` with an empty HOME, 4416 s on 8 cores with a two-run sweep
+beside it, SIGNOFF PASS for `kp_gain_core` and SIGNOFF PASS for the slice, `signoff/pending` empty). Every front-end figure, the model's block
 simulations and the lane simulate the extracted netlist of the drawn gain core; the second post-amplifier, the offset
 loop, the pad clamp and the sampling half are schematics with junction areas and estimated wire loads. Front-end
 rows give the schematic figure first, from `make frontend-schematic` (`doc/results/frontend_schematic.csv`; for the
@@ -79,22 +75,22 @@ of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, 
 | largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.128 / 0.128 | | | | schematic / extracted |
 | power rises at every code step | 1 at tt | 1 / 1 | | | | schematic / extracted |
 | input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.45 / 0.45 | 0.49 / 0.50 | 0.40 / 0.41 | 0.47 / 0.47 | schematic / extracted |
-| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 1.4 / 1.6 | 1.2 / 0.2 | 3.0 / 2.8 | 2.5 / 2.5 | schematic / extracted (current CI run) |
-| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 3.2 / 3.2 | 2.6 / 3.7 | 6.7 / 7.0 | 5.8 / 5.9 | schematic / extracted (current CI run, current bench) |
-| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 16.7 (19.3 over 200 samples) | | | | extracted core, current CI run; 200 samples from `make sweep-slicer-offset` |
-| largest phase-trim step (ps) | ≤ 10 | 7.15 | 9.21 | 9.19 | 5.17 | schematic, reworked trim (`doc/sweeps/trim_unit.csv`, 4 um unit) |
-| phase-trim range, code 0 to 15 (ps) | ≥ 60 | 84.4 | 99.9 | 100.6 | 67.3 | schematic, reworked trim |
-| phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic, reworked trim |
-| clock-trim tracking error over the codes (ps) | ≤ 25 | 14.1 | 13.8 | 22.0 | 22.3 | model, reworked trim, `signoff sim signoff/kaipra.toml model --corner X` at each corner |
-| trained bandwidth code | | 3 | 4 | 4 | 3 | model and RTL, reworked trim, same model bench runs |
-| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.637 | 0.558 | 0.540 | 0.669 | model, same model bench runs |
-| training time (UI) | ≤ 1,000,000 | 449,536 | 399,608 | 399,608 | 449,536 | model and RTL, same model bench runs (SETTLE 2048, pipelined RTL) |
+| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 1.4 / 1.6 | 1.2 / 0.2 | 3.0 / 2.8 | 2.5 / 2.5 | schematic / extracted |
+| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 3.2 / 3.2 | 2.6 / 3.7 | 6.7 / 7.0 | 5.8 / 5.9 | schematic / extracted |
+| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 16.7 (19.3 over 200 samples) | | | | extracted core; 200 samples from `make sweep-slicer-offset` |
+| largest phase-trim step (ps) | ≤ 10 | 7.15 | 9.21 | 9.19 | 5.17 | schematic clock trim, 4 um unit (the same figures in `doc/sweeps/trim_unit.csv`) |
+| phase-trim range, code 0 to 15 (ps) | ≥ 60 | 84.4 | 99.9 | 100.6 | 67.3 | schematic clock trim |
+| phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic clock trim |
+| clock-trim tracking error over the codes (ps) | ≤ 25 | 14.1 | 13.8 | 22.0 | 22.3 | model |
+| trained bandwidth code | | 3 | 4 | 4 | 3 | model and RTL |
+| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.637 | 0.558 | 0.540 | 0.669 | model |
+| training time (UI) | ≤ 1,000,000 | 449,536 | 399,608 | 399,608 | 449,536 | model and RTL (SETTLE 2048) |
 | lane, top code with TOP_TRIMS: PRBS7 bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
 | lane, trained code: bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
-| model eye height against the transistor lane, top code (%) | ≤ 20 | 1.9 | 1.2 | 10.0 | 1.3 | model and extracted core |
-| analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 4.84 | 4.15 | 3.65 | 5.33 | extracted core |
+| model eye height against the transistor lane, top code (%) | ≤ 20 | 1.7 | 0.55 | 8.7 | 0.78 | model and extracted core |
+| analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 4.82 | 4.28 | 3.85 | 5.37 | extracted core |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, ≥ 1, 0 | 0, 16, 0 | | | | Icarus, current RTL |
-| routed logic: setup slack slow / fast, hold slack slow / fast (ns), route violations | ≥ 0, 0 | +0.028 / +1.928, +0.553 / +0.110, 0 | | | | OpenROAD flow, `signoff sim` of the `flow` bench |
+| routed logic: setup slack slow / fast, hold slack slow / fast (ns), route violations | ≥ 0, 0 | +0.028 / +1.928, +0.553 / +0.110, 0 | | | | OpenROAD flow (`flow` bench) |
 
 The gain core is 210.2 µm by 84.9 µm (17,845 µm²). `signoff run signoff/kp_gain_core.toml` finds it clean in the
 kit's KLayout deck and in Magic's full rules, LVS matches, and the capacitance-only extraction holds 1,534 fF of
@@ -110,20 +106,19 @@ lane carries data with its noiseless eye at that corner and code.
 Training stops at the first code on the way down at which any trim reads an error, and then adds the guard of two
 codes. With the reworked clock trim the eye stays within 22 ps of the trimmed clock's tracking at every code and
 corner, so the descent now stops where the eye closes rather than where it leaves the trim window. Of the energy,
-the sampling side (clock trims, slicers, latches and demultiplexers) takes 3.1 pJ/bit to 4.2 pJ/bit and the front end
-0.6 pJ/bit to 1.2 pJ/bit (bbbb2f6).
+the sampling side (clock trims, slicers, latches and demultiplexers) takes 3.4 pJ/bit to 4.2 pJ/bit and the front end
+0.5 pJ/bit to 1.2 pJ/bit.
 
 The plots in `doc/img/` come from the tt runs of that CI run: `lane_eye_tt.png` (transistor lane at the top code),
 `bathtub_tt.png` (model at the trained code) and `training_trace_tt.png` (the RTL's codes during training on the
 model). `channel_loss.png` is the optical path's model, and `kp_gain_core_layout.png` is drawn from the GDS by
 `doc/plots/layout.py`.
 
-The CI run of bbbb2f6 took 1 hour 56 minutes on 8 cores, and on the CI machine the same work did not finish within
-its two hours. The benches that carried that cost are now shorter (see `doc/failures.rst`, "CI ran past its two
-hours"): `slicer_offset` bisects in short runs (about 60 s a sample instead of 370 s), `wander` settles on the average
-light before its pattern runs (about 13 minutes a corner under load instead of 32, and under 3 minutes on a broken
-loop), and the model and lane benches share their block simulations. The logic's flow adds about 15 minutes on three
-cores beside the rest. The decks `bank_resistance`, `slicer_decision` and `demux_clock_to_output` hold no row, so
+The CI run of 17dea74 took 1 hour 14 minutes here, with the trim-unit sweep running two ngspice runs beside it;
+the CI machine's run of the same commit passed in 3,899 s. Of the slice's run, the specification rows took 51 minutes
+and the three planted faults 20 minutes. The CI run of bbbb2f6 had taken 1 hour 56 minutes, before `slicer_offset`
+came to bisect in short runs, `wander` to settle on the average light before its pattern, and the model and lane
+benches to share their block simulations (see `doc/failures.rst`, "CI ran past its two hours"). The decks `bank_resistance`, `slicer_decision` and `demux_clock_to_output` hold no row, so
 `signoff run` does not run them; they are run with `signoff sim`, and their figures are in `doc/datasheet.rst`.
 
 ## Layout of the project
