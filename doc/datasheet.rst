@@ -10,6 +10,173 @@ with their arrays and banks are drawn as one block, ``kp_gain_core``, and every 
 on its extracted netlist unless it says otherwise. The other analog blocks are schematics in this release. The
 logic goes through the kit's stock OpenROAD flow on sky130hd, and ``signoff/pending`` lists what is still open.
 
+Rows at every corner
+--------------------
+
+From the clean-clone CI run of commit 17dea74, which ended SIGNOFF PASS with nothing pending. Extracted-core rows
+simulate the drawn gain core's extracted netlist with the other cells as schematics; the schematic figures of the
+front end are in the tables below and in the README. Rows held at one corner give the figure in the tt column, and
+the flow's slacks are at its own slow and fast Liberty corners. The lane's 152 bits are a noiseless transient and
+prove no error rate; the opening is the model's estimate at 1e-12 with 3 ps rms of random jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - slow_cold
+     - fast
+     - source
+   * - transimpedance, photodiode to slicer input, top code (dBohm)
+     - at least 68
+     - 71.4
+     - 70.7
+     - 70.0
+     - 71.4
+     - extracted core
+   * - -3 dB bandwidth, top code (GHz)
+     - at least 1.2
+     - 1.57
+     - 1.22
+     - 1.39
+     - 1.97
+     - extracted core
+   * - gain core bandwidth, photodiode to first post-amplifier output (GHz)
+     - at least 1.2
+     - 1.57
+     - 1.23
+     - 1.40
+     - 1.96
+     - extracted core
+   * - input-referred noise, 100 kHz to 1.5 GHz (uA rms)
+     - at most 2
+     - 0.45
+     - 0.50
+     - 0.41
+     - 0.47
+     - extracted core
+   * - lowest-code power over top-code power
+     - at most 0.30 at tt
+     - 0.283
+     - 
+     - 
+     - 
+     - extracted core
+   * - transimpedance change, top to lowest code (dB)
+     - at most 2 at tt
+     - 0.06
+     - 
+     - 
+     - 
+     - extracted core
+   * - baseline wander after 32 identical bits (% of swing)
+     - at most 10
+     - 1.6
+     - 0.2
+     - 2.8
+     - 2.5
+     - extracted core
+   * - photocurrent left after the offset loop, worse of codes 7 and 0 (%)
+     - at most 10
+     - 3.2
+     - 3.7
+     - 7.0
+     - 5.9
+     - extracted core
+   * - slicer offset, worst of 30 mismatch samples (mV)
+     - at most 25
+     - 16.7
+     - 
+     - 
+     - 
+     - extracted core, schematic slicer
+   * - largest phase-trim step (ps)
+     - at most 10
+     - 7.15
+     - 9.21
+     - 9.19
+     - 5.17
+     - schematic
+   * - phase-trim range (ps)
+     - at least 60
+     - 84.4
+     - 99.9
+     - 100.6
+     - 67.3
+     - schematic
+   * - clock-trim tracking error over the codes (ps)
+     - at most 25
+     - 14.1
+     - 13.8
+     - 22.0
+     - 22.3
+     - model
+   * - horizontal opening at 1e-12, trained code (UI)
+     - at least 0.40
+     - 0.637
+     - 0.558
+     - 0.540
+     - 0.669
+     - model estimate
+   * - training time (UI)
+     - at most 1,000,000
+     - 449,536
+     - 399,608
+     - 399,608
+     - 449,536
+     - model and RTL
+   * - lane, top code: PRBS7 bits, errors
+     - at least 127, 0
+     - 152, 0
+     - 152, 0
+     - 152, 0
+     - 152, 0
+     - extracted core
+   * - lane, trained code: PRBS7 bits, errors
+     - at least 127, 0
+     - 152, 0
+     - 152, 0
+     - 152, 0
+     - 152, 0
+     - extracted core
+   * - model eye height against the lane (%)
+     - at most 20
+     - 1.7
+     - 0.55
+     - 8.7
+     - 0.78
+     - model and extracted core
+   * - energy at the trained code (pJ/bit)
+     - at most 24 (stretch, tt)
+     - 4.82
+     - 4.28
+     - 3.85
+     - 5.37
+     - extracted core
+   * - routed logic: setup slack slow / fast (ns)
+     - at least 0
+     - +0.028 / +1.928
+     - 
+     - 
+     - 
+     - OpenROAD flow
+   * - routed logic: hold slack slow / fast (ns)
+     - at least 0
+     - +0.553 / +0.110
+     - 
+     - 
+     - 
+     - OpenROAD flow
+   * - routed logic: route violations
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - OpenROAD flow
+
 Front end
 ---------
 
@@ -784,10 +951,18 @@ slicer makes no decision as closed.
 Release
 -------
 
-``signoff run signoff/kp_gain_core.toml --release`` on commit b4937b1 ended ``SIGNOFF PASS kp_gain_core: 6
-passed; not applicable: lef, rebuilt, goals``. The release run of the slice, ``signoff run signoff/kaipra.toml
---release``, has not been made yet: a whole run takes about an hour on this machine, and the time went to the
-clean-clone CI run instead.
+Both release runs were made on commit 17dea74, in the clean clone of its CI run (the block characterisation store
+of that run reused), one after the other:
+
+- ``signoff run signoff/kp_gain_core.toml -j 8 --release`` ended ``SIGNOFF PASS kp_gain_core: 6 passed; not
+  applicable: lef, rebuilt, goals``. An earlier release run of the same block on commit b4937b1 ended the same way.
+- ``signoff run signoff/kaipra.toml -j 8 --release`` ended ``SIGNOFF PASS kaipra: 3 passed; not applicable: logic,
+  liberty, arcs, reference, rebuilt, goals``, with 32 of 32 specification items, 3 of 3 planted faults and the lock
+  passed. The two runs took 2,744 s together. Its figures are the same as those of the CI run in every row.
+
+Not applicable are the checks that need a Liberty view of the slice, which this release does not hand over: its
+logic is judged by its own bench and flow rows. Open defects that no row holds stay in ``doc/failures.rst``: the clock
+losing edges at slow, code 0 and trims 12 to 15, and the crossed-corner misses above.
 
 Cells
 -----

@@ -55,7 +55,9 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 
 The table gives every row with the run that made it. The extracted, model and lane figures are from the
 clean-clone CI run of commit 17dea74 (`bash .ci/run` with an empty HOME, 4416 s on 8 cores with a two-run sweep
-beside it, SIGNOFF PASS for `kp_gain_core` and SIGNOFF PASS for the slice, `signoff/pending` empty). Every front-end figure, the model's block
+beside it, SIGNOFF PASS for `kp_gain_core` and SIGNOFF PASS for the slice, `signoff/pending` empty). In the same
+clone, `signoff run --release` then ended SIGNOFF PASS for both configurations, with the same figures in every row
+(`doc/datasheet.rst`, Release). Every front-end figure, the model's block
 simulations and the lane simulate the extracted netlist of the drawn gain core; the second post-amplifier, the offset
 loop, the pad clamp and the sampling half are schematics with junction areas and estimated wire loads. Front-end
 rows give the schematic figure first, from `make frontend-schematic` (`doc/results/frontend_schematic.csv`; for the
