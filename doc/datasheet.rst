@@ -948,6 +948,12 @@ common mode with the extracted core (0.766 V), past the clock-high window, which
 failure log. The model bench characterises each code's slicer at that code's own common mode and treats a code whose
 slicer makes no decision as closed.
 
+``code_span`` ran at every crossing too. Its rows are held at tt alone, and against their tt limits the lowest-code
+power over the top code's is 0.31 to 0.38 (limit 0.30) at five of the six crossings, slow_cold among them (0.34),
+and the transimpedance change from the top to the lowest code is 2.6 dB at ff, 1.71 V, 105 C with R and C low, and
+2.1 dB at ff, 1.89 V, 105 C with R and C high (limit 2 dB). A user who runs the slice away from the typical corner
+therefore saves less power at the low codes than the code table shows. These are listed in ``doc/failures.rst``.
+
 Release
 -------
 

@@ -451,7 +451,12 @@ Crossed corners (listed, not mended)
    gain falls about 7 dB from the high to the low resistor corner at slow. A bias that makes the post-amplifiers' gm
    follow 1/R would remove it, and is not built. At slow_cold the slicer takes 485 ps to decide 10 mV at code 0's
    common mode with the extracted core (0.766 V), past the 460 ps clock-high window (the open slicer item above).
-   Every other figure met its limit at every crossing.
+   The code-span rows are held by the specification at tt alone, and judged against their tt limits they miss at
+   most crossings: the lowest-code power over the top code's is 0.31 to 0.38 against 0.30 at five of the six
+   crossings (0.34 at slow_cold), and the transimpedance change from the top to the lowest code is 2.6 dB (ff, 1.71 V,
+   105 C, R and C low) and 2.1 dB (ff, 1.89 V, 105 C, R and C high) against 2 dB. Their cause has not been analysed;
+   they are listed, not mended.
+   The other figures met their limits at every crossing.
 
 Logic
 -----
