@@ -4,8 +4,10 @@ KAIPRA receive slice datasheet
 KAIPRA is the 2 Gb/s NRZ receive slice of an active optical cable, for SKY130 at 1.8 V (1.71 V to 1.89 V) from
 -40 °C to 105 °C. Photodiode current enters one pad. An inverter front end amplifies it to a single-ended voltage
 at the slicer input, and two half-rate slicers with their latches and 1:4 demultiplexers hand eight bits every
-4 ns to the logic, which forms a 32-bit word at 62.5 MHz. The logic also trains the slice: it finds each bank's
-phase trim and then the lowest-power bandwidth code that keeps the eye open. The TIA and the first post-amplifier
+4 ns to the logic, which forms a 32-bit word at 62.5 MHz. The logic also trains the slice: it scans each bank's
+phase trim and keeps the lowest-power bandwidth code whose scan stays clean, plus a guard. The scan only vetoes
+codes. In this release the sampling phase is that of the bench clocks, and the clock must hold the phase window
+given under Clock-phase window. The TIA and the first post-amplifier
 with their arrays and banks are drawn as one block, ``kp_gain_core``, and every front-end figure here is simulated
 on its extracted netlist unless it says otherwise. The other analog blocks are schematics in this release. The
 logic goes through the kit's stock OpenROAD flow on sky130hd, and ``signoff/pending`` lists what is still open.

@@ -1,11 +1,7 @@
 """Block simulations at one corner that feed the model: pulse responses, noise, clock-trim delays and slicer figures."""
 
-import fcntl
-import hashlib
 import math
-import os
 import re
-import shutil
 import time as clock_time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -14,18 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from .bits import logic_levels, rising_edges
-from .lane import DATA_START, ROOT, UI, clock, levels, pwl, read_table, simulate
+from .decks import DATA_START, ROOT, UI, clock, levels, pwl, simulate
 
 CODES = range(8)
 TRIMS = 16
 OPTICAL_PATH = ROOT / "benches" / "optical_path.spice"
 PARENTS = {"kp_frontend": ROOT / "cells" / "kp_frontend.spice"}
 SLICE = ROOT / "cells" / "kp_slice.spice"
-
-# The model and lane benches simulate the same blocks at a corner. A deck whose text and included files
-# match one already simulated in this build takes that run's table.
-CACHE = ROOT / "build" / "characterisation"
-INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 
 # pulse response
 BITS_BEFORE = 4
@@ -135,62 +126,13 @@ def _transient(step, stop, max_step, vectors):
             "wrdata lane.txt " + " ".join(vectors), ".endc", ".end"]
 
 
-def deck_key(text, init_dir=None):
-    """Hash of a deck with each included file taken by its content, and of the ngspice start-up file.
-
-    Decks written in different run folders include their corner's header and netlist under different paths,
-    so a path is replaced by what it holds. A missing include fails here rather than in ngspice.
-    """
-    digest = hashlib.sha256()
-    for line in text.splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            path = Path(match.group(1))
-            if not path.is_file():
-                raise RuntimeError(f"the deck includes {path}, which does not exist")
-            digest.update(b"include " + hashlib.sha256(path.read_bytes()).digest())
-        else:
-            digest.update(line.encode())
-        digest.update(b"\n")
-    init = Path(init_dir) / ".spiceinit" if init_dir else None
-    if init is not None and init.is_file():
-        digest.update(b"spiceinit " + init.read_bytes())
-    return digest.hexdigest()[:32]
-
-
-def _simulate_once(folder, text):
-    """simulate(), or the table of an identical deck simulated earlier in this build.
-
-    A lock per deck lets the model and lane benches of one corner run side by side: the second to ask for a
-    deck waits for the first and then copies its table and log into its own folder.
-    """
-    key = deck_key(text, os.environ.get("SPICE_USERINIT_DIR"))
-    CACHE.mkdir(parents=True, exist_ok=True)
-    stored = CACHE / key
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (stored / "lane.txt").is_file():
-            waves = simulate(folder, text)
-            partial = CACHE / f"{key}.partial"
-            shutil.rmtree(partial, ignore_errors=True)
-            partial.mkdir()
-            for name in ("lane.sp", "lane.log", "lane.txt"):
-                shutil.copy2(folder / name, partial / name)
-            partial.rename(stored)
-            return waves
-    for name in ("lane.sp", "lane.log", "lane.txt"):
-        shutil.copy2(stored / name, folder / name)
-    (folder / "reused.txt").write_text(f"table and log copied from {stored}, a run of the same deck\n")
-    return read_table(folder)
-
-
 def _run(folder, text, what):
     """Run one deck and return its table; any ngspice complaint voids it."""
     # The lane's runner names every deck lane.sp and its table lane.txt, so each deck gets a folder of its own.
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        waves = _simulate_once(folder, text)
+        waves = simulate(folder, text)
     except (RuntimeError, ValueError) as failure:
         raise RuntimeError(f"{what}: {failure}") from None
     log = (folder / "lane.log").read_text(errors="replace")

@@ -1,10 +1,6 @@
 """Lane bench: PRBS7 from the photodiode model through every transistor block to the demultiplexer outputs."""
 
 import argparse
-import os
-import re
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,60 +8,26 @@ from pathlib import Path
 import numpy as np
 
 from .bits import compare, interleave, logic_levels, rising_edges
+from .decks import (CLOCK_PERIOD, DATA_START, EDGE, ROOT, SAMPLE_DELAY, TOP_CODE, UI, clock, core_source,
+                    environment, levels, pwl, simulate)
 from .eye import eye_height
+from .model_bench import report, study
 from .prbs import PERIOD, prbs7
 
-ROOT = Path(__file__).resolve().parent.parent
-UI = 500e-12
 PREAMBLE_BITS = 24
 PRBS_BITS = 160
-DATA_START = 2e-9
-EDGE = 40e-12
-
-# Bench clock phase: from the start of a bit at the laser drive to the bench clock edge that samples it.
-# One value serves every corner and code, so it sits between the corners' eye centres. At 525 ps the extracted
-# gain core put the top code's eye centre about 200 ps after trim code 8 at slow, past the end of the trim range,
-# and about 50 ps after it at slow_cold; 650 ps put trim 8 near the middle of that spread. The clock trim's lvt
-# tracking chain then added 38 ps at tt to the code-7, trim-8 delay, so the phase moved back by as much.
-SAMPLE_DELAY = 612e-12
 
 # The demultiplexers capture each latch output within the 1 ns it is held. The latch output changes a trim delay
 # (0.24 ns at fast and the top code to 0.79 ns at slow_cold and code 0) plus the slicer's clock-to-q (0.2 ns to
 # 0.35 ns) after the bench clock edge, so 1.3 ns sits inside every code's and corner's hold window.
 DEMUX_DELAY = 1.3e-9
-CLOCK_PERIOD = 1e-9
 
 FIRST_WORD_AFTER = DATA_START + 12e-9
-TOP_CODE = 7
 
 
 def bits_sent():
     """Preamble of ones and zeros, then PRBS7 repeated."""
     return [1, 0] * (PREAMBLE_BITS // 2) + prbs7(PRBS_BITS)
-
-
-def pwl(bits, low, high):
-    """Laser drive: mid level until DATA_START, then bits with real edges."""
-    points = [(0.0, (low + high) / 2), (DATA_START, (low + high) / 2)]
-    level = (low + high) / 2
-    for n, bit in enumerate(bits):
-        start = DATA_START + n * UI
-        new = high if bit else low
-        if new != level:
-            points += [(start, level), (start + EDGE, new)]
-            level = new
-    points.append((DATA_START + len(bits) * UI + 1e-9, level))
-    return " ".join(f"{time * 1e12:.1f}p {volts:g}" for time, volts in points)
-
-
-def clock(name, node, period, delay, vdd):
-    high = period / 2 - EDGE
-    return (f"V{name} {node}_source 0 PULSE(0 {vdd} {delay * 1e12:.1f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-            f"{high * 1e12:.1f}p {period * 1e12:.1f}p)\nR{name} {node}_source {node} 50")
-
-
-def levels(prefix, value, count, vdd):
-    return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(count))
 
 
 def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop):
@@ -120,31 +82,6 @@ def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def simulate(folder, text):
-    (folder / "lane.sp").write_text(text)
-    log = folder / "lane.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    problems = [line for line in output.splitlines()
-                if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-                or "could not find a valid modelname" in line]
-    if done.returncode or problems or not (folder / "lane.txt").is_file():
-        detail = problems[0] if problems else f"exit code {done.returncode}, or no lane.txt"
-        raise RuntimeError(f"ngspice failed on the lane: {detail}; see {log}")
-    return read_table(folder)
-
-
-def read_table(folder):
-    """The waveform table that a deck wrote with wrdata, by vector name in lower case."""
-    path = folder / "lane.txt"
-    names = path.read_text().split("\n", 1)[0].split()
-    table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or table.shape[1] != len(names) or table.shape[0] < 100:
-        raise RuntimeError(f"the lane's waveform file is garbled: {table.shape} against {len(names)} names")
-    return {name.lower(): table[:, column] for column, name in enumerate(names)}
 
 
 def received_bits(waves, vdd):
@@ -203,6 +140,13 @@ def energy_per_bit(waves, vdd, start, stop):
     return shares
 
 
+def agreement_error(model_height, lane_height):
+    """Model eye height against the transistor lane's, in percent of the lane's."""
+    if not lane_height > 0:
+        raise ValueError(f"the lane's eye is closed ({lane_height * 1e3:.1f} mV), so there is nothing to agree with")
+    return 100 * abs(model_height - lane_height) / lane_height
+
+
 @dataclass
 class LaneRun:
     bw_code: int
@@ -228,23 +172,6 @@ def run_lane(folder, header, netlist, vdd, bw_code, trims):
     return LaneRun(bw_code, tuple(trims), result, eye, delays, energy)
 
 
-def core_source(netlist):
-    """Whether the netlist holds kp_gain_core as its schematic (device-only leaves) or as its flat extraction."""
-    text = Path(netlist).read_text()
-    if not re.search(r"(?im)^\.subckt\s+kp_gain_core\b", text):
-        raise RuntimeError(f"{netlist} holds no kp_gain_core")
-    return "schematic" if re.search(r"(?im)^\.subckt\s+kp_tia_dev\b", text) else "extracted layout"
-
-
-def environment():
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"lane: {missing} is not set; run it through 'signoff sim signoff/kaipra.toml lane'")
-    return header, netlist, Path(folder), vdd
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("model", "lane"),
@@ -256,7 +183,6 @@ def main(argv=None):
     header, netlist, folder, vdd = environment()
     print(f"note: the gain core is simulated from its {core_source(netlist)}")
 
-    from .model_bench import report, study
     found = study(header, netlist, vdd, folder / "model", jobs=args.jobs)
     report(found)
     if args.mode == "model":
@@ -292,14 +218,15 @@ def main(argv=None):
     print(f"energy_frontend_pj = {frontend * 1e12:.3f}")
     print(f"energy_sampling_pj = {sampling * 1e12:.3f}")
     print(f"energy_pj = {(frontend + sampling) * 1e12:.3f}")
-    if not top.eye.height > 0:
-        # The lane's own figures above stand; the agreement row gets no value, which signoff counts as a failure.
-        print(f"note: the transistor eye at the top code is closed ({top.eye.height * 1e3:.1f} mV), so there is no "
-              "eye height for the model to agree with")
-        return
-    model_height = found.prbs_eye_mv[TOP_CODE] * 1e-3
-    print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
-    print(f"eye_error_pct = {100 * abs(model_height - top.eye.height) / top.eye.height:.2f}")
+    for suffix, run in (("", top), ("_trained", trained)):
+        if not run.eye.height > 0:
+            # The lane's own figures above stand; the agreement row gets no value, which signoff counts as a failure.
+            print(f"note: the transistor eye at code {run.bw_code} is closed ({run.eye.height * 1e3:.1f} mV), so "
+                  "there is no eye height for the model to agree with")
+            continue
+        model_height = found.prbs_eye_mv[run.bw_code] * 1e-3
+        print(f"model_eye_height{suffix}_mv = {model_height * 1e3:.2f}")
+        print(f"eye_error{suffix}_pct = {agreement_error(model_height, run.eye.height):.2f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from .lane import core_source, environment, run_lane
+from .decks import core_source, environment
+from .lane import run_lane
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 """Model bench: block simulations at one corner, the peak-distortion model at every code, and training in the RTL."""
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -12,7 +13,7 @@ import numpy as np
 from model import pda
 
 from .characterise import characterise
-from .lane import ROOT, SAMPLE_DELAY, TOP_CODE, UI, core_source
+from .decks import ROOT, SAMPLE_DELAY, TOP_CODE, UI, core_source
 
 CODES = range(8)
 TRIMS = 16
@@ -24,6 +25,13 @@ SLICER_OFFSET_BOUND = 25e-3
 
 RANDOM_JITTER = 3e-12
 TARGET_BER = 1e-12
+OPENING_ROW_UI = 0.40
+
+# 80 uA pp of photocurrent at 0.8 A/W
+NOMINAL_OMA_DBM = -10.0
+# The sensitivity search gives up below this share of the nominal signal (-40 dBm).
+LEAST_SCALE = 1e-3
+SCALE_RESOLUTION_DB = 0.01
 # A closed code reads as a coin toss on every trim, which is what the transistors do there.
 CLOSED_BER = 0.5
 
@@ -47,6 +55,8 @@ class Study:
     trained_code: int = TOP_CODE
     trained_trims: tuple = field(default=(MID_TRIM, MID_TRIM))
     lost_clocks: dict = field(default_factory=dict)
+    phase_window: dict = field(default_factory=dict)
+    sensitivity_dbm: float = math.nan
 
 
 def sampling_phases(delays, sample_delay=SAMPLE_DELAY):
@@ -82,6 +92,42 @@ def tracking_errors(centres, delays):
         raise ValueError("an eye centre is needed at every code")
     return {code: (centres[code] - centres[TOP_CODE]) - (delays[code][MID_TRIM] - delays[TOP_CODE][MID_TRIM])
             for code in CODES}
+
+
+def phase_window(analysis, phase, ui=UI, opening_ui=OPENING_ROW_UI):
+    """How far the sampling instant may move earlier and later, in seconds, before either edge of the 1e-12
+    opening comes within half of opening_ui of it.
+
+    A negative figure means the instant already sits closer than that to the edge on that side. A closed eye
+    has no window, which is an error here.
+    """
+    early, late = analysis.margins(phase)
+    if early is None:
+        raise ValueError("the eye is closed at the target rate, so there is no phase window")
+    half = opening_ui * ui / 2
+    return early - half, late - half
+
+
+def sensitivity(time, pulse, analyse, nominal_dbm=NOMINAL_OMA_DBM, least=LEAST_SCALE,
+                resolution_db=SCALE_RESOLUTION_DB):
+    """Lowest optical modulation amplitude, in dBm, at which analyse(time, scaled pulse) still has an opening.
+
+    The pulse scales with the signal while analyse keeps its noise, offset and jitter, so the search is a
+    bisection on the scale in decibels. A pulse with no opening at its own amplitude has no sensitivity (NaN).
+    """
+    if not analyse(time, pulse).is_open:
+        return math.nan
+    if analyse(time, pulse * least).is_open:
+        raise ValueError(f"the eye is still open at {nominal_dbm + 10 * math.log10(least):.1f} dBm, "
+                         "so the model has no noise or offset to close it")
+    low, high = 10 * math.log10(least), 0.0
+    while high - low > resolution_db:
+        middle = (low + high) / 2
+        if analyse(time, pulse * 10 ** (middle / 10)).is_open:
+            high = middle
+        else:
+            low = middle
+    return nominal_dbm + high
 
 
 def ber_table(analyses, phases, corner, generator):
@@ -161,6 +207,7 @@ def study(header, netlist, vdd, folder, jobs=2):
     blocks = characterise(header, netlist, vdd, folder / "blocks", jobs=jobs)
 
     analyses, decided, prbs_eye_mv, noise_mv, wander_mv, slicer, common_mode = {}, {}, {}, {}, {}, {}, {}
+    settings = {}
     for code in CODES:
         pulse = blocks.pulses[code]
         noise = blocks.noise[code]
@@ -174,9 +221,10 @@ def study(header, netlist, vdd, folder, jobs=2):
         # A code whose slicer makes no decision still gets its eye, for the tracking figure, but no opening.
         decided[code] = bool(figures.decided)
         offset = max(abs(figures.offset_v), SLICER_OFFSET_BOUND) if decided[code] else SLICER_OFFSET_BOUND
-        sensitivity = figures.sensitivity_v if decided[code] else 0.0
-        analyses[code] = pda.analyse(pulse.time, pulse.volts, UI, noise_v=noise.output_v, offset_v=offset,
-                                     sensitivity_v=sensitivity, rj_s=RANDOM_JITTER, target_ber=TARGET_BER)
+        least_input = figures.sensitivity_v if decided[code] else 0.0
+        settings[code] = dict(noise_v=noise.output_v, offset_v=offset, sensitivity_v=least_input,
+                              rj_s=RANDOM_JITTER, target_ber=TARGET_BER)
+        analyses[code] = pda.analyse(pulse.time, pulse.volts, UI, **settings[code])
 
     phases = sampling_phases(blocks.delays)
     centres = {code: eye_centre(analyses[code]) for code in CODES}
@@ -196,6 +244,13 @@ def study(header, netlist, vdd, folder, jobs=2):
     found.trained_trims = (int(training["trained_trim_even"]), int(training["trained_trim_odd"]))
 
     trained = analyses[found.trained_code]
+    if decided[found.trained_code] and trained.is_open:
+        for bank, trim in zip(("even", "odd"), found.trained_trims):
+            found.phase_window[bank] = phase_window(trained, phases[found.trained_code][trim])
+        pulse = blocks.pulses[found.trained_code]
+        found.sensitivity_dbm = sensitivity(
+            pulse.time, pulse.volts,
+            lambda time, volts: pda.analyse(time, volts, UI, **settings[found.trained_code]))
     np.savez_compressed(folder / "bathtub.npz", phase_s=trained.phases, ber=trained.error_rate, ui=UI,
                         sample_phase_s=[phases[found.trained_code][trim] for trim in found.trained_trims],
                         code=found.trained_code, corner=corner, rj_s=RANDOM_JITTER)
@@ -246,6 +301,15 @@ def report(found):
         left, right = analysis.margins(found.phases[code][trim])
         print(f"margin_left_{bank}_ps = {left * 1e12:.1f}")
         print(f"margin_right_{bank}_ps = {right * 1e12:.1f}")
+    for bank, (early, late) in found.phase_window.items():
+        print(f"phase_window_early_{bank}_ps = {early * 1e12:.1f}")
+        print(f"phase_window_late_{bank}_ps = {late * 1e12:.1f}")
+    print(f"note: the phase window is how far the bench clock may move with each 1e-12 edge still "
+          f"{OPENING_ROW_UI / 2:.2f} UI from the sampling instant at the trained code and trims")
+    print(f"sensitivity_oma_dbm = {found.sensitivity_dbm:.2f}")
+    print(f"note: sensitivity is the model's estimate at 0.8 A/W, the trained code's pulse scaled with the "
+          f"signal while its simulated noise, the slicer offset bound of {SLICER_OFFSET_BOUND * 1e3:g} mV and "
+          f"{RANDOM_JITTER * 1e12:g} ps rms random jitter stay, opening above zero at 1e-12")
 
 
 def write_case(source, target):

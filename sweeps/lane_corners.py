@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kaipra.lane import core_source
+from kaipra.decks import core_source
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "sweeps" / "lane_corners.toml"

@@ -145,7 +145,7 @@ def main(argv=None):
         parser.error("at least one sample")
 
     if args.logs:
-        from kaipra.lane import core_source
+        from kaipra.decks import core_source
         try:
             offsets = read_logs(args.logs, args.samples)
             cells = Path(args.logs) / "tt_sample_1" / "cells.spice"

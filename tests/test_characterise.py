@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from kaipra import characterise as blocks
-from kaipra import lane
+from kaipra import decks
 
 from test_benches import CASES
 
@@ -19,7 +19,6 @@ def start_up(tmp_path_factory, monkeypatch):
     folder = tmp_path_factory.mktemp("spiceinit")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
-    monkeypatch.setattr(blocks, "CACHE", tmp_path_factory.mktemp("characterisation"))
 
 
 def header(folder, temperature=27):
@@ -56,7 +55,7 @@ def first_order_pulse(time, zt, pole):
         t = np.maximum(t, 0)
         return t - tau * (1 - np.exp(-t / tau))
 
-    edge, ui = lane.EDGE, lane.UI
+    edge, ui = decks.EDGE, decks.UI
     return zt * SWING * (ramp(time) - ramp(time - edge) - ramp(time - ui) + ramp(time - ui - edge)) / edge
 
 
@@ -79,7 +78,7 @@ def test_pulse_matches_a_single_pole(tmp_path, flat_path, pole):
         assert pulse.peak_time == pytest.approx(fine[np.argmax(expected)], abs=5e-12)
         assert np.max(np.abs(pulse.volts - first_order_pulse(pulse.time, zt, pole))) < 0.02 * np.max(expected)
         assert pulse.common_mode == pytest.approx(0.9 - zt * 67e-6, abs=1e-4)
-        assert pulse.time[0] < 0 < pulse.time[-1] and pulse.time[-1] >= 39 * lane.UI
+        assert pulse.time[0] < 0 < pulse.time[-1] and pulse.time[-1] >= 39 * decks.UI
 
 
 def test_pulse_through_the_optical_path_keeps_its_area(tmp_path):
@@ -88,9 +87,9 @@ def test_pulse_through_the_optical_path_keeps_its_area(tmp_path):
     pulse = pulses[7]
     # the channel's DC gain is one, so it moves the pulse but keeps its area
     area = np.sum(pulse.volts) * (pulse.time[1] - pulse.time[0])
-    assert area == pytest.approx(4e3 * SWING * lane.UI, rel=0.01)
+    assert area == pytest.approx(4e3 * SWING * decks.UI, rel=0.01)
     assert pulse.peak < 0.95 * 4e3 * SWING
-    assert pulse.peak_time > lane.UI
+    assert pulse.peak_time > decks.UI
 
 
 @pytest.mark.parametrize("params", [{"frontend_sign": 1}, {"frontend_zt_code7": 0}], ids=["inverted", "dead"])
@@ -282,60 +281,6 @@ def test_slicer_with_swapped_outputs_fails(tmp_path):
         blocks.slicer_figures(header(tmp_path), path, VDD, tmp_path, [0.8])
 
 
-# decks shared between benches
-
-def test_deck_key_reads_includes_by_content(tmp_path):
-    first, second = tmp_path / "first", tmp_path / "second"
-    for folder in (first, second):
-        folder.mkdir()
-        (folder / "cells.spice").write_text("R1 a 0 1k\n")
-    deck = '* deck\n.include "{}"\n.end\n'
-    assert blocks.deck_key(deck.format(first / "cells.spice")) == blocks.deck_key(deck.format(second / "cells.spice"))
-
-    (second / "cells.spice").write_text("R1 a 0 2k\n")
-    assert blocks.deck_key(deck.format(first / "cells.spice")) != blocks.deck_key(deck.format(second / "cells.spice"))
-    assert blocks.deck_key(deck.format(first / "cells.spice")) != blocks.deck_key(deck.format(first / "cells.spice")
-                                                                                   .replace("* deck", "* other"))
-
-
-def test_deck_key_of_a_missing_include_fails(tmp_path):
-    with pytest.raises(RuntimeError, match="does not exist"):
-        blocks.deck_key(f'* deck\n.include "{tmp_path / "absent.spice"}"\n.end\n')
-
-
-def test_deck_key_follows_the_start_up_file(tmp_path):
-    deck = "* deck\n.end\n"
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    with_init = blocks.deck_key(deck, tmp_path)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=ps\n")
-    assert blocks.deck_key(deck, tmp_path) != with_init
-    assert blocks.deck_key(deck) != with_init
-
-
-def test_identical_deck_in_another_folder_is_reused(tmp_path, monkeypatch):
-    runs = []
-    simulate = lane.simulate
-
-    def counted(folder, text):
-        runs.append(folder)
-        return simulate(folder, text)
-
-    monkeypatch.setattr(blocks, "simulate", counted)
-    corner = header(tmp_path)
-    path = netlist(tmp_path, "resistor_frontend.spice", params={"frontend_resistance": 1e3})
-    first = blocks.output_noise(corner, path, VDD, tmp_path / "model", codes=[7])[7]
-    second = blocks.output_noise(corner, path, VDD, tmp_path / "lane", codes=[7])[7]
-    assert len(runs) == 1
-    assert second.output_v == first.output_v
-    assert (tmp_path / "lane" / "noise_code7" / "reused.txt").is_file()
-    assert (tmp_path / "lane" / "noise_code7" / "lane.log").is_file()
-
-    # another netlist is simulated afresh
-    changed = netlist(tmp_path, "resistor_frontend.spice", params={"frontend_resistance": 2e3}, name="other.spice")
-    blocks.output_noise(corner, changed, VDD, tmp_path / "other", codes=[7])
-    assert len(runs) == 2
-
-
 # whole corner
 
 def test_garbled_waveform_fails(tmp_path, monkeypatch):
@@ -346,7 +291,7 @@ def test_garbled_waveform_fails(tmp_path, monkeypatch):
             returncode = 0
         return Done()
 
-    monkeypatch.setattr(lane.subprocess, "run", fake_run)
+    monkeypatch.setattr(decks.subprocess, "run", fake_run)
     with pytest.raises(RuntimeError):
         blocks.pulse_responses(header(tmp_path), netlist(tmp_path, "first_order_frontend.spice"), VDD, tmp_path,
                                codes=[7])

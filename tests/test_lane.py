@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kaipra import lane
+from kaipra import decks, lane
 from kaipra.prbs import prbs7
 
 VDD = 1.8
@@ -13,9 +13,9 @@ def _square(time, period, delay, high=0.5):
 
 
 def test_pwl_edges_follow_the_bits():
-    text = lane.pwl([1, 1, 0], 0.0, 1.0).split()
+    text = decks.pwl([1, 1, 0], 0.0, 1.0).split()
     points = [(float(text[k].rstrip("p")), float(text[k + 1])) for k in range(0, len(text), 2)]
-    start = round(lane.DATA_START * 1e12, 1)
+    start = round(decks.DATA_START * 1e12, 1)
     assert points[0] == (0.0, 0.5) and points[1] == (start, 0.5)
     assert (start + 40, 1.0) in points
     assert (start + 1000, 1.0) in points and (start + 1040, 0.0) in points
@@ -43,25 +43,25 @@ def test_received_bits_in_time_order():
 
 def test_trim_delays_per_bank_and_unequal():
     time = np.arange(0, 30e-9, 2e-12)
-    start = lane.DATA_START + lane.SAMPLE_DELAY
+    start = decks.DATA_START + decks.SAMPLE_DELAY
     waves = {"time": time,
              "v(xslice.clk_even)": _square(time, 1e-9, start + 330e-12 - 1e-9),
-             "v(xslice.clk_odd)": _square(time, 1e-9, start + lane.UI + 180e-12 - 1e-9)}
+             "v(xslice.clk_odd)": _square(time, 1e-9, start + decks.UI + 180e-12 - 1e-9)}
     even, odd = lane.trim_delays(waves, VDD)
     assert even == pytest.approx(330e-12, abs=3e-12)
     assert odd == pytest.approx(180e-12, abs=3e-12)
     waves["v(xslice.clk_even)"], waves["v(xslice.clk_odd)"] = (
-        _square(time, 1e-9, start + 180e-12 - 1e-9), _square(time, 1e-9, start + lane.UI + 330e-12 - 1e-9))
+        _square(time, 1e-9, start + 180e-12 - 1e-9), _square(time, 1e-9, start + decks.UI + 330e-12 - 1e-9))
     even, odd = lane.trim_delays(waves, VDD)
     assert (even, odd) == (pytest.approx(180e-12, abs=3e-12), pytest.approx(330e-12, abs=3e-12))
 
 
 def test_trim_delays_past_half_a_period():
     time = np.arange(0, 30e-9, 2e-12)
-    start = lane.DATA_START + lane.SAMPLE_DELAY
+    start = decks.DATA_START + decks.SAMPLE_DELAY
     waves = {"time": time,
              "v(xslice.clk_even)": _square(time, 1e-9, start + 720e-12 - 1e-9),
-             "v(xslice.clk_odd)": _square(time, 1e-9, start + lane.UI + 260e-12 - 1e-9)}
+             "v(xslice.clk_odd)": _square(time, 1e-9, start + decks.UI + 260e-12 - 1e-9)}
     even, odd = lane.trim_delays(waves, VDD)
     assert even == pytest.approx(720e-12, abs=3e-12)
     assert odd == pytest.approx(260e-12, abs=3e-12)
@@ -103,9 +103,9 @@ def test_garbled_waveform_file_fails(tmp_path, monkeypatch):
             returncode = 0
         return Done()
 
-    monkeypatch.setattr(lane.subprocess, "run", fake_run)
+    monkeypatch.setattr(decks.subprocess, "run", fake_run)
     with pytest.raises(RuntimeError):
-        lane.simulate(tmp_path, "* empty\n.end\n")
+        decks.simulate(tmp_path, "* empty\n.end\n")
 
 
 # which netlist of the gain core a run reads
@@ -117,14 +117,26 @@ def test_core_source_tells_schematic_from_extraction(tmp_path):
     extracted = tmp_path / "extracted.spice"
     extracted.write_text("* kp_gain_core\n.subckt kp_gain_core in out code0 code1 code2 vdd vss\n"
                          "X0 tia_out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15\n.ends\n")
-    assert lane.core_source(schematic) == "schematic"
-    assert lane.core_source(extracted) == "extracted layout"
+    assert decks.core_source(schematic) == "schematic"
+    assert decks.core_source(extracted) == "extracted layout"
 
 
 def test_core_source_needs_the_core(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt kp_tia_dev in out vdd_stage vss\n.ends\n")
     with pytest.raises(RuntimeError):
-        lane.core_source(netlist)
+        decks.core_source(netlist)
     with pytest.raises(FileNotFoundError):
-        lane.core_source(tmp_path / "missing.spice")
+        decks.core_source(tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("model, lane_height, error", [(0.11, 0.10, 10.0), (0.10, 0.11, 100 / 11)])
+def test_agreement_error_is_against_the_lane(model, lane_height, error):
+    assert lane.agreement_error(model, lane_height) == pytest.approx(error)
+
+
+def test_agreement_error_needs_an_open_lane_eye():
+    with pytest.raises(ValueError, match="closed"):
+        lane.agreement_error(0.1, 0.0)
+    with pytest.raises(ValueError, match="closed"):
+        lane.agreement_error(0.1, float("nan"))

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from kaipra import lane, model_bench
+from kaipra import decks, lane, model_bench
 
 
 class StepEye:
@@ -155,8 +155,8 @@ def supply_waves(frontend_amps, sampling_amps):
 @pytest.mark.parametrize("frontend, sampling", [(1e-3, 2e-3), (2e-3, 1e-3)])
 def test_energy_per_bit_of_each_supply(frontend, sampling):
     shares = lane.energy_per_bit(supply_waves(frontend, sampling), 1.8, 10e-9, 90e-9)
-    assert shares["frontend"] == pytest.approx(1.8 * frontend * lane.UI, rel=1e-6)
-    assert shares["sampling"] == pytest.approx(1.8 * sampling * lane.UI, rel=1e-6)
+    assert shares["frontend"] == pytest.approx(1.8 * frontend * decks.UI, rel=1e-6)
+    assert shares["sampling"] == pytest.approx(1.8 * sampling * decks.UI, rel=1e-6)
 
 
 def test_energy_needs_current_drawn_and_a_window():
@@ -168,3 +168,65 @@ def test_energy_needs_current_drawn_and_a_window():
     del waves["i(vslice)"]
     with pytest.raises(ValueError):
         lane.energy_per_bit(waves, 1.8, 10e-9, 90e-9)
+
+
+# phase window and sensitivity
+
+class Margins:
+    """An eye open at 1e-12 from left to right."""
+
+    def __init__(self, left, right):
+        self.left, self.right = left, right
+
+    def margins(self, phase):
+        if self.left is None:
+            return None, None
+        return phase - self.left, self.right - phase
+
+
+@pytest.mark.parametrize("phase, early, late", [(230e-12, 30e-12, 90e-12), (290e-12, 90e-12, 30e-12)])
+def test_phase_window_keeps_half_the_row_on_each_side(phase, early, late):
+    window = model_bench.phase_window(Margins(100e-12, 420e-12), phase, ui=500e-12, opening_ui=0.40)
+    assert window == pytest.approx((early, late), abs=1e-15)
+
+
+def test_phase_window_is_negative_past_an_edge_and_absent_when_closed():
+    early, late = model_bench.phase_window(Margins(100e-12, 420e-12), 150e-12, ui=500e-12, opening_ui=0.40)
+    assert early == pytest.approx(-50e-12) and late == pytest.approx(170e-12)
+    with pytest.raises(ValueError, match="closed"):
+        model_bench.phase_window(Margins(None, None), 150e-12)
+
+
+def threshold_eye(least):
+    """analyse() stand-in: the eye is open when the pulse peak reaches `least` volts."""
+    return lambda time, volts: SimpleNamespace(is_open=float(np.max(volts)) >= least)
+
+
+def test_sensitivity_scales_optical_power_not_decibels_of_voltage():
+    time = np.linspace(0, 1e-9, 11)
+    pulse = np.where(time == 0.5e-9, 1.0, 0.0)
+    assert model_bench.sensitivity(time, pulse, threshold_eye(0.1)) == pytest.approx(-20.0, abs=0.02)
+    assert model_bench.sensitivity(time, 2 * pulse, threshold_eye(0.1)) == pytest.approx(-23.01, abs=0.02)
+
+
+def test_sensitivity_of_a_closed_eye_is_absent_and_a_noiseless_eye_fails():
+    time = np.linspace(0, 1e-9, 11)
+    pulse = np.where(time == 0.5e-9, 1.0, 0.0)
+    assert np.isnan(model_bench.sensitivity(time, pulse, threshold_eye(2.0)))
+    with pytest.raises(ValueError, match="still open"):
+        model_bench.sensitivity(time, pulse, threshold_eye(1e-6))
+
+
+def test_sensitivity_through_the_model_closes_where_half_the_pulse_meets_the_offset():
+    # A raised-cosine pulse one UI either side of its peak has no ISI at the centre, so with no noise or jitter
+    # the eye closes where half its 0.2 V peak meets the 25 mV offset, at a quarter of the signal (-16.02 dBm).
+    from model import pda
+
+    ui = 500e-12
+    time = np.arange(-20 * ui, 40 * ui, 2e-12)
+    pulse = np.where(np.abs(time - ui) < ui, 0.2 * np.cos(np.pi * (time - ui) / (2 * ui)) ** 2, 0.0)
+
+    def analyse(time, volts):
+        return pda.analyse(time, volts, ui, noise_v=0.0, offset_v=25e-3, sensitivity_v=0.0, rj_s=0.0)
+
+    assert model_bench.sensitivity(time, pulse, analyse) == pytest.approx(-10 + 10 * np.log10(0.25), abs=0.02)

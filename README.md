@@ -7,9 +7,11 @@ array and a switched res_high_po feedback bank, all set by one 3-bit bandwidth c
 slicers on phase-trimmed 1 GHz clocks, NAND latches and transistor 1:4 demultiplexers, and then `kp_logic`, which
 forms the word, checks PRBS7 and trains the slice.
 
-Training runs in the RTL against a peak-distortion model of the slice. It first finds each bank's phase trim at the
-top code, then steps the bandwidth code down while every trim still reads clean, and keeps the lowest clean code
-plus a guard. The transistor lane then carries PRBS7 at the top code and at the trained code. Every analog cell is
+Training runs in the RTL against a peak-distortion model of the slice. It scans each bank's phase trim at the top
+code, then steps the bandwidth code down while every trim still reads clean, and keeps the lowest clean code plus a
+guard. The scan vetoes codes and does not find the phase: in this release the sampling phase is the bench clock's,
+and training has kept trims 8 and 8 at every corner, because a 1,024-bit dwell sees no eye edge inside the trim's
+67 ps to 100 ps. The model bench prints the window that a forwarded clock must hold. The transistor lane then carries PRBS7 at the top code and at the trained code. Every analog cell is
 a hand-written SPICE subcircuit of SKY130 devices. The TIA and the first post-amplifier with their arrays and banks
 form one drawn block, `kp_gain_core`, laid out by a short gdstk script (`layout/kp_gain_core.py`). It is clean in
 DRC, matches in LVS, and every front-end row and the lane simulate its extracted netlist. The other cells are
