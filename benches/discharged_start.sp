@@ -1,4 +1,4 @@
-KAIPRA front end from a discharged offset-loop filter, average light then PRBS7 at 2 Gb/s (laser drive from python3 -m sweeps.discharged_start pwl)
+KAIPRA front end from a discharged or charged offset-loop filter, average light then PRBS7 at 2 Gb/s, and the clock-trim delay at code 7 and trim 8 (laser drive from python3 -m sweeps.discharged_start pwl)
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/kp_input_esd.spice
@@ -8,10 +8,16 @@ KAIPRA front end from a discharged offset-loop filter, average light then PRBS7 
 .include ../cells/kp_current_array.spice
 .include ../cells/kp_offset_loop.spice
 .include ../cells/kp_frontend.spice
+.include ../cells/kp_clock_trim.spice
+.include ../cells/kp_slicer.spice
 .include ../benches/optical_path.spice
 
+* The sweep sets filter_start (0 for a discharged filter, 1 for one charged to vdd), prbs_start_ns and run_ns.
 .param vdd=1.8
-.param prbs_start=4.6u
+.param filter_start=0
+.param prbs_start_ns=4600
+.param run_ns=7800
+.csparam run_length={run_ns*1n}
 
 * supply and code 7
 Vfrontend vdd_frontend 0 {vdd}
@@ -35,8 +41,8 @@ Vpattern data_source data_hold PWL(
 + 50040p 0 50500p 0 50540p 1 52000p 1 52040p 0 52500p 0 52540p 1 54000p 1 54040p 0 55000p 0 55040p 1
 + 56000p 1 56040p 0 57000p 0 57040p 1 57500p 1 57540p 0 58000p 0 58040p 1 58500p 1 58540p 0 59000p 0
 + 59040p 1 59500p 1 59540p 0 60000p 0 60040p 1 63500p 1
-+ ) r=0 td={prbs_start}
-Vhold data_hold 0 PWL(0 -0.5 {prbs_start} -0.5 {prbs_start+40p} 0)
++ ) r=0 td={prbs_start_ns*1n}
+Vhold data_hold 0 PWL(0 -0.5 {prbs_start_ns*1n} -0.5 {prbs_start_ns*1n+40p} 0)
 Rdata data_source data 50
 Xpath data pad 0 optical_path
 
@@ -50,33 +56,46 @@ XLT2 0 threshold 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=
 Cw_sig sig 0 5f
 Cw_threshold threshold 0 5f
 
-* The filter capacitor starts discharged. Every other node starts at the operating point that this sets.
-.ic v(threshold)=0
+* Clock trim at code 7 and trim 8 on a slicer load, as the model bench measures it. The bench clock gives six
+* edges from 0.5 ns and then stops, so it costs the long run nothing.
+Vslice vdd_slice 0 {vdd}
+Vclock clock_source 0 PULSE(0 {vdd} 500p 40p 40p 460p 1000p 6)
+Rclock clock_source clock_in 50
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 {vdd}
+Vcommon common 0 0.9
+Xtrim clock_in clk_trim trim0 trim1 trim2 trim3 bw_code0 bw_code1 bw_code2 vdd_slice 0 kp_clock_trim
+Xtrim_load common common clk_trim trim_outp trim_outn vdd_slice 0 kp_slicer
+Cw_clk_trim clk_trim 0 4f
 
-.save v(threshold) v(sig) @m.xfrontend.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+* The filter capacitor starts at filter_start * vdd. Every other node starts at the operating point that this sets.
+.ic v(threshold)={filter_start*vdd}
 
 * KLU, as in the lane and the wander bench
 .options klu
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* trim delay, with the model bench's 10 ps step
+save v(clk_trim) v(threshold) v(sig) @m.xfrontend.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 10p 6.5n 0 10p
+wrdata trim.txt v(clk_trim)
 
 * The 1 ns step limit also holds through the pattern. There the breakpoints at the drive's edges and the
 * truncation error set the step (median 35 ps, 95% under 100 ps, up to 300 ps in long runs of equal bits), so the
 * post-processor samples between time points on a parabola. On 114 bits this read within 3.6 mV of a run with
 * breakpoints every 100 ps, which costs twice the points.
-tran 1n 7.8u 0 1n
+tran 1n $&run_length 0 1n
 let sink_current = @m.xfrontend.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran threshold_end avg v(threshold) from=7.7u to=7.8u
-meas tran sink_end avg sink_current from=7.7u to=7.8u
-let sink_end_ua = 1e6 * sink_end
-echo "sink_end_ua = $&sink_end_ua"
 let points = length(time)
 echo "points = $&points"
-
-set wr_singlescale
-set wr_vecnames
 wrdata start.txt v(threshold) v(sig) sink_current
+rusage time
 .endc
 
 .end

@@ -423,6 +423,15 @@ CI ran past its two hours
      model and lane benches ran 32 of them, and the kernel killed decks of the model bench at every corner in a
      clean-clone CI run that had the 45-point lane sweep beside it. The benches are back at two runs each.
 
+Benches shared their block simulations
+   The model and lane benches kept each block deck's table in ``build/characterisation`` under a hash of the deck
+   and its includes, so the second bench at a corner copied what the first had simulated. That is a cache between
+   benches, which the sign-off does not allow, because a bench must simulate what it reads. The store is gone and
+   each bench simulates its own 32 block decks. Alone on the machine the model bench at tt took 8 min 21 s
+   (15.5 CPU minutes) and the lane bench at slow_cold 14 min 49 s (28.2 CPU minutes), with two ngspice runs each
+   (``signoff sim`` runs in this work tree). The lane at slow_cold gave the same figures as with the store (8.70%
+   model agreement at the top code, 3.848 pJ/bit).
+
 Sweeps
 ------
 
@@ -434,6 +443,33 @@ Start from a discharged filter
    judging each bit at the slicer input against the 25 mV offset bound. From a discharged filter the sink starts at
    376 uA, and every bit is right from 6.35 us. SETTLE's default of 1024 cycles (4.1 us) would have started the
    top-code scan before that, so it is now 2048 (8.2 us).
+
+Cold start judged with one corner's trim delay
+   Run at every corner, the sweep still sampled each bit at the bench phase plus 476.9 ps, the code-7, trim-8
+   clock-trim delay measured at slow_cold. The delay is 404.2 ps at tt, 518.3 ps at slow and 315.8 ps at fast, so at
+   fast every bit would have been judged 161 ps late. Each run now simulates its own clock trim at code 7 and
+   trim 8 in a short first transient, and the post-processor reads the delay from it (477.0 ps at slow_cold).
+
+Sink settling judged against the photocurrent
+   The sink counted as settled only within 2% of 67 uA. Under PRBS7 the loop settles at 63.7 uA at slow_cold and
+   71.2 uA at fast (the chain's own offset), so those runs could never settle however long they ran. The sink is now
+   judged within 2% of its own end value, with its distance from 67 uA in a column of its own, and the two starts of
+   a corner must end within 2% of each other.
+
+A filter charged to vdd starts slowest
+   The SETTLE default of 2048 cycles (8.2 us) rested on one start from 0 V at slow_cold. From a filter charged to
+   vdd the sink stays off while the filter discharges at about 0.1 V/us, and the slicer input is right only from
+   10.0 us at slow and 11.1 us at slow_cold, with the sink settled at 11.3 us and 12.3 us
+   (``make sweep-discharged-start``, eight runs, ``doc/sweeps/discharged_start.csv``). The wait before the first scan
+   now has its own register, START_SETTLE, with a default of 8192 cycles (32.8 us), 20 us more than the slowest
+   settling. SETTLE keeps 2048 cycles for the code changes.
+
+Cold-start runs too costly with the pattern throughout
+   The PRBS7 part of a cold-start run costs about 290 to 370 CPU seconds a simulated microsecond, against about
+   11 s on average light at 1 ns steps, so a 14 us run with the pattern throughout would take well over an hour.
+   Runs of 25 us on average light alone at every corner and start showed where the sink settles, and each run now
+   starts PRBS7 0.8 us (1.5 us from vdd) before that point and ends 1.6 us after the sink settles, at 934 to
+   1,669 CPU seconds a run.
 
 Lane sweep points killed for memory
    ``make sweep-lane-corners`` ran 45 lane transients five at a time while a clean-clone CI run shared the machine.

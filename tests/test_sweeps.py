@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 import re
@@ -6,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kaipra.characterise import CLOCK_PERIOD, CLOCK_START
 from kaipra.lane import SAMPLE_DELAY, UI
 from kaipra.prbs import PERIOD, prbs7
 from sweeps import discharged_start, lane_corners, slicer_offset
@@ -155,10 +157,12 @@ def test_slicer_no_samples_fails():
     assert all(row["samples"] == 0 and row["failure"] for row in rows)
 
 
-# start from a discharged filter
+# start from a discharged or charged filter
 
 PRBS_START = 100e-9
-DELAY = SAMPLE_DELAY + discharged_start.TRIM_DELAY
+TRIM_DELAY = 476.9e-12
+DELAY = SAMPLE_DELAY + TRIM_DELAY
+VDD = 1.71
 
 
 def eye_waves(eyes, threshold=0.8):
@@ -187,7 +191,7 @@ def scenarios():
 @pytest.mark.parametrize("case", scenarios(), ids=lambda case: case["name"])
 def test_discharged_settling(case):
     waves = eye_waves(scenario_eyes(case))
-    found = discharged_start.decisions(waves, PRBS_START)
+    found = discharged_start.decisions(waves, PRBS_START, TRIM_DELAY)
     assert len(found) == case["bits"]
     if case["first_clean_bit"] == "fails":
         with pytest.raises(RuntimeError):
@@ -206,16 +210,17 @@ def test_discharged_settling(case):
 def test_discharged_decisions_timing_and_sign():
     eyes = np.where(np.array(prbs7(40)) == 1, 0.1, -0.1)
     eyes[3] = 0.07 if eyes[3] > 0 else -0.07
-    found = discharged_start.decisions(eye_waves(eyes), PRBS_START)
+    found = discharged_start.decisions(eye_waves(eyes), PRBS_START, TRIM_DELAY)
     assert [one.instant for one in found[:2]] == pytest.approx([100e-9 + DELAY, 100.5e-9 + DELAY], abs=1e-15)
-    assert DELAY == pytest.approx(SAMPLE_DELAY + 476.9e-12, abs=1e-15)
     assert [one.sent for one in found] == prbs7(40)
     assert [one.margin for one in found[:5]] == pytest.approx([0.1, 0.1, 0.1, 0.07, 0.1])
     swapped = eye_waves(eyes)
     swapped["v(sig)"] = 2 * swapped["v(threshold)"] - swapped["v(sig)"]
-    assert all(one.margin < 0 for one in discharged_start.decisions(swapped, PRBS_START))
+    assert all(one.margin < 0 for one in discharged_start.decisions(swapped, PRBS_START, TRIM_DELAY))
     with pytest.raises(RuntimeError, match="clock grid"):
-        discharged_start.decisions(eye_waves(eyes), PRBS_START + UI)
+        discharged_start.decisions(eye_waves(eyes), PRBS_START + UI, TRIM_DELAY)
+    with pytest.raises(RuntimeError, match="clock period"):
+        discharged_start.decisions(eye_waves(eyes), PRBS_START, float("nan"))
 
 
 def test_discharged_sample_is_quadratic():
@@ -229,48 +234,96 @@ def test_discharged_sample_is_quadratic():
         discharged_start.sample(time[:2], volts[:2], [0.5])
 
 
-def test_discharged_sink_known_answers():
-    time = np.linspace(0.0, 8e-6, 8001)
-    falling = 67e-6 + 300e-6 * np.exp(-time / 1e-6)
-    sink = discharged_start.sink_figures(time, falling)
-    lag = 1e-6 * math.log(1 + PERIOD * UI / 2e-6)
-    assert sink.within == pytest.approx(1e-6 * math.log(300 / 1.34) + lag, abs=2e-9)
-    assert sink.settled == sink.within
-    assert sink.start * 1e6 == pytest.approx(367.0)
-    undershoot = 63e-6 + 300e-6 * np.exp(-time / 1e-6)
-    low = discharged_start.sink_figures(time, undershoot)
-    assert low.settled is None and low.within < sink.within
-    assert discharged_start.sink_figures(time, np.full_like(time, 370e-6)).within is None
+def settled_time(start, end_value, tau, stop, tolerance):
+    """When a period mean of end_value + (start - end_value) * exp(-t / tau) comes within tolerance of the
+    mean at stop, from the closed form of that mean."""
+    window = PERIOD * UI
+    gain = (start - end_value) * tau / window * (math.exp(window / tau) - 1)
+    end = end_value + gain * math.exp(-stop / tau)
+    return -tau * math.log(tolerance * end / abs(gain) + math.exp(-stop / tau)), end
 
 
-def test_discharged_post_from_file(tmp_path, capsys):
-    case = next(case for case in scenarios() if case["name"] == "weak_odd_bit")
-    waves = eye_waves(scenario_eyes(case))
-    np.savetxt(tmp_path / discharged_start.WAVES, np.column_stack([waves[name] for name in discharged_start.COLUMNS]),
-               header=" ".join(discharged_start.COLUMNS), comments="")
-    deck = "".join(f"Vbw_code{bit} bw_code{bit} 0 {{vdd}}\n" for bit in range(3)) + ".param prbs_start=100n\n"
-    discharged_start.post(tmp_path, deck)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["error_free_after_ns"]) == pytest.approx((100e-9 + 702 * UI + DELAY) * 1e9, abs=0.01)
-    assert int(printed["bits_failed_before"]) == 197
-    assert int(printed["bits_error_free"]) == 3000 - 702
-    assert float(printed["margin_min_mv"]) == pytest.approx(100.0)
-    assert float(printed["threshold_end_mv"]) == pytest.approx(800.0)
-    assert float(printed["sink_start_ua"]) == pytest.approx(1000.0)
-    assert "sink_within_2pct_ns" not in printed
+@pytest.mark.parametrize("start", [367e-6, 0.0], ids=["falling", "rising"])
+def test_discharged_approach_known_answers(start):
+    time = np.linspace(0.0, 12e-6, 12001)
+    current = 63e-6 + (start - 63e-6) * np.exp(-time / 1e-6)
+    found = discharged_start.approach(time, current, 0.02, relative=True)
+    expected, end = settled_time(start, 63e-6, 1e-6, 12e-6, 0.02)
+    assert found.end == pytest.approx(end, rel=1e-6)
+    assert found.within == pytest.approx(expected, abs=2e-9)
+    assert found.settled == found.within and found.start == pytest.approx(start)
+    steady = discharged_start.approach(time, np.full_like(time, 70e-6), 0.02, relative=True)
+    assert steady.settled == 0.0 and steady.end == pytest.approx(70e-6)
 
 
-def test_discharged_post_never_clean_keeps_filter_figures(tmp_path, capsys):
-    case = next(case for case in scenarios() if case["name"] == "never_clean")
-    waves = eye_waves(scenario_eyes(case))
-    np.savetxt(tmp_path / discharged_start.WAVES, np.column_stack([waves[name] for name in discharged_start.COLUMNS]),
-               header=" ".join(discharged_start.COLUMNS), comments="")
-    deck = "".join(f"Vbw_code{bit} bw_code{bit} 0 {{vdd}}\n" for bit in range(3)) + ".param prbs_start=100n\n"
-    with pytest.raises(RuntimeError, match="fewer than"):
-        discharged_start.post(tmp_path, deck)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["threshold_end_mv"]) == pytest.approx(800.0)
-    assert "error_free_after_ns" not in printed
+def test_discharged_approach_overshoot_settles_late():
+    time = np.linspace(0.0, 12e-6, 12001)
+    ring = 63e-6 + 40e-6 * np.exp(-time / 1e-6) * np.cos(2 * np.pi * time / 2e-6)
+    found = discharged_start.approach(time, ring, 0.02, relative=True)
+    assert found.within < found.settled
+    filter_node = discharged_start.approach(time, 0.84 * (1 - np.exp(-time / 1e-6)), 5e-3)
+    assert filter_node.settled == pytest.approx(1e-6 * math.log(0.84 / 5e-3) + 64e-9, abs=40e-9)
+
+
+def test_discharged_worst_in_both_orders():
+    rows = [{"corner": "tt", "filter_start": "0V", "error_free_after_ns": "4000.0", "failure": ""},
+            {"corner": "slow_cold", "filter_start": "vdd", "error_free_after_ns": "15000.0", "failure": ""},
+            {"corner": "fast", "filter_start": "vdd", "error_free_after_ns": "30000.0", "failure": "too short"},
+            {"corner": "slow", "filter_start": "0V", "failure": ""}]
+    for order in (rows, rows[::-1]):
+        chosen = discharged_start.worst(order, "error_free_after_ns")
+        assert (chosen["corner"], chosen["filter_start"]) == ("slow_cold", "vdd")
+    assert discharged_start.worst(rows[2:], "error_free_after_ns") is None
+
+
+def test_discharged_pairs_must_agree():
+    def row(corner, start, end):
+        return {"corner": corner, "filter_start": start, "sink_end_ua": end, "failure": ""}
+
+    rows = [row("tt", "0V", "69.9"), row("tt", "vdd", "69.5"), row("slow", "0V", "63.0"), row("slow", "vdd", "66.0"),
+            row("fast", "0V", "70.0"), row("fast", "vdd", "")]
+    discharged_start.check_pairs(rows)
+    assert [bool(one["failure"]) for one in rows] == [False, False, True, True, False, False]
+    assert "4.5% apart" in rows[2]["failure"]
+
+
+def test_discharged_too_short():
+    assert discharged_start.too_short({"failure": "error-free only from 9500.0 ns, within 1000 ns of the end at "
+                                                  "10000.0 ns"})
+    assert discharged_start.too_short({"failure": "only 12 bits pass at the end, fewer than 254"})
+    assert not discharged_start.too_short({"failure": ""})
+    assert not discharged_start.too_short({"failure": "only 12 bits pass at the end, fewer than 254; "
+                                                      "start.txt is garbled"})
+
+
+def clock_waves(delay, vdd=VDD, periods=6):
+    """A trimmed clock whose rising edges cross vdd/2 delay after each bench clock edge."""
+    points = [(0.0, 0.0)]
+    for period in range(periods):
+        rise = 0.5e-9 + period * 1e-9 + delay
+        points += [(rise - 10e-12, 0.0), (rise + 10e-12, vdd), (rise + 490e-12, vdd), (rise + 510e-12, 0.0)]
+    points.append((6.5e-9 + delay, 0.0))
+    return np.array(points)
+
+
+def write_trim(path, delay):
+    waves = clock_waves(delay)
+    np.savetxt(path, waves, header="time v(clk_trim)", comments="")
+
+
+def test_discharged_trim_delay(tmp_path):
+    write_trim(tmp_path / "trim.txt", 476.9e-12)
+    assert discharged_start.trim_delay(tmp_path / "trim.txt", VDD) == pytest.approx(476.9e-12, abs=1e-15)
+    write_trim(tmp_path / "late.txt", 904.2e-12)
+    assert discharged_start.trim_delay(tmp_path / "late.txt", VDD) == pytest.approx(904.2e-12, abs=1e-15)
+    np.savetxt(tmp_path / "flat.txt", np.array([[0.0, 0.0], [1e-9, 0.0], [6.5e-9, 0.0]]),
+               header="time v(clk_trim)", comments="")
+    with pytest.raises(RuntimeError, match="rising edges"):
+        discharged_start.trim_delay(tmp_path / "flat.txt", VDD)
+    with pytest.raises(RuntimeError, match="no waveform file"):
+        discharged_start.trim_delay(tmp_path / "none.txt", VDD)
+    with pytest.raises(RuntimeError, match="clk_trim"):
+        discharged_start.trim_delay(CASES / "sweep_discharged_no_sink.txt", VDD)
 
 
 def test_discharged_waves_bad_input(tmp_path):
@@ -282,23 +335,67 @@ def test_discharged_waves_bad_input(tmp_path):
         discharged_start.read_waves(CASES / "sweep_discharged_no_sink.txt")
     with pytest.raises(RuntimeError, match="not finite"):
         discharged_start.read_waves(CASES / "sweep_discharged_not_finite.txt")
-    with pytest.raises(RuntimeError, match="prbs_start"):
-        discharged_start.deck_settings("Vbw_code0 bw_code0 0 0\nVbw_code1 bw_code1 0 0\nVbw_code2 bw_code2 0 0\n")
+
+
+def test_discharged_cpu_seconds():
+    assert discharged_start.cpu_seconds("points = 25316\nTotal analysis time (seconds) = 277.786\n") == 277.786
+    with pytest.raises(RuntimeError, match="analysis time"):
+        discharged_start.cpu_seconds("points = 25316\n")
 
 
 def test_discharged_deck():
     deck = (ROOT / "benches" / "discharged_start.sp").read_text()
-    drive = re.search(r"(?s)Vpattern .*?PWL\((.*?)\)\s*r=0 td=\{prbs_start\}", deck).group(1)
+    drive = re.search(r"(?s)Vpattern .*?PWL\((.*?)\)\s*r=0 td=\{prbs_start_ns\*1n\}", deck).group(1)
     assert " ".join(drive.replace("+", " ").split()) == discharged_start.laser_pwl()
-    assert re.search(r"(?m)^Vhold data_hold 0 PWL\(0 -0\.5 \{prbs_start\} -0\.5 \{prbs_start\+40p\} 0\)", deck)
+    assert re.search(r"(?m)^Vhold data_hold 0 PWL\(0 -0\.5 \{prbs_start_ns\*1n\} -0\.5 \{prbs_start_ns\*1n\+40p\} 0\)",
+                     deck)
     assert prbs7(PERIOD)[-1] == 1
-    assert re.search(r"(?m)^\.ic v\(threshold\)=0\s*$", deck)
+    assert re.search(r"(?m)^\.ic v\(threshold\)=\{filter_start\*vdd\}\s*$", deck)
+    assert re.search(r"(?m)^\.csparam run_length=\{run_ns\*1n\}\s*$", deck)
+    assert re.search(r"(?m)^tran 1n \$&run_length 0 1n\s*$", deck)
     settings = discharged_start.deck_settings(deck)
-    assert settings["bw_code"] == 7
+    assert (settings["bw_code"], settings["trim"], settings["filter_start"]) == (7, 8, 0.0)
+
+    # the trim deck's clock, load and step as the model bench's
+    clock = re.search(r"(?m)^Vclock clock_source 0 PULSE\(0 \{vdd\} (\d+)p 40p 40p 460p (\d+)p 6\)$", deck)
+    assert clock and float(clock.group(1)) * 1e-12 == CLOCK_START and float(clock.group(2)) * 1e-12 == CLOCK_PERIOD
+    wire = re.search(r"(?m)^Cw_clk_even clk_even vss (\S+)$", (ROOT / "cells" / "kp_slice.spice").read_text())
+    assert re.search(rf"(?m)^Cw_clk_trim clk_trim 0 {re.escape(wire.group(1))}$", deck)
+    assert re.search(r"(?m)^Vcommon common 0 0\.9$", deck)
+    assert re.search(r"(?m)^tran 10p 6\.5n 0 10p$", deck)
+
+
+def test_discharged_deck_settings_take_the_last_param():
+    deck = (ROOT / "benches" / "discharged_start.sp").read_text()
+    run = deck + ".param vdd=1.71\n.param filter_start=1.0\n.param prbs_start_ns=4600.0\n.param run_ns=12000.0\n"
+    settings = discharged_start.deck_settings(run)
+    assert (settings["vdd"], settings["filter_start"], settings["run_ns"]) == (1.71, 1.0, 12000.0)
     assert settings["prbs_start"] == pytest.approx(4.6e-6)
-    stop = re.search(r"(?m)^tran \S+ ([\d.]+)u ", deck)
-    assert stop and float(stop.group(1)) * 1000 == discharged_start.RUN_NS
-    assert "max = 6800" in discharged_start.config_text(ROOT / "signoff" / "kaipra.toml")
+    with pytest.raises(RuntimeError, match="run_ns"):
+        discharged_start.deck_settings(deck.replace(".param run_ns=7800\n", ""))
+    with pytest.raises(RuntimeError, match="bw_code2"):
+        discharged_start.deck_settings(deck.replace("Vbw_code2 bw_code2", "Vcode2 code2"))
+    with pytest.raises(RuntimeError, match="SPICE number"):
+        discharged_start.deck_settings(deck + ".param vdd=high\n")
+
+
+def test_discharged_plan_and_config():
+    names = list(discharged_start.corners())
+    assert names == ["tt", "slow", "slow_cold", "fast"]
+    assert set(discharged_start.PLAN) == {(corner, start) for corner in names for start in discharged_start.STARTS}
+    for prbs_start, run_ns in discharged_start.PLAN.values():
+        assert prbs_start % 1 == 0 and prbs_start < run_ns <= discharged_start.LONGEST_NS
+    text = discharged_start.config_text(ROOT / "signoff" / "kaipra.toml")
+    assert 'post = "python3 -m sweeps.discharged_start post"' in text
+    assert text.count('corners = ["tt", "slow", "slow_cold", "fast"]') == len(discharged_start.ROWS)
+
+
+def test_discharged_corners_bad_input(tmp_path):
+    with pytest.raises(RuntimeError, match="no corners"):
+        discharged_start.corners(tmp_path / "none.toml")
+    (tmp_path / "garbled.toml").write_text("[[corner]\nname = tt\n")
+    with pytest.raises(RuntimeError, match="no corners"):
+        discharged_start.corners(tmp_path / "garbled.toml")
 
 
 def test_discharged_laser_drive_is_prbs7():
@@ -309,26 +406,105 @@ def test_discharged_laser_drive_is_prbs7():
     assert levels[0] == levels[-1] and times[-1] == pytest.approx(PERIOD * UI)
 
 
-def test_discharged_table_row(tmp_path):
+RUN_NS = 1700
+
+
+def write_run(folder, eyes_after=702, sink_tau=50e-9, run_ns=RUN_NS, filter_start="1.0", vdd=VDD):
+    """A finished run in folder: deck, waves, trim clock and log, with a known error-free bit and sink."""
+    folder.mkdir(parents=True)
+    count = int(np.floor((run_ns * 1e-9 - PRBS_START - DELAY) / UI)) + 1
+    sent = np.array(prbs7(count))
+    eyes = np.where(sent == 1, 0.1, -0.1)
+    eyes[:eyes_after] = -0.3
+    instants = PRBS_START + np.arange(count) * UI + DELAY
+    time = np.concatenate([np.arange(0.0, PRBS_START, 1e-9), instants, [run_ns * 1e-9]])
+    eye = np.concatenate([np.full(len(time) - count - 1, -0.3), eyes, [eyes[-1]]])
+    sink = 63e-6 - 63e-6 * np.exp(-time / sink_tau)
+    threshold = np.full_like(time, 0.8)
+    np.savetxt(folder / "start.txt", np.column_stack([time, threshold, threshold - eye, sink]),
+               header="time v(threshold) v(sig) sink_current", comments="")
+    write_trim(folder / "trim.txt", TRIM_DELAY)
     deck = (ROOT / "benches" / "discharged_start.sp").read_text()
-    row = discharged_start.table_row(CASES / "sweep_discharged_values.csv", "slow_cold", deck, "extracted")
-    assert row["error_free_after_ns"] == "6123.45" and row["bits_error_free"] == "3350"
-    assert row["bits_failed_before"] == "1400" and row["margin_min_mv"] == "41.2"
-    assert row["sink_within_2pct_ns"] == "6950.0" and "sink_settled_2pct_ns" not in row
-    assert (row["bw_code"], row["trim_delay_ps"], row["failure"]) == (7, "476.9", "")
-    over = discharged_start.table_row(CASES / "sweep_discharged_values.csv", "slow_cold", deck, "extracted",
-                                      recomputed={"error_free_after_ns": "6000.00", "bits_compared": "9"})
-    assert over["error_free_after_ns"] == "6000.00" and over["bits_error_free"] == "3350"
-    assert "bits_compared" not in over
-    failed = discharged_start.table_row(CASES / "sweep_missing.csv", "slow_cold", deck, "none", "signoff sim exited 1")
-    assert "no error-free time" in failed["failure"] and "exited 1" in failed["failure"]
-    with pytest.raises(RuntimeError):
-        discharged_start.table_row(CASES / "sweep_garbled_values.csv", "slow_cold", deck, "none")
+    (folder / "run.sp").write_text(deck + f".param vdd={vdd}\n.param filter_start={filter_start}\n"
+                                          f".param prbs_start_ns=100.0\n.param run_ns={run_ns}.0\n")
+    (folder / "cells.spice").write_text(".subckt kp_gain_core in out code0 code1 code2 vdd vss\n.ends\n")
+    (folder / "run.log").write_text("Total analysis time (seconds) = 812.5\n")
+    return instants[eyes_after]
+
+
+def test_discharged_post_from_files(tmp_path, capsys):
+    first_clean = write_run(tmp_path / "run")
+    discharged_start.post(tmp_path / "run", (tmp_path / "run" / "run.sp").read_text())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_free_after_ns"]) == pytest.approx(first_clean * 1e9, abs=0.01)
+    assert float(printed["trim_delay_ps"]) == pytest.approx(476.9)
+    assert int(printed["bits_failed_before"]) == sum(prbs7(702))
+    assert float(printed["margin_min_mv"]) == pytest.approx(100.0)
+    assert float(printed["sink_end_ua"]) == pytest.approx(63.0, abs=0.01)
+    expected, _ = settled_time(0.0, 63e-6, 50e-9, RUN_NS * 1e-9, 0.02)
+    assert float(printed["sink_settled_2pct_ns"]) == pytest.approx(expected * 1e9, abs=1.5)
+    assert float(printed["end_guard_ns"]) == pytest.approx(RUN_NS - first_clean * 1e9, abs=0.1)
+    assert printed["cpu_s"] == "812" and printed["sink_offset_pct"] == "-5.97"
+
+
+def test_discharged_post_too_short_keeps_filter_figures(tmp_path, capsys):
+    write_run(tmp_path / "late", eyes_after=2500)
+    with pytest.raises(RuntimeError, match="of the end"):
+        discharged_start.post(tmp_path / "late", (tmp_path / "late" / "run.sp").read_text())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["threshold_end_mv"]) == pytest.approx(800.0)
+    assert "error_free_after_ns" not in printed
+    write_run(tmp_path / "slow_sink", sink_tau=400e-9)
+    with pytest.raises(RuntimeError, match="the sink stays within 2%"):
+        discharged_start.post(tmp_path / "slow_sink", (tmp_path / "slow_sink" / "run.sp").read_text())
+
+
+def test_discharged_table_row(tmp_path):
+    attempt = tmp_path / "slow_cold_vdd_1700ns"
+    folder = attempt / "spec" / "discharged_start" / "slow_cold_filter_start_1.0_prbs_start_ns_100.0_run_ns_1700.0"
+    first_clean = write_run(folder)
+    row = discharged_start.table_row("slow_cold", "vdd", attempt)
+    assert row["failure"] == ""
+    assert (row["process"], row["vdd"], row["temp"], row["bw_code"], row["trim"]) == ("ss", 1.71, -40, 7, 8)
+    assert float(row["error_free_after_ns"]) == pytest.approx(first_clean * 1e9, abs=0.01)
+    assert row["trim_delay_ps"] == "476.9" and row["cpu_s"] == "812"
+    assert row["source"] == "gain core from its extracted layout, other blocks schematic"
+    assert "bits_compared" not in row
+
+    # a start that the run did not make, a missing log or wave file and a second run folder
+    assert "not at 0V" in discharged_start.table_row("slow_cold", "0V", attempt)["failure"]
+    (folder / "run.log").write_text("points = 12000\n")
+    assert "no CPU time" in discharged_start.table_row("slow_cold", "vdd", attempt)["failure"]
+    (folder / "start.txt").unlink()
+    missing = discharged_start.table_row("slow_cold", "vdd", attempt, "signoff sim exited 2")
+    assert "no waveform file" in missing["failure"] and "exited 2" in missing["failure"]
+    assert "error_free_after_ns" not in missing
+    (folder.parent / "slow_cold_filter_start_1.0_other").mkdir()
+    assert "2 run folders" in discharged_start.table_row("slow_cold", "vdd", attempt)["failure"]
+    assert "0 run folders" in discharged_start.table_row("slow_cold", "vdd", tmp_path / "none")["failure"]
+
+
+def test_discharged_table_from_attempts(tmp_path):
+    for run_ns in (1700, 3000):
+        attempt = tmp_path / f"fast_0V_{run_ns}ns"
+        write_run(attempt / "spec" / "discharged_start" / f"fast_filter_start_0.0_run_ns_{run_ns}.0", run_ns=run_ns,
+                  filter_start="0.0", vdd=1.89)
+    (tmp_path / "fast_0V_900ns.log").write_text("a log, not a run\n")
+    assert [path.name for path in discharged_start.attempts(tmp_path, "fast", "0V")] == ["fast_0V_1700ns",
+                                                                                       "fast_0V_3000ns"]
     table = tmp_path / "start.csv"
-    discharged_start.write_table(table, [row], "python3 -m sweeps.discharged_start table")
+    status = discharged_start.main(["table", "--only", "fast:0V,fast:vdd", "--out", str(tmp_path),
+                                    "--table", str(table)])
+    assert status == 1
     lines = table.read_text().splitlines()
-    assert lines[0] == "# generated by: python3 -m sweeps.discharged_start table"
-    assert "not simulated" in lines[1] and "25 mV" in lines[2]
+    assert lines[0] == f"# generated by: python3 -m sweeps.discharged_start table --only fast:0V,fast:vdd " \
+                       f"--out {tmp_path} --table {table}"
+    notes = [line for line in lines if line.startswith("#")]
+    assert any("25 mV" in line for line in notes) and any("1000 ns" in line for line in notes)
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    assert [(row["filter_start"], row["run_ns"], row["failure"]) for row in rows] == [
+        ("0V", "1700.0", ""), ("0V", "3000.0", ""), ("vdd", "", "the run left no folder; " + rows[2]["failure"][24:])]
+    assert "0 run folders" in rows[2]["failure"]
 
 
 def write_point_log(folder, name, text):
