@@ -30,6 +30,9 @@ CASES = [
     "training_no_eye",
     "training_no_lock",
     "training_time_out",
+    "training_start_settle",
+    "training_restart_after_time_out",
+    "training_twice",
 ]
 
 MODEL_CASE = "model_training"

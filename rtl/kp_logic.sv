@@ -2,13 +2,14 @@
 // interleaved in time order), the register block and the training sequencer. The codes go out from the sequencer,
 // or from the CODES register while override is set.
 module kp_logic #(
-    parameter logic [2:0] GUARD_DEFAULT = 3'd2
+    parameter logic [2:0]  GUARD_DEFAULT        = 3'd2,
+    parameter logic [15:0] START_SETTLE_DEFAULT = 16'd8192
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  data_even,
     input  logic [3:0]  data_odd,
-    input  logic [3:0]  reg_address,
+    input  logic [4:0]  reg_address,
     input  logic [15:0] reg_write_data,
     input  logic        reg_write,
     input  logic        reg_read,
@@ -29,7 +30,7 @@ module kp_logic #(
     logic [2:0]  override_bw_code, training_bw_code;
     logic [3:0]  override_trim_even, override_trim_odd, training_trim_even, training_trim_odd;
     logic [3:0]  dwell;
-    logic [15:0] settle, timeout;
+    logic [15:0] settle, start_settle, timeout;
     logic [2:0]  guard;
     logic        busy, done, fail, cycles_overflow;
     logic [1:0]  fail_cause;
@@ -79,12 +80,12 @@ module kp_logic #(
         .clk, .rst_n(reset_n), .reseed, .data(bits), .errors(errors_word), .erred()
     );
 
-    kp_registers #(.GUARD_DEFAULT(GUARD_DEFAULT)) registers (
+    kp_registers #(.GUARD_DEFAULT(GUARD_DEFAULT), .START_SETTLE_DEFAULT(START_SETTLE_DEFAULT)) registers (
         .clk, .rst_n(reset_n),
         .reg_address, .reg_write_data, .reg_write, .reg_read, .reg_read_data,
         .start, .override, .checker_enable, .checker_reseed,
         .override_bw_code, .override_trim_even, .override_trim_odd,
-        .dwell, .settle, .guard, .timeout,
+        .dwell, .settle, .start_settle, .guard, .timeout,
         .busy, .done, .fail, .fail_cause, .cycles_overflow, .training_state,
         .bw_code, .trim_even, .trim_odd, .top_trim_even, .top_trim_odd, .train_cycles,
         .errors_even, .errors_odd, .errors_word
@@ -92,7 +93,7 @@ module kp_logic #(
 
     kp_training training (
         .clk, .rst_n(reset_n),
-        .start, .dwell, .settle, .guard, .timeout,
+        .start, .dwell, .settle, .start_settle, .guard, .timeout,
         .erred_even, .erred_odd,
         .reseed(training_reseed),
         .bw_code(training_bw_code), .trim_even(training_trim_even), .trim_odd(training_trim_odd),

@@ -2,13 +2,14 @@
 // returns the addressed register in reg_read_data after the edge that samples reg_read. It also holds the three
 // saturating error counters, which count while the checker enable is set and clear when written.
 module kp_registers #(
-    parameter logic [2:0] GUARD_DEFAULT = 3'd2
+    parameter logic [2:0]  GUARD_DEFAULT        = 3'd2,
+    parameter logic [15:0] START_SETTLE_DEFAULT = 16'd8192
 ) (
     input  logic        clk,
     input  logic        rst_n,
 
     // bus
-    input  logic [3:0]  reg_address,
+    input  logic [4:0]  reg_address,
     input  logic [15:0] reg_write_data,
     input  logic        reg_write,
     input  logic        reg_read,
@@ -24,6 +25,7 @@ module kp_registers #(
     output logic [3:0]  override_trim_odd,
     output logic [3:0]  dwell,
     output logic [15:0] settle,
+    output logic [15:0] start_settle,
     output logic [2:0]  guard,
     output logic [15:0] timeout,
 
@@ -47,26 +49,27 @@ module kp_registers #(
     input  logic [3:0]  errors_word
 );
 
-    localparam logic [3:0] CONTROL           = 4'h0;
-    localparam logic [3:0] STATUS            = 4'h1;
-    localparam logic [3:0] CODES             = 4'h2;
-    localparam logic [3:0] TOP_TRIMS         = 4'h3;
-    localparam logic [3:0] DWELL             = 4'h4;
-    localparam logic [3:0] SETTLE            = 4'h5;
-    localparam logic [3:0] GUARD             = 4'h6;
-    localparam logic [3:0] TIMEOUT           = 4'h7;
-    localparam logic [3:0] ERRORS_EVEN       = 4'h8;
-    localparam logic [3:0] ERRORS_ODD        = 4'h9;
-    localparam logic [3:0] ERRORS_WORD       = 4'hA;
-    localparam logic [3:0] TRAIN_CYCLES_LOW  = 4'hB;
-    localparam logic [3:0] TRAIN_CYCLES_HIGH = 4'hC;
+    localparam logic [4:0] CONTROL           = 5'h00;
+    localparam logic [4:0] STATUS            = 5'h01;
+    localparam logic [4:0] CODES             = 5'h02;
+    localparam logic [4:0] TOP_TRIMS         = 5'h03;
+    localparam logic [4:0] DWELL             = 5'h04;
+    localparam logic [4:0] SETTLE            = 5'h05;
+    localparam logic [4:0] GUARD             = 5'h06;
+    localparam logic [4:0] TIMEOUT           = 5'h07;
+    localparam logic [4:0] ERRORS_EVEN       = 5'h08;
+    localparam logic [4:0] ERRORS_ODD        = 5'h09;
+    localparam logic [4:0] ERRORS_WORD       = 5'h0A;
+    localparam logic [4:0] TRAIN_CYCLES_LOW  = 5'h0B;
+    localparam logic [4:0] TRAIN_CYCLES_HIGH = 5'h0C;
+    localparam logic [4:0] START_SETTLE      = 5'h13;
 
     logic [15:0] count_even, count_odd, count_word;
     logic [2:0]  increment_even, increment_odd;
     logic [3:0]  increment_word;
     logic        writing_control, counting;
-    logic [1:0]  read_group;
-    logic [15:0] read_control, read_setup, read_errors, read_cycles;
+    logic [2:0]  read_group;
+    logic [15:0] read_control, read_setup, read_errors, read_cycles, read_upper;
 
     assign writing_control = reg_write && reg_address == CONTROL;
 
@@ -90,8 +93,8 @@ module kp_registers #(
             override_trim_even <= 4'd8;
             override_trim_odd  <= 4'd8;
             dwell              <= 4'd10;
-            // 8.2 us: from a discharged offset-loop filter at slow_cold the data is right at the slicer from 6.35 us
             settle             <= 16'd2048;
+            start_settle       <= START_SETTLE_DEFAULT;
             guard              <= GUARD_DEFAULT;
             timeout            <= 16'd4096;
         end else if (reg_write) begin
@@ -105,10 +108,11 @@ module kp_registers #(
                     override_trim_even <= reg_write_data[7:4];
                     override_trim_odd  <= reg_write_data[11:8];
                 end
-                DWELL:   dwell   <= reg_write_data[3:0];
-                SETTLE:  settle  <= reg_write_data;
-                GUARD:   guard   <= reg_write_data[2:0];
-                TIMEOUT: timeout <= reg_write_data;
+                DWELL:        dwell        <= reg_write_data[3:0];
+                SETTLE:       settle       <= reg_write_data;
+                GUARD:        guard        <= reg_write_data[2:0];
+                TIMEOUT:      timeout      <= reg_write_data;
+                START_SETTLE: start_settle <= reg_write_data;
                 default: ;
             endcase
         end
@@ -170,8 +174,9 @@ module kp_registers #(
 
     // read port
     // A read registers the addressed word of each group of four and the group itself, and reg_read_data
-    // picks the group. A full 13-way decode from the bus pins does not fit the slow corner, and the host
-    // still sees the word after the edge that samples reg_read.
+    // picks the group. A full decode of every register from the bus pins does not fit the slow corner, and
+    // the host still sees the word after the edge that samples reg_read. Addresses 0x10 to 0x12 and above
+    // 0x13 read zero.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             read_group   <= '0;
@@ -179,8 +184,9 @@ module kp_registers #(
             read_setup   <= '0;
             read_errors  <= '0;
             read_cycles  <= '0;
+            read_upper   <= '0;
         end else if (reg_read) begin
-            read_group <= reg_address[3:2];
+            read_group <= reg_address[4:2];
 
             case (reg_address[1:0])
                 2'd0:    read_control <= {13'd0, checker_enable, override, 1'b0};
@@ -204,15 +210,18 @@ module kp_registers #(
             endcase
 
             read_cycles <= (reg_address[1:0] == 2'd0) ? train_cycles[31:16] : '0;
+            read_upper  <= (reg_address[1:0] == 2'd3) ? start_settle : '0;
         end
     end
 
     always_comb
         case (read_group)
-            2'd0:    reg_read_data = read_control;
-            2'd1:    reg_read_data = read_setup;
-            2'd2:    reg_read_data = read_errors;
-            default: reg_read_data = read_cycles;
+            3'd0:    reg_read_data = read_control;
+            3'd1:    reg_read_data = read_setup;
+            3'd2:    reg_read_data = read_errors;
+            3'd3:    reg_read_data = read_cycles;
+            3'd4:    reg_read_data = read_upper;
+            default: reg_read_data = '0;
         endcase
 
 endmodule

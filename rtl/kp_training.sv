@@ -1,8 +1,9 @@
-// Training sequencer. After start it waits SETTLE cycles, finds PRBS lock on both banks and scans the 16 trim
-// codes at the top bandwidth code, setting each bank to the centre of its widest error-free run. It then steps
-// bw_code down, scanning after every settle, until a code shows an error at any trim code on either bank, and
-// keeps the lowest clean code plus GUARD, with one last settle and scan to set its trims. Each step (a settle,
-// the lock, a scan) that takes more than TIMEOUT x 16 cycles ends training in a time-out.
+// Training sequencer. After start it waits START_SETTLE cycles for the offset loop to come up from cold, finds
+// PRBS lock on both banks and scans the 16 trim codes at the top bandwidth code, setting each bank to the centre
+// of its widest error-free run. It then steps bw_code down, scanning after every settle of SETTLE cycles, until
+// a code shows an error at any trim code on either bank, and keeps the lowest clean code plus GUARD, with one
+// last settle and scan to set its trims. Each step (a settle, the lock, a scan) that takes more than
+// TIMEOUT x 16 cycles ends training in a time-out.
 module kp_training #(
     parameter int LOCK_ATTEMPTS = 32
 ) (
@@ -11,6 +12,7 @@ module kp_training #(
     input  logic        start,
     input  logic [3:0]  dwell,
     input  logic [15:0] settle,
+    input  logic [15:0] start_settle,
     input  logic [2:0]  guard,
     input  logic [15:0] timeout,
     input  logic        erred_even,
@@ -69,7 +71,9 @@ module kp_training #(
     logic        seen_even, seen_odd;
 
     logic [3:0]  dwell_clamped;
-    logic [15:0] dwell_before_last, settle_before_last;
+    logic [15:0] dwell_before_last, settle_before_last, start_settle_before_last;
+    logic        first_settle, settle_short, start_settle_short;
+    logic        cycles_low_full;
     logic        blank_end, lock_end, dwell_end;
     logic        settled, timed_out, bank_errors;
     logic        reached;
@@ -100,21 +104,32 @@ module kp_training #(
 
     // The ends of a dwell and a settle are registered from their bus registers, which the host writes before
     // start, to keep the decode out of the state machine's 4 ns path at the slow corner. A dwell ends one cycle
-    // later than its bits, to match the registered error counts below.
+    // later than its bits, to match the registered error counts below. The wait after start is START_SETTLE
+    // long and every later one SETTLE. phase returns to START whenever training stops, so the first settle's
+    // end is already selected in its first cycle.
+    assign first_settle = phase == START;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            dwell_before_last  <= 16'd257;
-            settle_before_last <= 16'd1022;
+            dwell_before_last        <= 16'd257;
+            settle_before_last       <= 16'd1022;
+            start_settle_before_last <= 16'd0;
+            settle_short             <= 1'b0;
+            start_settle_short       <= 1'b0;
         end else begin
-            dwell_before_last  <= 16'd1 + (16'd1 << (dwell_clamped - 4'd2));
-            settle_before_last <= settle - 16'd2;
+            dwell_before_last        <= 16'd1 + (16'd1 << (dwell_clamped - 4'd2));
+            settle_before_last       <= settle - 16'd2;
+            start_settle_before_last <= start_settle - 16'd2;
+            settle_short             <= settle <= 16'd1;
+            start_settle_short       <= start_settle <= 16'd1;
         end
 
     // Window ends, one cycle ahead
     // Every state starts with count at zero and counts up by one until it leaves, so a flag set when count is
     // one short of a state's last value stands for count == last in the next cycle. The flags are registered
     // to keep the count compare out of the state machine's path at the slow corner. For the same reason the
-    // settle ends on an equal count, so SETTLE must not be lowered below a running settle's count.
+    // settle ends on an equal count, so neither SETTLE nor START_SETTLE may be lowered below a running
+    // settle's count.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             blank_end <= 1'b0;
@@ -125,7 +140,8 @@ module kp_training #(
             blank_end <= (active[LOCK_BLANK] || active[SCAN_BLANK]) && count == BLANK_LAST - 16'd1;
             lock_end  <= active[LOCK_CHECK] && count == LOCK_LAST - 16'd1;
             dwell_end <= active[SCAN_DWELL] && count == dwell_before_last;
-            settled   <= (settle <= 16'd1) || (active[SETTLING] && count == settle_before_last);
+            settled   <= first_settle ? start_settle_short || (active[SETTLING] && count == start_settle_before_last)
+                                      : settle_short || (active[SETTLING] && count == settle_before_last);
         end
 
     // The checkers register their mismatches, so their error flags reach the state machine one cycle late.
@@ -137,11 +153,14 @@ module kp_training #(
     // step_cycles counts up by one from zero, we register the cycle it equals the limit and hold that until
     // the next step starts. A time-out therefore takes effect one cycle after the limit, a step that ends
     // training in that cycle is not timed out, and TIMEOUT must not be lowered below a running step's count.
+    // The flag is held clear while idle. step_cycles is not cleared when training stops, so after a time-out
+    // the flag would otherwise still be set in the first cycle of the next start and end it at once.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             reached <= 1'b0;
         else
-            reached <= (step_cycles[20:4] == {1'b0, timeout}) || (reached && step_cycles != 21'd0);
+            reached <= !active[IDLE]
+                       && ((step_cycles[20:4] == {1'b0, timeout}) || (reached && step_cycles != 21'd0));
 
     assign timed_out = busy && reached;
     assign bank_errors = erred_even || erred_odd;
@@ -205,28 +224,37 @@ module kp_training #(
             seen_even       <= 1'b0;
             seen_odd        <= 1'b0;
             train_cycles    <= '0;
+            cycles_low_full <= 1'b0;
             cycles_overflow <= 1'b0;
         end else begin
             // training time
+            // The upper half of train_cycles steps on a registered flag that the lower half is all ones, so no
+            // carry chain spans all 32 bits. Chains of 32 and 21 bits behind busy missed the slow corner, which is
+            // also why step_cycles runs while idle. That is harmless, because reached is held clear while idle
+            // and start clears the count.
             if (busy) begin
-                if (train_cycles == 32'hFFFF_FFFF)
+                if (cycles_low_full && train_cycles[31:16] == 16'hFFFF) begin
                     cycles_overflow <= 1'b1;
-                else
-                    train_cycles <= train_cycles + 32'd1;
-                if (step_cycles != 21'h1F_FFFF)
-                    step_cycles <= step_cycles + 21'd1;
+                end else begin
+                    train_cycles[15:0] <= train_cycles[15:0] + 16'd1;
+                    cycles_low_full    <= train_cycles[15:0] == 16'hFFFE;
+                    if (cycles_low_full)
+                        train_cycles[31:16] <= train_cycles[31:16] + 16'd1;
+                end
             end
+            if (step_cycles != 21'h1F_FFFF)
+                step_cycles <= step_cycles + 21'd1;
 
             unique case (1'b1)
                 active[IDLE]: begin
                     if (start) begin
                         active          <= only(SETTLING);
-                        phase           <= START;
                         busy            <= 1'b1;
                         done            <= 1'b0;
                         fail            <= 1'b0;
                         fail_cause      <= 2'd0;
                         train_cycles    <= '0;
+                        cycles_low_full <= 1'b0;
                         cycles_overflow <= 1'b0;
                         bw_code         <= 3'd7;
                         trim_even       <= 4'd8;
@@ -335,6 +363,7 @@ module kp_training #(
                         TOP: begin
                             if (length_even == 5'd0 || length_odd == 5'd0) begin
                                 active     <= only(IDLE);
+                                phase      <= START;
                                 busy       <= 1'b0;
                                 fail       <= 1'b1;
                                 fail_cause <= NO_EYE;
@@ -368,7 +397,8 @@ module kp_training #(
 
                         default: begin
                             active <= only(IDLE);
-                            busy  <= 1'b0;
+                            phase  <= START;
+                            busy   <= 1'b0;
                             if (length_even == 5'd0 || length_odd == 5'd0) begin
                                 fail       <= 1'b1;
                                 fail_cause <= NO_EYE;
@@ -390,6 +420,7 @@ module kp_training #(
             // A time-out overrides whatever the step was about to do.
             if (timed_out) begin
                 active     <= only(IDLE);
+                phase      <= START;
                 busy       <= 1'b0;
                 done       <= 1'b0;
                 fail       <= 1'b1;

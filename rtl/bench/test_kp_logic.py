@@ -9,9 +9,10 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-from harness import (CHECKER_ENABLE, CODES, CONTROL, DWELL, ERRORS_EVEN, ERRORS_ODD, ERRORS_WORD, GUARD, NO_EYE,
-                     NO_LOCK, OUTPUTS, OVERRIDE, SETTLE, STATE_NAMES, STATUS, TIME_OUT, TIMEOUT, TOP_TRIMS,
-                     TRAIN_CYCLES_HIGH, TRAIN_CYCLES_LOW, UI_PER_CYCLE, Bench, codes_word, output_folder)
+from harness import (ADDRESSES, CHECKER_ENABLE, CODES, CONTROL, DWELL, ERRORS_EVEN, ERRORS_ODD, ERRORS_WORD, GUARD,
+                     NO_EYE, NO_LOCK, OUTPUTS, OVERRIDE, REGISTERS, SETTLE, START_SETTLE, STATE_NAMES, STATUS,
+                     TIME_OUT, TIMEOUT, TOP_TRIMS, TRAIN_CYCLES_HIGH, TRAIN_CYCLES_LOW, UI_PER_CYCLE, Bench,
+                     codes_word, output_folder)
 from model.link import Link, guard_for, read_table, time_order, uniform_table
 from reference import expected_outcome, scans_from_record
 
@@ -80,9 +81,10 @@ async def register_reset_values(dut):
     bench = Bench(dut)
     await bench.start()
     guard = int(dut.GUARD_DEFAULT.value)
-    wanted = {CONTROL: 0, STATUS: 0, CODES: 0x887, TOP_TRIMS: 0x880, DWELL: 10, SETTLE: 2048, GUARD: guard,
-              TIMEOUT: 4096, ERRORS_EVEN: 0, ERRORS_ODD: 0, ERRORS_WORD: 0, TRAIN_CYCLES_LOW: 0,
-              TRAIN_CYCLES_HIGH: 0, 0xD: 0, 0xE: 0, 0xF: 0}
+    start_settle = int(dut.START_SETTLE_DEFAULT.value)
+    wanted = {address: 0 for address in range(ADDRESSES)}
+    wanted.update({CODES: 0x887, TOP_TRIMS: 0x880, DWELL: 10, SETTLE: 2048, GUARD: guard, TIMEOUT: 4096,
+                   START_SETTLE: start_settle})
     for address, value in wanted.items():
         checks.equal(await bench.read(address), value, f"register {address:#x} after reset")
     checks.equal((int(dut.bw_code.value), int(dut.trim_even.value), int(dut.trim_odd.value)), (7, 8, 8),
@@ -99,9 +101,20 @@ async def register_access(dut):
     # read-write fields
     for address, written, wanted in ((DWELL, 0xFFFF, 0xF), (DWELL, 0x000C, 12), (SETTLE, 0xA5C3, 0xA5C3),
                                      (GUARD, 0xFFFF, 7), (GUARD, 0x0003, 3), (TIMEOUT, 0x5A3C, 0x5A3C),
-                                     (CONTROL, 0xFFFE, OVERRIDE | CHECKER_ENABLE), (CONTROL, 0, 0)):
+                                     (START_SETTLE, 0xC35A, 0xC35A), (CONTROL, 0xFFFE, OVERRIDE | CHECKER_ENABLE),
+                                     (CONTROL, 0, 0)):
         await bench.write(address, written)
         checks.equal(await bench.read(address), wanted, f"register {address:#x} after writing {written:#06x}")
+
+    # Unused addresses read zero, and a write to one reaches no register, so 0x10 does not alias CONTROL.
+    before = {address: await bench.read(address) for address in REGISTERS}
+    for address in range(ADDRESSES):
+        if address not in REGISTERS:
+            await bench.write(address, 0xFFFF)
+            checks.equal(await bench.read(address), 0, f"unused address {address:#x} after a write")
+    for address in REGISTERS:
+        checks.equal(await bench.read(address), before[address],
+                     f"register {address:#x} after writes to the unused addresses")
 
     # CODES reads the codes in use, which follow it only under override
     await bench.write(CODES, 0xF3A5)
@@ -215,19 +228,27 @@ async def train(dut, table, registers=None, limit=400_000, **link_options):
     bench = Bench(dut, link)
     bench.trace = []
     await bench.start()
+    result = await train_again(bench, link, registers, limit)
+    return bench, link, result
+
+
+async def train_again(bench, link, registers=None, limit=400_000):
+    """Writes the registers given and starts training, with the link's record and the trace kept from now on."""
+    link.record.clear()
+    bench.trace.clear()
     for address, value in (registers or {}).items():
         await bench.write(address, value)
     counted = await bench.train(limit)
     result = await bench.results()
     result["counted"] = counted
-    dut._log.info(f"training ended: {result}")
-    return bench, link, result
+    bench.dut._log.info(f"training ended: {result}")
+    return result
 
 
-def check_count(checks, result):
+def check_count(checks, result, when=""):
     # start is registered, so training begins one cycle after the write that the bench counts from
-    checks.equal(result["train_cycles"], result["counted"] - 1, "TRAIN_CYCLES against the bench's count")
-    checks.equal(result["overflow"], 0, "cycle-count overflow")
+    checks.equal(result["train_cycles"], result["counted"] - 1, f"TRAIN_CYCLES against the bench's count{when}")
+    checks.equal(result["overflow"], 0, f"cycle-count overflow{when}")
 
 
 def check_reference(checks, link, result, guard):
@@ -357,8 +378,77 @@ async def training_no_lock(dut):
 async def training_time_out(dut):
     # 2,048 cycles: a settle of 1,024 and the lock fit, a scan of 4,176 cycles does not
     checks, result = await training_fails(dut, read_table(CASES / "synthetic_wide.json"), TIME_OUT, 3,
-                                          {TIMEOUT: 128, SETTLE: 1024})
+                                          {TIMEOUT: 128, SETTLE: 1024, START_SETTLE: 1024})
     checks.expect(result["counted"] > 2048, f"time-out after only {result['counted']} cycles")
+    checks.finish()
+
+
+@cocotb.test()
+async def training_start_settle(dut):
+    checks = Checks(dut)
+    table = read_table(CASES / "synthetic_wide.json")
+    start_settle, settle = 3000, 1000
+    bench, link, result = await train(dut, table, {START_SETTLE: start_settle, SETTLE: settle})
+    check_count(checks, result)
+    checks.equal(result["done"], 1, "done")
+    wanted = check_reference(checks, link, result, int(dut.GUARD_DEFAULT.value))
+
+    # cycles spent in each settle, from the trace of state changes
+    entries = [(cycle, state) for cycle, *_, state in bench.trace]
+    entries = [entry for entry, previous in zip(entries, [(None, None)] + entries) if entry[1] != previous[1]]
+    settles = [later[0] - entry[0] for entry, later in zip(entries, entries[1:]) if entry[1] == 1]
+    lock = next(cycle for cycle, state in entries if state == 2)
+    checks.equal(lock - bench.training_start, start_settle + 1, "cycles from the start write to the lock")
+    if settles:
+        checks.equal(settles[0], start_settle, "first settle")
+        checks.equal(set(settles[1:]), {settle}, "later settles")
+    if wanted is not None:
+        checks.equal(len(settles), len(wanted.scanned_codes), "settles against scans")
+    checks.finish()
+
+
+# restarts
+
+def check_outcome(checks, result, done, cause, when):
+    checks.equal((result["done"], result["fail"], result["fail_cause"]), (done, int(not done), cause),
+                 f"(done, fail, cause){when}")
+
+
+@cocotb.test()
+async def training_restart_after_time_out(dut):
+    checks = Checks(dut)
+    table = read_table(CASES / "synthetic_wide.json")
+    guard = int(dut.GUARD_DEFAULT.value)
+
+    # times out in the first scan, as in training_time_out
+    bench, link, result = await train(dut, table, {TIMEOUT: 128, SETTLE: 1024, START_SETTLE: 1024})
+    check_count(checks, result, " after the time-out")
+    check_outcome(checks, result, 0, TIME_OUT, " after the time-out")
+    checks.equal((result["code"], result["trim_even"], result["trim_odd"]), (7, 8, 8), "codes after the time-out")
+    checks.expect(result["counted"] > 2048, f"time-out after only {result['counted']} cycles")
+
+    result = await train_again(bench, link, {TIMEOUT: DEFAULT_TIMEOUT_CYCLES // 16})
+    check_count(checks, result, " on the start after the time-out")
+    check_outcome(checks, result, 1, 0, " on the start after the time-out")
+    check_reference(checks, link, result, guard)
+    checks.finish()
+
+
+@cocotb.test()
+async def training_twice(dut):
+    checks = Checks(dut)
+    table = read_table(CASES / "synthetic_wide.json")
+    guard = int(dut.GUARD_DEFAULT.value)
+
+    bench, link, first = await train(dut, table)
+    check_count(checks, first, " of the first training")
+    check_outcome(checks, first, 1, 0, " of the first training")
+    check_reference(checks, link, first, guard)
+
+    second = await train_again(bench, link)
+    check_count(checks, second, " of the second training")
+    check_outcome(checks, second, 1, 0, " of the second training")
+    check_reference(checks, link, second, guard)
     checks.finish()
 
 
