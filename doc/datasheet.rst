@@ -615,7 +615,7 @@ clock trims.
      - demultiplexer outputs, sampled on every clock edge
    * - reg_address, reg_write_data, reg_write, reg_read
      - in
-     - 4, 16, 1, 1
+     - 5, 16, 1, 1
      - register bus
    * - reg_read_data
      - out
@@ -635,7 +635,7 @@ PRBS7 by two gives PRBS7 again, so the even and odd checkers each check their ow
 the interleaved stream, which catches a bank that arrives a cycle late. Each checker seeds itself from the received
 bits after a reseed.
 
-.. list-table:: Register map (16-bit registers; unused bits and addresses 0xD to 0xF read 0)
+.. list-table:: Register map (16-bit registers, 5-bit address; unused bits and addresses 0xD to 0x12 and 0x14 to 0x1F read 0, and writes there are ignored)
    :header-rows: 1
 
    * - address
@@ -672,7 +672,7 @@ bits after a reseed.
      - 10
    * - 0x5
      - SETTLE
-     - cycles waited after start and after every bandwidth-code change
+     - cycles waited after every bandwidth-code change
      - 15:0
      - 2048 (8.2 us)
    * - 0x6
@@ -695,6 +695,12 @@ bits after a reseed.
      - cycles spent by the last training
      - 15:0 each
      - 0
+   * - 0x13
+     - START_SETTLE
+     - cycles waited after start, before the PRBS lock and the top-code scan, for the offset loop to come up from a
+       cold start (see Start from a discharged filter)
+     - 15:0
+     - 8192 (32.8 us)
 
 Bus timing, with E the clock edge that samples ``reg_write`` or ``reg_read``:
 
@@ -704,15 +710,16 @@ Bus timing, with E the clock edge that samples ``reg_write`` or ``reg_read``:
 * A bank error reaches ERRORS_EVEN or ERRORS_ODD three edges after the cycle in which it was checked, and
   ERRORS_WORD two. The counters are registered ahead of their saturating adders so that they meet 250 MHz at the slow
   corner.
-* ``reg_read_data`` comes from a 4:1 multiplexer behind registers that E loads, so it settles within the cycle
+* ``reg_read_data`` comes from a five-way selection behind registers that E loads, so it settles within the cycle
   after E, may glitch just after E, and is held until the next read.
-* GUARD, SETTLE and TIMEOUT written during training take effect a cycle later. SETTLE and TIMEOUT must not be
-  written below a count that a running step has already passed.
+* GUARD, SETTLE, START_SETTLE and TIMEOUT written during training take effect a cycle later. SETTLE, START_SETTLE
+  and TIMEOUT must not be written below a count that a running step has already passed.
+* The addresses 0xD to 0x12 are kept for the clock-recovery registers of the second release.
 
 Training
 --------
 
-Writing start runs one training. The sequencer waits SETTLE cycles for the offset loop, then looks for PRBS lock
+Writing start runs one training. The sequencer waits START_SETTLE cycles for the offset loop, then looks for PRBS lock
 (64 clean bits on both banks after a reseed, moving the trims one code from 8 on each of at most 32 attempts). At
 the top code it scans the 16 trim codes of both banks together, with three blank cycles and a checker reseed after
 every trim change and 2^DWELL bits a bank at each trim. Each bank is set to the centre of its widest error-free run,
@@ -721,7 +728,14 @@ and scans again. A code passes only if all 16 trim codes are error-free on both 
 can only veto a code and never prove a 1e-12 eye. Descent stops at the first failing code. Training keeps the
 lowest passing code plus GUARD (at most 7), waits SETTLE and scans once more to set the trims there. Every step
 has a time-out. Training ends with done, or with fail and its cause, and the outputs then return to code 7 with
-both trims at 8.
+both trims at 8. A new start may follow at once, after done or after a fail of any cause (logic bench cases
+``training_twice`` and ``training_restart_after_time_out``).
+
+The trim window (67 ps to 100 ps) is narrower than the eye at any code that training keeps, and a 1,024-bit dwell
+sees no rate below about 1e-3, so every trim reads clean, the centre of the run is trim 8, and training has kept
+trims 8 and 8 at every corner. The scan therefore vetoes codes whose eye closes or leaves the trim window, and does
+not find the phase. In this release the sampling phase is that of the bench clocks (see Bench clocking and
+Clock-phase window).
 
 Logic implementation
 --------------------
@@ -735,8 +749,8 @@ transistors: 195.7 ps to 217.4 ps at slow and 116.0 ps to 128.5 ps at fast. The 
 get a fifth of the period on the host's side. Synthesis maps on the slow Liberty without cells of four series PMOS,
 and ABC is given the 4 ns period.
 
-From ``signoff sim`` of the ``flow`` bench on the final RTL (routed, each Liberty alone, 5% derate, parasitics
-that the flow extracts):
+From ``python3 -m kaipra.flow_bench`` (what the ``flow`` bench runs) on the RTL with START_SETTLE and the 5-bit
+bus, on two cores (routed, each Liberty alone, 5% derate, parasitics that the flow extracts):
 
 .. list-table::
    :header-rows: 1
@@ -745,19 +759,23 @@ that the flow extracts):
      - slow (ss, 1.60 V, 100 °C)
      - fast (ff, 1.95 V, -40 °C)
    * - worst setup slack (ns)
-     - +0.028
-     - +1.928
+     - +0.073
+     - +1.941
    * - worst hold slack (ns)
-     - +0.553
-     - +0.110
+     - +0.492
+     - +0.102
    * - power, vectorless estimate (mW)
-     - 14.1
-     - 20.5
+     - 15.5
+     - 22.5
 
-Detailed routing ends with no violation. The core is 57,916 um² at 40% utilisation with 3,329 standard cells, taps
-included. The least setup margin is on the read stage (input buffers, the 4:1 read multiplexer's select and the
-read enable), which is why the read data comes from registers behind a multiplexer. The flow takes about 15 minutes
-on three cores with the machine busy.
+Detailed routing ends with no violation. The core is 64,348 um² with 3,765 standard cells, taps included. Setup
+margins across the design lie within about 0.2 ns of each other at the slow corner, and small RTL changes move
+which path is worst, so the +0.073 ns is not headroom to build on. Two earlier runs of the same change missed:
+with ``busy`` at the head of the 32-bit cycle counter's and the 21-bit step counter's carry chains (-0.051 ns),
+and with the START_SETTLE or SETTLE choice ahead of the decrement (-0.697 ns). The cycle counter's upper half now
+steps on a registered flag that its lower half is all ones, the step counter runs while idle (its time-out flag is
+held clear there), and both settle ends are registered from the bus registers alone. The read data comes from
+registers behind a multiplexer for the same reason. The flow took 15 minutes on two cores.
 
 Model
 -----
@@ -862,16 +880,49 @@ schematic, at the common modes that the extracted front end gives each sample.
 Start from a discharged filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make sweep-discharged-start`` starts the front end at slow_cold and code 7 with the offset loop's filter at 0 V
-(``doc/sweeps/discharged_start.csv``, gain core extracted). The light holds its 67 uA average until 4.6 us while
-the filter charges, then carries PRBS7. Each bit is judged at the slicer input at its sampling instant (the bench
-clock phase plus the trim's delay at trim 8), and passes when threshold - sig has the bit's sign with at least the
-25 mV that the slicer offset row allows. Slicers and latches are not simulated in this run.
+``make sweep-discharged-start`` starts the front end at code 7 at every corner, once with the offset loop's filter
+at 0 V and once with it charged to vdd (``doc/sweeps/discharged_start.csv``, gain core extracted, other blocks
+schematic). The light holds its 67 uA average while the filter charges, then carries PRBS7. Each bit is judged at
+the slicer input at its sampling instant (the bench clock phase plus the clock trim's delay at trim 8, simulated
+in the same run), and passes when threshold - sig has the bit's sign with at least the 25 mV that the slicer offset
+row allows. Slicers and latches are not simulated in this run. The sink counts as settled once it stays within 2%
+of its own end value.
 
-The sink starts at 376 uA, 5.6 times the photocurrent, and the TIA input sits under the trip point until the filter
-has charged. Every bit is right from 6.35 us on (2906 bits compared after that, 25.7 mV least margin). The sink
-first comes within 2% of 67 uA at 7.1 us and is still settling at the end of the run (64.6 uA at 7.8 us). SETTLE's default of 2048 cycles (8.2 us) covers this, so training that starts
-with the light and the supply waits long enough before its top-code scan.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - filter start
+     - error-free from (us)
+     - sink settled (us)
+     - least margin (mV)
+   * - tt
+     - 0 V / vdd
+     - 3.93 / 7.19
+     - 4.60 / 7.96
+     - 29.0 / 27.4
+   * - slow
+     - 0 V / vdd
+     - 6.08 / 10.04
+     - 7.28 / 11.31
+     - 26.2 / 28.4
+   * - slow_cold
+     - 0 V / vdd
+     - 6.34 / 11.06
+     - 7.63 / 12.34
+     - 25.6 / 26.4
+   * - fast
+     - 0 V / vdd
+     - 2.57 / 5.26
+     - 2.90 / 5.68
+     - 26.6 / 31.4
+
+From 0 V the sink starts at several times the photocurrent and the TIA input sits under the trip point until the
+filter has charged. From vdd the sink stays off while the filter discharges at about 0.1 V/us, which is the slower
+start at every corner. The latest settling is slow_cold from vdd at 12.34 us (about 3,090 cycles of the 250 MHz
+logic clock). START_SETTLE's default of 8192 cycles (32.8 us) covers it with 20 us to spare, so training that
+starts with the light and the supply waits long enough before its top-code scan. SETTLE keeps 2048 cycles for the
+code changes, where the loop only follows the code's shift of the trip point.
 
 Lane over 45 points
 ~~~~~~~~~~~~~~~~~~~

@@ -222,6 +222,121 @@ stands in ``signoff/pending`` with its best figure.
        device-only leaves differ from the shared leaves only in the dropped ``Cw_`` capacitors, and ``kp_frontend``
        keeps the second post-amplifier on the shared leaves with their wire loads, which ``frontend_ac`` simulates.
 
+Review of the signed-off lane
+-----------------------------
+
+The signed-off first release was reviewed by reading its netlists, decks, benches, RTL and recorded figures, with
+hand calculation and no simulation (G1 to G5). Each finding was checked against the files before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Phase training never moves the trim. The trim spans 67 ps to 100 ps and a 1,024-bit dwell sees no eye edge
+       inside it, so every trim reads clean, the centre is always 8, and the sampling point is the bench constant
+       of 612 ps while the docs said that training finds the phase.
+     - high
+     - The README and the datasheet say that the scan vetoes codes and that the phase is the bench's in this
+       release. The model bench prints how far the bench clock may move either way with each 1e-12 edge still
+       0.20 UI from the sampling instant, per bank. Clock recovery removes the constant in the second release.
+     - The model bench's ``phase_window_early_even_ps``, ``phase_window_late_even_ps`` and the odd bank's at every
+       corner (printed, not judged), in the datasheet's Clock-phase window. The recovered-clock lane and its
+       ``acquire_ui`` are not built yet (``lane_recovered_clock`` on ``signoff/pending``).
+   * - G2
+     - A start right after a time-out fails at once, with cause time-out and TRAIN_CYCLES = 1, because the step
+       counter and the registered ``reached`` flag survive the time-out.
+     - medium
+     - The time-out flag is held clear while training is idle, so a start never sees the last training's
+       flag. The logic bench showed the fault on the unfixed RTL (fail, cause time-out, TRAIN_CYCLES = 1).
+     - Logic bench cases ``training_restart_after_time_out`` (a time-out, then a start that trains to done) and
+       ``training_twice`` (done, then done again), each checking the fail cause, TRAIN_CYCLES against the bench's
+       own count, and the codes (row ``logic_bench``).
+   * - G3
+     - The model is compared with the transistors only at the top code, while the opening row and the descent are
+       judged at codes 3 and 4, where the chain compresses about twice as much.
+     - medium
+     - The lane bench compares the model's noiseless PRBS7 eye with the transistor eye in its trained-code run too.
+     - ``lane.eye_error_trained_pct`` at every corner (row ``model_agreement_trained``).
+   * - G4
+     - Only the nominal optical input (80 uA pp on 67 uA) is ever simulated, while a 3 dB extinction ratio puts the
+       average at 120 uA and -6 dBm OMA puts 201 uA pp on 168 uA, past the sink's 120 uA sizing.
+     - medium
+     - Two more input points and a sink sized for 168 uA plus its code shift.
+     - Rows ``range_eye_low_extinction``, ``range_eye_overload``, ``range_distortion`` and ``range_residual`` from an
+       ``input_range`` bench, and the lane at both points as a recorded sweep. Not built yet: the rows,
+       ``bench_input_range`` and ``sweep_input_range`` are on ``signoff/pending``.
+   * - G5
+     - The first wait of training rested on one cold start (slow_cold, filter from 0 V) whose sink had not settled
+       by the end of the run. The slow corner was never cold-started.
+     - low
+     - The cold start is run at every corner from a filter at 0 V and at vdd, and the wait before the first scan
+       has its own register, START_SETTLE, sized from the worst case.
+     - ``make sweep-discharged-start`` (``doc/sweeps/discharged_start.csv``, eight runs), and logic bench case
+       ``training_start_settle`` (the first wait takes START_SETTLE, later ones SETTLE).
+
+Review of the second-release plan
+---------------------------------
+
+The plan's second release (clock recovery, the input range and the crossed corners) was reviewed by reading and hand
+calculation (H1 to H5). None of its clocking parts is built yet, so every row below that needs them stands on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - A frequency search that samples the oscillator divided to 62.5 MHz with the 62.5 MHz reference aliases, so
+       0.90 GHz and 1.10 GHz count alike and the search ends at the top codes.
+     - high
+     - A ripple counter on the oscillator's 250 MHz clock counts over a window framed by synchronised reference
+       edges and is read after the window closes.
+     - Logic bench cases around a stand-in oscillator at 0.9, 1.0 and 1.1 GHz whose search must end within
+       500 ppm of 1 GHz. Not built yet (``logic_cdr`` on ``signoff/pending``).
+   * - H2
+     - Four coarse and six fine bits cannot span the legs' 2.8 times corner spread in 300 ppm steps, and the
+       proportional row read late to early, twice the one-sided step.
+     - high
+     - About 14 bits (5 coarse and 9 fine, each coarse step at most half the fine range), and the proportional row
+       is half the change from late to early.
+     - Rows ``dco_low``, ``dco_high``, ``dco_fine_step``, ``dco_monotonic``, ``dco_proportional_min`` and
+       ``dco_proportional_max`` from the ``clocking`` bench, all on ``signoff/pending`` with ``kp_ring_dco`` and
+       ``bench_clocking``.
+   * - H3
+     - Two edge slicers add about 35 fF to ``sig`` and take the slow corner's 1.22 GHz bandwidth to its 1.2 GHz
+       row or below.
+     - medium
+     - The front end wins bandwidth first, and every front-end bench carries four slicers from then on.
+     - Rows ``bandwidth`` and ``core_bandwidth`` with four slicers on ``sig``. Not built yet
+       (``frontend_four_slicers`` on ``signoff/pending``).
+   * - H4
+     - The logic clocked by the oscillator had no safe state: without ``ref_clk`` it could not report, and after a
+       lost lock the integral path could walk the clock fast enough to break the logic's setup slack.
+     - medium
+     - Register bus on ``ref_clk``, the recovered domain held in reset during the search, the oscillator reset to
+       its lowest codes, and the integral accumulator clamped to ±2,000 ppm about the searched code.
+     - Logic bench cases for no reference, light off after lock and relock, and the flow's slack at the shortest
+       recovered period. Not built yet (``logic_cdr`` on ``signoff/pending``).
+   * - H5
+     - The CI budget was below what the first release already took, and a search for the largest offset by
+       1,000,000-UI holds in the RTL would cost about 27 trainings at every corner.
+     - medium
+     - Budget from the measured run. The integral path gets a bit-exact Python copy for the offset and jitter
+       searches, and the RTL runs only the search, the lock and one hold each way.
+     - The clean-clone CI time in the README. The Python copy is not built yet (``model_cdr`` on
+       ``signoff/pending``).
+
 Schematic against extraction
 ----------------------------
 
