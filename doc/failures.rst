@@ -432,6 +432,16 @@ Benches shared their block simulations
    (``signoff sim`` runs in this work tree). The lane at slow_cold gave the same figures as with the store (8.70%
    model agreement at the top code, 3.848 pJ/bit).
 
+CI past its hour once the benches stopped sharing
+   The clean-clone CI run of commit 4f69aa2 (``bash .ci/run`` with an empty HOME, nothing else on the machine) took
+   3,799 s, against the 60 minutes aimed at: specification rows 2,585 s, planted faults 1,085 s. The model and lane
+   benches now simulate 32 block decks each at every corner, and the planted one-unit filter reruns the model bench
+   at four corners, so twelve characterisations share the run. The eight pulse decks are half of each, at about
+   55 s a deck alone on the machine and 126 s under CI's load. Their step limit went from 10 ps to 20 ps. At slow,
+   code 4 and at tt, code 7 (hand runs of the pulse deck on CI's corner netlists) the pulse moved by at most 0.4 mV
+   and 0.7 mV, the model's opening by 0.0017 UI and 0.0014 UI, the eye centre by 0.7 ps and 0.5 ps, and the PRBS7
+   eye by 0.2 mV and 0.5 mV, while a deck took 39 s instead of 67 s.
+
 Sweeps
 ------
 

@@ -23,8 +23,9 @@ BITS_BEFORE = 4
 PULSE_SPAN_UI = 40
 PULSE_LEAD_UI = 2
 PULSE_STEP = 2e-12
-# A 10 ps limit moved the tt pulse by 0.2 mV of 300 mV against 5 ps and halves the run.
-PULSE_MAX_STEP = 10e-12
+# A 20 ps limit moves the pulse by at most 0.7 mV of 300 mV against 10 ps (0.2 mV for 10 ps against 5 ps) and the
+# eye centre by 0.7 ps, and takes 40% off the run. The model and lane benches each simulate eight pulses a corner.
+PULSE_MAX_STEP = 20e-12
 
 # noise
 NOISE_LOW = 1e5
@@ -128,7 +129,7 @@ def _transient(step, stop, max_step, vectors):
 
 def _run(folder, text, what):
     """Run one deck and return its table; any ngspice complaint voids it."""
-    # The lane's runner names every deck lane.sp and its table lane.txt, so each deck gets a folder of its own.
+    # simulate() names every deck lane.sp and its table lane.txt, so each deck gets a folder of its own.
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
