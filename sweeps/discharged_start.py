@@ -16,7 +16,7 @@ import numpy as np
 
 from kaipra.bits import checked_waveform
 from kaipra.characterise import CLOCK_PERIOD, CLOCK_START, edge_delays
-from kaipra.lane import SAMPLE_DELAY, UI
+from kaipra.decks import SAMPLE_DELAY, UI, core_source
 from kaipra.prbs import PERIOD, prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -325,14 +325,6 @@ def approach(time, values, tolerance, relative=False):
     outside = np.nonzero(~inside)[0]
     settled = float(grid[outside[-1] + 1]) if outside.size else float(grid[0])
     return Approach(float(values[0]), end, float(grid[np.argmax(inside)]), settled)
-
-
-def core_source(netlist):
-    """Whether a run's netlist holds kp_gain_core as its schematic (device-only leaves) or as its extraction."""
-    text = Path(netlist).read_text()
-    if not re.search(r"(?im)^\.subckt\s+kp_gain_core\b", text):
-        raise RuntimeError(f"{netlist} holds no kp_gain_core")
-    return "schematic" if re.search(r"(?im)^\.subckt\s+kp_tia_dev\b", text) else "extracted layout"
 
 
 def cpu_seconds(log_text):
