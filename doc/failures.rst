@@ -440,7 +440,13 @@ CI past its hour once the benches stopped sharing
    55 s a deck alone on the machine and 126 s under CI's load. Their step limit went from 10 ps to 20 ps. At slow,
    code 4 and at tt, code 7 (hand runs of the pulse deck on CI's corner netlists) the pulse moved by at most 0.4 mV
    and 0.7 mV, the model's opening by 0.0017 UI and 0.0014 UI, the eye centre by 0.7 ps and 0.5 ps, and the PRBS7
-   eye by 0.2 mV and 0.5 mV, while a deck took 39 s instead of 67 s.
+   eye by 0.2 mV and 0.5 mV, while a deck took 39 s instead of 67 s. The clean-clone CI run of commit b86b005
+   then gave a ``trim_tracking`` of 28.5 ps at slow_cold, against 22.0 ps and a 25 ps row. The figure is the eye
+   centre's shift at code 1, a closed eye whose centre is the peak of a flat worst-case eye, and the coarser step
+   moved that peak by 6.5 ps. The run was stopped and the step limit went back to 10 ps, so CI stays at the
+   3,799 s of commit 4f69aa2, past the hour it aims at. Open: the model and lane benches need cheaper block decks
+   (one deck stepping the codes with ``alter``, or shorter pulse windows) that keep the closed codes' eye centres
+   where they are, or a tracking figure that does not rest on a closed eye's flat top.
 
 Sweeps
 ------

@@ -23,9 +23,9 @@ BITS_BEFORE = 4
 PULSE_SPAN_UI = 40
 PULSE_LEAD_UI = 2
 PULSE_STEP = 2e-12
-# A 20 ps limit moves the pulse by at most 0.7 mV of 300 mV against 10 ps (0.2 mV for 10 ps against 5 ps) and the
-# eye centre by 0.7 ps, and takes 40% off the run. The model and lane benches each simulate eight pulses a corner.
-PULSE_MAX_STEP = 20e-12
+# A 10 ps limit moved the tt pulse by 0.2 mV of 300 mV against 5 ps and halves the run. 20 ps moved a closed
+# code's eye centre by 6.5 ps at slow_cold and took trim_tracking past its row.
+PULSE_MAX_STEP = 10e-12
 
 # noise
 NOISE_LOW = 1e5
