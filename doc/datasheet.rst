@@ -15,7 +15,9 @@ logic goes through the kit's stock OpenROAD flow on sky130hd, and ``signoff/pend
 Rows at every corner
 --------------------
 
-From the clean-clone CI run of commit 17dea74, which ended SIGNOFF PASS with nothing pending. Extracted-core rows
+From the clean-clone CI run of commit 4f69aa2 (``bash .ci/run`` with an empty HOME, 3,799 s, nothing else on the
+machine). ``kp_gain_core`` ended SIGNOFF PASS, and the slice ended SIGNOFF OPEN with only the second release's rows
+that have no bench yet failing, every one of them on ``signoff/pending``. Extracted-core rows
 simulate the drawn gain core's extracted netlist with the other cells as schematics; the schematic figures of the
 front end are in the tables below and in the README. Rows held at one corner give the figure in the tt column, and
 the flow's slacks are at its own slow and fast Liberty corners. The lane's 152 bits are a noiseless transient and
@@ -124,10 +126,10 @@ prove no error rate; the opening is the model's estimate at 1e-12 with 3 ps rms 
      - model estimate
    * - training time (UI)
      - at most 1,000,000
-     - 449,536
-     - 399,608
-     - 399,608
-     - 449,536
+     - 498,688
+     - 448,760
+     - 448,760
+     - 498,688
      - model and RTL
    * - lane, top code: PRBS7 bits, errors
      - at least 127, 0
@@ -143,12 +145,19 @@ prove no error rate; the opening is the model's estimate at 1e-12 with 3 ps rms 
      - 152, 0
      - 152, 0
      - extracted core
-   * - model eye height against the lane (%)
+   * - model eye height against the lane, top code (%)
      - at most 20
      - 1.7
      - 0.55
      - 8.7
      - 0.78
+     - model and extracted core
+   * - model eye height against the lane, trained code (%)
+     - at most 20
+     - 2.93
+     - 1.71
+     - 5.69
+     - 1.58
      - model and extracted core
    * - energy at the trained code (pJ/bit)
      - at most 24 (stretch, tt)
@@ -159,14 +168,14 @@ prove no error rate; the opening is the model's estimate at 1e-12 with 3 ps rms 
      - extracted core
    * - routed logic: setup slack slow / fast (ns)
      - at least 0
-     - +0.028 / +1.928
+     - +0.073 / +1.941
      - 
      - 
      - 
      - OpenROAD flow
    * - routed logic: hold slack slow / fast (ns)
      - at least 0
-     - +0.553 / +0.110
+     - +0.492 / +0.102
      - 
      - 
      - 
@@ -435,11 +444,11 @@ above the lowest code that scans clean. In this run every corner trains to a cod
 Trained codes
 -------------
 
-From the model and lane benches of the clean-clone CI run of commit 17dea74 (``bash .ci/run``, SIGNOFF PASS), with
+From the model and lane benches of the clean-clone CI run of commit 4f69aa2 (``bash .ci/run``), with
 the reworked clock trim (seven thermometer-decoded tracking loads) and the bench clock phase at 612 ps. The trims are
 the same for both banks, because both see the same pulse and the same trim cell half a clock apart. Margins are from
-the trained phase to the left and right 1e-12 edges (model). Training time is the model bench's, with SETTLE at 2048
-cycles. Energy is the lane's supply energy per bit at the trained code over the PRBS bits (extracted gain core, other
+the trained phase to the left and right 1e-12 edges (model). Training time is the model bench's, with START_SETTLE
+at 8192 cycles and SETTLE at 2048. Energy is the lane's supply energy per bit at the trained code over the PRBS bits (extracted gain core, other
 cells schematic).
 
 .. list-table::
@@ -457,28 +466,28 @@ cells schematic).
      - 3, 8 and 8
      - 0.637
      - 121, 198
-     - 449,536
+     - 498,688
      - 0.87 + 3.95 = 4.82
    * - slow
      - 8, 8
      - 4, 8 and 8
      - 0.558
      - 101, 178
-     - 399,608
+     - 448,760
      - 0.76 + 3.52 = 4.28
    * - slow_cold
      - 8, 8
      - 4, 8 and 8
      - 0.540
      - 134, 136
-     - 399,608
+     - 448,760
      - 0.49 + 3.36 = 3.85
    * - fast
      - 8, 8
      - 3, 8 and 8
      - 0.669
      - 117, 218
-     - 449,536
+     - 498,688
      - 1.18 + 4.20 = 5.37
 
 The lane at the trained code (extracted gain core, other cells schematic) compared 152 PRBS7 bits with no error at
@@ -814,6 +823,70 @@ window at every code that the lane runs. At slow and code 0 the trim delay alone
 loses edges from trim 12, so the fixed demultiplexer phases would not hold that code there. Code 0 has no opening
 at any corner, and training never reaches it.
 
+Clock-phase window
+------------------
+
+In this release the slicers sample at the bench clock's phase, and training keeps trims 8 and 8, so a forwarded
+clock that replaces the bench clocks must hold that phase. The model bench prints, per bank and corner, how far the
+clock may move earlier and later with each 1e-12 edge of the trained code still at least 0.20 UI (half the
+0.40 UI row) from the sampling instant. A negative figure would mean the instant already sits closer than that.
+Both banks see the same pulse and the same trims, so their windows are equal. From the model benches of the
+clean-clone CI run of commit 4f69aa2 (extracted gain core, model estimate with 3 ps rms of random jitter):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trained code
+     - margins to the 1e-12 edges, left and right (ps)
+     - window, earlier and later (ps)
+   * - tt
+     - 3
+     - 120.5, 197.9
+     - 20.5, 97.9
+   * - slow
+     - 4
+     - 101.1, 177.8
+     - 1.1, 77.8
+   * - slow_cold
+     - 4
+     - 133.9, 135.9
+     - 33.9, 35.9
+   * - fast
+     - 3
+     - 117.1, 217.5
+     - 17.1, 117.5
+
+One phase serves every corner, so the window that a forwarded clock must hold is the narrowest on each side: at
+most 1.1 ps earlier (set at slow, where the eye centre lies late against the clock) and at most 35.9 ps later
+(set at slow_cold) than the bench clock's 612 ps after the start of the bit at the laser drive. Clock recovery in
+the second release takes the phase from the data instead.
+
+Optical sensitivity
+-------------------
+
+The model bench also estimates the lowest optical modulation amplitude at which the trained code keeps an opening
+at 1e-12, at 0.8 A/W. It scales the trained code's simulated pulse with the signal while the simulated output noise,
+the 25 mV slicer offset bound and 3 ps rms of random jitter stay, and bisects the scale to 0.01 dB. The pulse is
+taken at the nominal 80 uA pp, so the chain's compression at that level is scaled down with it, which errs on the
+side of less gain. These are model estimates from the same CI run, printed and not judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - sensitivity, OMA (dBm)
+     - -14.7
+     - -13.5
+     - -13.8
+     - -14.9
+
+The nominal input is -10 dBm OMA, so the trained code keeps 3.5 dB or more in hand at every corner.
+
 Sweeps
 ------
 
@@ -1022,6 +1095,9 @@ of that run reused), one after the other:
 Not applicable are the checks that need a Liberty view of the slice, which this release does not hand over: its
 logic is judged by its own bench and flow rows. Open defects that no row holds stay in ``doc/failures.rst``: the clock
 losing edges at slow, code 0 and trims 12 to 15, and the crossed-corner misses above.
+
+The lock has since gained the second release's rows (the optical input range and clock recovery), which are not
+built yet and stand on ``signoff/pending``, so no release run is made until they are met.
 
 Cells
 -----

@@ -70,9 +70,10 @@ First review
        Training waits ``SETTLE`` before its first scan.
      - ``wander`` at every corner prints ``residual_pct`` at codes 7 and 0 (row ``offset_removal``), and the
        planted fault ``transconductor_swap`` fails that row. ``make sweep-discharged-start`` starts the front end
-       from a discharged filter at slow_cold (``doc/sweeps/discharged_start.csv``): every bit is right at the slicer
+       from a discharged filter at slow_cold (``doc/sweeps/discharged_start.csv``, first run): every bit is right at the slicer
        input with 25 mV to spare from 6.35 us. SETTLE's default went from 1024 to 2048 cycles (8.2 us) to cover
-       that, because training starts with the top-code scan.
+       that. The sweep now runs every corner from 0 V and from vdd, and the wait after start has its own register
+       (G5).
    * - R8
      - Each demultiplexer retimed on its own phase 0, so a word held even group n with odd group n-1 and per-bank
        checkers still read clean.

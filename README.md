@@ -56,10 +56,11 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 ## Results
 
 The table gives every row with the run that made it. The extracted, model and lane figures are from the
-clean-clone CI run of commit 17dea74 (`bash .ci/run` with an empty HOME, 4416 s on 8 cores with a two-run sweep
-beside it, SIGNOFF PASS for `kp_gain_core` and SIGNOFF PASS for the slice, `signoff/pending` empty). In the same
-clone, `signoff run --release` then ended SIGNOFF PASS for both configurations, with the same figures in every row
-(`doc/datasheet.rst`, Release). Every front-end figure, the model's block
+clean-clone CI run of commit 4f69aa2 (`bash .ci/run` with an empty HOME, 3,799 s on 8 cores with nothing else
+running, SIGNOFF PASS for `kp_gain_core` and SIGNOFF OPEN for the slice, whose only failing rows are the second
+release's input-range and clocking rows, all on `signoff/pending` because their benches are not built yet). The
+first release was signed off on commit 17dea74, where `signoff run --release` ended SIGNOFF PASS for both
+configurations (`doc/datasheet.rst`, Release). Every front-end figure, the model's block
 simulations and the lane simulate the extracted netlist of the drawn gain core; the second post-amplifier, the offset
 loop, the pad clamp and the sampling half are schematics with junction areas and estimated wire loads. Front-end
 rows give the schematic figure first, from `make frontend-schematic` (`doc/results/frontend_schematic.csv`; for the
@@ -88,13 +89,16 @@ of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, 
 | clock-trim tracking error over the codes (ps) | ≤ 25 | 14.1 | 13.8 | 22.0 | 22.3 | model |
 | trained bandwidth code | | 3 | 4 | 4 | 3 | model and RTL |
 | horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.637 | 0.558 | 0.540 | 0.669 | model |
-| training time (UI) | ≤ 1,000,000 | 449,536 | 399,608 | 399,608 | 449,536 | model and RTL (SETTLE 2048) |
+| clock-phase window, earlier / later, each 1e-12 edge at least 0.20 UI away (ps) | printed | 20.5 / 97.9 | 1.1 / 77.8 | 33.9 / 35.9 | 17.1 / 117.5 | model |
+| optical sensitivity, lowest OMA with an opening at 1e-12 (dBm) | printed | -14.7 | -13.5 | -13.8 | -14.9 | model estimate |
+| training time (UI) | ≤ 1,000,000 | 498,688 | 448,760 | 448,760 | 498,688 | model and RTL (START_SETTLE 8192, SETTLE 2048) |
 | lane, top code with TOP_TRIMS: PRBS7 bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
 | lane, trained code: bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
 | model eye height against the transistor lane, top code (%) | ≤ 20 | 1.7 | 0.55 | 8.7 | 0.78 | model and extracted core |
+| model eye height against the transistor lane, trained code (%) | ≤ 20 | 2.93 | 1.71 | 5.69 | 1.58 | model and extracted core |
 | analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 4.82 | 4.28 | 3.85 | 5.37 | extracted core |
-| logic bench: failed checks, cases, unknown outputs after reset | 0, ≥ 1, 0 | 0, 16, 0 | | | | Icarus, current RTL |
-| routed logic: setup slack slow / fast, hold slack slow / fast (ns), route violations | ≥ 0, 0 | +0.028 / +1.928, +0.553 / +0.110, 0 | | | | OpenROAD flow (`flow` bench) |
+| logic bench: failed checks, cases, unknown outputs after reset | 0, ≥ 1, 0 | 0, 19, 0 | | | | Icarus, current RTL |
+| routed logic: setup slack slow / fast, hold slack slow / fast (ns), route violations | ≥ 0, 0 | +0.073 / +1.941, +0.492 / +0.102, 0 | | | | OpenROAD flow (`flow` bench) |
 
 The gain core is 210.2 µm by 84.9 µm (17,845 µm²). `signoff run signoff/kp_gain_core.toml` finds it clean in the
 kit's KLayout deck and in Magic's full rules, LVS matches, and the capacitance-only extraction holds 1,534 fF of
@@ -115,14 +119,17 @@ the sampling side (clock trims, slicers, latches and demultiplexers) takes 3.4 p
 
 The plots in `doc/img/` come from the tt runs of that CI run: `lane_eye_tt.png` (transistor lane at the top code),
 `bathtub_tt.png` (model at the trained code) and `training_trace_tt.png` (the RTL's codes during training on the
-model). `channel_loss.png` is the optical path's model, and `kp_gain_core_layout.png` is drawn from the GDS by
-`doc/plots/layout.py`.
+model, with the 32.8 us wait before the first scan). `channel_loss.png` is the optical path's model, and
+`kp_gain_core_layout.png` is drawn from the GDS by `doc/plots/layout.py`.
 
-The CI run of 17dea74 took 1 hour 14 minutes here, with the trim-unit sweep running two ngspice runs beside it;
-the CI machine's run of the same commit passed in 3,899 s. Of the slice's run, the specification rows took 51 minutes
-and the three planted faults 20 minutes. The CI run of bbbb2f6 had taken 1 hour 56 minutes, before `slicer_offset`
-came to bisect in short runs, `wander` to settle on the average light before its pattern, and the model and lane
-benches to share their block simulations (see `doc/failures.rst`, "CI ran past its two hours"). The decks `bank_resistance`, `slicer_decision` and `demux_clock_to_output` hold no row, so
+The clean-clone CI run of 4f69aa2 took 3,799 s (63 minutes) with nothing else on the machine: the unit tests and
+the drawn block about 2 minutes, the slice's specification rows 2,585 s and its three planted faults 1,085 s. That
+is past the hour that CI aims at. Since the model and lane benches stopped sharing their block simulations, each
+simulates its own 32 block decks at every corner, and the planted one-unit filter reruns the model bench at four
+corners. A coarser step in the pulse decks, the largest share, moved a closed code's eye centre and took
+`trim_tracking` past its row, so it was withdrawn (`doc/failures.rst`, "CI past its hour once the benches stopped
+sharing"). The first release's CI run of 17dea74 took 3,899 s on the CI machine with the benches sharing.
+The decks `bank_resistance`, `slicer_decision` and `demux_clock_to_output` hold no row, so
 `signoff run` does not run them; they are run with `signoff sim`, and their figures are in `doc/datasheet.rst`.
 
 ## Layout of the project
