@@ -124,7 +124,7 @@ model, with the 32.8 us wait before the first scan). `channel_loss.png` is the o
 
 The clean-clone CI run of 4f69aa2 took 3,799 s (63 minutes) with nothing else on the machine: the unit tests and
 the drawn block about 2 minutes, the slice's specification rows 2,585 s and its three planted faults 1,085 s. That
-is past the hour that CI aims at. Since the model and lane benches stopped sharing their block simulations, each
+is past the hour that CI aims at. A second clean-clone run, of commit f4bf1e7 (the same code with comments and a failure note), exited 0 in 3,754 s with the same verdicts and the same model figures at every corner. Since the model and lane benches stopped sharing their block simulations, each
 simulates its own 32 block decks at every corner, and the planted one-unit filter reruns the model bench at four
 corners. A coarser step in the pulse decks, the largest share, moved a closed code's eye centre and took
 `trim_tracking` past its row, so it was withdrawn (`doc/failures.rst`, "CI past its hour once the benches stopped
