@@ -5,6 +5,8 @@ KAIPRA gain core, bandwidth from the photodiode model to the first post-amplifie
 .include ../cells/kp_postamp.spice
 .include ../cells/kp_feedback_bank.spice
 .include ../cells/kp_current_array.spice
+.include ../cells/kp_slicer.spice
+.include ../benches/slicer_load.spice
 
 .param vdd=1.8
 
@@ -20,14 +22,23 @@ Xesd in vdd 0 kp_input_esd
 
 Xdut in out code code code vdd 0 kp_gain_core
 
-* Load: the second post-amplifier with its bank and array as kp_frontend has them, and the wire estimate
-* between the two that kp_frontend carries.
+* Load: the second post-amplifier with its bank and array as kp_frontend has them, the wire estimates that
+* kp_frontend carries, and the slicers on sig.
 Cw_out out 0 5f
 Xpost2 out mid2 sig vdd_post2 0 kp_postamp
 Xbank_post2 mid2 sig code code code vdd 0 kp_feedback_bank
 + ltop=1 wtop=2.85 lbase=8.26 wbase=0.69 l1=10.97 l2=15.68 l3=21.06 l4=27.63 l5=35.19 l6=44.96 l7=57.85
 + wsw1=6 wsw2=4.72 wsw3=3.69 wsw4=2.9 wsw5=2.37 wsw6=1.92 wsw7=1.54
 Xarray_post2 vdd vdd_post2 code code code 0 kp_current_array units=7
+
+* The four slicers on sig as in the front-end benches, held in reset. Their threshold side sits on a filtered
+* copy of sig, as the offset loop's filter puts it.
+Cw_sig sig 0 10f
+Rthreshold sig threshold 1meg
+Cthreshold threshold 0 10p
+Vslicer vdd_slicer 0 {vdd}
+Vclk clk 0 0
+Xslicers sig threshold clk clk clk clk vdd_slicer 0 slicer_load
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ KAIPRA front end, input-referred noise at the top code
 .include ../cells/kp_offset_loop.spice
 .include ../cells/kp_slicer.spice
 .include ../cells/kp_frontend.spice
+.include ../benches/slicer_load.spice
 
 .param vdd=1.8
 
@@ -22,11 +23,11 @@ Ipd 0 pad dc 67u ac 1
 
 Xfe pad sig threshold code code code vdd 0 kp_frontend
 
-* both slicers, held in reset, on their own supply
+* The four slicers, on their own supply, all held in reset. In reset the load on sig is 4 MHz lighter at
+* slow than with two of them deciding, and a deciding latch with equal inputs has no defined operating point.
 Vslicer vdd_slicer 0 {vdd}
 Vclk clk 0 0
-Xslicer_even threshold sig clk even_p even_n vdd_slicer 0 kp_slicer
-Xslicer_odd threshold sig clk odd_p odd_n vdd_slicer 0 kp_slicer
+Xslicers sig threshold clk clk clk clk vdd_slicer 0 slicer_load
 
 .control
 set num_threads=1

@@ -7,7 +7,9 @@ KAIPRA front end, baseline wander at the top code and offset removal at the top 
 .include ../cells/kp_feedback_bank.spice
 .include ../cells/kp_current_array.spice
 .include ../cells/kp_offset_loop.spice
+.include ../cells/kp_slicer.spice
 .include ../cells/kp_frontend.spice
+.include ../benches/slicer_load.spice
 
 .param vdd=1.8
 .param iavg=67u ipp=80u
@@ -38,11 +40,10 @@ Ipd_settle_swing 0 pad PULSE(0 {(1-wander_run)*ipp} {pattern_start} 50p 50p 0.95
 
 Xfe pad sig threshold code code code vdd 0 kp_frontend
 
-* slicer input gates, signal and threshold sides
-XLS1 0 sig 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1
-XLS2 0 sig 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1
-XLT1 0 threshold 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1
-XLT2 0 threshold 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1
+* the four slicers, held in reset on their own supply
+Vslicer vdd_slicer 0 {vdd}
+Vclk clk 0 0
+Xslicers sig threshold clk clk clk clk vdd_slicer 0 slicer_load
 
 * The filter start is set from the operating point in the control block. Holding the node at its own
 * operating-point value changes nothing, so the wander runs start there and only the settling run is offset.

@@ -15,6 +15,7 @@ from .decks import DATA_START, ROOT, UI, clock, levels, pwl, simulate
 CODES = range(8)
 TRIMS = 16
 OPTICAL_PATH = ROOT / "benches" / "optical_path.spice"
+SLICER_LOAD = ROOT / "benches" / "slicer_load.spice"
 PARENTS = {"kp_frontend": ROOT / "cells" / "kp_frontend.spice"}
 SLICE = ROOT / "cells" / "kp_slice.spice"
 
@@ -189,13 +190,14 @@ def pulse_deck(header, netlist, vdd, code):
     lines = [f"* KAIPRA pulse response at bw_code {code}",
              *_includes(header, netlist, "kp_frontend"),
              f'.include "{OPTICAL_PATH}"',
+             f'.include "{SLICER_LOAD}"',
              "",
              "* supplies and code",
              f"Vfrontend vdd_frontend 0 {vdd}",
              f"Vslicer vdd_slicer 0 {vdd}",
              levels("code", code, 3, vdd),
              "",
-             "* slicers held in reset",
+             "* the four slicers held in reset",
              "Vclock clock_hold 0 0"]
     for copy, pattern in bits.items():
         lines += ["",
@@ -204,8 +206,8 @@ def pulse_deck(header, netlist, vdd, code):
                   f"R{copy} {copy}_source {copy}_data 50",
                   f"Xpath_{copy} {copy}_data {copy}_pad 0 optical_path",
                   f"Xfrontend_{copy} {copy}_pad {copy}_sig {copy}_threshold code0 code1 code2 vdd_frontend 0 kp_frontend",
-                  *(f"Xslicer_{copy}_{bank} {copy}_threshold {copy}_sig clock_hold {copy}_outp_{bank} {copy}_outn_{bank} "
-                    f"vdd_slicer 0 kp_slicer" for bank in ("even", "odd"))]
+                  f"Xslicers_{copy} {copy}_sig {copy}_threshold clock_hold clock_hold clock_hold clock_hold "
+                  f"vdd_slicer 0 slicer_load"]
     vectors = [f"v({copy}_{node})" for copy in bits for node in ("sig", "threshold")]
     return "\n".join(lines + ["", *_transient(PULSE_STEP, stop, PULSE_MAX_STEP, vectors)]) + "\n"
 
@@ -259,6 +261,7 @@ def pulse_responses(header, netlist, vdd, folder, codes=CODES, jobs=1):
 def noise_deck(header, netlist, vdd, code):
     lines = [f"* KAIPRA front-end noise at bw_code {code}",
              *_includes(header, netlist, "kp_frontend"),
+             f'.include "{SLICER_LOAD}"',
              "",
              "* supplies and code",
              f"Vfrontend vdd_frontend 0 {vdd}",
@@ -271,10 +274,9 @@ def noise_deck(header, netlist, vdd, code):
              "",
              "Xfrontend pad sig threshold code0 code1 code2 vdd_frontend 0 kp_frontend",
              "",
-             "* both slicers, held in reset",
+             "* the four slicers, held in reset",
              "Vclock clock_hold 0 0",
-             "Xslicer_even threshold sig clock_hold outp_even outn_even vdd_slicer 0 kp_slicer",
-             "Xslicer_odd threshold sig clock_hold outp_odd outn_odd vdd_slicer 0 kp_slicer",
+             "Xslicers sig threshold clock_hold clock_hold clock_hold clock_hold vdd_slicer 0 slicer_load",
              "",
              ".control",
              # A chain without gain would refer its output noise to an absurd input figure.

@@ -54,6 +54,8 @@ def run_bench(folder, deck, standin, params=None):
             continue
         if line.startswith(".lib "):
             continue
+        if line.startswith(".include ../benches/"):
+            line = f".include {ROOT / 'benches' / line.split('/')[-1]}"
         lines.append(line)
     if not placed:
         lines[1:1] = inserted

@@ -323,7 +323,10 @@ def test_decks_follow_the_bench_conventions(tmp_path):
     pulse = blocks.pulse_deck(corner, leaves, VDD, 5)
     assert str(blocks.PARENTS["kp_frontend"]) in pulse
     assert "Rpulse pulse_source pulse_data 50" in pulse and "Rzeros zeros_source zeros_data 50" in pulse
-    assert pulse.count("optical_path\n") == 2 and pulse.count(" kp_slicer") == 4
+    assert pulse.count("optical_path\n") == 2 and pulse.count(" slicer_load") == 2
+    assert str(blocks.SLICER_LOAD) in pulse
+    noise = blocks.noise_deck(corner, leaves, VDD, 7)
+    assert noise.count(" slicer_load") == 1 and str(blocks.SLICER_LOAD) in noise
     assert "Vcode0 code0 0 1.8" in pulse and "Vcode1 code1 0 0" in pulse and "Vcode2 code2 0 1.8" in pulse
     own = netlist(tmp_path, "first_order_frontend.spice")
     assert str(blocks.PARENTS["kp_frontend"]) not in blocks.pulse_deck(corner, own, VDD, 5)

@@ -39,7 +39,10 @@ msky130_fd_pr__nfet_01v8_lvt d g s b square_law w=10u l=1u
 .model square_law nmos level=1 vto=0.4 kp=100u lambda=0
 .ends
 
-* bench load devices
-.subckt sky130_fd_pr__nfet_01v8 d g s b L=0.15 W=1 nf=1 ad=0 as=0 pd=0 ps=0 mult=1
-Cgate g s 1f
+* slicer inputs
+.subckt kp_slicer inp inn clk outp outn vdd vss
+Cinp inp vss 1f
+Cinn inn vss 1f
+Routp outp vss 1meg
+Routn outn vss 1meg
 .ends
