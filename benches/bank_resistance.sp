@@ -21,13 +21,13 @@ Vbit2 code2 0 {bit2*vdd}
 Vtia_b tia_b 0 {bias_tia}
 Vtia_a tia_a 0 {bias_tia+0.01}
 Xtia tia_a tia_b code0 code1 code2 vdd 0 kp_feedback_bank
-+ ltop=0.52 wtop=0.69 lbase=1.86 wbase=0.69 l1=65.66 l2=62.96 l3=60.28 l4=57.69 l5=55.17 l6=52.67 l7=50.24
-+ wsw1=1.05 wsw2=1.08 wsw3=1.11 wsw4=1.15 wsw5=1.19 wsw6=1.23 wsw7=1.28
++ ltop=0.52 wtop=0.69 lbase=1.49 wbase=0.69 l1=52.53 l2=50.37 l3=48.22 l4=46.15 l5=44.14 l6=42.14 l7=40.19
++ wsw1=1.31 wsw2=1.35 wsw3=1.39 wsw4=1.44 wsw5=1.49 wsw6=1.54 wsw7=1.6
 Vpost_b post_b 0 {bias_post}
 Vpost_a post_a 0 {bias_post+0.01}
 Xpost post_a post_b code0 code1 code2 vdd 0 kp_feedback_bank
-+ ltop=1 wtop=2.85 lbase=8.26 wbase=0.69 l1=10.97 l2=15.68 l3=21.06 l4=27.63 l5=35.19 l6=44.96 l7=57.85
-+ wsw1=6 wsw2=4.72 wsw3=3.69 wsw4=2.9 wsw5=2.37 wsw6=1.92 wsw7=1.54
++ ltop=1 wtop=2.85 lbase=4.13 wbase=0.69 l1=5.49 l2=7.84 l3=10.53 l4=13.82 l5=17.6 l6=22.48 l7=28.93
++ wsw1=10.34 wsw2=8.14 wsw3=6.36 wsw4=5 wsw5=4.09 wsw6=3.31 wsw7=2.66
 
 .control
 set num_threads=1

@@ -27,9 +27,9 @@ Xdut in out code code code vdd 0 kp_gain_core
 Cw_out out 0 5f
 Xpost2 out mid2 sig vdd_post2 0 kp_postamp
 Xbank_post2 mid2 sig code code code vdd 0 kp_feedback_bank
-+ ltop=1 wtop=2.85 lbase=8.26 wbase=0.69 l1=10.97 l2=15.68 l3=21.06 l4=27.63 l5=35.19 l6=44.96 l7=57.85
-+ wsw1=6 wsw2=4.72 wsw3=3.69 wsw4=2.9 wsw5=2.37 wsw6=1.92 wsw7=1.54
-Xarray_post2 vdd vdd_post2 code code code 0 kp_current_array units=7
++ ltop=1 wtop=2.85 lbase=4.13 wbase=0.69 l1=5.49 l2=7.84 l3=10.53 l4=13.82 l5=17.6 l6=22.48 l7=28.93
++ wsw1=10.34 wsw2=8.14 wsw3=6.36 wsw4=5 wsw5=4.09 wsw6=3.31 wsw7=2.66
+Xarray_post2 vdd vdd_post2 code code code 0 kp_current_array units=10
 
 * The four slicers on sig as in the front-end benches, held in reset. Their threshold side sits on a filtered
 * copy of sig, as the offset loop's filter puts it.

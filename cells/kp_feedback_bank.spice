@@ -20,9 +20,9 @@ XRBASE node b vss sky130_fd_pr__res_high_po w={wbase} l={lbase}
 
 * switched legs
 * Each switch takes at most 10% of its leg at slow cold at the top of its stage's swing (1.0 V at sig).
-* The first four legs carry a minimum MIM across their resistor, so the feedback capacitance grows up to code 4
-* and then holds. That damps the post-amplifiers' peaking at the top codes while the bandwidth still
-* rises with the code. One fixed capacitor across the bank would also slow code 0.
+* The first two legs carry a minimum MIM across their resistor, so the feedback capacitance grows up to code 2
+* and then holds. That damps the peaking at the middle codes while the bandwidth still rises with the code.
+* One fixed capacitor across the bank would also slow code 0, and MIMs on legs 3 and 4 cost 0.07 GHz at slow.
 XR1 node leg1 vss sky130_fd_pr__res_high_po w=0.35 l={l1}
 XMN1 leg1 on1 b b sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wsw1} nf=1 ad={0.29*wsw1} as={0.29*wsw1} pd={2*wsw1+0.58} ps={2*wsw1+0.58} mult=1
 XMP1 leg1 off1 b b sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wsw1} nf=1 ad={0.29*wsw1} as={0.29*wsw1} pd={2*wsw1+0.58} ps={2*wsw1+0.58} mult=1
@@ -34,11 +34,9 @@ XC2 node leg2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
 XR3 node leg3 vss sky130_fd_pr__res_high_po w=0.35 l={l3}
 XMN3 leg3 on3 b b sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wsw3} nf=1 ad={0.29*wsw3} as={0.29*wsw3} pd={2*wsw3+0.58} ps={2*wsw3+0.58} mult=1
 XMP3 leg3 off3 b b sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wsw3} nf=1 ad={0.29*wsw3} as={0.29*wsw3} pd={2*wsw3+0.58} ps={2*wsw3+0.58} mult=1
-XC3 node leg3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
 XR4 node leg4 vss sky130_fd_pr__res_high_po w=0.35 l={l4}
 XMN4 leg4 on4 b b sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wsw4} nf=1 ad={0.29*wsw4} as={0.29*wsw4} pd={2*wsw4+0.58} ps={2*wsw4+0.58} mult=1
 XMP4 leg4 off4 b b sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wsw4} nf=1 ad={0.29*wsw4} as={0.29*wsw4} pd={2*wsw4+0.58} ps={2*wsw4+0.58} mult=1
-XC4 node leg4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
 XR5 node leg5 vss sky130_fd_pr__res_high_po w=0.35 l={l5}
 XMN5 leg5 on5 b b sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wsw5} nf=1 ad={0.29*wsw5} as={0.29*wsw5} pd={2*wsw5+0.58} ps={2*wsw5+0.58} mult=1
 XMP5 leg5 off5 b b sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wsw5} nf=1 ad={0.29*wsw5} as={0.29*wsw5} pd={2*wsw5+0.58} ps={2*wsw5+0.58} mult=1

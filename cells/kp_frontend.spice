@@ -9,10 +9,10 @@ Xcore pad post1_out code0 code1 code2 vdd vss kp_gain_core
 * second post-amplifier
 Xpost2 post1_out mid2 sig vdd_stage_post2 vss kp_postamp
 Xbank_post2 mid2 sig code0 code1 code2 vdd vss kp_feedback_bank
-+ ltop=1 wtop=2.85 lbase=8.26 wbase=0.69 l1=10.97 l2=15.68 l3=21.06 l4=27.63 l5=35.19 l6=44.96 l7=57.85
-+ wsw1=6 wsw2=4.72 wsw3=3.69 wsw4=2.9 wsw5=2.37 wsw6=1.92 wsw7=1.54
-* six units and the offset loop's replica
-Xarray_post2 vdd vdd_stage_post2 code0 code1 code2 vss kp_current_array units=7
++ ltop=1 wtop=2.85 lbase=4.13 wbase=0.69 l1=5.49 l2=7.84 l3=10.53 l4=13.82 l5=17.6 l6=22.48 l7=28.93
++ wsw1=10.34 wsw2=8.14 wsw3=6.36 wsw4=5 wsw5=4.09 wsw6=3.31 wsw7=2.66
+* nine units and the offset loop's replica
+Xarray_post2 vdd vdd_stage_post2 code0 code1 code2 vss kp_current_array units=10
 
 * offset loop
 Xoffset sig pad threshold vdd_stage_post2 vdd vss kp_offset_loop
