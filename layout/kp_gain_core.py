@@ -20,6 +20,7 @@ CUTS = {"li": ("mcon", 0.17), "met1": ("via1", 0.15), "met2": ("via2", 0.2), "me
 PADS = {"li": 0.33, "met1": 0.32, "met2": 0.37, "met3": 0.5, "met4": 0.5}
 GRID = 0.005
 SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "kp_gain_core.spice"
+LEAVES = SCHEMATIC.with_name("kp_gain_core_leaves.spice")
 
 
 def snap(value):
@@ -44,6 +45,12 @@ class Canvas:
         lay, dt = LAYERS[layer]
         self.cell.add(gdstk.rectangle((snap(min(a, c)), snap(min(b, d))), (snap(max(a, c)), snap(max(b, d))),
                                       layer=lay, datatype=dt))
+
+    def polygons(self, layer, shapes):
+        lay, dt = LAYERS[layer]
+        for shape in shapes:
+            points = [self.point(x, y) for x, y in shape.points]
+            self.cell.add(gdstk.Polygon([(snap(x), snap(y)) for x, y in points], layer=lay, datatype=dt))
 
     def label(self, text, layer, x, y):
         lay, dt = LABELS[layer]
@@ -100,6 +107,9 @@ def contact_column(cv, x, y0, y1, metal=None):
     for i in range(count):
         cv.rect("mcon", x - 0.085, start + i * 0.36, x + 0.085, start + i * 0.36 + 0.17)
     m0, m1 = start - 0.06, start + count * 0.36 - 0.19 + 0.06
+    if metal is not None:
+        # room for the drain's via1 above a single mcon
+        m1 = max(m1, m0 + 0.36)
     cv.rect("met1", x - 0.13, m0, x + 0.13, m1)
     return m0, m1
 
@@ -113,11 +123,12 @@ def device_layers(cv, kind, lvt, x0, y0, x1, y1):
 
 # transistors
 
-def finger_row(cv, fingers, width, length, kind, lvt, drain_metal=None):
+def finger_row(cv, fingers, width, length, kind, lvt, drain_metal=None, gate_metal=True):
     """Multi-finger device, gate bus below and source bus above.
 
     Sources rise on met1 to the bus at the top, drains drop on met2 across the gate bus to a met2 bus
-    at the bottom. Returns the x extent and the bus heights.
+    at the bottom. Without gate_metal the gate bus is poly and li with met1 over the first gate only.
+    Returns the x extent and the bus heights.
     """
     pitch = length + 0.29
     right = 0.29 + fingers * pitch
@@ -126,15 +137,17 @@ def finger_row(cv, fingers, width, length, kind, lvt, drain_metal=None):
     gates = [0.145 + (i + 0.5) * pitch for i in range(fingers)]
 
     # gates and their bus
+    strapped = gates if gate_metal else gates[:1]
     for g in gates:
         cv.rect("poly", g - length / 2, -0.53, g + length / 2, width + 0.13)
         cv.rect("licon", g - 0.085, -0.45, g + 0.085, -0.28)
+    for g in strapped:
         cv.rect("mcon", g - 0.085, -0.45, g + 0.085, -0.28)
     pad = max(length / 2, 0.165)
     cv.rect("poly", gates[0] - pad, -0.53, gates[-1] + pad, -0.2)
     cv.rect("npc", gates[0] - 0.185, -0.55, gates[-1] + 0.185, -0.18)
     cv.rect("li", gates[0] - 0.165, -0.45, gates[-1] + 0.165, -0.28)
-    cv.rect("met1", gates[0] - 0.145, -0.48, gates[-1] + 0.145, -0.25)
+    cv.rect("met1", gates[0] - 0.145, -0.48, strapped[-1] + 0.145, -0.25)
 
     # sources up, drains down
     top = width + 0.35
@@ -210,8 +223,10 @@ def mim(cv, x, y, size, tab):
 
     tab is (x0, y0, x1, y1) in the same frame, drawn on met3 and joined to the plate.
     """
+    # The bottom plate keeps the minimum enclosure, because its border beyond the top plate couples the
+    # two plates' nets outside the capacitor's own value.
     cv.rect("capm", x, y, x + size, y + size)
-    cv.rect("met3", x - 0.3, y - 0.3, x + size + 0.3, y + size + 0.3)
+    cv.rect("met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
     cv.rect("met3", *tab)
     cv.rect("met4", x + 0.1, y + 0.1, x + size - 0.1, y + size - 0.1)
     cut_array(cv, "via3", x + 0.35, y + 0.35, x + size - 0.35, y + size - 0.35, 0.2, 0.2)
@@ -220,7 +235,8 @@ def mim(cv, x, y, size, tab):
 # rows of small devices around a routing channel
 
 SLOT = 2.7
-TRACK = 0.5
+TRACK = 0.4
+WIRE = 0.14
 
 
 def rail_net(pieces, x):
@@ -234,13 +250,14 @@ def slot_x(row, slot):
     return slot * SLOT + (0 if row == "p" else SLOT / 2)
 
 
-def logic_block(cv, devices, rails, ends, channel=0.0):
+def logic_block(cv, devices, rails, ends, channel=0.0, untapped=()):
     """Small devices above (p) and below (n, mirrored) one channel of met2 tracks.
 
     devices: (row, x, kind, lvt, width, length, source, gate, drain, flip); flip mirrors a device about
     its drain so that a pair can share one drain column. A pin on its row's rail net goes to the rail.
     A net whose pins all sit in one column is joined straight across the channel; every other net
-    gets a track. Channel from y 0 up.
+    gets a track. Rails of the untapped nets get a narrow strip and no body tap; the caller taps their
+    wells. Channel from y 0 up.
     """
     pins = []
     for row, x, kind, lvt, width, length, source, gate, drain, flip in devices:
@@ -287,18 +304,20 @@ def logic_block(cv, devices, rails, ends, channel=0.0):
     for net, index in track_of.items():
         lean[index] += sum(1 if row == "p" else -1 for _, row in columns.get(net, []))
     height = {index: rank for rank, index in enumerate(sorted(range(len(lean)), key=lambda i: lean[i]))}
+    # Tracks and stubs are drawn at minimum width with full landings only at their vias, because every
+    # crossing in the channel couples a switch leg to the switch-gate lines.
     track_y = {}
     for net, index in track_of.items():
         low, high = spans[net]
         track_y[net] = 0.4 + height[index] * TRACK
-        cv.rect("met2", low - 0.16, track_y[net] - 0.13, high + 0.16, track_y[net] + 0.13)
+        cv.rect("met2", low, track_y[net] - WIRE / 2, high, track_y[net] + WIRE / 2)
     channel_top = max(0.4 + (len(last_ends) - 1) * TRACK + 0.4, channel)
 
     # devices and their pins
     p_base = channel_top + 0.8
     rail_y = {"p": (p_base + widths["p"] + 0.4, p_base + widths["p"] + 1.0),
               "n": (-0.8 - widths["n"] - 1.0, -0.8 - widths["n"] - 0.4)}
-    reach, previous, tops = {}, {}, {}
+    reach, previous, tops, extents = {}, {}, {}, {}
     for row, x, kind, lvt, width, length, nets, flip in sorted(pins, key=lambda pin: pin[1]):
         fingers = 2 if "s2" in nets else 1
         right = 1.045 if fingers == 1 else 1.945
@@ -320,31 +339,41 @@ def logic_block(cv, devices, rails, ends, channel=0.0):
         rail = rail_net(rails[row], x)
         first, last = reach.get((row, rail), (math.inf, -math.inf))
         reach[(row, rail)] = (min(first, low_x), max(last, high_x))
+        extents.setdefault((row, rail), []).append((low_x, high_x, width))
         for key in device:
             offset, bottom, top = device[key]
             px = pin_x(x, offset, flip)
             if nets[key] == rail:
                 a, b = base + sign * top, rail_y[row][0] if row == "p" else rail_y[row][1]
             elif nets[key] in direct:
-                a, b = base + sign * bottom, 0.4
+                a = base + sign * bottom
+                cv.rect("met1", px - WIRE / 2, min(a, 0.4), px + WIRE / 2, max(a, 0.4))
                 if row == "p":
                     tops[nets[key]] = (px, base + top)
+                continue
             else:
                 ty = track_y[nets[key]]
-                a, b = base + sign * bottom, ty - sign * 0.16
+                a = base + sign * bottom
+                cv.rect("met1", px - WIRE / 2, min(a, ty), px + WIRE / 2, max(a, ty))
+                cv.rect("met1", px - 0.13, ty - 0.16, px + 0.13, ty + 0.16)
                 cv.rect("via1", px - 0.075, ty - 0.075, px + 0.075, ty + 0.075)
+                cv.rect("met2", px - 0.16, ty - 0.13, px + 0.16, ty + 0.13)
+                continue
             cv.rect("met1", px - 0.13, min(a, b), px + 0.13, max(a, b))
 
     # rails, with body taps only along the devices
     for row in ("p", "n"):
         y0, y1 = rail_y[row]
         for x0, x1, net in rails[row]:
-            cv.rect("met1", x0, y0, x1, y1)
-            if (row, net) in reach:
+            if net in untapped:
+                cv.rect("met1", x0, y0, x1, y1 - 0.3) if row == "p" else cv.rect("met1", x0, y0 + 0.3, x1, y1)
+            else:
+                cv.rect("met1", x0, y0, x1, y1)
+            if (row, net) in reach and net not in untapped:
                 low_x, high_x = reach[(row, net)]
                 tap_strip(cv, low_x, high_x, y0 + 0.15, y1 - 0.15, "n" if row == "p" else "p")
     return {"track": track_y, "rail": rail_y, "p_base": p_base, "channel_top": channel_top,
-            "top": rail_y["p"][1], "bottom": rail_y["n"][0], "reach": reach, "direct": tops}
+            "top": rail_y["p"][1], "bottom": rail_y["n"][0], "reach": reach, "extents": extents, "direct": tops}
 
 
 def enter_channel(cv, x, y_from, track, edge):
@@ -377,6 +406,30 @@ ISLAND_X = 3.0
 DECODER_SLOT = 10
 
 
+def skyline(devices, tap, height):
+    """Device extents, the one at index tap as tall as height, with every valley in their widths filled
+    so that a well drawn over them has no notch."""
+    widths = [width for _, _, width in devices]
+    widths[tap] = height
+    filled = [max(width, min(max(widths[:i + 1]), max(widths[i:]))) for i, width in enumerate(widths)]
+    return [(low, high, width) for (low, high, _), width in zip(devices, filled)]
+
+
+RESISTOR_X = ISLAND_X + 0.2 + 2.08
+
+
+def island_columns(order, widths):
+    """Switch pairs placed in this order: the island's end and each leg's drain column."""
+    x, drains = 0.0, {}
+    for index, k in enumerate(order):
+        drains[k] = ISLAND_X + x + 0.9
+        # a folded switch takes the wide step on both sides, because its mirrored n-channel half
+        # reaches back as far as its p-channel half
+        following = widths[order[index + 1] - 1] if index + 1 < len(order) else widths[k - 1]
+        x += 2.4 if max(widths[k - 1], following) > 2.0 else 1.5
+    return x, drains
+
+
 def bank(cv, params, b, trunk, b_x):
     """Feedback bank in its column frame: switch island, decoder to its right, resistor stack above.
 
@@ -385,13 +438,28 @@ def bank(cv, params, b, trunk, b_x):
     local = {net: x - ISLAND_X for net, x in trunk.items()}
     lengths = params["legs"]
 
-    # switch pairs share their drain column, so each leg drops straight onto its pair
-    devices, drains, x = [], {}, 0.0
-    for k, width in enumerate(params["switch"], start=1):
-        devices.append(("p", x, "p", True, width, 0.35, b, f"off{k}", f"leg{k}", False))
-        devices.append(("n", x, "n", True, width, 0.15, b, f"on{k}", f"leg{k}", True))
-        drains[k] = ISLAND_X + x + 0.9
-        x += 2.4 if width > 2.0 else 1.5
+    # Switch pairs share their drain column, so each leg drops straight onto its pair. The legs with a
+    # capacitor sit farthest from the stage, so that their capacitors climb to the node past the fewest
+    # leg wires, except that a leg whose wire along its row would reach its own far head moves one
+    # place nearer.
+    legs = range(len(params["switch"]), 0, -1)
+    order = [k for k in legs if k not in params["capacitors"]] + [k for k in legs if k in params["capacitors"]]
+    for _ in range(len(order) ** 2):
+        x, drains = island_columns(order, params["switch"])
+        late = [k for k in order if drains[k] + 0.7 > RESISTOR_X + lengths[k - 1]]
+        if not late:
+            break
+        index = order.index(late[0])
+        if index == 0:
+            raise SystemExit(f"leg {late[0]} of bank {b} is too short to reach its switch")
+        order[index - 1], order[index] = order[index], order[index - 1]
+    else:
+        raise SystemExit(f"no order of bank {b}'s switches lets every leg reach its switch")
+    devices = []
+    for k in order:
+        width = params["switch"][k - 1]
+        devices.append(("p", drains[k] - ISLAND_X - 0.9, "p", True, width, 0.35, b, f"off{k}", f"leg{k}", False))
+        devices.append(("n", drains[k] - ISLAND_X - 0.9, "n", True, width, 0.15, b, f"on{k}", f"leg{k}", True))
     island_end = x + 1.05
     # switch-gate inverters first, next to the island
     ups = [("vdd", f"off{k}", f"on{k}") for k in range(1, 8)] + [device for k in range(1, 8) for device in DECODE[k][0]]
@@ -406,34 +474,68 @@ def bank(cv, params, b, trunk, b_x):
     ends = {f"code{i}": [local[f"code{i}"]] for i in range(3)}
     lcv = cv.at(ISLAND_X, 0)
     # The channel is kept tall enough to hold the p-channel switches' n-well 4.5 um off the deep n-well.
-    block = logic_block(lcv, devices, rails, ends, channel=4.65)
+    block = logic_block(lcv, devices, rails, ends, channel=4.65, untapped=(b,))
     for i in range(3):
         via(lcv, local[f"code{i}"], block["track"][f"code{i}"], "met2", "met3")
     via(lcv, local["vdd"], sum(block["rail"]["p"]) / 2, "met1", "met3")
     via(lcv, local["vss"], sum(block["rail"]["n"]) / 2, "met1", "met3")
     rail_p, rail_n = block["rail"]["p"], block["rail"]["n"]
 
+    # A vdd shield on met3 over the decoder and its tracks to the island. The minimum inverters that
+    # drive the switch gates let them follow the legs near the band edge, and the shield's capacitance
+    # holds them still. It stops short of the island so that the legs do not see it.
+    lcv.rect("met3", island_end + 0.5, 0.25, local["vdd"] + 0.3, block["channel_top"] - 0.25)
+    lcv.rect("met3", decoder_start, rail_n[1], local["vdd"] + 0.3, rail_p[0])
+    # and one on met1 under the tracks between the island and the decoder, tied up to the decoder's vdd rail
+    lcv.rect("met1", island_end + 0.5, 0.25, decoder_start - 0.4, block["channel_top"] - 0.25)
+    lcv.rect("met1", decoder_start - 0.8, 0.25, decoder_start - 0.4, rail_p[1])
+    lcv.rect("met1", decoder_start - 0.8, rail_p[0], decoder_start, rail_p[1])
+
+    # The b wells follow each switch's own width and reach their rail only at the widest switch, which
+    # holds the body taps, because every square micron of them loads b with about 0.13 fF.
+    p_base = block["p_base"]
+    p_devices, n_devices = sorted(block["extents"][("p", b)]), sorted(block["extents"][("n", b)])
+    # every diffusion must lie within 15 um of its body tap (LU.2.1, LU.3)
+    left = min(low for low, _, _ in p_devices + n_devices)
+    right = max(high for _, high, _ in p_devices + n_devices)
+    near = [index for index in range(len(p_devices))
+            if max(min(p_devices[index][0], n_devices[index][0]) - left,
+                   right - max(p_devices[index][1], n_devices[index][1])) < 14.5]
+    if not near:
+        raise SystemExit(f"bank {b}'s island is too long for one body tap")
+    tap = max(near, key=lambda index: (p_devices[index][2], -index))
+    p_devices = skyline(p_devices, tap, rail_p[1] - p_base)
+    n_devices = skyline(n_devices, tap, -0.7 - rail_n[0])
+    n_wells = [gdstk.rectangle((low - 0.2, p_base - 0.2), (high + 0.2, p_base + width + 0.2))
+               for low, high, width in p_devices]
+    holes = [gdstk.rectangle((low - 0.35, -0.8 - width - 0.35), (high + 0.35, -0.45)) for low, high, width in n_devices]
+    # bridges where a folded switch meets a single one
+    for row, wells, margin in (("p", n_wells, 0.2), ("n", holes, 0.35)):
+        devices = p_devices if row == "p" else n_devices
+        for (_, high, width), (low, _, next_width) in zip(devices, devices[1:]):
+            height = min(width, next_width) + margin
+            if row == "p":
+                wells.append(gdstk.rectangle((high, p_base - 0.2), (low, p_base + height)))
+            else:
+                wells.append(gdstk.rectangle((high, -0.8 - height), (low, -0.45)))
+    for devices, rail, kind in ((p_devices, rail_p, "n"), (n_devices, rail_n, "p")):
+        low, high, _ = devices[tap]
+        lcv.rect("met1", -0.6 if tap == 0 else low, rail[0], island_end if tap == len(devices) - 1 else high, rail[1])
+        tap_strip(lcv, low, high, rail[0] + 0.15, rail[1] - 0.15, kind)
+    lcv.polygons("nwell", gdstk.boolean(n_wells, [], "or"))
+    hole = gdstk.boolean(holes, [], "or")
+
     # deep n-well only under the n-channel switches, its ring tapped to vdd along the bottom
-    low_x, high_x = block["reach"][("n", b)]
-    dnw = (ISLAND_X + low_x - 0.4 - 1.03, rail_n[0] - 0.5 - 1.03, ISLAND_X + high_x + 0.4 + 1.03, -0.45 + 1.03)
-    hole = (dnw[0] + 1.03, dnw[1] + 1.03, dnw[2] - 1.03, dnw[3] - 1.03)
-    cv.rect("dnwell", *dnw)
-    cv.rect("nwell", dnw[0] - 0.4, hole[3], dnw[2] + 0.4, dnw[3] + 0.4)
-    cv.rect("nwell", dnw[0] - 0.4, hole[1], hole[0], hole[3])
-    cv.rect("nwell", hole[2], hole[1], dnw[2] + 0.4, hole[3])
-    cv.rect("nwell", dnw[0] - 0.4, dnw[1] - 0.4, dnw[2] + 0.4, hole[1])
+    low_x = min(low for low, _, _ in n_devices) - 0.35
+    high_x = max(high for _, high, _ in n_devices) + 0.35
+    dnw = (low_x - 1.03, rail_n[0] - 0.5 - 1.03, high_x + 1.03, -0.45 + 1.03)
+    lcv.rect("dnwell", *dnw)
+    ring = gdstk.rectangle((dnw[0] - 0.4, dnw[1] - 0.4), (dnw[2] + 0.4, dnw[3] + 0.4))
+    lcv.polygons("nwell", gdstk.boolean(ring, hole, "not"))
     ring_tap = dnw[1] + 0.1
-    tap_strip(cv, hole[0] + 0.5, hole[2] - 0.5, ring_tap, ring_tap + 0.3, "n")
-    cv.rect("met1", hole[0] + 0.5, ring_tap - 0.15, trunk["vdd"] + 0.3, ring_tap + 0.45)
-    via(cv, trunk["vdd"], ring_tap + 0.15, "met1", "met3")
-
-    # p-channel switches in an n-well of their own, also at b
-    low_x, high_x = block["reach"][("p", b)]
-    cv.rect("nwell", ISLAND_X + low_x - 0.3, block["p_base"] - 0.3, ISLAND_X + high_x + 0.3, rail_p[1] + 0.3)
-
-    # both island rails are b
-    join_x = ISLAND_X + island_end - 0.2
-    cv.rect("met1", join_x - 0.15, rail_n[0], join_x + 0.15, rail_p[1])
+    tap_strip(lcv, low_x + 0.5, dnw[2] - 1.53, ring_tap, ring_tap + 0.3, "n")
+    lcv.rect("met1", low_x + 0.5, ring_tap - 0.15, local["vdd"] + 0.3, ring_tap + 0.45)
+    via(lcv, local["vdd"], ring_tap + 0.15, "met1", "met3")
 
     # decoder n-well
     low_x, high_x = block["reach"][("p", "vdd")]
@@ -441,7 +543,7 @@ def bank(cv, params, b, trunk, b_x):
 
     # resistor stack, near heads in line above the island: from the top the top segment, the base
     # segment, then the legs from short to long
-    x_start = ISLAND_X + 0.2
+    x_start = RESISTOR_X - 2.08
     order = sorted(range(1, 8), key=lambda k: lengths[k - 1])
     rows = [("top", params["wtop"], params["ltop"]), ("base", params["wbase"], params["lbase"])] + \
         [(f"leg{k}", 0.35, lengths[k - 1]) for k in order]
@@ -449,6 +551,9 @@ def bank(cv, params, b, trunk, b_x):
     stack_bottom = y
     heads, row_y = {}, {}
     for name, width, length in reversed(rows):
+        # the top segment's head is the stage input, so it keeps its distance from the base segment's
+        if name == "top":
+            y += 0.95
         heads[name] = resistor(cv, x_start + 2.08, y, length, width)
         row_y[name] = y + width / 2
         y += width + 0.55
@@ -465,17 +570,20 @@ def bank(cv, params, b, trunk, b_x):
         cv.rect("met2", stop - 0.13, row_y[lower], stop + 0.13, row_y[upper])
         via(cv, stop, row_y[lower], "met1", "met2")
 
-    # MIMs across legs 1 to 4: plates staggered in two rows, each tapping its leg's drop
+    # MIMs across their legs: plates staggered in two rows, each tapping its leg's drop
     low_mim = rail_p[1] + 0.8
     taps = {}
-    for k in range(1, 5):
-        cx, cy = drains[k], low_mim + (3.5 if k % 2 == 0 else 0.0)
-        mim(cv, cx - 0.5, cy - 0.5, 1.0, (cx - 0.3, cy - 1.45, cx + 0.3, cy - 0.8))
+    for rank, k in enumerate(sorted(params["capacitors"], key=lambda leg: drains[leg])):
+        cx, cy = drains[k], low_mim + (3.5 if rank % 2 else 0.0)
+        mim(cv, cx - 0.5, cy - 0.5, 1.0, (cx - 0.3, cy - 1.45, cx + 0.3, cy - 0.6))
         via(cv, cx, cy - 1.15, "met2", "met3")
         taps[k] = cy - 1.15
-        cv.rect("met4", cx - 0.25, cy, cx + 0.25, row_y["top"])
+        # the top plate climbs beside its leg's riser rather than over it
+        cv.rect("met4", cx + 0.4, cy - 0.4, cx + 0.7, row_y["top"])
     node_x = heads["top"][1][2] - 0.3
-    cv.rect("met4", drains[1] - 0.25, row_y["top"] - 0.25, max(node_x, drains[4]) + 0.25, row_y["top"] + 0.25)
+    strips = [drains[k] for k in params["capacitors"]]
+    cv.rect("met4", min(node_x - 0.25, min(strips) + 0.4), row_y["top"] - 0.25, max(node_x + 0.25, max(strips) + 0.7),
+            row_y["top"] + 0.25)
     via(cv, node_x, row_y["top"], "met2", "met4")
 
     # legs: near head along the row to the drain column, then down onto the p-channel drain
@@ -490,13 +598,15 @@ def bank(cv, params, b, trunk, b_x):
         cv.rect("met2", x - 0.13, top - 0.32, x + 0.13, max(y, taps.get(k, y)))
         cv.rect("via1", x - 0.075, top - 0.235, x + 0.075, top - 0.085)
 
-    # b: base segment's near head along its row to b_x, down to the island
+    # b: base segment's near head along its row to b_x, down past the island's left end to both rails,
+    # where no switch-gate track runs
     head = heads["base"][0]
     y = row_y["base"]
     cv.rect("met1", b_x - 0.16, head[1], head[0] + 0.2, head[3])
     via(cv, b_x, y, "met1", "met2")
-    cv.rect("met2", b_x - 0.13, sum(rail_p) / 2, b_x + 0.13, y)
+    cv.rect("met2", b_x - 0.13, sum(rail_n) / 2, b_x + 0.13, y)
     via(cv, b_x, sum(rail_p) / 2, "met1", "met2")
+    via(cv, b_x, sum(rail_n) / 2, "met1", "met2")
 
     return {"a": heads["top"][0], "b": heads["base"][0], "stack_top": stack_top, "row_y": row_y,
             "bottom": dnw[1] - 0.4}
@@ -506,12 +616,14 @@ def bank(cv, params, b, trunk, b_x):
 
 def inverter(cv, x, y, fingers):
     """Unit inverters in parallel: lvt PMOS row at y, lvt NMOS row mirrored below it, one drain bus."""
-    # Drain metal covers only the first micron of each p-channel finger, which halves its coupling
-    # to the source strips and the gate; li carries the rest.
-    p = finger_row(cv.at(x, y), fingers, 6.075, 0.35, "p", True, drain_metal=1.0)
-    n = finger_row(cv.at(x, y - 1.9, mirror_y=True), fingers, 1.35, 0.15, "n", True)
+    # Drain metal covers only the first micron of each p-channel finger and the first half micron of
+    # each n-channel finger, which cuts its coupling to the source strips and the gate; li carries the rest.
+    # The gate buses carry met1 only at the first gate, because every drain drop crossing a met1 bus
+    # couples the output back to the input.
+    p = finger_row(cv.at(x, y), fingers, 6.075, 0.35, "p", True, drain_metal=1.0, gate_metal=False)
+    n = finger_row(cv.at(x, y - 1.9, mirror_y=True), fingers, 1.35, 0.15, "n", True, drain_metal=0.5, gate_metal=False)
     gate_x = x - 0.6
-    cv.rect("met1", gate_x - 0.15, y - 1.65, x + n["last_gate"], y - 1.42)
+    cv.rect("met1", gate_x - 0.15, y - 1.65, x + n["first_gate"] + 0.1, y - 1.42)
     cv.rect("met1", gate_x - 0.15, y - 0.48, x + p["first_gate"] + 0.1, y - 0.25)
     cv.rect("met1", gate_x - 0.15, y - 1.65, gate_x + 0.15, y - 0.25)
     cv.rect("met2", x + min(p["first_drain"], n["first_drain"]), y - 1.15,
@@ -525,15 +637,35 @@ def inverter(cv, x, y, fingers):
 
 # current array
 
-def current_array(cv, units, y_b, trunk):
+ARRAY_X = 4.0
+
+
+def array_rows(plan):
+    """Leg rows of a current array: the lower row holds the largest weight, the always-on legs and the
+    reference diode, the upper row the other two weights."""
+    legs = plan["legs"]
+    return {"b": [("gate2", legs["gate2"]), ("bias", legs["bias"]), ("bias", plan["reference"])],
+            "a": [("gate1", legs["gate1"]), ("gate0", legs["gate0"])]}
+
+
+def array_logic_x(plan):
+    """Where an array's switch logic starts: past the reference diode and past the reference resistor."""
+    x = ARRAY_X
+    for _, fingers in array_rows(plan)["b"]:
+        x += 0.29 + fingers * 0.64 + 1.0
+    bias_x = x - 1.0 + 0.6
+    return max(bias_x + 0.7, 1.0 + 2.08 + plan["resistor"] + 1.0) + 1.2
+
+
+def current_array(cv, plan, y_b, trunk):
     """PMOS header in its column frame, above the stage it feeds.
 
     Two leg rows share one drain bus (the lower row is mirrored); the switch logic and the reference
     sit above them, and the three MIMs over everything. y_b is the lower row's diffusion top.
     """
-    x0 = 4.0
+    x0 = ARRAY_X
     y_a = y_b + 1.9
-    rows = {"b": [("gate2", 8 * units), ("bias", 3 * units), ("bias", 4)], "a": [("gate1", 4 * units), ("gate0", 2 * units)]}
+    rows = array_rows(plan)
     placed = {"a": [], "b": []}
     for name, origin, mirror in (("a", y_a, False), ("b", y_b, True)):
         x = x0
@@ -565,8 +697,8 @@ def current_array(cv, units, y_b, trunk):
         logic.append(("p", slot_x("p", 3 * k), "p", False, 0.84, 0.15, "vdd", f"code{k}", f"code{k}_n", False))
         logic.append(("p", slot_x("p", 3 * k + 1), "p", True, 0.42, 0.35, "bias", f"code{k}_n", f"gate{k}", False))
         logic.append(("p", slot_x("p", 3 * k + 2), "p", False, 0.42, 0.15, "vdd", f"code{k}", f"gate{k}", False))
-    reference_drop = max(bias_x + 0.7, 1.0 + 2.08 + 59.0 + 1.0)
-    logic_x = reference_drop + 1.2
+    logic_x = array_logic_x(plan)
+    reference_drop = logic_x - 1.2
     risers = {"gate2": ("b", x0 - 1.3), "gate1": ("a", x0 - 2.0), "gate0": ("a", end_a + 0.8), "bias": ("b", bias_x)}
     mim_x = [0.5, 34.1, 67.7]
     bias_gap = mim_x[2] - 1.8
@@ -596,9 +728,10 @@ def current_array(cv, units, y_b, trunk):
 
     # reference: bias at the outer head, down into the channel beside the logic
     ref_y = logic_y + block["top"] + 1.2
-    body = reference_drop - 1.0 - 59.0
-    ref = resistor(cv, body, ref_y, 59.0, 0.35)
-    resistor_implants(cv, body - 2.08, ref_y, body + 59.0 + 2.08, ref_y + 0.35)
+    length = plan["resistor"]
+    body = reference_drop - 1.0 - length
+    ref = resistor(cv, body, ref_y, length, 0.35)
+    resistor_implants(cv, body - 2.08, ref_y, body + length + 2.08, ref_y + 0.35)
     via(cv, reference_drop, ref_y + 0.175, "met1", "met2")
     bias_track = logic_y + block["track"]["bias"]
     enter_channel(cv, reference_drop, ref_y + 0.175, bias_track, logic_y + block["channel_top"] + 0.2)
@@ -614,7 +747,7 @@ def current_array(cv, units, y_b, trunk):
     mim(cv, mim_x[2], mim_y, 10.0, (mim_x[2] + 2.0, mim_y + 10.0, mim_x[2] + 8.0, vdd_bus + 0.3))
     for i in range(3):
         via(cv, mim_x[2] + 3.0 + 2.0 * i, vdd_bus, "met2", "met3")
-    cv.rect("met2", ref[0][0], vss_bus - 0.3, trunk["vss"] + 0.3, vss_bus + 0.3)
+    cv.rect("met2", min(ref[0][0], mim_x[0] + 5.0), vss_bus - 0.3, trunk["vss"] + 0.3, vss_bus + 0.3)
     cv.rect("met2", mim_x[2], vdd_bus - 0.3, trunk["vdd"] + 0.3, vdd_bus + 0.3)
     via(cv, trunk["vss"], vss_bus, "met2", "met3")
     via(cv, trunk["vdd"], vdd_bus, "met2", "met3")
@@ -636,23 +769,96 @@ def current_array(cv, units, y_b, trunk):
 
 # assembly
 
-def bank_sizes(instance):
+def bank_sizes(name):
     """A bank instance's parameters, read from the block's schematic so the drawing cannot drift from it."""
-    text = (SCHEMATIC.read_text()).replace("\n+", " ")
-    lines = [line for line in text.splitlines() if line.split() and line.split()[0] == instance]
-    if len(lines) != 1:
-        raise SystemExit(f"{SCHEMATIC} has {len(lines)} instances {instance}, not one")
-    values = {name: float(value) for name, value in re.findall(r"(\w+)=([\d.]+)", lines[0])}
+    values = {key: float(value) for key, value in re.findall(r"(\w+)=([\d.]+)", instance(name))}
     try:
-        return {"ltop": values["ltop"], "wtop": values["wtop"], "lbase": values["lbase"], "wbase": values["wbase"],
-                "legs": [values[f"l{leg}"] for leg in range(1, 8)],
-                "switch": [values[f"wsw{leg}"] for leg in range(1, 8)]}
+        sizes = {"ltop": values["ltop"], "wtop": values["wtop"], "lbase": values["lbase"], "wbase": values["wbase"],
+                 "legs": [values[f"l{leg}"] for leg in range(1, 8)],
+                 "switch": [values[f"wsw{leg}"] for leg in range(1, 8)]}
     except KeyError as missing:
-        raise SystemExit(f"{instance} in {SCHEMATIC} gives no {missing}")
+        raise SystemExit(f"{name} in {SCHEMATIC} gives no {missing}")
+
+    # the legs that carry a minimum MIM across their resistor
+    sizes["capacitors"] = []
+    for device, (nodes, params) in leaf("kp_feedback_bank_dev").items():
+        if device[0] in "Cc" or "cap_mim" in " ".join(nodes):
+            leg = re.fullmatch(r"leg(\d)", nodes[1]) if len(nodes) > 2 and nodes[0] == "node" else None
+            if leg is None or (params.get("w"), params.get("l")) != ("1", "1"):
+                raise SystemExit(f"{device} in kp_feedback_bank_dev is not a 1 um MIM from node to a leg")
+            sizes["capacitors"].append(int(leg.group(1)))
+    return sizes
+
+
+def instance(name):
+    """One instance line of the block's schematic, continuations joined."""
+    text = SCHEMATIC.read_text().replace("\n+", " ")
+    lines = [line for line in text.splitlines() if line.split() and line.split()[0] == name]
+    if len(lines) != 1:
+        raise SystemExit(f"{SCHEMATIC} has {len(lines)} instances {name}, not one")
+    return lines[0]
+
+
+def leaf(subckt):
+    """The devices of one device-only leaf: name to (nodes, parameters)."""
+    text = LEAVES.read_text().replace("\n+", " ")
+    body = re.search(rf"(?ms)^\.subckt {subckt}\b.*?^\.ends {subckt}\b", text)
+    if body is None:
+        raise SystemExit(f"{LEAVES} has no subcircuit {subckt}")
+    devices = {}
+    for line in body.group(0).splitlines()[1:-1]:
+        words = line.split()
+        if words and words[0][0] in "XxMmRrCc":
+            devices[words[0]] = ([word for word in words[1:] if "=" not in word],
+                                 dict(re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line)))
+    return devices
+
+
+def count(device, units=None):
+    """A device's m= as a number of unit devices; {k*units} takes the array's units."""
+    value = device[1].get("m", "1")
+    scaled = re.fullmatch(r"\{(\d+)\*units\}", value)
+    if scaled and units is not None:
+        return int(scaled.group(1)) * units
+    if not value.isdigit():
+        raise SystemExit(f"cannot read m={value} in {LEAVES}")
+    return int(value)
+
+
+def stage_fingers():
+    """Unit inverters in the TIA, the transconductor and the output inverter. Every pair must be the
+    chain's unit, with its n- and p-channel counts equal, because the inverter drawing is that unit's."""
+    stages = {"tia": ("kp_tia_dev", "XMN", "XMP"), "gm": ("kp_postamp_dev", "XMNA", "XMPA"),
+              "output": ("kp_postamp_dev", "XMNB", "XMPB")}
+    fingers = {}
+    for stage, (subckt, nmos, pmos) in stages.items():
+        devices = leaf(subckt)
+        if nmos not in devices or pmos not in devices:
+            raise SystemExit(f"{subckt} in {LEAVES} has no {nmos} and {pmos}")
+        sizes = [(devices[name][1].get("W"), devices[name][1].get("L")) for name in (nmos, pmos)]
+        if sizes != [("1.35", "0.15"), ("6.075", "0.35")] or count(devices[nmos]) != count(devices[pmos]):
+            raise SystemExit(f"{subckt} {nmos} and {pmos} are not the unit inverter this layout draws")
+        fingers[stage] = count(devices[pmos])
+    return fingers
+
+
+def array_plan(name):
+    """An array instance's leg weights, reference diode and reference resistor, from the schematic."""
+    units = re.search(r"\bunits=(\d+)", instance(name))
+    if units is None:
+        raise SystemExit(f"{name} in {SCHEMATIC} gives no units")
+    devices = leaf("kp_current_array_dev")
+    legs = {nodes[1]: count((nodes, params), int(units.group(1)))
+            for device, (nodes, params) in devices.items() if device.startswith("XML")}
+    headers = [params for device, (_, params) in devices.items() if device.startswith("XML") or device == "XMREF"]
+    if (sorted(legs) != ["bias", "gate0", "gate1", "gate2"] or "XMREF" not in devices or "XRREF" not in devices
+            or any((params.get("W"), params.get("L")) != ("1.2", "0.35") for params in headers)
+            or devices["XRREF"][1].get("w") != "0.35"):
+        raise SystemExit(f"kp_current_array_dev in {LEAVES} is not the array this layout draws")
+    return {"legs": legs, "reference": count(devices["XMREF"]), "resistor": float(devices["XRREF"][1]["l"])}
 
 
 PORTS = ["vdd", "vss", "code0", "code1", "code2"]
-TRUNK = {net: 98.0 + 1.2 * i for i, net in enumerate(PORTS)}
 HALF_GAP = 2.0
 
 
@@ -662,23 +868,31 @@ def main():
     top = Canvas(cell)
     tia = top.at(-HALF_GAP, 0, mirror_x=True)
     post = top.at(HALF_GAP, 0)
+    fingers = stage_fingers()
+    plans = {"tia": array_plan("Xarray_tia"), "post": array_plan("Xarray_post1")}
+
+    # trunks past the wider array's switch logic
+    start = max(98.0, max(array_logic_x(plan) for plan in plans.values()) + 24.5)
+    trunk = {net: start + 1.2 * i for i, net in enumerate(PORTS)}
 
     # banks
-    tia_bank = bank(tia, bank_sizes("Xbank_tia"), "tia_out", TRUNK, 2.6)
-    post_bank = bank(post, bank_sizes("Xbank_post1"), "out", TRUNK, 2.6)
+    tia_bank = bank(tia, bank_sizes("Xbank_tia"), "tia_out", trunk, 2.6)
+    post_bank = bank(post, bank_sizes("Xbank_post1"), "out", trunk, 2.6)
 
     # amplifiers: TIA at the left, the post-amplifier's transconductor and output inverter at the right
     amp_y = max(tia_bank["stack_top"], post_bank["stack_top"]) + 5.6
-    tia_amp = inverter(tia, 5.8, amp_y, 7)
-    gm = inverter(post, 2.0, amp_y, 1)
-    output = inverter(post, 5.8, amp_y, 5)
+    tia_amp = inverter(tia, 5.8, amp_y, fingers["tia"])
+    gm = inverter(post, 2.0, amp_y, fingers["gm"])
+    output = inverter(post, 5.8, amp_y, fingers["output"])
+    if gm["right"] + 0.8 > output["gate_x"] - 0.15:
+        raise SystemExit(f"a transconductor of {fingers['gm']} units runs into the output inverter's gate")
 
     for cv, amp, heads in ((tia, tia_amp, tia_bank), (post, output, post_bank)):
         # a up to the gate, supply and ground out along the row
         a = heads["a"]
         cv.rect("met1", amp["gate_x"] - 0.15, a[1], amp["gate_x"] + 0.15, amp_y - 1.5)
-        cv.rect("met1", amp["left"], amp["ground"][0], TRUNK["vss"] + 0.3, amp["ground"][1])
-        via(cv, TRUNK["vss"], sum(amp["ground"]) / 2, "met1", "met3")
+        cv.rect("met1", amp["left"], amp["ground"][0], trunk["vss"] + 0.3, amp["ground"][1])
+        via(cv, trunk["vss"], sum(amp["ground"]) / 2, "met1", "met3")
     tia.rect("met1", 3.2, tia_amp["supply"][0], tia_amp["left"] + 0.5, tia_amp["supply"][1])
     post.rect("met1", gm["left"], gm["supply"][0], output["left"] + 0.5, gm["supply"][1])
     ground = sum(gm["ground"]) / 2
@@ -707,8 +921,8 @@ def main():
 
     # arrays above their stages
     array_y = amp_y + 6.075 + 1.2 + 1.4 + 2.4
-    for cv, units, amp in ((tia, 7, tia_amp), (post, 6, gm)):
-        array = current_array(cv, units, array_y, TRUNK)
+    for cv, plan, amp in ((tia, plans["tia"], tia_amp), (post, plans["post"], gm)):
+        array = current_array(cv, plan, array_y, trunk)
         drop = array["drop"]
         cv.rect("met2", drop - 0.13, amp["supply"][0], drop + 0.13, array_y + 1.15)
         cv.rect("via1", drop - 0.075, sum(amp["supply"]) / 2 - 0.075, drop + 0.075, sum(amp["supply"]) / 2 + 0.075)
@@ -719,10 +933,10 @@ def main():
     for i, net in enumerate(PORTS):
         y = bottom - 1.2 * i
         for cv in (tia, post):
-            cv.rect("met3", TRUNK[net] - 0.3, y - 0.3, TRUNK[net] + 0.3, top_y)
-            via(cv, TRUNK[net], y, "met2", "met3")
-        top.rect("met2", -HALF_GAP - TRUNK[net], y - 0.3, HALF_GAP + TRUNK[net], y + 0.3)
-        post.label(net, "met3", TRUNK[net], top_y - 1.0)
+            cv.rect("met3", trunk[net] - 0.3, y - 0.3, trunk[net] + 0.3, top_y)
+            via(cv, trunk[net], y, "met2", "met3")
+        top.rect("met2", -HALF_GAP - trunk[net], y - 0.3, HALF_GAP + trunk[net], y + 0.3)
+        post.label(net, "met3", trunk[net], top_y - 1.0)
 
     # ports on the signal wires
     tia.label("in", "met1", tia_amp["gate_x"], amp_y - 1.0)
