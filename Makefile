@@ -8,7 +8,8 @@ MODEL_RUN := build/signoff/kaipra.sim.model/spec/model/tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
 .PHONY: setup cells layout lane test pytest signoff signoff-core frontend-schematic tables plots model-case clean \
-	flow sweep-trim-unit sweep-discharged-start sweep-slicer-offset sweep-lane-corners sweep-crossed-corners
+	flow sweep-trim-unit sweep-discharged-start sweep-slicer-offset sweep-lane-corners sweep-crossed-corners \
+	sweep-input-range
 
 # Python packages the benches, model and tests import
 setup: build/setup.stamp
@@ -70,7 +71,7 @@ flow:
 	flow/run.sh
 
 # Recorded sweeps, outside CI. Each writes its table into doc/sweeps/, failed points included.
-# The lane sweep runs at the code and trims that training selected at tt in the main job.
+# The lane sweeps run at the codes and trims that training selected in the last CI run.
 SWEEP_CODE ?= 3
 SWEEP_TRIMS ?= 8 8
 SWEEP_JOBS ?= 2
@@ -88,7 +89,14 @@ sweep-lane-corners: setup cells layout
 	$(PYTHON) -m sweeps.lane_corners run --code $(SWEEP_CODE) --trims $(SWEEP_TRIMS) -j $(SWEEP_JOBS)
 
 sweep-crossed-corners: setup cells layout
-	$(PYTHON) sweeps/crossed_corners.py --out build/sweeps/crossed_corners --table doc/sweeps/crossed_corners.csv
+	$(PYTHON) sweeps/crossed_corners.py --out build/sweeps/crossed_corners --table doc/sweeps/crossed_corners.csv \
+		-j $(SWEEP_JOBS)
+
+# The input-range sweep runs each locked corner at its own trained code and trims, CORNER:CODE:EVEN:ODD.
+SWEEP_TRAINED ?= tt:3:8:8 slow:3:8:8 slow_cold:4:8:8 fast:2:8:8
+
+sweep-input-range: setup cells layout
+	$(PYTHON) -m sweeps.input_range_lane run --trained $(SWEEP_TRAINED) -j $(SWEEP_JOBS)
 
 # Sizing tables from the kit, committed with their generator
 tables: setup

@@ -114,9 +114,10 @@ XMPE7C enable7 code0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.121
 * load 1, node a part; both parts together add 154 ps at tt
 XCK1A track_a track_plate1a sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
 XMK1A track_plate1a enable1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96 mult=1
-* load 2, 67 ps
-XCK2 track_a track_plate2 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
-XMK2 track_plate2 enable2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.4 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96 mult=1
+* load 2, about 80 ps; the MIM and its switch grew 1.19 times with the faster front end of the second
+* release, whose eye at codes 0 and 1 moved 30 ps more than the clock at fast
+XCK2 track_a track_plate2 sky130_fd_pr__cap_mim_m3_1 w=8.56 l=8.56
+XMK2 track_plate2 enable2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.05 nf=2 ad=0.587 as=1.175 pd=4.63 ps=9.26 mult=1
 * load 1, node b part, with 2 um of switch a 34 fF, so the switch hides little of it
 XCK1B track_b track_plate1b sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 XMK1B track_plate1b enable1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8.5 nf=5 ad=1.479 as=1.479 pd=11.94 ps=11.94 mult=1

@@ -8,7 +8,7 @@ XRF sense threshold vss sky130_fd_pr__res_xhigh_po w=0.35 l=165
 XCF threshold vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=100
 
 * trip-point replica
-* One unit of the post-amplifier's inverter, a fifth of its output inverter. A copy with other finger
+* One unit of the post-amplifier's inverter, a seventh of its output inverter. A copy with other finger
 * widths or counts trips elsewhere, and the loop would null sig to that point.
 XMRN trip trip vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 mult=1
 * same 4.5:1 as every stage
@@ -48,8 +48,10 @@ XMX gate_guard gate_guard trip vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=
 XMG tail gate_guard tia_in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * sink
-* eight copies of the mirror unit, about 70 uA at the working point at tt and about 2 fF at the pad
-XMS tia_in drive vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+* Twelve 1 um fingers of the mirror unit, about 80 uA with sig at the trip point at tt, so that 40 uA to 168 uA
+* of average light keep the comparator within about 20 mV of balance. Pairs of fingers share a drain, which
+* keeps the junction at the pad under that of eight separate units.
+XMS tia_in drive vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 m=1
 
 * wire estimate
 Cw_threshold threshold vss 10f

@@ -81,6 +81,53 @@ Clock trim tracking loads against the front end's group delay
    figures existed. The front end adds 11 ps to 228 ps, and at the middle codes the two differ by up to 87 ps
    (code 3). The loads were rebuilt as seven thermometer loads on lvt drivers, under "Clock trim" below.
 
+Bandwidth for the edge slicers
+   With the two edge slicers beside the data slicers on ``sig`` and ``threshold`` (all four in reset, 5 fF more
+   wire on each net) the first release's front end fell from 1.216 GHz to 1.207 GHz at slow on the extracted core
+   (``signoff sim ... frontend_ac --corner slow``), and to 1.205 GHz with two of the four deciding. The row held
+   by 0.6%. The stages were reworked below, and the chain now gives 1.42 GHz at slow with the four slicers.
+
+Gain over the resistor corners (three attempts, open at the low-resistor crossings)
+   At the top code the array legs sit in triode: 0.120 V across them at slow_cold against a saturation voltage of
+   0.158 V, 0.098 V against 0.178 V at ss, -40 C and low R and C. The inverters, not the reference, set the stage
+   current, so from high to low resistors the reference rises 30% but the TIA's current only 11% and the
+   transconductor's gm 6%, and each post-amplifier's gain falls with R almost in proportion. The chain fell 7.1 dB.
+   A reference whose gm follows 1/R can only act where the legs limit.
+
+   1. A longer reference resistor (59 um to 140 um of res_high_po), so that the legs limit at the top code. The
+      high-to-low-R spread fell only from 7.1 dB to 6.0 dB, and slow_cold lost 6 dB of gain.
+   2. An ideal constant-gm current, emulated by hand at the low-resistor crossing with 1.8 and 2.3 times the
+      reference current. It won back 1.0 dB and 1.7 dB of the 7.4 dB at ss, -40 C, low R and C, because the legs
+      are already fully open there. Matching every corner to what that crossing can reach would need a reference
+      about three times weaker at slow, where the bandwidth then falls to about 1.15 GHz.
+   3. More gain at nominal. 77.0 dBohm at tt (two-unit transconductor, post-amplifier legs at 0.7 times) swung
+      ``sig`` 535 mV pp and took ``offset_removal`` to 10.5% at tt and 15.3% at slow_cold, code 0, because the
+      post-amplifiers' compression lifts sig's average more than the replica's offset cancels.
+
+   The stages keep the resistor reference and gain 1.8 dB instead (73.2 dBohm at tt): a nine-unit TIA, post-
+   amplifiers of two transconductor and seven output units, and arrays scaled to those counts. The low-resistor
+   crossings at ss rose from 62.9 dBohm and 63.3 dBohm to 64.7 dBohm and 65.0 dBohm on the schematic, still under
+   68 dBohm. They need more headroom a unit (more units at a lower current density, at the cost of input
+   capacitance) or an offset loop that tolerates more compression.
+
+Stage rework, the sizes that failed
+   These come from scratch configurations of ``signoff sim`` on the schematic.
+
+   * Post-amplifier switches widened in proportion to legs 1.67 times shorter took the post-amplifier's bandwidth from
+     2.27 GHz to 1.82 GHz at slow through the switch capacitance on ``out``. The legs are halved and the switches
+     widened only to the 10% rule (1.72 times), with two transconductor units for the gain.
+   * A TIA bank at 0.45 times its legs, with top and base segments 2.2 times longer (11 TIA units), put ``code_span``
+     at tt, code 0 in the offset loop's latched state (``sig`` at 0.458 V), and ``wander`` at slow_cold read 176%
+     residual. The legs at 0.6 times gave a second operating point at fast (``wander_pct`` 111.7%). The TIA bank is
+     now 0.8 times its old legs. The legs alone barely set it (0.45 times lowered the transimpedance only 1.7 dB),
+     because the top and base segments and the resistor heads dominate, and the TIA's bandwidth is set by its own
+     pole, so more units help and a lower bank does not.
+   * Eleven TIA units collapsed the first post-amplifier's supply to 1.04 V at sf, 1.71 V, -40 C and code 2 (60.6
+     dBohm). Seven to ten units work; the TIA has nine.
+   * Four output units with a two-unit transconductor lost 0.8 dB and bandwidth against seven.
+   * Moving the bank MIMs from legs 1 to 4 to legs 1 and 2 gave 0.07 GHz more at slow, with peaking at 1.27 dB there
+     on the schematic.
+
 Code table
 ----------
 
@@ -182,6 +229,17 @@ Loop noise
 Settling run too short
    A 3 us settling run read 9.1% residual at slow, because after a +0.1 V start the sink stays off for about 1.5 us
    while the filter slews back. The wander bench's settling run is 6 us.
+
+Sink at the overload point (three attempts, open at slow_cold)
+   At -6 dBm OMA and a 6 dB extinction ratio (201 uA pp on 168 uA) the post-amplifiers compress the swing
+   unevenly and lift sig's average well above the trip point, and the loop can only null the average. With the
+   first release's stages the residual at slow_cold read 12.5% with eight sink units, 11.0% with twelve separate
+   units, 10.6% with twelve fingers sharing drains, and 11.6% with the comparator's resistor doubled instead, against
+   10% of 201 uA. The pulse-width distortion stayed at 0.109 UI to 0.122 UI. The sink is now one device of twelve
+   1 um fingers (about 80 uA with ``sig`` at the trip point at tt, against 60 uA), and its pad junction is smaller
+   than the eight separate units'. A broken-loop sweep from vdd to 0 V and back at 1, 40, 67, 120, 168 and 200 uA,
+   codes 0 and 7, found one equilibrium in each direction at every corner. A larger sink does not cure the residual;
+   it needs post-amplifiers that compress less at slow_cold or a sense point ahead of the limiting.
 
 Slicer and latch
 ----------------
@@ -294,6 +352,19 @@ Tracking nodes do not settle at slow, code 0, high trims (open)
    values near 0 and near 1 ns. Code 0 has no opening at any corner, so training never reaches it. A fourth
    tracking node would cure it at the cost of about 50 ps more delay at code 7.
 
+Tracking after the second release's front end
+   The faster front end moves the eye less at the low codes. With the extracted core and the first release's trim
+   the model bench read ``tracking_error_ps`` 21.2, 22.8, 14.2 and 31.7 ps (tt, slow, slow_cold, fast), with codes 0
+   and 1 30 ps short of clock delay at fast. Load 2 (codes 0 and 1) grew 1.19 times, MIM and switch together, which
+   gives 16.1, 22.8, 17.7 and 23.7 ps against the same eye-centre shifts (trim decks of the model bench's functions,
+   scratch runs). A 1.3 times MIM behind the old switch gave 22.8 ps at fast but moved code 0 at slow_cold to
+   22.2 ps, so it was not kept.
+
+Bench clock phase after the faster front end
+   The eye at the trained code moved about 45 ps earlier at tt, and at slow_cold the bench clock's sampling instant
+   came within 0.20 UI of the late 1e-12 edge (the model's phase window read 145.3 ps early and -21.7 ps late). The
+   earliest window is fast's (45.1 ps early), so the bench phase moved from 612 ps to 580 ps.
+
 Demultiplexer
 -------------
 
@@ -376,6 +447,42 @@ Contact arrays off the grid and a strap on the wrong pins
    strap was measured from the slot origin instead of the device edge and landed on the last mirrored NMOS. The
    island now ends past the device edge, and the pin columns are snapped to the grid.
 
+Wiring taken off the signal nets for the edge slicers
+   Each step below was a whole ``signoff run signoff/kp_gain_core.toml`` on the first release's schematic, clean in
+   both DRC decks and matched, with ``core_ac`` at slow on the extracted netlist and four slicers on ``sig``. From
+   1.2265 GHz: inverter gate buses on poly and li with met1 only at the first gate (1.2338), channel tracks and
+   stubs 0.14 um wide with landings only at vias (1.2442), bank wells that follow each switch with one body tap
+   (1.2538), a 0.4 um track pitch (1.2579), met3 and met1 vdd shields over the switch-gate tracks (1.2709), and the
+   MIM legs moved away from the stage (1.2781), 1.2795 GHz in all. A shield over the island channel too (1.2696) and
+   folding every switch over 1.5 um (1.2744) were worse and were taken out. The switch gates are driven by minimum
+   inverters and are not at AC ground near 1.2 GHz, so a leg's coupling to its switch gate costs more than the same
+   capacitance to ground: in netlist experiments 3 fF to ground on every ``on`` node gave 8.6 MHz at slow. Stronger
+   gate drivers would win more and are not built.
+
+Redraw for the second release's stages
+   The script now reads the stage unit counts, the array's units and leg weights and which bank legs carry a MIM
+   from the schematic, and stops on a device it does not draw. The runs that failed on the way:
+
+   * Drain met1 cut to 0.5 um left one mcon under the via1 (m1.6, via.5a); it runs at least 0.36 um.
+   * Narrowed island rails left the source stubs at the old edge, and ``out`` lost every switch source and body in
+     LVS. The narrow strip keeps the edge nearest the devices.
+   * One tap at the far end of the 16 um post-amplifier island failed LU.2.1 and LU.3 (diffusion over 15 um from a
+     tap), nwell.2a and nwell.4. The tap now sits in the rail over the widest switch within 15 um of every diffusion.
+   * A single switch after a folded one left a 0.41 um gap that split the p-well (two NMOS bodies unmatched in LVS)
+     and an m1.2 space at the ``b`` via; bridges now join neighbouring wells and the rail starts 0.6 um further out.
+   * Switches 0.03 um apart in width left a well notch (nwell.2a); valleys in the outline are filled.
+   * A met4 jog left a 0.05 um slot against a MIM's top plate (m4.2); the strip abuts the plate.
+   * Reordering the island put the met4 bar off the node via (the MIM plates came off ``node`` in LVS), let a short
+     leg's wire reach its own far head (leg 1 shorted to ``node``), and placed two bottom plates 1.12 um apart
+     (capm.2b). The bar spans the via, such a leg moves nearer the stage, and MIMs are staggered by position.
+   * A single switch followed by a folded one overlapped in the mirrored NMOS row, and the array's vss bus missed the
+     decoupling MIM's vias once the array widened; both came with the larger stages and are fixed.
+
+   The redrawn core is 213.8 um by 88.9 um and holds 1,736 fF of wiring, with 8.5 fF on ``in``, 28.9 fF on
+   ``tia_out``, 9.2 fF on ``mid1`` and 44.3 fF on ``out`` (larger than after the wiring steps above because the
+   stages grew). ``core_ac`` reads 1.804, 1.446, 1.671 and 2.207 GHz (tt, slow, slow_cold, fast) on the extraction
+   against 1.533 GHz at slow on the schematic.
+
 Benches and planted faults
 --------------------------
 
@@ -447,6 +554,17 @@ CI past its hour once the benches stopped sharing
    3,799 s of commit 4f69aa2, past the hour it aims at. Open: the model and lane benches need cheaper block decks
    (one deck stepping the codes with ``alter``, or shorter pulse windows) that keep the closed codes' eye centres
    where they are, or a tracking figure that does not rest on a closed eye's flat top.
+
+The input-range bench could not wait for the loop
+   Letting the offset loop settle freely at each input point took two 1.5 us runs at a 20 ps step, 12 min 51 s at
+   tt, because the overload point settles with about a 170 ns time constant. The bench now finds each point's
+   operating point under PRBS7: it holds the filter node with a bench source, steps the held voltage by secant
+   until sig's average over the pattern equals it, and measures the last PRBS7 period of a run held there. The DC
+   loop gain was a poor guide (25.9 against 18.8 under PRBS7 at tt overload), releasing the filter 1.5 periods into
+   the measured run kicked it by 0.4 mV and the sink by 3 uA, a 1 ns step read the overload eye 536 mV against
+   571 mV at 20 ps, and two secant points left sig's average 103 mV off at fast overload (a false 16.5% residual).
+   The deck takes up to four clamped secant steps, holds the filter through the measured run, and prints the
+   remaining gap, so the loop's own ripple under PRBS7 is left to the ``wander`` rows.
 
 Sweeps
 ------

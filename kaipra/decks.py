@@ -19,8 +19,10 @@ TOP_CODE = 7
 # One value serves every corner and code, so it sits between the corners' eye centres. At 525 ps the extracted
 # gain core put the top code's eye centre about 200 ps after trim code 8 at slow, past the end of the trim range,
 # and about 50 ps after it at slow_cold; 650 ps put trim 8 near the middle of that spread. The clock trim's lvt
-# tracking chain then added 38 ps at tt to the code-7, trim-8 delay, so the phase moved back by as much.
-SAMPLE_DELAY = 612e-12
+# tracking chain then added 38 ps at tt to the code-7, trim-8 delay, so the phase moved back by as much. The
+# second release's front end moved the eye about 45 ps earlier at tt, and 580 ps balances the 1e-12 windows of
+# fast (earliest) and slow_cold (latest) at the trained codes.
+SAMPLE_DELAY = 580e-12
 
 
 def pwl(bits, low, high):

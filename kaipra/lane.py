@@ -30,8 +30,12 @@ def bits_sent():
     return [1, 0] * (PREAMBLE_BITS // 2) + prbs7(PRBS_BITS)
 
 
-def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop):
+def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop, light=None):
+    """The lane deck; light is (i_avg, i_pp) in amperes for the photodiode, or None for optical_path's own."""
     start = DATA_START + SAMPLE_DELAY
+    path = "Xpath data pad 0 optical_path"
+    if light is not None:
+        path += f" i_avg={light[0]:.6g} i_pp={light[1]:.6g}"
     lines = [
         f"* KAIPRA lane, PRBS7, bw_code {bw_code}, trims {trim_even} and {trim_odd}",
         f'.include "{header}"',
@@ -48,7 +52,7 @@ def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop):
         "* laser drive and optical path",
         f"Vdata data_source 0 PWL({pwl(bits_sent(), 0.0, 1.0)})",
         "Rdata data_source data 50",
-        "Xpath data pad 0 optical_path",
+        path,
         "",
         "* front end",
         "Xfrontend pad sig threshold code0 code1 code2 vdd_frontend 0 kp_frontend",
@@ -157,12 +161,12 @@ class LaneRun:
     energy: dict
 
 
-def run_lane(folder, header, netlist, vdd, bw_code, trims):
+def run_lane(folder, header, netlist, vdd, bw_code, trims, light=None):
     """One transient of the whole lane at a bandwidth code and a pair of trims, with its bits, eye and energy."""
     folder.mkdir(parents=True, exist_ok=True)
     sent = bits_sent()
     stop = DATA_START + len(sent) * UI + 1e-9
-    waves = simulate(folder, deck(header, netlist, vdd, bw_code, trims[0], trims[1], stop))
+    waves = simulate(folder, deck(header, netlist, vdd, bw_code, trims[0], trims[1], stop, light))
     result = compare(received_bits(waves, vdd), sent, PREAMBLE_BITS, PERIOD)
     delays = trim_delays(waves, vdd)
     eye, time, eye_volts, centres = slicer_eye(waves, delays)

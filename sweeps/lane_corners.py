@@ -171,11 +171,12 @@ PRINTED = {"bits": "bits", "errors": "errors", "unknown_bits": "unknown_bits", "
            "energy_pj": "energy_pj", "bw_code": "code", "trim_even": "trim_even", "trim_odd": "trim_odd"}
 
 
-def read_logs(bench_folder, names):
+def read_logs(bench_folder, names, printed=PRINTED):
     """Figures by point from each point's command log, as the bench printed them.
 
     signoff leaves a row out of values.csv when any point gave it no value, so one failed point would empty the
     whole table; the logs keep what every other point printed. A log that prints a figure twice is refused.
+    printed maps each printed name to its table column.
     """
     folder = Path(bench_folder)
     if not folder.is_dir():
@@ -188,13 +189,13 @@ def read_logs(bench_folder, names):
         found = {}
         for line in log.read_text(errors="replace").splitlines():
             words = line.split(" = ")
-            if len(words) != 2 or words[0] not in PRINTED:
+            if len(words) != 2 or words[0] not in printed:
                 continue
             try:
                 value = float(words[1])
             except ValueError:
                 raise RuntimeError(f"{log}: {words[0]} is {words[1]!r}") from None
-            column = PRINTED[words[0]]
+            column = printed[words[0]]
             if column in found:
                 raise RuntimeError(f"{log} prints {words[0]} twice")
             if math.isfinite(value):

@@ -1,7 +1,9 @@
 import math
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -37,9 +39,10 @@ class Run:
                 or re.search(r"^\s*Error", self.log, re.MULTILINE) is not None)
 
 
-def run_bench(folder, deck, standin, params=None):
+def run_bench(folder, deck, standin, params=None, benches=None):
     # The deck's own text is kept. Its cell includes give way to the stand-in, whose defaults the extra
     # .param lines then override, and the kit goes, because every stand-in is built from ideal elements.
+    # benches maps an included bench file to the one that takes its place.
     title, *body = (ROOT / "benches" / deck).read_text().splitlines()
     inserted = [f".include {Path(CASES, standin)}"]
     inserted += [f".param {name}={value}" for name, value in (params or {}).items()]
@@ -55,7 +58,8 @@ def run_bench(folder, deck, standin, params=None):
         if line.startswith(".lib "):
             continue
         if line.startswith(".include ../benches/"):
-            line = f".include {ROOT / 'benches' / line.split('/')[-1]}"
+            name = line.split("/")[-1]
+            line = f".include {(benches or {}).get(name, ROOT / 'benches' / name)}"
         lines.append(line)
     if not placed:
         lines[1:1] = inserted
@@ -375,6 +379,61 @@ def test_frontend_noise_without_gain_fails(tmp_path):
     run = run_bench(tmp_path, "frontend_noise.sp", tmp_path / "deaf_frontend.spice")
     assert_no_figure(run, "noise_ua")
 
+
+
+# input_range
+
+def loop_residual(light, zt=4e3, trip=0.9, overdrive=0.4, drive_gain=5):
+    # loop_frontend at rest: sig = trip - zt * (light - sink) equals the filter, and the sink follows the filter
+    gap = np.roots([0.5e-3 * zt * drive_gain ** 2, 1e-3 * zt * drive_gain * overdrive + 1,
+                    0.5e-3 * zt * overdrive ** 2 - zt * light])
+    gap = gap[gap > 0][0]
+    return gap / zt, 1e-3 * zt * drive_gain * (overdrive + drive_gain * gap)
+
+
+def run_input_range(folder, params=None):
+    run = run_bench(folder, "input_range.sp", "loop_frontend.spice", params,
+                    benches={"optical_path.spice": CASES / "flat_optical_path.spice"})
+    post = subprocess.run([sys.executable, "-m", "kaipra.input_range"], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    return run, Run(post.returncode, post.stdout + post.stderr)
+
+
+def test_input_range_reads_a_linear_loop(tmp_path):
+    run, post = run_input_range(tmp_path)
+    assert_clean(run, "loop_gain_low_er", "loop_gain_overload", "gap_low_er_mv", "gap_overload_mv")
+    assert_clean(post, "eye_low_er_mv", "eye_overload_mv", "pwd_ui", "residual_pct")
+
+    # PRBS7 holds 64 ones and 63 zeros, so a period's light sits i_pp / 254 above the average
+    residuals = {}
+    for name, average, swing in (("low_er", 120e-6, 80e-6), ("overload", 168e-6, 201e-6)):
+        residual, loop_gain = loop_residual(average + swing / 254)
+        residuals[name] = 100 * residual / swing
+        assert post.figures[f"residual_{name}_pct"] == pytest.approx(residuals[name], rel=0.01)
+        assert run.figures[f"loop_gain_{name}"] == pytest.approx(loop_gain, rel=0.02)
+        assert abs(run.figures[f"gap_{name}_mv"]) < 0.05
+        assert post.figures[f"pwd_{name}_ui"] < 0.002
+    assert post.figures["eye_low_er_mv"] == pytest.approx(4e3 * 80e-6 * 1e3, rel=0.002)
+    assert post.figures["eye_overload_mv"] == pytest.approx(4e3 * 201e-6 * 1e3, rel=0.002)
+    assert residuals["low_er"] > residuals["overload"] + 0.5
+    assert post.figures["residual_pct"] == pytest.approx(residuals["low_er"], rel=0.01)
+
+
+def test_input_range_doubled_transimpedance_doubles_the_eye(tmp_path):
+    run, post = run_input_range(tmp_path, {"loop_zt": "8k"})
+    assert_clean(post, "eye_low_er_mv", "eye_overload_mv")
+    assert post.figures["eye_low_er_mv"] == pytest.approx(8e3 * 80e-6 * 1e3, rel=0.002)
+    for name, average, swing in (("low_er", 120e-6, 80e-6), ("overload", 168e-6, 201e-6)):
+        residual, _ = loop_residual(average + swing / 254, zt=8e3)
+        assert post.figures[f"residual_{name}_pct"] == pytest.approx(100 * residual / swing, rel=0.01)
+
+
+def test_input_range_reversed_loop_leaves_the_light(tmp_path):
+    # Reversed, the stand-in's loop rests with its sink cut off, so all the light is left.
+    run, post = run_input_range(tmp_path, {"loop_sign": -1})
+    assert_clean(post, "residual_pct")
+    assert post.figures["residual_low_er_pct"] == pytest.approx(100 * (120e-6 + 80e-6 / 254) / 80e-6, rel=0.01)
+    assert post.figures["residual_pct"] == pytest.approx(post.figures["residual_low_er_pct"])
 
 
 # bank_resistance

@@ -8,9 +8,10 @@ import numpy as np
 import pytest
 
 from kaipra.characterise import CLOCK_PERIOD, CLOCK_START
+from kaipra import lane
 from kaipra.lane import SAMPLE_DELAY, UI
 from kaipra.prbs import PERIOD, prbs7
-from sweeps import discharged_start, lane_corners, slicer_offset
+from sweeps import crossed_corners, discharged_start, input_range_lane, lane_corners, slicer_offset
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -536,3 +537,329 @@ def test_lane_logs_bad_input(tmp_path):
     write_point_log(tmp_path, "tt_1v80_0C", "bits = 152\nbits = 150\n")
     with pytest.raises(RuntimeError, match="twice"):
         lane_corners.read_logs(tmp_path, ["tt_1v80_0C"])
+
+
+# lane over the optical input range
+
+TRAINED = ["tt:3:8:8", "slow:4:8:8", "slow_cold:4:8:8", "fast:3:8:8"]
+RANGE_CASES = CASES / "sweep_input_range"
+
+
+def test_range_photocurrents_known_answer():
+    assert [value * 1e6 for value in input_range_lane.photocurrents(-10, 3)] == pytest.approx([120.4, 80.0], abs=0.1)
+    assert [value * 1e6 for value in input_range_lane.photocurrents(-6, 6)] == pytest.approx([167.9, 201.0], abs=0.1)
+    for light in input_range_lane.INPUTS.values():
+        i_avg, i_pp = input_range_lane.photocurrents(light["oma_dbm"], light["extinction_db"])
+        assert light["i_avg_ua"] == pytest.approx(i_avg * 1e6, abs=0.5)
+        assert light["i_pp_ua"] == pytest.approx(i_pp * 1e6, abs=0.5)
+
+
+def test_range_points_every_corner_and_input_once():
+    found = {point["point"]: point for point in input_range_lane.points()}
+    assert len(found) == 8
+    assert {point["corner"] for point in found.values()} == {"tt", "slow", "slow_cold", "fast"}
+    assert found["slow_cold_overload"]["res_cap"] == "high" and found["fast_low_extinction"]["res_cap"] == "low"
+    assert (found["slow_overload"]["vdd"], found["slow_overload"]["temp"]) == (1.71, 105)
+    assert (found["tt_low_extinction"]["i_avg_ua"], found["tt_low_extinction"]["i_pp_ua"]) == (120.0, 80.0)
+    assert (found["fast_overload"]["i_avg_ua"], found["fast_overload"]["i_pp_ua"]) == (168.0, 201.0)
+
+
+def test_range_trained_settings():
+    trained = input_range_lane.parse_trained(TRAINED)
+    assert trained == {"tt": (3, 8, 8), "slow": (4, 8, 8), "slow_cold": (4, 8, 8), "fast": (3, 8, 8)}
+    assert input_range_lane.parse_trained(["slow:5:9:7"]) == {"slow": (5, 9, 7)}
+    for words, message in ((["tt:3:8"], "CORNER"), (["typical:3:8:8"], "no corner"), (["tt:8:8:8"], "0 to 7"),
+                           (["tt:3:16:8"], "0 to 15"), (["tt:3:8:8", "tt:4:8:8"], "twice")):
+        with pytest.raises(ValueError, match=message):
+            input_range_lane.parse_trained(words)
+
+
+def test_range_lane_deck_takes_the_input_point():
+    nominal = lane.deck("header.spice", "cells.spice", 1.8, 3, 8, 8, 100e-9)
+    assert "\nXpath data pad 0 optical_path\n" in nominal
+    with pytest.raises(RuntimeError, match="no i_avg"):
+        input_range_lane.deck_light(nominal)
+    overload = lane.deck("header.spice", "cells.spice", 1.8, 3, 8, 8, 100e-9, (168e-6, 201e-6))
+    assert input_range_lane.deck_light(overload) == pytest.approx((168e-6, 201e-6))
+    assert overload.replace(" i_avg=0.000168 i_pp=0.000201", "") == nominal
+    swapped = lane.deck("header.spice", "cells.spice", 1.8, 3, 8, 8, 100e-9, (80e-6, 120e-6))
+    assert input_range_lane.deck_light(swapped) == pytest.approx((80e-6, 120e-6))
+
+
+def range_rows(trained=TRAINED, failures=None):
+    settings = input_range_lane.parse_trained(trained)
+    rows = {}
+    for point in input_range_lane.points():
+        figures, unread = input_range_lane.point_figures(RANGE_CASES, point)
+        source = lane_corners.gain_core(RANGE_CASES / point["point"] / "spec" / "lane_input" / point["corner"])
+        failure = "; ".join(filter(None, [(failures or {}).get(point["point"], ""), unread]))
+        rows[point["point"]] = input_range_lane.table_row(point, settings, figures, source, failure)
+    return rows
+
+
+def test_range_table_known_rows():
+    rows = range_rows()
+    clean = rows["tt_low_extinction"]
+    assert (clean["bits"], clean["errors"], clean["unknown_bits"]) == (152, 0, 0)
+    assert (clean["eye_height_mv"], clean["energy_pj"]) == (180.25, 4.875)
+    assert (clean["code"], clean["trim_even"], clean["trim_odd"], clean["i_avg_ua"], clean["i_pp_ua"]) == (3, 8, 8,
+                                                                                                          120.0, 80.0)
+    assert clean["source"].startswith("gain core from its extracted layout") and clean["failure"] == ""
+    errored = rows["slow_overload"]
+    assert (errored["bits"], errored["errors"], errored["unknown_bits"], errored["eye_height_mv"]) == (150, 3, 1, -12.5)
+    assert errored["failure"] == "ran with trim_odd 9, not 8"
+    assert rows["tt_overload"]["failure"] == "ran with i_avg_ua 67.0, not 168.0; ran with i_pp_ua 80.0, not 201.0"
+
+
+def test_range_points_that_failed():
+    rows = range_rows(failures={"fast_low_extinction": "signoff sim exited 2"})
+    died = rows["fast_low_extinction"]
+    assert "bits" not in died and "no bits or errors" in died["failure"] and "exited 2" in died["failure"]
+    assert died["source"] == "no netlist"
+    assert "'none'" in rows["fast_overload"]["failure"] and "bits" not in rows["fast_overload"]
+    absent = rows["slow_cold_low_extinction"]
+    assert "no run folder" in absent["failure"] and "bits" not in absent
+
+
+def test_range_table_written_and_read(tmp_path):
+    rows = list(range_rows().values())
+    path = tmp_path / "range.csv"
+    input_range_lane.write_table(path, rows, "python3 -m sweeps.input_range_lane table --trained tt:3:8:8")
+    assert path.read_text().splitlines()[0] == "# generated by: python3 -m sweeps.input_range_lane table --trained tt:3:8:8"
+    read = {row["point"]: row for row in input_range_lane.read_table(path)}
+    assert len(read) == 8
+    assert (read["tt_low_extinction"]["bits"], read["tt_low_extinction"]["errors"]) == (152, 0)
+    assert read["slow_overload"]["errors"] == 3 and read["slow_overload"]["eye_height_mv"] == -12.5
+    assert read["fast_low_extinction"]["bits"] == "" and "no bits or errors" in read["fast_low_extinction"]["failure"]
+    assert read["slow_cold_overload"]["i_pp_ua"] == 201.0 and read["slow_cold_overload"]["code"] == 4
+
+
+def test_range_table_bad_input(tmp_path):
+    with pytest.raises(RuntimeError, match="no table"):
+        input_range_lane.read_table(tmp_path / "absent.csv")
+    with pytest.raises(RuntimeError, match="many"):
+        input_range_lane.read_table(CASES / "sweep_input_range_garbled.csv")
+    with pytest.raises(RuntimeError, match="no failure says why"):
+        input_range_lane.read_table(CASES / "sweep_input_range_silent.csv")
+    with pytest.raises(RuntimeError, match="columns"):
+        input_range_lane.read_table(CASES / "sweep_input_range_columns.csv")
+    with pytest.raises(RuntimeError, match="command"):
+        input_range_lane.read_table(CASES / "sweep_lane_values.csv")
+    text = (CASES / "sweep_input_range_garbled.csv").read_text().replace("many", "152")
+    (tmp_path / "twice.csv").write_text(text + text.splitlines()[-1] + "\n")
+    with pytest.raises(RuntimeError, match="twice"):
+        input_range_lane.read_table(tmp_path / "twice.csv")
+    (tmp_path / "long.csv").write_text(text.rstrip("\n") + ",extra\n")
+    with pytest.raises(RuntimeError, match="more"):
+        input_range_lane.read_table(tmp_path / "long.csv")
+
+
+def test_range_table_mode(tmp_path):
+    table = tmp_path / "range.csv"
+    status = input_range_lane.main(["table", "--trained", *TRAINED, "--out", str(RANGE_CASES), "--table", str(table)])
+    assert status == 1
+    assert table.read_text().splitlines()[0] == (f"# generated by: python3 -m sweeps.input_range_lane table --trained "
+                                                 f"{' '.join(TRAINED)} --out {RANGE_CASES} --table {table}")
+    assert len(input_range_lane.read_table(table)) == 8
+    with pytest.raises(SystemExit, match="slow_cold"):
+        input_range_lane.main(["table", "--trained", "tt:3:8:8", "slow:4:8:8", "fast:3:8:8", "--out", str(RANGE_CASES),
+                               "--table", str(table)])
+
+
+# crossed corners
+
+CROSSED = CASES / "sweep_crossed"
+
+
+def test_crossed_skewed_corners():
+    corners, _, paths = crossed_corners.load_config()
+    assert set(crossed_corners.CORNERS) <= set(corners)
+    skewed = {name: corners[name] for name in crossed_corners.CORNERS if corners[name]["process"] in ("sf", "fs")}
+    assert {(corner["process"], corner["temp"]) for corner in skewed.values()} == {
+        ("sf", -40), ("sf", 105), ("fs", -40), ("fs", 105)}
+    assert all(corner["vdd"] == 1.71 and "res" not in corner and "cap" not in corner for corner in skewed.values())
+    assert len(crossed_corners.CORNERS) == len(set(crossed_corners.CORNERS)) == 10
+
+
+def test_crossed_benches_and_decks():
+    _, specs, paths = crossed_corners.load_config("runs/decks")
+    assert set(paths) == set(crossed_corners.BENCHES)
+    assert paths["wander"] == "runs/decks/wander.sp" and paths["input_range"] == "runs/decks/input_range.sp"
+    judged = {spec["name"] for spec in specs if spec["figure"].split(".")[0] in ("wander", "input_range")}
+    assert judged == {"baseline_wander", "offset_removal", "range_eye_low_extinction", "range_eye_overload",
+                      "range_distortion", "range_residual"}
+    assert crossed_corners.bench_drift(crossed_corners.BENCHES) == []
+
+
+def test_crossed_bench_drift(tmp_path):
+    project = tmp_path / "project.toml"
+    project.write_text('[[bench]]\nname = "wander"\ndeck = "benches/wander.sp"\nminutes = 90\n\n'
+                       '[[bench]]\nname = "input_range"\ndeck = "benches/input_range.sp"\nminutes = 60\n'
+                       'post = "python3 -m kaipra.input_range"\n')
+    assert crossed_corners.bench_drift(["wander", "input_range"], project) == []
+    assert crossed_corners.bench_drift(["phase_trim"], project) == [f"{project} has no bench phase_trim"]
+    project.write_text(project.read_text().replace("kaipra.input_range", "kaipra.other_range")
+                       .replace('minutes = 90\n', 'minutes = 90\nmay_fail = ["ones_ref"]\n'))
+    assert crossed_corners.bench_drift(["input_range", "wander"], project) == [
+        f"bench input_range differs from {project} in post", f"bench wander differs from {project} in may_fail"]
+
+
+def test_crossed_missing_deck_fails(tmp_path):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    for bench in crossed_corners.BENCHES:
+        if bench != "input_range":
+            (decks / f"{bench}.sp").write_text("* deck\n")
+    _, _, paths = crossed_corners.load_config(str(decks))
+    assert crossed_corners.missing_decks(paths, crossed_corners.BENCHES) == {"input_range": f"{decks}/input_range.sp"}
+    assert crossed_corners.missing_decks(paths, ["wander"]) == {}
+    with pytest.raises(SystemExit, match="no deck for input_range"):
+        crossed_corners.main(["--decks", str(decks), "--out", str(tmp_path / "out"), "--table",
+                              str(tmp_path / "crossed.csv"), "--corners", "sf_cold_low_supply"])
+    assert not (tmp_path / "crossed.csv").exists()
+    with pytest.raises(SystemExit, match="no bench"):
+        crossed_corners.main(["--benches", "wander,eye", "--out", str(tmp_path / "out")])
+
+
+def test_crossed_sources_cover_cells_given_by_name():
+    _, _, paths = crossed_corners.load_config()
+    found = crossed_corners.sources(paths, ["phase_trim", "wander"])
+    assert found[0] == "benches/phase_trim.sp" and found[-1] == "build/gds/kp_gain_core.gds"
+    assert {"cells/kp_clock_trim.spice", "cells/kp_offset_loop.spice", "cells/kp_frontend.spice",
+            "benches/slicer_load.spice", "benches/wander.sp"} <= set(found)
+    assert len(found) == len(set(found))
+
+
+def crossed_rows(failures=None):
+    corners, specs, _ = crossed_corners.load_config()
+    rows = crossed_corners.tabulate(CROSSED, corners, specs, ["sf_cold_low_supply", "fs_hot_low_supply"],
+                                    ["frontend_ac", "wander", "input_range"], failures)
+    return [dict(zip(crossed_corners.COLUMNS, row)) for row in rows]
+
+
+def test_crossed_table_known_rows():
+    rows = {(row["corner"], row["figure"]): row for row in crossed_rows()}
+    low = rows[("sf_cold_low_supply", "transimpedance")]
+    assert (low["process"], low["vdd"], low["temp"], low["res"], low["cap"]) == ("sf", 1.71, -40, "nominal", "nominal")
+    assert (low["value"], low["limit"], low["status"], low["run"]) == ("66.912", "min 68", "missed on the schematic",
+                                                                       "ran")
+    assert rows[("sf_cold_low_supply", "bandwidth")]["status"] == "met on the schematic"
+    assert rows[("sf_cold_low_supply", "power_mw")]["value"] == "1.45285"
+    wander = rows[("sf_cold_low_supply", "baseline_wander")]
+    assert (wander["value"], wander["limit"], wander["status"]) == ("3.125", "max 10", "met on the schematic")
+    residual = rows[("sf_cold_low_supply", "offset_removal")]
+    assert (residual["value"], residual["status"]) == ("12.5", "missed on the schematic")
+    assert rows[("sf_cold_low_supply", "residual_code7_pct")]["value"] == "12.5"
+    assert rows[("sf_cold_low_supply", "residual_code0_pct")]["value"] == "4.25"
+    assert rows[("sf_cold_low_supply", "wander_zeros_pct")]["status"] == "printed, not judged"
+    for name in ("range_eye_low_extinction", "range_eye_overload", "range_distortion", "range_residual"):
+        row = rows[("sf_cold_low_supply", name)]
+        assert row["value"] == "" and row["status"] == "not measured"
+        assert row["run"].startswith("failed: ngspice: Error: the offset loop does not pull back")
+    assert rows[("sf_cold_low_supply", "range_residual")]["limit"] == "max 10"
+
+
+def test_crossed_corner_without_table():
+    rows = [row for row in crossed_rows({"fs_hot_low_supply": "signoff sim exited 2 and left no table"})
+            if row["corner"] == "fs_hot_low_supply"]
+    assert len(rows) == 3 + 7 + 4 + 4
+    assert all(row["value"] == "" and row["run"] == "failed: signoff sim exited 2 and left no table" for row in rows)
+    assert {row["status"] for row in rows} == {"not in table", "printed, not judged"}
+    assert rows[0]["process"] == "fs" and rows[0]["temp"] == 105
+
+
+def test_crossed_table_bad_input(tmp_path):
+    with pytest.raises(RuntimeError, match="header"):
+        crossed_corners.read_table(CASES / "sweep_crossed_garbled" / "sf_cold_low_supply")
+    with pytest.raises(RuntimeError, match="no table.md"):
+        crossed_corners.read_table(tmp_path)
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    table = (CROSSED / "sf_cold_low_supply" / "spec" / "table.md").read_text()
+    values = (CROSSED / "sf_cold_low_supply" / "spec" / "values.csv").read_text()
+    (spec / "table.md").write_text(table)
+    (spec / "values.csv").write_text(values + "bandwidth,sf_cold_low_supply,1.1,GHz,schematic\n")
+    with pytest.raises(RuntimeError, match="twice"):
+        crossed_corners.read_table(tmp_path)
+    (spec / "values.csv").write_text(values)
+    (spec / "table.md").write_text(table + "| a row | at most 1 | 2 |\n")
+    with pytest.raises(RuntimeError, match="not 8"):
+        crossed_corners.read_table(tmp_path)
+
+
+def test_crossed_runs_corners_in_parallel_and_in_order():
+    import threading
+    import time
+
+    lock, active, most = threading.Lock(), [0], [0]
+
+    def one(corner):
+        with lock:
+            active[0] += 1
+            most[0] = max(most[0], active[0])
+        time.sleep(0.05 if corner.endswith("cold") else 0.01)
+        with lock:
+            active[0] -= 1
+        return f"{corner} done"
+
+    names = ["slow_cold", "fast_hot", "sf_cold", "fs_hot", "fs_cold"]
+    found = crossed_corners.run_corners(names, 2, one)
+    assert list(found) == names and found["fs_hot"] == "fs_hot done"
+    assert most[0] == 2
+
+
+def test_crossed_table_written(tmp_path):
+    table = tmp_path / "crossed.csv"
+    status = crossed_corners.main(["--tabulate-only", "--out", str(CROSSED), "--table", str(table), "--corners",
+                                   "sf_cold_low_supply", "--benches", "frontend_ac,wander"])
+    assert status == 0
+    lines = table.read_text().splitlines()
+    assert lines[0].startswith("# generated by 'python3 sweeps/crossed_corners.py --tabulate-only")
+    assert lines[1] == "# benches/wander.sp md5 0123456789abcdef0123456789abcdef"
+    assert lines[3] == ",".join(crossed_corners.COLUMNS)
+    rows = list(csv.DictReader(lines[3:]))
+    assert [row["figure"] for row in rows[:3]] == ["transimpedance", "bandwidth", "power_mw"]
+    assert rows[3]["bench"] == "wander" and rows[3]["figure"] == "baseline_wander"
+
+
+def test_crossed_tt_only_rows_judged_at_every_crossing():
+    corners, specs, _ = crossed_corners.load_config()
+    rows = crossed_corners.tabulate(CROSSED, corners, specs, ["fs_cold_low_supply"], ["code_span"],
+                                    {"fs_cold_low_supply": "signoff sim exited 2 and left no table"})
+    limits = {row[8]: row[11] for row in rows}
+    assert limits["lowest_code_power"] == "max 0.3" and limits["code_power_monotonic"] == "min 1"
+    assert {"lowest_code_transimpedance", "code_transimpedance_spread", "code_power_step"} <= set(limits)
+
+
+def test_crossed_table_of_a_corner_that_never_ran(tmp_path):
+    table = tmp_path / "crossed.csv"
+    status = crossed_corners.main(["--tabulate-only", "--out", str(CROSSED), "--table", str(table), "--corners",
+                                   "sf_cold_low_supply,fs_cold_low_supply", "--benches", "frontend_ac"])
+    assert status == 1
+    rows = list(csv.DictReader(line for line in table.read_text().splitlines() if not line.startswith("#")))
+    assert [row["run"] for row in rows if row["corner"] == "fs_cold_low_supply"] == [
+        "failed: signoff sim left no table"] * 3
+    assert "fs_cold_low_supply: no record of the sources" in table.read_text()
+
+
+def test_crossed_bench_runs(tmp_path):
+    log = tmp_path / "corner.log"
+    log.write_text("frontend_ac fs_hot_low_supply: power_mw=1.4528, zt_db=68.841\n"
+                   "input_range fs_hot_low_supply: no line 'name = number' was printed\n"
+                   "slicer_decision fs_hot_low_supply: ngspice: exit code 1; see spec/slicer_decision/run.log\n"
+                   "wander fs_hot_low_supply: 1 of 1 runs failed: the measure sink_avg found nothing\n"
+                   "phase_trim fs_cold_low_supply: step_max_ps=6.9\n"
+                   "row transimpedance, met on the schematic: 68.84 dB ohm (at least 68) at fs_hot_low_supply\n")
+    runs = crossed_corners.bench_runs(log, "fs_hot_low_supply", crossed_corners.BENCHES)
+    assert runs == {"frontend_ac": "ran", "input_range": "failed: no line 'name = number' was printed",
+                    "slicer_decision": "failed: ngspice: exit code 1",
+                    "wander": "failed: 1 of 1 runs failed: the measure sink_avg found nothing"}
+    assert crossed_corners.bench_runs(tmp_path / "absent.log", "fs_hot_low_supply", ["wander"]) == {}
+
+
+def test_crossed_printed_figures_from_deck_and_post(tmp_path):
+    (tmp_path / "run.log").write_text("loop_gain_overload = 10.87\ngap_overload_mv = 0.8018\n")
+    (tmp_path / "post.log").write_text("pwd_low_er_ui = 0.030621\nresidual_overload_pct = 11.219\n")
+    found = crossed_corners.printed_figures(tmp_path, ["loop_gain_overload", "pwd_low_er_ui",
+                                                       "residual_overload_pct", "pwd_overload_ui"])
+    assert found == {"loop_gain_overload": "10.87", "pwd_low_er_ui": "0.030621", "residual_overload_pct": "11.219"}

@@ -41,7 +41,8 @@ Two commands do everything on a fresh machine with the tools below; each install
 `make layout` writes the gain core's GDS to `build/gds/` (it is never committed), and `make plots` draws the
 channel-loss and layout plots. `make flow` takes `kp_logic` through the stock OpenROAD flow into `build/flow/`. The
 longer sweeps run outside CI and record their tables in `doc/sweeps/`: `make sweep-trim-unit`,
-`sweep-slicer-offset`, `sweep-discharged-start`, `sweep-lane-corners` and `sweep-crossed-corners`. `make frontend-schematic` runs the front-end rows on the schematic at every corner and
+`sweep-slicer-offset`, `sweep-discharged-start`, `sweep-lane-corners`, `sweep-crossed-corners` and
+`sweep-input-range`, which runs the whole lane at both ends of the optical input range at each corner's trained code. `make frontend-schematic` runs the front-end rows on the schematic at every corner and
 records them in `doc/results/frontend_schematic.csv`, beside the extracted figures of a whole run. `make model-case`
 rewrites `tests/cases/model_typical.json`, the logic bench's typical-corner case, from the model bench at tt.
 

@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| photodiode current to slicer input, top code | at least 68 | 66.912 | missed |
