@@ -200,30 +200,32 @@ every bank, and code 7 is the top code (widest bandwidth, most power).
 
 The array is reference-biased. A res_high_po resistor sets about 21 uA in a diode-connected lvt PMOS, and the legs
 mirror it: an always-on leg of three weights and legs of two, four and eight weights switched between the bias and
-vdd by the code bits. Each weight is 1.2 um of lvt PMOS for every unit inverter of the stage, so the TIA (seven
-units), the first post-amplifier (six) and the second post-amplifier with the offset loop's replica (seven) run
+vdd by the code bits. Each weight is 1.2 um of lvt PMOS for every unit inverter of the stage, so the TIA (nine
+units), the first post-amplifier (nine) and the second post-amplifier with the offset loop's replica (ten) run
 every unit at the same current and trip at the same point at every code. The power then rises by one weight a
 code step, from 3/17 of the top-code current at code 0.
 
 The bank holds each stage's gain as the current changes. It decodes ``bw_code`` to a thermometer, so that leg k of
 seven res_high_po legs is switched in at codes k and above, in parallel with an always-in base leg. Every code
-therefore has its own resistance. The post-amplifier banks follow 1/gm of their transconductor (about 4.6 kOhm at
-code 0 to 2.2 kOhm at code 7), while the TIA's bank rises only as much as its A/(1+A) falls, about 10%. Legs 1 to
-4 carry a small MIM across their resistor to hold the peaking down at the upper codes. The switches are lvt
+therefore has its own resistance. The post-amplifier banks follow 1/gm of their transconductor (about 2.7 kOhm at
+code 0 to 1.3 kOhm at code 7), while the TIA's bank rises only as much as its A/(1+A) falls, about 10%. Legs 1 and
+2 carry a small MIM across their resistor to hold the peaking down at the upper codes. The switches are lvt
 transmission gates with their bodies tied to their sources, each at most 10% of its leg over the signal swing at
 every corner (``bank_resistance``).
 
 Every inverter of the chain, and the offset loop's replica, is a whole number of copies of one unit inverter
-(lvt NMOS 1.35 um at L 0.15 um, lvt PMOS 6.075 um at L 0.35 um): seven in the TIA, one in each post-amplifier's
-transconductor and five in its output inverter. Inverters with other finger widths trip several millivolts apart,
+(lvt NMOS 1.35 um at L 0.15 um, lvt PMOS 6.075 um at L 0.35 um): nine in the TIA, two in each post-amplifier's
+transconductor and seven in its output inverter. The second release took the TIA from seven units and the
+post-amplifiers from one and five, for the bandwidth that the two edge slicers on ``sig`` cost and about 1.8 dB
+more transimpedance. Inverters with other finger widths trip several millivolts apart,
 and the post-amplifiers would multiply that into an offset that the offset loop then removes as if it were light.
 
 The chain inverts once: more light lowers the slicer input. ``kp_offset_loop`` low-pass filters the slicer input
 through a res_xhigh_po resistor and a 3.2 pF MIM capacitor (100 units of 4 x 4 um). The filtered node is also the
 slicers' threshold, so each slicer compares the signal with its own average. A PMOS pair compares that node with a
-trip-point replica on the second post-amplifier's virtual supply, and drives an NMOS mirror whose sink, eight mirror
-units wide, takes the average photocurrent (40 uA to 120 uA) from the TIA input. At balance the sink carries eight
-times half the comparator's tail, so the balance tracks the corner. About 9 uA into the replica lifts its trip
+trip-point replica on the second post-amplifier's virtual supply, and drives an NMOS mirror whose sink, twelve
+mirror units wide, takes the average photocurrent (40 uA to 168 uA) from the TIA input. At balance the sink carries
+twelve times half the comparator's tail, so the balance tracks the corner. About 9 uA into the replica lifts its trip
 point by 22 mV at code 0 and 10 mV at code 7 at tt, which cancels the rise of the signal's average that the
 post-amplifiers' compression causes. A minimum NMOS guard turns the sink off when the TIA input falls some tenths
 of a volt under the trip point, so the loop has one operating point at every code and corner and recovers from a
@@ -231,9 +233,9 @@ discharged filter. Its closed-loop time constant is 195 ns at tt and the top cod
 (slow_cold, code 0) over the corners, from scratch runs of the schematic front end with a 20 mV step that CI does
 not repeat.
 
-Bank switches, from ``signoff sim`` of ``bank_resistance`` while the banks were designed (schematic): the largest
-share of any switch in its leg, from 0.70 V less the swing to 0.85 V plus the swing, is 3.5% at tt, 6.2% at slow,
-8.9% at slow_cold and 2.1% at fast.
+Bank switches, from scratch ``signoff sim`` runs of ``bank_resistance`` while the second release's banks were
+designed (schematic): the largest share of any switch in its leg, from 0.70 V less the swing to 0.85 V plus the
+swing, is 3.7% at tt, 6.5% at slow, 9.3% at slow_cold and 2.1% at fast.
 
 The slicer decides 10 mV at code 0's common mode in 307 ps at tt (0.720 V) and 411 ps at slow_cold (0.776 V), from
 ``signoff sim`` of ``slicer_decision`` during design with the front end of that time (schematic). It makes no

@@ -269,9 +269,10 @@ hand calculation and no simulation (G1 to G5). Each finding was checked against 
        average at 120 uA and -6 dBm OMA puts 201 uA pp on 168 uA, past the sink's 120 uA sizing.
      - medium
      - Two more input points and a sink sized for 168 uA plus its code shift.
-     - Rows ``range_eye_low_extinction``, ``range_eye_overload``, ``range_distortion`` and ``range_residual`` from an
-       ``input_range`` bench, and the lane at both points as a recorded sweep. Not built yet: the rows,
-       ``bench_input_range`` and ``sweep_input_range`` are on ``signoff/pending``.
+     - Rows ``range_eye_low_extinction``, ``range_eye_overload``, ``range_distortion`` and ``range_residual`` from the
+       ``input_range`` bench at every corner, and the whole lane at both points at every corner
+       (``make sweep-input-range``, ``doc/sweeps/input_range_lane.csv``). ``range_residual`` misses at slow_cold
+       and stays on ``signoff/pending`` with its three recorded attempts.
    * - G5
      - The first wait of training rested on one cold start (slow_cold, filter from 0 V) whose sink had not settled
        by the end of the run. The slow corner was never cold-started.
@@ -285,8 +286,8 @@ Review of the second-release plan
 ---------------------------------
 
 The plan's second release (clock recovery, the input range and the crossed corners) was reviewed by reading and hand
-calculation (H1 to H5). None of its clocking parts is built yet, so every row below that needs them stands on
-``signoff/pending``.
+calculation (H1 to H5). H3 is built. None of the clocking parts is built yet, so every row below that needs them
+stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -319,8 +320,9 @@ calculation (H1 to H5). None of its clocking parts is built yet, so every row be
        row or below.
      - medium
      - The front end wins bandwidth first, and every front-end bench carries four slicers from then on.
-     - Rows ``bandwidth`` and ``core_bandwidth`` with four slicers on ``sig``. Not built yet
-       (``frontend_four_slicers`` on ``signoff/pending``).
+     - Rows ``bandwidth`` and ``core_bandwidth`` at every corner with four slicers on ``sig`` and ``threshold``
+       (``benches/slicer_load.spice`` in ``frontend_ac``, ``code_span``, ``frontend_noise``, ``wander``,
+       ``core_ac`` and the model's pulse and noise decks).
    * - H4
      - The logic clocked by the oscillator had no safe state: without ``ref_clk`` it could not report, and after a
        lost lock the integral path could walk the clock fast enough to break the logic's setup slack.
