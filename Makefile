@@ -93,7 +93,7 @@ sweep-crossed-corners: setup cells layout
 		-j $(SWEEP_JOBS)
 
 # The input-range sweep runs each locked corner at its own trained code and trims, CORNER:CODE:EVEN:ODD.
-SWEEP_TRAINED ?= tt:3:8:8 slow:3:8:8 slow_cold:4:8:8 fast:2:8:8
+SWEEP_TRAINED ?= tt:3:8:8 slow:3:8:8 slow_cold:4:8:8 fast:3:8:8
 
 sweep-input-range: setup cells layout
 	$(PYTHON) -m sweeps.input_range_lane run --trained $(SWEEP_TRAINED) -j $(SWEEP_JOBS)

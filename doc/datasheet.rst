@@ -15,13 +15,15 @@ logic goes through the kit's stock OpenROAD flow on sky130hd, and ``signoff/pend
 Rows at every corner
 --------------------
 
-From the clean-clone CI run of commit 4f69aa2 (``bash .ci/run`` with an empty HOME, 3,799 s, nothing else on the
-machine). ``kp_gain_core`` ended SIGNOFF PASS, and the slice ended SIGNOFF OPEN with only the second release's rows
-that have no bench yet failing, every one of them on ``signoff/pending``. Extracted-core rows
-simulate the drawn gain core's extracted netlist with the other cells as schematics; the schematic figures of the
-front end are in the tables below and in the README. Rows held at one corner give the figure in the tt column, and
-the flow's slacks are at its own slow and fast Liberty corners. The lane's 152 bits are a noiseless transient and
-prove no error rate; the opening is the model's estimate at 1e-12 with 3 ps rms of random jitter.
+From the clean-clone CI run of commit bcc51c0 (``bash .ci/run`` with an empty HOME, exit 0 in 6,755 s on a machine
+shared with sweeps).
+``kp_gain_core`` ended SIGNOFF PASS, and the slice ended SIGNOFF OPEN with 36 of its 48 specification items
+passed. The twelve that fail are all on ``signoff/pending``: the offset loop's residual at the overload point at
+slow_cold, and the clocking and CDR rows, whose benches are not built yet. Extracted-core rows simulate the drawn
+gain core's extracted netlist with the other cells as schematics; the schematic figures of the front end are in
+the tables below. Rows held at one corner give the figure in the tt column, and the flow's slacks are at its own
+slow and fast Liberty corners. The lane's 152 bits are a noiseless transient and prove no error rate; the opening
+is the model's estimate at 1e-12 with 3 ps rms of random jitter.
 
 .. list-table::
    :header-rows: 1
@@ -35,99 +37,141 @@ prove no error rate; the opening is the model's estimate at 1e-12 with 3 ps rms 
      - source
    * - transimpedance, photodiode to slicer input, top code (dBohm)
      - at least 68
-     - 71.4
-     - 70.7
-     - 70.0
-     - 71.4
+     - 73.2
+     - 72.4
+     - 71.9
+     - 73.2
      - extracted core
-   * - -3 dB bandwidth, top code (GHz)
+   * - -3 dB bandwidth, top code, four slicers on sig (GHz)
      - at least 1.2
-     - 1.57
-     - 1.22
-     - 1.39
-     - 1.97
+     - 1.78
+     - 1.42
+     - 1.65
+     - 2.19
      - extracted core
    * - gain core bandwidth, photodiode to first post-amplifier output (GHz)
      - at least 1.2
-     - 1.57
-     - 1.23
-     - 1.40
-     - 1.96
+     - 1.80
+     - 1.45
+     - 1.67
+     - 2.21
      - extracted core
    * - input-referred noise, 100 kHz to 1.5 GHz (uA rms)
      - at most 2
-     - 0.45
-     - 0.50
+     - 0.48
+     - 0.49
      - 0.41
-     - 0.47
+     - 0.52
      - extracted core
    * - lowest-code power over top-code power
      - at most 0.30 at tt
-     - 0.283
+     - 0.269
      - 
      - 
      - 
      - extracted core
    * - transimpedance change, top to lowest code (dB)
      - at most 2 at tt
-     - 0.06
+     - 0.02
+     - 
+     - 
+     - 
+     - extracted core
+   * - transimpedance spread over the eight codes (dB)
+     - at most 2 at tt
+     - 0.04
+     - 
+     - 
+     - 
+     - extracted core
+   * - largest power step between codes, over top-code power
+     - at most 0.20 at tt
+     - 0.130
      - 
      - 
      - 
      - extracted core
    * - baseline wander after 32 identical bits (% of swing)
      - at most 10
-     - 1.6
-     - 0.2
-     - 2.8
-     - 2.5
+     - 2.2
+     - 1.5
+     - 4.7
+     - 4.0
      - extracted core
    * - photocurrent left after the offset loop, worse of codes 7 and 0 (%)
      - at most 10
-     - 3.2
-     - 3.7
-     - 7.0
-     - 5.9
+     - 4.3
+     - 3.9
+     - 5.0
+     - 6.1
+     - extracted core
+   * - eye height at 3 dB extinction, 80 uA pp on 120 uA (mV)
+     - at least 100
+     - 332
+     - 279
+     - 260
+     - 341
+     - extracted core
+   * - eye height at -6 dBm OMA, 201 uA pp on 168 uA (mV)
+     - at least 100
+     - 674
+     - 544
+     - 465
+     - 689
+     - extracted core
+   * - pulse-width distortion, worse input point (UI)
+     - at most 0.10
+     - 0.014
+     - 0.048
+     - 0.099
+     - 0.034
+     - extracted core
+   * - photocurrent left at the input points, worse point (% of its pp)
+     - at most 10 (unmet at slow_cold, pending)
+     - 2.8
+     - 5.5
+     - 10.9
+     - 3.4
      - extracted core
    * - slicer offset, worst of 30 mismatch samples (mV)
      - at most 25
-     - 16.7
+     - 14.4
      - 
      - 
      - 
-     - extracted core, schematic slicer
+     - extracted core
    * - largest phase-trim step (ps)
      - at most 10
-     - 7.15
-     - 9.21
-     - 9.19
+     - 7.16
+     - 9.22
+     - 9.29
      - 5.17
      - schematic
    * - phase-trim range (ps)
      - at least 60
      - 84.4
-     - 99.9
-     - 100.6
-     - 67.3
+     - 100.0
+     - 100.8
+     - 67.4
      - schematic
    * - clock-trim tracking error over the codes (ps)
      - at most 25
-     - 14.1
-     - 13.8
-     - 22.0
-     - 22.3
+     - 16.8
+     - 22.5
+     - 18.7
+     - 24.5
      - model
    * - horizontal opening at 1e-12, trained code (UI)
      - at least 0.40
-     - 0.637
-     - 0.558
-     - 0.540
-     - 0.669
-     - model estimate
+     - 0.690
+     - 0.636
+     - 0.644
+     - 0.693
+     - model
    * - training time (UI)
      - at most 1,000,000
      - 498,688
-     - 448,760
+     - 498,688
      - 448,760
      - 498,688
      - model and RTL
@@ -147,25 +191,32 @@ prove no error rate; the opening is the model's estimate at 1e-12 with 3 ps rms 
      - extracted core
    * - model eye height against the lane, top code (%)
      - at most 20
-     - 1.7
-     - 0.55
-     - 8.7
-     - 0.78
+     - 4.52
+     - 5.50
+     - 19.74
+     - 0.40
      - model and extracted core
    * - model eye height against the lane, trained code (%)
      - at most 20
-     - 2.93
-     - 1.71
-     - 5.69
-     - 1.58
+     - 4.53
+     - 1.89
+     - 17.97
+     - 3.16
      - model and extracted core
    * - energy at the trained code (pJ/bit)
-     - at most 24 (stretch, tt)
-     - 4.82
-     - 4.28
-     - 3.85
-     - 5.37
+     - at most 24 at tt (stretch)
+     - 5.14
+     - 
+     - 
+     - 
      - extracted core
+   * - logic bench: failed checks, cases, unknown outputs
+     - 0, at least 1, 0
+     - 0, 19, 0
+     - 
+     - 
+     - 
+     - Icarus
    * - routed logic: setup slack slow / fast (ns)
      - at least 0
      - +0.073 / +1.941
@@ -175,7 +226,7 @@ prove no error rate; the opening is the model's estimate at 1e-12 with 3 ps rms 
      - OpenROAD flow
    * - routed logic: hold slack slow / fast (ns)
      - at least 0
-     - +0.492 / +0.102
+     - +0.491 / +0.102
      - 
      - 
      - 
@@ -247,7 +298,7 @@ Gain core layout
 
 ``kp_gain_core`` holds the TIA and the first post-amplifier with their two current arrays and two feedback banks
 (ports ``in``, ``out``, ``code0`` to ``code2``, ``vdd``, ``vss``). ``layout/kp_gain_core.py`` draws it with gdstk
-into ``build/gds/kp_gain_core.gds`` (``make layout``), 210.2 um by 84.9 um (17,845 um2). The TIA lies left of the
+into ``build/gds/kp_gain_core.gds`` (``make layout``), 213.8 um by 88.9 um (19,002 um2). The TIA lies left of the
 centre line and the post-amplifier right of it, mirrored, so ``tia_out`` crosses the middle in a few microns. Each
 bank sits under its stage: the switch pairs with their decoder around a channel of met2 tracks, and the leg
 resistors stacked above them with their near heads over the switches, so every leg drops straight onto its switch.
@@ -262,13 +313,16 @@ The schematic of the block instantiates device-only copies of its leaves (``cell
 written by ``cells/make_device_only.py``), because LVS cannot match the shared leaves' ideal wire estimates. The
 second post-amplifier keeps the shared leaves with their estimates. ``signoff run signoff/kp_gain_core.toml`` finds
 the block clean in the kit's KLayout deck and in Magic's full rules, matches it in LVS and extracts its capacitance:
-1,534 fF of wiring, of which the signal nets carry 7.8 fF (``in``), 31 fF (``tia_out``), 8.1 fF (``mid1``) and
-42 fF (``out``). Its own row is the bandwidth from the photodiode model to ``out``, loaded by the second
-post-amplifier (``core_ac``, at least 1.2 GHz).
+1,736 fF of wiring, of which the signal nets carry 8.5 fF (``in``), 28.9 fF (``tia_out``), 9.2 fF (``mid1``) and
+44.3 fF (``out``). Its own row is the bandwidth from the photodiode model to ``out``, loaded by the second
+post-amplifier and the four slicers on ``sig`` (``core_ac``, at least 1.2 GHz). The script reads the stages' unit
+counts, the arrays' legs and the banks' sizes and MIM legs from the schematic, and stops on a device that it does
+not draw.
 
-The front-end figures on both netlists follow. Schematic figures are from ``make frontend-schematic``
-(``doc/results/frontend_schematic.csv``) and, for the gain core's own row, ``signoff sim signoff/kp_gain_core.toml
-core_ac --schematic``; extracted figures are from the CI run that the README's results come from.
+The front-end figures on both netlists follow, with four slicers on ``sig``. Schematic figures are from ``make
+frontend-schematic`` (``doc/results/frontend_schematic.csv``) and, for the gain core's own row, ``signoff sim
+signoff/kp_gain_core.toml core_ac --schematic``; extracted figures are from the CI run that the README's results
+come from.
 
 .. list-table::
    :header-rows: 1
@@ -279,51 +333,51 @@ core_ac --schematic``; extracted figures are from the CI run that the README's r
      - slow_cold
      - fast
    * - gain core bandwidth (GHz), schematic / extracted
-     - 1.80 / 1.57
-     - 1.40 / 1.23
-     - 1.62 / 1.40
-     - 2.26 / 1.96
+     - 1.93 / 1.80
+     - 1.53 / 1.45
+     - 1.81 / 1.67
+     - 2.35 / 2.21
    * - chain transimpedance (dBohm)
-     - 71.4 / 71.4
-     - 70.6 / 70.7
-     - 70.0 / 70.0
-     - 71.3 / 71.4
+     - 73.2 / 73.2
+     - 72.4 / 72.4
+     - 71.9 / 71.9
+     - 73.2 / 73.2
    * - chain bandwidth (GHz)
-     - 1.74 / 1.57
-     - 1.34 / 1.22
-     - 1.55 / 1.39
-     - 2.19 / 1.97
+     - 1.87 / 1.78
+     - 1.48 / 1.42
+     - 1.75 / 1.65
+     - 2.30 / 2.19
    * - chain peaking (dB)
-     - 1.19 / 1.62
-     - 0.97 / 1.36
-     - 1.07 / 1.55
-     - 1.12 / 1.55
+     - 1.41 / 1.78
+     - 1.27 / 1.62
+     - 1.49 / 1.92
+     - 1.23 / 1.58
    * - input-referred noise (uA rms)
-     - 0.45 / 0.45
-     - 0.49 / 0.50
-     - 0.40 / 0.41
-     - 0.47 / 0.47
+     - 0.48 / 0.48
+     - 0.48 / 0.49
+     - 0.41 / 0.41
+     - 0.52 / 0.52
    * - baseline wander (%)
-     - 1.4 / 1.6
-     - 1.2 / 0.2
-     - 3.0 / 2.8
-     - 2.5 / 2.5
+     - 2.1 / 2.2
+     - 1.6 / 1.5
+     - 4.5 / 4.7
+     - 4.0 / 4.0
    * - offset removal, worse of codes 7 and 0 (%)
-     - 3.2 / 3.2
-     - 2.6 / 3.7
-     - 6.7 / 7.0
-     - 5.8 / 5.9
+     - 4.4 / 4.3
+     - 3.0 / 3.9
+     - 5.0 / 5.0
+     - 6.1 / 6.1
 
-The extraction costs the most bandwidth at slow, where the chain keeps 1.22 GHz against its 1.2 GHz row. While the
-block was drawn, dropping groups of the extracted capacitance from the netlist at slow showed that the bank legs'
-capacitance to ground, the wiring on ``tia_out`` and ``out`` and the gate-drain coupling inside the inverters each
-hold back roughly 0.04 GHz to 0.06 GHz.
+The extraction costs the most bandwidth at slow, where the gain core gives 1.53 GHz on the schematic and 1.45 GHz
+extracted. The bank switches' gates are driven by minimum inverters and do not sit at AC ground near 1.2 GHz, so a
+leg's coupling to its switch gate costs more than the same capacitance to ground, and the layout shields the
+switch-gate tracks with vdd on met1 and met3.
 
 Code table
 ----------
 
-All eight codes at tt, from ``code_span`` in the CI run that the README's results come from (extracted gain core).
-The front end alone is counted in the power, at 67 uA of average photocurrent.
+All eight codes at tt, from ``code_span`` in the CI run that the README's results come from (extracted gain core,
+four slicers on ``sig``). The front end alone is counted in the power, at 67 uA of average photocurrent.
 
 .. list-table::
    :header-rows: 1
@@ -335,58 +389,56 @@ The front end alone is counted in the power, at 67 uA of average photocurrent.
      - peaking (dB)
      - slicer-input common mode (V)
    * - 0
-     - 0.768
-     - 71.47
-     - 0.50
-     - 0.00
-     - 0.720
+     - 1.006
+     - 73.21
+     - 0.53
+     - -0.00
+     - 0.726
    * - 1
-     - 1.116
-     - 71.48
-     - 0.91
-     - 0.00
-     - 0.748
-   * - 2
-     - 1.438
-     - 71.45
-     - 1.15
+     - 1.492
+     - 73.22
+     - 0.88
      - 0.01
-     - 0.770
+     - 0.754
+   * - 2
+     - 1.944
+     - 73.21
+     - 1.15
+     - 0.06
+     - 0.776
    * - 3
-     - 1.739
-     - 71.43
-     - 1.27
-     - 0.04
-     - 0.788
+     - 2.365
+     - 73.19
+     - 1.37
+     - 0.15
+     - 0.794
    * - 4
-     - 2.018
-     - 71.42
-     - 1.34
-     - 0.28
-     - 0.804
-   * - 5
-     - 2.274
-     - 71.41
-     - 1.44
-     - 0.80
-     - 0.818
-   * - 6
-     - 2.508
-     - 71.40
+     - 2.755
+     - 73.19
      - 1.51
-     - 1.25
-     - 0.830
-   * - 7
-     - 2.718
-     - 71.41
-     - 1.57
+     - 0.49
+     - 0.810
+   * - 5
+     - 3.114
+     - 73.19
      - 1.62
-     - 0.841
+     - 0.99
+     - 0.824
+   * - 6
+     - 3.441
+     - 73.18
+     - 1.71
+     - 1.39
+     - 0.836
+   * - 7
+     - 3.736
+     - 73.19
+     - 1.78
+     - 1.78
+     - 0.847
 
-The code rows are held at tt. ``signoff sim`` of ``code_span`` at the other corners, on the schematic before the gain
-core was drawn, gave a power ratio of 0.305, 0.342 and 0.270, a transimpedance spread of 0.80 dB, 1.17 dB and 1.29 dB
-and a largest power step of 0.134, 0.135 and 0.124 at slow, slow_cold and fast, with the power rising at every step.
-The top-code power is 2.72 mW at tt, 1.97 mW at slow, 1.23 mW at slow_cold and 3.79 mW at fast (``frontend_ac``).
+The code rows are held at tt, and the crossed corners below give the code table away from it. The top-code power
+is 3.74 mW at tt, 2.70 mW at slow, 1.68 mW at slow_cold and 5.21 mW at fast (``frontend_ac``).
 
 The model's horizontal opening at 1e-12 at each code, from the model bench of the same run (model on block
 simulations with the extracted gain core):
@@ -405,53 +457,53 @@ simulations with the extracted gain core):
      - 7
    * - tt
      - 0
-     - 0.54
-     - 0.61
-     - 0.64
-     - 0.65
-     - 0.66
-     - 0.67
+     - 0.60
      - 0.68
+     - 0.69
+     - 0.70
+     - 0.71
+     - 0.72
+     - 0.73
    * - slow
      - 0
-     - 0
-     - 0.49
-     - 0.54
-     - 0.56
-     - 0.56
-     - 0.56
-     - 0.56
+     - 0.29
+     - 0.61
+     - 0.64
+     - 0.64
+     - 0.64
+     - 0.64
+     - 0.64
    * - slow_cold
      - 0
      - 0
-     - 0.43
-     - 0.51
      - 0.54
-     - 0.55
-     - 0.56
-     - 0.56
-   * - fast
-     - 0
-     - 0.58
+     - 0.62
      - 0.64
-     - 0.67
-     - 0.68
-     - 0.70
+     - 0.65
+     - 0.65
+     - 0.65
+   * - fast
+     - 0.22
+     - 0.61
+     - 0.66
+     - 0.69
      - 0.71
-     - 0.71
+     - 0.72
+     - 0.73
+     - 0.73
 
 A code can read clean over all 16 trims with less than 0.40 UI at 1e-12, so the GUARD default of 2 keeps two codes
-above the lowest code that scans clean. In this run every corner trains to a code with at least 0.55 UI.
+above the lowest code that scans clean. In this run every corner trains to a code with at least 0.63 UI.
 
 Trained codes
 -------------
 
-From the model and lane benches of the clean-clone CI run of commit 4f69aa2 (``bash .ci/run``), with
-the reworked clock trim (seven thermometer-decoded tracking loads) and the bench clock phase at 612 ps. The trims are
+From the model and lane benches of the clean-clone CI run of commit bcc51c0 (``bash .ci/run``), with the second
+release's front end, four slicers on ``sig`` in the block decks, and the bench clock phase at 580 ps. The trims are
 the same for both banks, because both see the same pulse and the same trim cell half a clock apart. Margins are from
 the trained phase to the left and right 1e-12 edges (model). Training time is the model bench's, with START_SETTLE
-at 8192 cycles and SETTLE at 2048. Energy is the lane's supply energy per bit at the trained code over the PRBS bits (extracted gain core, other
-cells schematic).
+at 8192 cycles and SETTLE at 2048. Energy is the lane's supply energy per bit at the trained code over the PRBS bits
+(extracted gain core, other cells schematic).
 
 .. list-table::
    :header-rows: 1
@@ -466,34 +518,34 @@ cells schematic).
    * - tt
      - 8, 8
      - 3, 8 and 8
-     - 0.637
-     - 121, 198
+     - 0.690
+     - 152, 193
      - 498,688
-     - 0.87 + 3.95 = 4.82
+     - 1.19 + 3.95 = 5.14
    * - slow
      - 8, 8
-     - 4, 8 and 8
-     - 0.558
-     - 101, 178
-     - 448,760
-     - 0.76 + 3.52 = 4.28
+     - 3, 8 and 8
+     - 0.636
+     - 166, 152
+     - 498,688
+     - 0.90 + 3.60 = 4.50
    * - slow_cold
      - 8, 8
      - 4, 8 and 8
-     - 0.540
-     - 134, 136
+     - 0.644
+     - 212, 110
      - 448,760
-     - 0.49 + 3.36 = 3.85
+     - 0.67 + 3.35 = 4.02
    * - fast
      - 8, 8
      - 3, 8 and 8
-     - 0.669
-     - 117, 218
+     - 0.693
+     - 125, 222
      - 498,688
-     - 1.18 + 4.20 = 5.37
+     - 1.60 + 4.20 = 5.80
 
 The lane at the trained code (extracted gain core, other cells schematic) compared 152 PRBS7 bits with no error at
-every corner, with an inner eye of 223 mV (tt), 169 mV (slow), 162 mV (slow_cold) and 248 mV (fast) at the slicer
+every corner, with an inner eye of 269 mV (tt), 200 mV (slow), 200 mV (slow_cold) and 295 mV (fast) at the slicer
 input. These are noiseless transients of 152 bits and show only that the eye is open at that corner and code; the
 1e-12 figures above are model estimates.
 
@@ -812,13 +864,15 @@ Bench clocking
 --------------
 
 The lane bench (``kaipra/lane.py``) feeds every clock through 50 ohm with 40 ps edges. The bench clock edge of the
-even slicer comes 612 ps after the start of the bit it samples at the laser drive, and this one phase serves every
+even slicer comes 580 ps after the start of the bit it samples at the laser drive, and this one phase serves every
 corner. The eye centre moves against the trimmed clock by much more over the corners than the trim's range, so the
 phase is set between the extremes. At 525 ps, the value chosen on the schematic front end, the extracted gain core
 put the top code's eye centre about 200 ps after trim code 8 at slow, beyond trim 15, and about 50 ps after it at
 slow_cold (model bench at slow with ``signoff sim``, and the schematic CI run's margins), so it moved to 650 ps. The
 clock trim's lvt tracking chain then added 38 ps to the code-7, trim-8 delay at tt, and the phase moved back to
-612 ps to keep trim 8 where it was. The demultiplexer phases start 1.3 ns after the bench slicer clock. The latch
+612 ps to keep trim 8 where it was. The second release's front end moved the eye about 45 ps earlier at tt and
+put slow_cold's late 1e-12 edge within 0.20 UI of the sampling instant, so the phase moved to 580 ps, which balances
+fast's early window against slow_cold's late one. The demultiplexer phases start 1.3 ns after the bench slicer clock. The latch
 output changes a trim delay plus the slicer's clock-to-q after the bench clock edge. The trim delay runs from about
 0.28 ns (fast, top code, trim 0) to about 0.6 ns at the trained codes, so 1.3 ns lies inside the latch's 1 ns hold
 window at every code that the lane runs. At slow and code 0 the trim delay alone reaches about 1 ns, and the clock
@@ -833,7 +887,7 @@ clock that replaces the bench clocks must hold that phase. The model bench print
 clock may move earlier and later with each 1e-12 edge of the trained code still at least 0.20 UI (half the
 0.40 UI row) from the sampling instant. A negative figure would mean the instant already sits closer than that.
 Both banks see the same pulse and the same trims, so their windows are equal. From the model benches of the
-clean-clone CI run of commit 4f69aa2 (extracted gain core, model estimate with 3 ps rms of random jitter):
+clean-clone CI run of commit bcc51c0 (extracted gain core, model estimate with 3 ps rms of random jitter):
 
 .. list-table::
    :header-rows: 1
@@ -844,24 +898,24 @@ clean-clone CI run of commit 4f69aa2 (extracted gain core, model estimate with 3
      - window, earlier and later (ps)
    * - tt
      - 3
-     - 120.5, 197.9
-     - 20.5, 97.9
+     - 151.6, 193.3
+     - 51.6, 93.3
    * - slow
-     - 4
-     - 101.1, 177.8
-     - 1.1, 77.8
+     - 3
+     - 165.6, 152.2
+     - 65.6, 52.2
    * - slow_cold
      - 4
-     - 133.9, 135.9
-     - 33.9, 35.9
+     - 211.6, 110.4
+     - 111.6, 10.4
    * - fast
      - 3
-     - 117.1, 217.5
-     - 17.1, 117.5
+     - 124.9, 221.7
+     - 24.9, 121.7
 
 One phase serves every corner, so the window that a forwarded clock must hold is the narrowest on each side: at
-most 1.1 ps earlier (set at slow, where the eye centre lies late against the clock) and at most 35.9 ps later
-(set at slow_cold) than the bench clock's 612 ps after the start of the bit at the laser drive. Clock recovery in
+most 24.9 ps earlier (set at fast) and at most 10.4 ps later (set at slow_cold, where the eye centre lies early
+against the clock) than the bench clock's 580 ps after the start of the bit at the laser drive. Clock recovery in
 the second release takes the phase from the data instead.
 
 Optical sensitivity
@@ -871,7 +925,7 @@ The model bench also estimates the lowest optical modulation amplitude at which 
 at 1e-12, at 0.8 A/W. It scales the trained code's simulated pulse with the signal while the simulated output noise,
 the 25 mV slicer offset bound and 3 ps rms of random jitter stay, and bisects the scale to 0.01 dB. The pulse is
 taken at the nominal 80 uA pp, so the chain's compression at that level is scaled down with it, which errs on the
-side of less gain. These are model estimates from the same CI run, printed and not judged.
+side of less gain. These are model estimates from the CI run of commit bcc51c0, printed and not judged.
 
 .. list-table::
    :header-rows: 1
@@ -882,12 +936,87 @@ side of less gain. These are model estimates from the same CI run, printed and n
      - slow_cold
      - fast
    * - sensitivity, OMA (dBm)
-     - -14.7
-     - -13.5
-     - -13.8
-     - -14.9
+     - -15.2
+     - -14.0
+     - -15.0
+     - -15.4
 
-The nominal input is -10 dBm OMA, so the trained code keeps 3.5 dB or more in hand at every corner.
+The nominal input is -10 dBm OMA, so the trained code keeps 4.0 dB or more in hand at every corner.
+
+Optical input range
+-------------------
+
+The slice is held at three input points, all at 0.8 A/W. The average photocurrent is OMA/2 · (r+1)/(r-1), with r
+the extinction ratio as a power ratio. The offset loop's sink covers 40 uA to 168 uA of average photocurrent plus
+its code-dependent shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - OMA (dBm)
+     - extinction ratio (dB)
+     - photocurrent, peak to peak (uA)
+     - average photocurrent (uA)
+   * - nominal
+     - -10
+     - 6
+     - 80
+     - 67
+   * - low extinction
+     - -10
+     - 3
+     - 80
+     - 120
+   * - overload
+     - -6
+     - 6
+     - 201
+     - 168
+
+The ``input_range`` bench runs the front end alone at the top code on PRBS7 through the optical path's model, with
+the four slicers on ``sig``, at the two outer points. It finds the offset loop's operating point under the pattern
+(it holds the filter node at a voltage that it steps until the signal's average over the pattern equals it) and
+measures the last of three PRBS7 periods. The eye height is the vertical opening of ``threshold`` less ``sig`` at
+its best phase, the pulse-width distortion half the difference between the mean widths of the runs of ones and of
+zeros at the slicer input's crossings, and the residual the average photocurrent that the sink leaves, as a share
+of that point's peak-to-peak photocurrent. The figures are from the extracted gain core with the other cells as
+schematics, from the clean-clone CI run of commit bcc51c0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (limit)
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - eye height at 3 dB extinction, mV (at least 100)
+     - 331.9
+     - 279.1
+     - 260.1
+     - 341.1
+   * - eye height at -6 dBm OMA, mV (at least 100)
+     - 673.8
+     - 544.2
+     - 465.2
+     - 688.7
+   * - pulse-width distortion, worse point, UI (at most 0.10)
+     - 0.014
+     - 0.048
+     - 0.099
+     - 0.034
+   * - residual, worse point, % (at most 10)
+     - 2.8
+     - 5.5
+     - 10.9
+     - 3.4
+
+The residual misses its row at slow_cold, at the overload point, and stands on ``signoff/pending``. The
+post-amplifiers compress the 201 uA pp swing unevenly there and lift the signal's average above the replica's trip
+point, and the loop can null only the average, so a larger sink does not help (``doc/failures.rst``). The
+distortion at slow_cold keeps 1% of its row. ``make sweep-input-range`` runs the whole transistor lane at both
+points at every corner, at each corner's trained code (``doc/sweeps/input_range_lane.csv``, Sweeps below).
 
 Sweeps
 ------
@@ -1013,13 +1142,54 @@ run and were run again on their own with ``--corner``. The table was then taken 
 (``--logs``), because signoff leaves a row out of its values file when any point gave it no value. A clean run of
 152 bits shows that the lane carries data with its noiseless eye there, not a low error rate.
 
+Lane over the optical input range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep-input-range`` runs the whole transistor lane (extracted gain core, every other block schematic) at the
+two outer input points at each locked corner, at the code and trims that training selected there in the CI run of
+commit bcc51c0 (``doc/sweeps/input_range_lane.csv``). Each point compares 152 PRBS7 bits in a noiseless
+transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code
+     - 80 uA pp on 120 uA: errors, eye (mV)
+     - 201 uA pp on 168 uA: errors, eye (mV)
+   * - tt, 3
+     - 0, 258
+     - 0, 387
+   * - slow, 3
+     - 0, 190
+     - 0, 305
+   * - slow_cold, 4
+     - 0, 182
+     - **25 errors**, 253
+   * - fast, 3
+     - 0, 286
+     - 0, 407
+
+At slow_cold and the overload point the lane makes 25 errors in 152 bits although its eye is 253 mV high. That eye's
+best sampling instant lies 80 ps before the bench clock's (60 ps at the low-extinction point). At slow_cold the
+bench clock already samples the nominal input's trained eye 110 ps before its late 1e-12 edge, with only 10.4 ps
+of its phase window left on that side, so the one bench phase that serves every corner samples this eye off its
+open part. The failure is listed in
+``doc/failures.rst`` and on ``signoff/pending``. A phase that follows the data, as clock recovery gives it, removes
+the dependence on the bench phase; its own lane at this point is later work.
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-``make sweep-crossed-corners`` runs each block's shortest bench at corners that cross the locked ones: fast
-transistors hot at the low supply, and slow or fast transistors with the resistors and capacitors at the other end
-(``doc/sweeps/crossed_corners.csv``, gain core extracted, other cells schematic, nominal slicer). The model, lane and
-``wander`` benches were not run there.
+``make sweep-crossed-corners`` runs each block's shortest bench at corners that cross the locked ones, now with the
+skewed sf and fs processes at both temperature ends and 1.71 V beside the six crossings of the first release, and
+with ``wander`` and ``input_range`` beside ``frontend_ac``, ``code_span``, ``frontend_noise``, ``phase_trim``,
+``slicer_decision`` and ``slicer_offset``. The whole sweep has not run on the second release's design yet: its
+first run was stopped after 95 minutes on a machine shared with a CI run, with three crossings part done, and
+``doc/sweeps/crossed_corners.csv`` still holds the first release's table. The sweep stays on ``signoff/pending``.
+
+The table below is from scratch ``signoff sim`` configurations with the extra corners, run while the stages were
+designed, on the schematic (``frontend_ac``, ``core_ac --schematic`` and ``code_span`` only). The code table's rows
+are held at tt alone, and the last column judges them against their tt limits.
 
 .. list-table::
    :header-rows: 1
@@ -1027,60 +1197,90 @@ transistors hot at the low supply, and slow or fast transistors with the resisto
    * - crossing
      - Zt (dBohm)
      - bandwidth (GHz)
-     - noise (uA)
-     - trim step, range (ps)
-     - 10 mV decision at code 0
-   * - ss, 1.71 V, -40 C, R and C high (slow_cold)
-     - 70.0
-     - 1.39
-     - 0.41
-     - 9.19, 100.6
-     - 485 ps, past the 460 ps clock-high window
-   * - ff, 1.71 V, 105 C, R and C low
-     - 67.3
-     - 1.54
-     - 0.54
-     - 5.74, 72.2
-     - 235 ps
+     - gain core bandwidth (GHz)
+     - top-code power (mW)
+     - code table against its tt limits
    * - ss, 1.71 V, -40 C, R and C low
-     - 62.9
-     - 1.73
-     - 0.47
-     - 6.50, 82.7
-     - 413 ps
+     - 64.7 (first release 62.9)
+     - 2.02
+     - 2.10
+     - 1.90
+     - power ratio 0.361
    * - ss, 1.71 V, 105 C, R and C low
-     - 63.3
-     - 1.51
-     - 0.59
-     - 6.57, 81.8
-     - 349 ps
-   * - ff, 1.89 V, -40 C, R and C high
+     - 65.0 (first release 63.3)
+     - 1.71
+     - 1.78
+     - 3.03
+     - power ratio 0.323
+   * - ff, 1.71 V, -40 C, R and C low
+     - 71.3
+     - 2.20
+     - 2.26
+     - 3.66
+     - met
+   * - ff, 1.71 V, 105 C, R and C low
+     - 68.9 (first release 67.3)
+     - 1.74
+     - 1.82
+     - 4.79
+     - power ratio 0.314, change 2.46 dB
+   * - ff, 1.71 V, -40 C, R and C high
      - 78.0
-     - 1.50
-     - 0.42
-     - 7.66, 83.1
-     - 253 ps
+     - 1.83
+     - 1.88
+     - 3.07
+     - met
+   * - ff, 1.71 V, 105 C, R and C high
+     - 75.9
+     - 1.46
+     - 1.51
+     - 4.14
+     - power ratio 0.308
+   * - sf, 1.71 V, -40 C
+     - 70.6
+     - 2.28
+     - 2.30
+     - 1.98
+     - change 2.53 dB
+   * - sf, 1.71 V, 105 C
+     - 70.6
+     - 1.74
+     - 1.81
+     - 3.08
+     - met
+   * - fs, 1.71 V, -40 C
+     - 73.8
+     - 1.92
+     - 1.95
+     - 3.10
+     - met
+   * - fs, 1.71 V, 105 C
+     - 71.3
+     - 1.48
+     - 1.52
+     - 4.15
+     - power ratio 0.380, change 4.06 dB
+   * - ff, 1.89 V, -40 C, R and C high
+     - 79.8
+     - 1.90
+     - 1.94
+     - 4.29
+     - met
    * - ff, 1.89 V, 105 C, R and C high
-     - 75.5
-     - 1.22
-     - 0.47
-     - 7.76, 82.2
-     - 227 ps
+     - 77.1
+     - 1.51
+     - 1.55
+     - 5.47
+     - change 2.03 dB
 
-Two limits of this release show there. The transimpedance follows the res_high_po sheet resistance through every
-stage (the TIA's feedback and each post-amplifier's bank), while the post-amplifiers' gm does not follow it, so slow
-transistors with low resistors lose 5 dB against the 68 dBohm row and fast transistors hot at 1.71 V lose 0.7 dB.
-The locked corners pair slow transistors with high resistors, which hides this. A bias that makes the
-post-amplifiers' gm follow 1/R would remove it. The slicer at slow_cold takes 485 ps to decide 10 mV at code 0's
-common mode with the extracted core (0.766 V), past the clock-high window, which is the open slicer item in the
-failure log. The model bench characterises each code's slicer at that code's own common mode and treats a code whose
-slicer makes no decision as closed.
-
-``code_span`` ran at every crossing too. Its rows are held at tt alone, and against their tt limits the lowest-code
-power over the top code's is 0.31 to 0.38 (limit 0.30) at five of the six crossings, slow_cold among them (0.34),
-and the transimpedance change from the top to the lowest code is 2.6 dB at ff, 1.71 V, 105 C with R and C low, and
-2.1 dB at ff, 1.89 V, 105 C with R and C high (limit 2 dB). A user who runs the slice away from the typical corner
-therefore saves less power at the low codes than the code table shows. These are listed in ``doc/failures.rst``.
+The bandwidth holds at every crossing. The transimpedance misses 68 dBohm only where slow transistors meet low
+resistors, by 3.0 dB to 3.3 dB. At the top code the array legs are in triode, so the inverters and not the
+reference set the stage current, and each post-amplifier's gain follows the bank's resistance. A constant-gm
+reference cannot act there, and three attempts at it are recorded in ``doc/failures.rst`` (Front end, Gain over the
+resistor corners). The code table's misses were already there in the first release, and each is a little smaller
+now. The power still rises at every code step at every crossing, with no step above 0.15 of the top code's power,
+but a user who runs the slice far from the typical corner saves less power at the low codes than the code table
+shows.
 
 Release
 -------

@@ -346,7 +346,7 @@ Schematic against extraction
 Case S1 asked that the front-end rows be judged on the drawn block. The table gives each front-end figure at the top
 code on both netlists, schematic first. The schematic figures are from ``make frontend-schematic`` and ``signoff sim
 signoff/kp_gain_core.toml core_ac --schematic``, the extracted ones from the CI run that the README's results come
-from. The gain core is 210.2 um by 84.9 um (17,845 um2).
+from. The gain core is 213.8 um by 88.9 um (19,002 um2).
 
 .. list-table::
    :header-rows: 1
@@ -357,36 +357,36 @@ from. The gain core is 210.2 um by 84.9 um (17,845 um2).
      - slow_cold
      - fast
    * - gain core bandwidth, GHz (at least 1.2)
-     - 1.80 / 1.57
-     - 1.40 / 1.23
-     - 1.62 / 1.40
-     - 2.26 / 1.96
+     - 1.93 / 1.80
+     - 1.53 / 1.45
+     - 1.81 / 1.67
+     - 2.35 / 2.21
    * - chain transimpedance, dBohm (at least 68)
-     - 71.4 / 71.4
-     - 70.6 / 70.7
-     - 70.0 / 70.0
-     - 71.3 / 71.4
+     - 73.2 / 73.2
+     - 72.4 / 72.4
+     - 71.9 / 71.9
+     - 73.2 / 73.2
    * - chain bandwidth, GHz (at least 1.2)
-     - 1.74 / 1.57
-     - 1.34 / 1.22
-     - 1.55 / 1.39
-     - 2.19 / 1.97
+     - 1.87 / 1.78
+     - 1.48 / 1.42
+     - 1.75 / 1.65
+     - 2.30 / 2.19
    * - input-referred noise, uA rms (at most 2)
-     - 0.45 / 0.45
-     - 0.49 / 0.50
-     - 0.40 / 0.41
-     - 0.47 / 0.47
+     - 0.48 / 0.48
+     - 0.48 / 0.49
+     - 0.41 / 0.41
+     - 0.52 / 0.52
    * - baseline wander, % (at most 10)
-     - 1.4 / 1.5
-     - 1.2 / 0.2
-     - 3.0 / 2.9
-     - 2.5 / 2.5
+     - 2.1 / 2.2
+     - 1.6 / 1.5
+     - 4.5 / 4.7
+     - 4.0 / 4.0
    * - offset removal, % (at most 10)
-     - 3.2 / 3.2
-     - 2.6 / 3.7
-     - 6.7 / 6.9
-     - 5.8 / 5.9
+     - 4.4 / 4.3
+     - 3.0 / 3.9
+     - 5.0 / 5.0
+     - 6.1 / 6.1
 
-The code rows at tt hold on both netlists: lowest-code power 0.283 on each, transimpedance spread 0.17 dB and
-0.08 dB, largest power step 0.128 on each. Every row met on the schematic stays met on the extracted netlist. The
-chain's bandwidth at slow keeps the least margin, 1.22 GHz against 1.2 GHz.
+The code rows at tt hold on both netlists: lowest-code power 0.269 on each, transimpedance spread 0.07 dB and
+0.04 dB, largest power step 0.130 on each. Every row met on the schematic stays met on the extracted netlist. With
+the four slicers on ``sig`` the chain's bandwidth at slow keeps 18% over its row on the extraction.

@@ -403,6 +403,15 @@ Bench clock phase on the extracted core
    about 50 ps at slow_cold, and the trim spans about 100 ps. The bench clock phase moved to 650 ps, between those
    extremes. The same run then trained at code 4 with trims 8 and 116 ps and 163 ps of margin to the 1e-12 edges.
 
+Lane on bench clocks at the overload point, slow_cold (open)
+   ``make sweep-input-range`` ran the whole lane at both outer input points at every corner. Seven points were
+   clean, and slow_cold at 201 uA pp on 168 uA (code 4, trims 8 and 8) made 25 errors in 152 bits with a 253 mV
+   eye. The eye's best instant lies 80 ps before the bench clock's there, against 60 ps at 80 uA pp on 120 uA, and
+   the fixed bench phase of 580 ps leaves only 10.4 ps of phase window on the late side at slow_cold at the nominal
+   input.
+   The pulse-width distortion there is 0.099 UI (``input_range``). Not mended in this release; the recovered
+   clock's lane is to be run at this point.
+
 Gain core layout
 ----------------
 
@@ -613,7 +622,7 @@ Lane sweep points killed for memory
    came out empty, and the sweep's script now reads each point's own log (``--logs``). The six points were run again
    on their own and are clean.
 
-Crossed corners (listed, not mended)
+Crossed corners of the first release (listed, not mended)
    ``make sweep-crossed-corners`` runs each block's shortest bench at corners that cross the locked ones. The
    transimpedance falls to 62.9 dBohm (ss, -40 C) and 63.3 dBohm (ss, 105 C) with low resistors and capacitors, and to
    67.3 dBohm with fast transistors at 105 C and 1.71 V, against the 68 dBohm row. The TIA follows the res_high_po
@@ -627,6 +636,13 @@ Crossed corners (listed, not mended)
    105 C, R and C low) and 2.1 dB (ff, 1.89 V, 105 C, R and C high) against 2 dB. Their cause has not been analysed;
    they are listed, not mended.
    The other figures met their limits at every crossing.
+
+Crossed-corner sweep stopped on a shared machine
+   The first run of ``make sweep-crossed-corners`` with the sf and fs corners, ``wander`` and ``input_range``, at
+   three corners at once and niced beside a clean-clone CI run and a lane sweep, had not finished one corner after
+   95 minutes (``input_range`` alone took about 30 minutes a corner there), and was stopped. A corner takes
+   about 30 minutes on a quiet machine, so the ten corners need about 5 CPU hours. The schematic crossings of the
+   stage design stand in the datasheet until the sweep is run on its own.
 
 Logic
 -----

@@ -57,55 +57,66 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 ## Results
 
 The table gives every row with the run that made it. The extracted, model and lane figures are from the
-clean-clone CI run of commit 4f69aa2 (`bash .ci/run` with an empty HOME, 3,799 s on 8 cores with nothing else
-running, SIGNOFF PASS for `kp_gain_core` and SIGNOFF OPEN for the slice, whose only failing rows are the second
-release's input-range and clocking rows, all on `signoff/pending` because their benches are not built yet). The
-first release was signed off on commit 17dea74, where `signoff run --release` ended SIGNOFF PASS for both
-configurations (`doc/datasheet.rst`, Release). Every front-end figure, the model's block
-simulations and the lane simulate the extracted netlist of the drawn gain core; the second post-amplifier, the offset
-loop, the pad clamp and the sampling half are schematics with junction areas and estimated wire loads. Front-end
-rows give the schematic figure first, from `make frontend-schematic` (`doc/results/frontend_schematic.csv`; for the
-gain core's own row, `signoff sim signoff/kp_gain_core.toml core_ac --schematic`), then the one with the extracted
-core. The opening and training figures are the model's, from block simulations at the same corner. Corners are those
+clean-clone CI run of commit bcc51c0 (`bash .ci/run` with an empty HOME, exit 0, SIGNOFF PASS for `kp_gain_core` and
+SIGNOFF OPEN for the slice with 36 of its 48 specification items met and every one that failed on
+`signoff/pending`). The first release was signed off on commit 17dea74, where
+`signoff run --release` ended SIGNOFF PASS for both configurations (`doc/datasheet.rst`, Release). Every front-end
+figure, the model's block simulations and the lane simulate the extracted netlist of the drawn gain core; the second
+post-amplifier, the offset loop, the pad clamp and the sampling half are schematics with junction areas and
+estimated wire loads. The front end's figures on the schematic alone, for the design of the second release, are in
+`doc/datasheet.rst` (Gain core layout). The opening and training figures are the model's, from block
+simulations at the same corner. Corners are those
 of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C), slow_cold (ss, 1.71 V,
 -40 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C).
 
 | row of the specification | limit | tt | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
-| gain core bandwidth, photodiode model to first post-amplifier output, top code (GHz) | ≥ 1.2 | 1.80 / 1.57 | 1.40 / 1.23 | 1.62 / 1.40 | 2.26 / 1.96 | schematic / extracted |
-| transimpedance, photodiode to slicer input, top code (dBΩ) | ≥ 68 | 71.4 / 71.4 | 70.6 / 70.7 | 70.0 / 70.0 | 71.3 / 71.4 | schematic / extracted |
-| -3 dB bandwidth, top code (GHz) | ≥ 1.2 | 1.74 / 1.57 | 1.34 / 1.22 | 1.55 / 1.39 | 2.19 / 1.97 | schematic / extracted |
-| lowest-code power over top-code power | ≤ 0.30 at tt | 0.283 / 0.283 | | | | schematic / extracted |
-| transimpedance change, top to lowest code (dB) | ≤ 2 at tt | 0.17 / 0.06 | | | | schematic / extracted |
-| transimpedance spread over the eight codes (dB) | ≤ 2 at tt | 0.17 / 0.08 | | | | schematic / extracted |
-| largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.128 / 0.128 | | | | schematic / extracted |
-| power rises at every code step | 1 at tt | 1 / 1 | | | | schematic / extracted |
-| input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.45 / 0.45 | 0.49 / 0.50 | 0.40 / 0.41 | 0.47 / 0.47 | schematic / extracted |
-| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 1.4 / 1.6 | 1.2 / 0.2 | 3.0 / 2.8 | 2.5 / 2.5 | schematic / extracted |
-| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 3.2 / 3.2 | 2.6 / 3.7 | 6.7 / 7.0 | 5.8 / 5.9 | schematic / extracted |
-| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 16.7 (19.3 over 200 samples) | | | | extracted core; 200 samples from `make sweep-slicer-offset` |
-| largest phase-trim step (ps) | ≤ 10 | 7.15 | 9.21 | 9.19 | 5.17 | schematic clock trim, 4 um unit (the same figures in `doc/sweeps/trim_unit.csv`) |
-| phase-trim range, code 0 to 15 (ps) | ≥ 60 | 84.4 | 99.9 | 100.6 | 67.3 | schematic clock trim |
+| gain core bandwidth, photodiode model to first post-amplifier output, top code, four slicers on sig (GHz) | ≥ 1.2 | 1.80 | 1.45 | 1.67 | 2.21 | extracted |
+| transimpedance, photodiode to slicer input, top code (dBΩ) | ≥ 68 | 73.2 | 72.4 | 71.9 | 73.2 | extracted |
+| -3 dB bandwidth, top code, four slicers on sig (GHz) | ≥ 1.2 | 1.78 | 1.42 | 1.65 | 2.19 | extracted |
+| lowest-code power over top-code power | ≤ 0.30 at tt | 0.269 | | | | extracted |
+| transimpedance change, top to lowest code (dB) | ≤ 2 at tt | 0.02 | | | | extracted |
+| transimpedance spread over the eight codes (dB) | ≤ 2 at tt | 0.04 | | | | extracted |
+| largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.130 | | | | extracted |
+| power rises at every code step | 1 at tt | 1 | | | | extracted |
+| input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.48 | 0.49 | 0.41 | 0.52 | extracted |
+| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 2.2 | 1.5 | 4.7 | 4.0 | extracted |
+| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 4.3 | 3.9 | 5.0 | 6.1 | extracted |
+| eye at -10 dBm OMA, 3 dB extinction (80 µA pp on 120 µA) (mV) | ≥ 100 | 332 | 279 | 260 | 341 | extracted |
+| eye at -6 dBm OMA, 6 dB extinction (201 µA pp on 168 µA) (mV) | ≥ 100 | 674 | 544 | 465 | 689 | extracted |
+| pulse-width distortion at the slicer input, worse input point (UI) | ≤ 0.10 | 0.014 | 0.048 | 0.099 | 0.034 | extracted |
+| photocurrent left by the offset loop, worse input point (% of its pp photocurrent) | ≤ 10 | 2.8 | 5.5 | **10.9, unmet** | 3.4 | extracted; on `signoff/pending` |
+| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 14.4 | | | | extracted core |
+| largest phase-trim step (ps) | ≤ 10 | 7.16 | 9.22 | 9.29 | 5.17 | schematic clock trim, 4 um unit |
+| phase-trim range, code 0 to 15 (ps) | ≥ 60 | 84.4 | 100.0 | 100.8 | 67.4 | schematic clock trim |
 | phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic clock trim |
-| clock-trim tracking error over the codes (ps) | ≤ 25 | 14.1 | 13.8 | 22.0 | 22.3 | model |
-| trained bandwidth code | | 3 | 4 | 4 | 3 | model and RTL |
-| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.637 | 0.558 | 0.540 | 0.669 | model |
-| clock-phase window, earlier / later, each 1e-12 edge at least 0.20 UI away (ps) | printed | 20.5 / 97.9 | 1.1 / 77.8 | 33.9 / 35.9 | 17.1 / 117.5 | model |
-| optical sensitivity, lowest OMA with an opening at 1e-12 (dBm) | printed | -14.7 | -13.5 | -13.8 | -14.9 | model estimate |
-| training time (UI) | ≤ 1,000,000 | 498,688 | 448,760 | 448,760 | 498,688 | model and RTL (START_SETTLE 8192, SETTLE 2048) |
+| clock-trim tracking error over the codes (ps) | ≤ 25 | 16.8 | 22.5 | 18.7 | 24.5 | model |
+| trained bandwidth code | | 3 | 3 | 4 | 3 | model and RTL |
+| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.690 | 0.636 | 0.644 | 0.693 | model |
+| clock-phase window, earlier / later, each 1e-12 edge at least 0.20 UI away (ps) | printed | 51.6 / 93.3 | 65.6 / 52.2 | 111.6 / 10.4 | 24.9 / 121.7 | model |
+| optical sensitivity, lowest OMA with an opening at 1e-12 (dBm) | printed | -15.2 | -14.0 | -15.0 | -15.4 | model estimate |
+| training time (UI) | ≤ 1,000,000 | 498,688 | 498,688 | 448,760 | 498,688 | model and RTL (START_SETTLE 8192, SETTLE 2048) |
 | lane, top code with TOP_TRIMS: PRBS7 bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
 | lane, trained code: bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
-| model eye height against the transistor lane, top code (%) | ≤ 20 | 1.7 | 0.55 | 8.7 | 0.78 | model and extracted core |
-| model eye height against the transistor lane, trained code (%) | ≤ 20 | 2.93 | 1.71 | 5.69 | 1.58 | model and extracted core |
-| analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 4.82 | 4.28 | 3.85 | 5.37 | extracted core |
+| model eye height against the transistor lane, top code (%) | ≤ 20 | 4.52 | 5.50 | 19.74 | 0.40 | model and extracted core |
+| model eye height against the transistor lane, trained code (%) | ≤ 20 | 4.53 | 1.89 | 17.97 | 3.16 | model and extracted core |
+| analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 5.14 | 4.50 | 4.02 | 5.80 | extracted core |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, ≥ 1, 0 | 0, 19, 0 | | | | Icarus, current RTL |
 | routed logic: setup slack slow / fast, hold slack slow / fast (ns), route violations | ≥ 0, 0 | +0.073 / +1.941, +0.492 / +0.102, 0 | | | | OpenROAD flow (`flow` bench) |
 
-The gain core is 210.2 µm by 84.9 µm (17,845 µm²). `signoff run signoff/kp_gain_core.toml` finds it clean in the
-kit's KLayout deck and in Magic's full rules, LVS matches, and the capacitance-only extraction holds 1,534 fF of
-wiring. Its layout is `doc/img/kp_gain_core_layout.png`. The extraction costs the slow corner most: the chain's
-bandwidth there falls from 1.34 GHz to 1.22 GHz, 1.4% above its row, mostly through the wiring on `tia_out` (31 fF)
-and `out` (42 fF) and the bank legs' capacitance to ground.
+The gain core is 213.8 µm by 88.9 µm (19,002 µm²). `signoff run signoff/kp_gain_core.toml` finds it clean in the
+kit's KLayout deck and in Magic's full rules, LVS matches, and the capacitance-only extraction holds 1,736 fF of
+wiring, 28.9 fF of it on `tia_out` and 44.3 fF on `out`. Its layout is `doc/img/kp_gain_core_layout.png`. The
+extraction costs the slow corner most: the gain core's bandwidth there is 1.53 GHz on the schematic and 1.45 GHz
+extracted (`signoff sim signoff/kp_gain_core.toml core_ac`, with and without `--schematic`).
+
+Every bench that loads the front end carries the four slicers that clock recovery will put on `sig` and
+`threshold` (`benches/slicer_load.spice`: the data pair and the edge pair, all held in reset), and with them the
+chain keeps 18% over its bandwidth row at slow. The rows that keep least margin are the model's agreement with the
+lane at slow_cold (19.74% against 20%, the chain's compression at the higher gain, which the model's linear
+superposition leaves out), the clock-trim tracking at fast (24.5 ps against 25 ps) and the input range's pulse-width
+distortion at slow_cold (0.099 UI against 0.10 UI). The offset loop's residual at the overload point misses its row
+at slow_cold and stays on `signoff/pending` (`doc/failures.rst`, Offset loop).
 
 The opening is a model estimate at 1e-12 that assumes 3 ps rms of random jitter and the simulated output noise, with
 the slicer's offset taken at the 25 mV that its row bounds. No row gives a measured bit error rate. Each lane run
@@ -113,23 +124,21 @@ compares 152 bits, and ngspice's devices are noiseless in a transient, so a clea
 lane carries data with its noiseless eye at that corner and code.
 
 Training stops at the first code on the way down at which any trim reads an error, and then adds the guard of two
-codes. With the reworked clock trim the eye stays within 22 ps of the trimmed clock's tracking at every code and
-corner, so the descent now stops where the eye closes rather than where it leaves the trim window. Of the energy,
-the sampling side (clock trims, slicers, latches and demultiplexers) takes 3.4 pJ/bit to 4.2 pJ/bit and the front end
-0.5 pJ/bit to 1.2 pJ/bit.
+codes. Of the energy, the sampling side (clock trims, slicers, latches and demultiplexers) takes 3.4 pJ/bit to
+4.2 pJ/bit and the front end 0.7 pJ/bit to 1.6 pJ/bit.
 
-The plots in `doc/img/` come from the tt runs of that CI run: `lane_eye_tt.png` (transistor lane at the top code),
-`bathtub_tt.png` (model at the trained code) and `training_trace_tt.png` (the RTL's codes during training on the
-model, with the 32.8 us wait before the first scan). `channel_loss.png` is the optical path's model, and
+The plots `lane_eye_tt.png` (transistor lane at the top code), `bathtub_tt.png` (model at the trained code) and
+`training_trace_tt.png` (the RTL's codes during training on the model, with the 32.8 us wait before the first scan)
+in `doc/img/` are drawn from the tt runs of that CI run. `channel_loss.png` is the optical path's model, and
 `kp_gain_core_layout.png` is drawn from the GDS by `doc/plots/layout.py`.
 
-The clean-clone CI run of 4f69aa2 took 3,799 s (63 minutes) with nothing else on the machine: the unit tests and
-the drawn block about 2 minutes, the slice's specification rows 2,585 s and its three planted faults 1,085 s. That
-is past the hour that CI aims at. A second clean-clone run, of commit f4bf1e7 (the same code with comments and a failure note), exited 0 in 3,754 s with the same verdicts and the same model figures at every corner. Since the model and lane benches stopped sharing their block simulations, each
-simulates its own 32 block decks at every corner, and the planted one-unit filter reruns the model bench at four
-corners. A coarser step in the pulse decks, the largest share, moved a closed code's eye centre and took
-`trim_tracking` past its row, so it was withdrawn (`doc/failures.rst`, "CI past its hour once the benches stopped
-sharing"). The first release's CI run of 17dea74 took 3,899 s on the CI machine with the benches sharing.
+The clean-clone CI run of bcc51c0 took 6,755 s (113 minutes), past the 80 minutes that CI must stay within. It
+did not have the machine to itself: a crossed-corner sweep, the input-range lane sweep, three lane benches and
+`make frontend-schematic` ran beside it for most of its time, with 10 to 17 processes on the 8 cores. Its parts
+were the unit tests (126 s), the drawn block, the slice's specification rows (5,102 s) and its three planted faults
+(1,488 s). The clean-clone run of 4f69aa2, before the second release's front end and the `input_range` bench, took
+3,799 s with nothing else on the machine. No run of this commit on a quiet machine was made, so its own CI time
+is not known.
 The decks `bank_resistance`, `slicer_decision` and `demux_clock_to_output` hold no row, so
 `signoff run` does not run them; they are run with `signoff sim`, and their figures are in `doc/datasheet.rst`.
 
