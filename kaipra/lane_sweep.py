@@ -26,17 +26,25 @@ def main(argv=None):
         print(f"note: the fixed-code lane failed: {error}")
         return 1
 
+    report(run)
+    return 0
+
+
+def report(run, light=None):
+    """Prints one lane run's figures; light is the (i_avg, i_pp) in amperes that the deck gave the photodiode."""
     print("Lane figures, from one ngspice transient of the transistors:")
     print(f"bw_code = {run.bw_code}")
     print(f"trim_even = {run.trims[0]}")
     print(f"trim_odd = {run.trims[1]}")
+    if light is not None:
+        print(f"i_avg_ua = {light[0] * 1e6:.2f}")
+        print(f"i_pp_ua = {light[1] * 1e6:.2f}")
     print(f"bits = {run.result.bits}")
     print(f"errors = {run.result.errors}")
     print(f"unknown_bits = {run.result.unknown}")
     print(f"eye_height_mv = {run.eye.height * 1e3:.2f}")
     print(f"eye_phase_ps = {run.eye.phase * 1e12:.1f}")
     print(f"energy_pj = {(run.energy['frontend'] + run.energy['sampling']) * 1e12:.3f}")
-    return 0
 
 
 if __name__ == "__main__":

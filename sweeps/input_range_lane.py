@@ -12,6 +12,7 @@ from pathlib import Path
 
 from kaipra.decks import core_source, environment
 from kaipra.lane import run_lane
+from kaipra.lane_sweep import report
 from sweeps.lane_corners import PRINTED as LANE_PRINTED
 from sweeps.lane_corners import gain_core, read_logs
 
@@ -103,18 +104,7 @@ def run_point(args):
         print(f"note: the input-range lane failed: {error}")
         return 1
 
-    print("Lane figures, from one ngspice transient of the transistors:")
-    print(f"bw_code = {run.bw_code}")
-    print(f"trim_even = {run.trims[0]}")
-    print(f"trim_odd = {run.trims[1]}")
-    print(f"i_avg_ua = {i_avg * 1e6:.2f}")
-    print(f"i_pp_ua = {i_pp * 1e6:.2f}")
-    print(f"bits = {run.result.bits}")
-    print(f"errors = {run.result.errors}")
-    print(f"unknown_bits = {run.result.unknown}")
-    print(f"eye_height_mv = {run.eye.height * 1e3:.2f}")
-    print(f"eye_phase_ps = {run.eye.phase * 1e12:.1f}")
-    print(f"energy_pj = {(run.energy['frontend'] + run.energy['sampling']) * 1e12:.3f}")
+    report(run, (i_avg, i_pp))
     return 0
 
 
