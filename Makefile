@@ -75,6 +75,8 @@ flow:
 SWEEP_CODE ?= 3
 SWEEP_TRIMS ?= 8 8
 SWEEP_JOBS ?= 2
+# benches at once within a crossed corner
+SWEEP_BENCH_JOBS ?= 1
 
 sweep-trim-unit: setup
 	$(PYTHON) -m sweeps.trim_unit -j $(SWEEP_JOBS)
@@ -90,7 +92,7 @@ sweep-lane-corners: setup cells layout
 
 sweep-crossed-corners: setup cells layout
 	$(PYTHON) sweeps/crossed_corners.py --out build/sweeps/crossed_corners --table doc/sweeps/crossed_corners.csv \
-		-j $(SWEEP_JOBS)
+		-j $(SWEEP_JOBS) --bench-jobs $(SWEEP_BENCH_JOBS)
 
 # The input-range sweep runs each locked corner at its own trained code and trims, CORNER:CODE:EVEN:ODD.
 SWEEP_TRAINED ?= tt:3:8:8 slow:3:8:8 slow_cold:4:8:8 fast:3:8:8

@@ -1180,16 +1180,14 @@ the dependence on the bench phase; its own lane at this point is later work.
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-``make sweep-crossed-corners`` runs each block's shortest bench at corners that cross the locked ones, now with the
-skewed sf and fs processes at both temperature ends and 1.71 V beside the six crossings of the first release, and
-with ``wander`` and ``input_range`` beside ``frontend_ac``, ``code_span``, ``frontend_noise``, ``phase_trim``,
-``slicer_decision`` and ``slicer_offset``. The whole sweep has not run on the second release's design yet: its
-first run was stopped after 95 minutes on a machine shared with a CI run, with three crossings part done, and
-``doc/sweeps/crossed_corners.csv`` still holds the first release's table. The sweep stays on ``signoff/pending``.
-
-The table below is from scratch ``signoff sim`` configurations with the extra corners, run while the stages were
-designed, on the schematic (``frontend_ac``, ``core_ac --schematic`` and ``code_span`` only). The code table's rows
-are held at tt alone, and the last column judges them against their tt limits.
+``make sweep-crossed-corners`` runs each block's shortest bench at corners that cross the locked ones: the six
+crossings of the first release and the skewed sf and fs processes at both temperature ends and 1.71 V, with
+``frontend_ac``, ``code_span``, ``frontend_noise``, ``wander``, ``input_range``, ``phase_trim``, ``slicer_decision``
+and ``slicer_offset``. The table below is its run on the second release's design (``make sweep-crossed-corners
+SWEEP_JOBS=3 SWEEP_BENCH_JOBS=2``, 83 minutes, gain core extracted, every other cell from its schematic), taken from
+``doc/sweeps/crossed_corners.csv``. The first row is the locked slow_cold corner. Bold figures miss their row, the
+residual and distortion are the worse input point's, and the decision time is the slicer's at code 0's common
+mode, for 10 mV, against a 460 ps clock-high window.
 
 .. list-table::
    :header-rows: 1
@@ -1197,90 +1195,142 @@ are held at tt alone, and the last column judges them against their tt limits.
    * - crossing
      - Zt (dBohm)
      - bandwidth (GHz)
-     - gain core bandwidth (GHz)
-     - top-code power (mW)
-     - code table against its tt limits
-   * - ss, 1.71 V, -40 C, R and C low
-     - 64.7 (first release 62.9)
-     - 2.02
-     - 2.10
+     - noise (uA rms)
+     - wander (%)
+     - offset removal (%)
+     - range residual (%)
+     - distortion (UI)
+     - low-ER eye (mV)
+     - trim range (ps)
+     - decision (ps)
+   * - ss, 1.71 V, -40 C, R high, C high
+     - 71.9
+     - 1.65
+     - 0.41
+     - 4.7
+     - 5.0
+     - **10.9**
+     - 0.099
+     - 260
+     - 100.8
+     - 450
+   * - ff, 1.71 V, 105 C, R low, C low
+     - 68.9
+     - 1.68
+     - 0.55
+     - 0.8
+     - **14.2**
+     - 6.8
+     - 0.036
+     - 199
+     - 72.3
+     - 229
+   * - ss, 1.71 V, -40 C, R low, C low
+     - **64.8**
      - 1.90
-     - power ratio 0.361
-   * - ss, 1.71 V, 105 C, R and C low
-     - 65.0 (first release 63.3)
-     - 1.71
-     - 1.78
-     - 3.03
-     - power ratio 0.323
-   * - ff, 1.71 V, -40 C, R and C low
-     - 71.3
-     - 2.20
-     - 2.26
-     - 3.66
-     - met
-   * - ff, 1.71 V, 105 C, R and C low
-     - 68.9 (first release 67.3)
-     - 1.74
-     - 1.82
-     - 4.79
-     - power ratio 0.314, change 2.46 dB
-   * - ff, 1.71 V, -40 C, R and C high
-     - 78.0
-     - 1.83
-     - 1.88
-     - 3.07
-     - met
-   * - ff, 1.71 V, 105 C, R and C high
-     - 75.9
-     - 1.46
-     - 1.51
-     - 4.14
-     - power ratio 0.308
+     - 0.47
+     - 2.3
+     - **13.2**
+     - 7.4
+     - 0.083
+     - 126
+     - 82.9
+     - 387
+   * - ss, 1.71 V, 105 C, R low, C low
+     - **65.0**
+     - 1.64
+     - 0.56
+     - 1.3
+     - **24.3**
+     - 6.6
+     - 0.029
+     - 130
+     - 81.9
+     - 333
+   * - ff, 1.89 V, -40 C, R high, C high
+     - 79.8
+     - 1.80
+     - 0.46
+     - 3.2
+     - **15.0**
+     - **24.8**
+     - **0.190**
+     - 254
+     - 83.1
+     - 248
+   * - ff, 1.89 V, 105 C, R high, C high
+     - 77.1
+     - 1.45
+     - 0.50
+     - **16.5**
+     - **26.1**
+     - not measured (loop)
+     - not measured (loop)
+     - not measured (loop)
+     - 82.3
+     - 222
    * - sf, 1.71 V, -40 C
-     - 70.6
-     - 2.28
-     - 2.30
-     - 1.98
-     - change 2.53 dB
+     - 70.7
+     - 2.11
+     - 0.43
+     - 4.6
+     - 2.5
+     - 9.9
+     - 0.064
+     - 240
+     - 80.0
+     - no up decision (466)
    * - sf, 1.71 V, 105 C
      - 70.6
-     - 1.74
-     - 1.81
-     - 3.08
-     - met
+     - 1.65
+     - 0.50
+     - 2.5
+     - 9.0
+     - 4.9
+     - 0.030
+     - 242
+     - 79.1
+     - 355
    * - fs, 1.71 V, -40 C
      - 73.8
-     - 1.92
-     - 1.95
-     - 3.10
-     - met
+     - 1.83
+     - 0.46
+     - 2.0
+     - 7.1
+     - 4.2
+     - 0.048
+     - 350
+     - 97.9
+     - 290
    * - fs, 1.71 V, 105 C
      - 71.3
-     - 1.48
-     - 1.52
-     - 4.15
-     - power ratio 0.380, change 4.06 dB
-   * - ff, 1.89 V, -40 C, R and C high
-     - 79.8
-     - 1.90
-     - 1.94
-     - 4.29
-     - met
-   * - ff, 1.89 V, 105 C, R and C high
-     - 77.1
-     - 1.51
-     - 1.55
-     - 5.47
-     - change 2.03 dB
+     - 1.43
+     - 0.52
+     - 4.6
+     - **11.0**
+     - 4.9
+     - 0.050
+     - 242
+     - 96.5
+     - 244
 
-The bandwidth holds at every crossing. The transimpedance misses 68 dBohm only where slow transistors meet low
-resistors, by 3.0 dB to 3.3 dB. At the top code the array legs are in triode, so the inverters and not the
-reference set the stage current, and each post-amplifier's gain follows the bank's resistance. A constant-gm
-reference cannot act there, and three attempts at it are recorded in ``doc/failures.rst`` (Front end, Gain over the
-resistor corners). The code table's misses were already there in the first release, and each is a little smaller
-now. The power still rises at every code step at every crossing, with no step above 0.15 of the top code's power,
-but a user who runs the slice far from the typical corner saves less power at the low codes than the code table
-shows.
+The bandwidth, noise and trim rows hold at every crossing. The offset loop does not: away from the locked
+corners its residual reaches 26% of 67 uA, and at ff, 1.89 V, 105 C with high resistors it no longer pulls back
+under the pattern, so ``input_range`` gives no figure there. The loop closes on sig's average, which the
+post-amplifiers' compression moves by a different amount at every corner. A loop that integrates the difference
+of the pad and the TIA's output, which the TIA's bank turns into the net current exactly, gave residuals under 2%
+in a scratch study (``doc/failures.rst``, Offset loop) and is the next change to the front end. The
+transimpedance at the ss low-resistor crossings stays under 68 dBohm, and at sf, -40 C the slicer decides 10 mV at
+code 0's common mode 466 ps after the clock, too late for its high phase. Each miss is listed in
+``doc/failures.rst`` under "Crossed corners of the second release" and on ``signoff/pending``.
+
+The transimpedance misses 68 dBohm only where slow transistors meet low resistors, by 3.2 dB and 3.0 dB. At the top
+code the array legs are in triode, so the inverters and not the reference set the stage current, and each
+post-amplifier's gain follows the bank's resistance. A constant-gm reference cannot act there, and three attempts
+at it are recorded in ``doc/failures.rst`` (Front end, Gain over the resistor corners). The code table's misses
+were already there in the first release. The power still rises at every code step at every crossing, with no step
+above 0.15 of the top code's power, but a user who runs the slice far from the typical corner saves less power at
+the low codes than the code table shows.
 
 Release
 -------

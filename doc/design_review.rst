@@ -271,8 +271,9 @@ hand calculation and no simulation (G1 to G5). Each finding was checked against 
      - Two more input points and a sink sized for 168 uA plus its code shift.
      - Rows ``range_eye_low_extinction``, ``range_eye_overload``, ``range_distortion`` and ``range_residual`` from the
        ``input_range`` bench at every corner, and the whole lane at both points at every corner
-       (``make sweep-input-range``, ``doc/sweeps/input_range_lane.csv``). ``range_residual`` misses at slow_cold
-       and stays on ``signoff/pending`` with its three recorded attempts.
+       (``make sweep-input-range``, ``doc/sweeps/input_range_lane.csv``), and ``input_range`` at the ten crossed
+       corners (``make sweep-crossed-corners``, ``doc/sweeps/crossed_corners.csv``). ``range_residual`` misses at
+       slow_cold and stays on ``signoff/pending`` with its four recorded attempts.
    * - G5
      - The first wait of training rested on one cold start (slow_cold, filter from 0 V) whose sink had not settled
        by the end of the run. The slow corner was never cold-started.

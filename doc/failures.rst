@@ -241,6 +241,49 @@ Sink at the overload point (three attempts, open at slow_cold)
    codes 0 and 7, found one equilibrium in each direction at every corner. A larger sink does not cure the residual;
    it needs post-amplifiers that compress less at slow_cold or a sense point ahead of the limiting.
 
+Where the overload distortion is made (fourth attempt, open at slow_cold)
+   With the second release's stages the overload residual reads 10.85% at slow_cold (sink 147.0 uA against
+   168.8 uA of light), -2.8% at tt, -5.5% at slow and +1.9% at fast, the sign being sink less light (CI run of
+   bcc51c0). A scratch copy of the bench's overload sequence at slow_cold, saving every stage's output, gave the
+   average less the middle of the swing and the pulse-width distortion about each node's average:
+
+   ========== ========== ============ ===========
+   node       swing (mV) average less middle (mV) distortion (UI)
+   ========== ========== ============ ===========
+   pad        80         0.1          0.006
+   tia_out    416        0.9          0.010
+   mid1       242        7.8          0.075
+   post1_out  565        -12.0        0.056
+   mid2       364        7.1          0.129
+   sig        717        -22.2        0.105
+   ========== ========== ============ ===========
+
+   So the TIA stays linear and the distortion starts in the first post-amplifier's transconductor, whose inverter
+   input swings 416 mV about its trip point. The fourth attempt added decoupling on the stage supplies, because
+   the second post-amplifier's supply moved 125 mV with the pattern when the filter was held off its working
+   point: 3.6 pF and 10.8 pF more on its supply, and 3.6 pF on each post-amplifier's supply, left the residual
+   between 10.1% and 10.2% in that scratch run (10.05% without them) and the distortion at sig between 0.105 UI
+   and 0.110 UI. At the working point the supply moves only 24 mV. The remaining fix is a sense point ahead of
+   the limiting. The feedback bank is the only DC path between the pad and tia_out, so the net current into the
+   TIA equals the difference of their averages over the bank's resistance (39 mV for 20.2 uA, 1.93 kOhm, at the
+   top code at slow_cold). A loop that integrates low-passed tia_out against low-passed pad nulls that current to
+   its pair's offset over 1.93 kOhm, whatever the post-amplifiers do, while the slicers' threshold stays a passive
+   low-pass of sig. It needs tia_out as a pin of the drawn gain core and a new held search in ``input_range``.
+
+   A scratch study of that loop ran plain ngspice decks on the extracted core with tia_out brought out of the
+   netlist by hand (5 fF of wire assumed on it). Equal filters of about 200 kOhm and two MIM units low-pass the pad
+   and tia_out, a PMOS pair (4/4 um, 0.15 uA tail) into an NMOS mirror (1/8 um) integrates their difference on 20
+   MIM units at the sink's gate, and the replica, the comparator's resistor and the start-up guard are gone. The
+   overload and low-extinction residuals read 0.90% and 1.74% at slow_cold, 0.72% and 1.48% at tt and 0.65% and
+   1.38% at fast, ``offset_removal`` 1.2% to 1.7%, ``baseline_wander`` 1.0% to 1.7% and the input noise 0.31 to
+   0.40 uA rms at those corners, and the distortion at slow_cold 0.089 UI. The closed-loop time constant is 134 ns
+   to 319 ns, and a discharged integrator reaches the working point in 4.61 us at slow_cold, code 0. The bandwidth
+   at slow fell from 1.418 GHz to 1.404 GHz in the same decks. With the pair at L = 1 um and the mirror at 2 um the
+   integrator's gain was 27 and left 3.7 uA at 67 uA, and filters of 1.7 MOhm put a pole at the loop's crossover
+   (48% overshoot on a 5 uA step at slow_cold). The slow corner, mismatch, the crossings and the lane were not run
+   on it, and the slicers' threshold becomes an open RC of about 4 us that must be shortened for training's
+   settle count. It is not in the product yet.
+
 Slicer and latch
 ----------------
 
@@ -637,12 +680,31 @@ Crossed corners of the first release (listed, not mended)
    they are listed, not mended.
    The other figures met their limits at every crossing.
 
-Crossed-corner sweep stopped on a shared machine
-   The first run of ``make sweep-crossed-corners`` with the sf and fs corners, ``wander`` and ``input_range``, at
-   three corners at once and niced beside a clean-clone CI run and a lane sweep, had not finished one corner after
-   95 minutes (``input_range`` alone took about 30 minutes a corner there), and was stopped. A corner takes
-   about 30 minutes on a quiet machine, so the ten corners need about 5 CPU hours. The schematic crossings of the
-   stage design stand in the datasheet until the sweep is run on its own.
+Crossed corners of the second release (listed, open)
+   ``make sweep-crossed-corners SWEEP_JOBS=3 SWEEP_BENCH_JOBS=2`` ran its eight benches at the ten crossings on the
+   second release's design (extracted gain core, 83 minutes on 6 of the 8 cores) into
+   ``doc/sweeps/crossed_corners.csv``. The earlier run, stopped after 95 minutes beside a CI run, is replaced by it.
+   The bandwidth (1.43 GHz at least), noise (0.56 uA rms at most) and trim rows are met at every crossing, and the
+   range eyes wherever ``input_range`` ran (126 mV at least). The slicer's offset rows need mismatch samples, which
+   the sweep leaves out. The misses are these.
+
+   * The offset loop. ``offset_removal`` reads 14.2% (ff, 1.71 V, 105 C, R and C low), 13.2% and 24.3% (ss, 1.71 V,
+     -40 C and 105 C, R and C low), 15.0% and 26.1% (ff, 1.89 V, -40 C and 105 C, R and C high) and 11.0% (fs,
+     1.71 V, 105 C). At ff, 1.89 V, 105 C with high R and C, ``baseline_wander`` reads 16.5% and ``input_range``
+     stops, because a held filter 2 mV away moves sig's average under the pattern the wrong way (loop gain -0.04).
+     At ff, 1.89 V, -40 C with high R and C, ``range_residual`` reads 24.8% and ``range_distortion`` 0.19 UI.
+     The loop closes on sig's average against a replica's trip point, and the post-amplifiers' compression moves
+     that average by an amount that changes with every corner (the three attempts under "Offset loop" above). The
+     fix is the loop sensed across the TIA's bank described there, which does not depend on the compression.
+   * The transimpedance at the ss low-resistor crossings, 64.8 dBohm (-40 C) and 65.0 dBohm (105 C) against
+     68 dBohm (three attempts under "Gain over the resistor corners").
+   * The slicer at sf, 1.71 V, -40 C. ``slicer_decision`` reads its up decision 466 ps after the clock, past the
+     clock's high phase, at code 0's common mode, so the deck reports no up decision (the open slicer item
+     above). Elsewhere the slowest decision is 450 ps at slow_cold.
+   * The code-span rows, which the specification holds at tt alone, judged against their tt limits. The
+     lowest-code power ratio is 0.31 to 0.38 against 0.30 at four crossings and 0.32 at slow_cold, and the
+     transimpedance change from the top to the lowest code 2.05 dB to 4.06 dB against 2 dB at four crossings
+     (4.06 dB at fs, 1.71 V, 105 C). Their cause has not been analysed.
 
 Logic
 -----

@@ -106,11 +106,11 @@ def sources(paths, benches):
     return list(dict.fromkeys(files + [GAIN_CORE_LAYOUT]))
 
 
-def simulate(corner, out, decks, benches, paths):
-    """One corner's signoff sim; returns why it left no table, or an empty string."""
+def simulate(corner, out, decks, benches, paths, bench_jobs=1):
+    """One corner's signoff sim, bench_jobs benches at once; returns why it left no table, or an empty string."""
     folder = out / corner
     command = ["signoff", "sim", CONFIG, *benches, "-D", f"decks={decks}", "--corner", corner, "--samples", "0",
-               "-j", "1", "--out", str(folder)]
+               "-j", str(bench_jobs), "--out", str(folder)]
     print(" ".join(command), flush=True)
     (out / f"{corner}.sources").write_text(", ".join(f"{path} md5 {digest(path)}"
                                                      for path in sources(paths, benches)) + "\n")
@@ -265,12 +265,16 @@ def main(argv=None):
     parser.add_argument("--decks", default="benches",
                         help="folder holding the bench decks; signoff resolves their ../cells includes from it")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="corners at once, one ngspice run each")
+    parser.add_argument("--bench-jobs", type=int, default=1,
+                        help="benches at once within a corner, one ngspice run each")
     parser.add_argument("--corners", default="", help="only these corners, with commas between them")
     parser.add_argument("--benches", default="", help="only these benches, with commas between them")
     parser.add_argument("--tabulate-only", action="store_true", help="read the runs already in --out")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= 4:
         parser.error("jobs is 1 to 4")
+    if not 1 <= arguments.bench_jobs <= 2:
+        parser.error("bench-jobs is 1 or 2")
 
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
@@ -294,7 +298,8 @@ def main(argv=None):
             raise SystemExit(f"crossed_corners: {'; '.join(drift)}; make {CONFIG} match it")
 
         failures = run_corners(chosen, arguments.jobs,
-                               lambda corner: simulate(corner, out, arguments.decks, benches, paths))
+                               lambda corner: simulate(corner, out, arguments.decks, benches, paths,
+                                                        arguments.bench_jobs))
 
     try:
         rows = tabulate(out, corners, specs, chosen, benches, failures)

@@ -808,6 +808,28 @@ def test_crossed_runs_corners_in_parallel_and_in_order():
     assert most[0] == 2
 
 
+def test_crossed_bench_jobs_reach_signoff(tmp_path, monkeypatch):
+    commands = []
+
+    class Finished:
+        returncode, stdout, stderr = 1, "", ""
+
+    def run(command, **_):
+        commands.append(command)
+        return Finished()
+
+    monkeypatch.setattr(crossed_corners.subprocess, "run", run)
+    _, _, paths = crossed_corners.load_config()
+    why = crossed_corners.simulate("sf_cold_low_supply", tmp_path, "benches", ["wander"], paths, 2)
+    assert "left no table" in why
+    assert commands[0][commands[0].index("-j") + 1] == "2"
+    crossed_corners.simulate("sf_cold_low_supply", tmp_path, "benches", ["wander"], paths)
+    assert commands[1][commands[1].index("-j") + 1] == "1"
+    for jobs in ("0", "3"):
+        with pytest.raises(SystemExit):
+            crossed_corners.main(["--bench-jobs", jobs, "--out", str(tmp_path / "out")])
+
+
 def test_crossed_table_written(tmp_path):
     table = tmp_path / "crossed.csv"
     status = crossed_corners.main(["--tabulate-only", "--out", str(CROSSED), "--table", str(table), "--corners",
