@@ -132,13 +132,12 @@ The plots `lane_eye_tt.png` (transistor lane at the top code), `bathtub_tt.png` 
 in `doc/img/` are drawn from the tt runs of that CI run. `channel_loss.png` is the optical path's model, and
 `kp_gain_core_layout.png` is drawn from the GDS by `doc/plots/layout.py`.
 
-The clean-clone CI run of bcc51c0 took 6,755 s (113 minutes), past the 80 minutes that CI must stay within. It
-did not have the machine to itself: a crossed-corner sweep, the input-range lane sweep, three lane benches and
-`make frontend-schematic` ran beside it for most of its time, with 10 to 17 processes on the 8 cores. Its parts
-were the unit tests (126 s), the drawn block, the slice's specification rows (5,102 s) and its three planted faults
-(1,488 s). The clean-clone run of 4f69aa2, before the second release's front end and the `input_range` bench, took
-3,799 s with nothing else on the machine. No run of this commit on a quiet machine was made, so its own CI time
-is not known.
+The clean-clone CI run of 2b8e34e, whose design is that of bcc51c0, took 5,682 s (95 minutes), past the 80
+minutes that CI must stay within: the unit tests (101 s), the drawn block, the slice's specification rows (4,265 s,
+36 of 48, the 12 others on `signoff/pending`) and its three planted faults (1,294 s). One other ngspice run shared
+the machine for most of that time. The figures above are from the earlier run of bcc51c0, which shared the
+machine with sweeps and took 6,755 s; the rows of both runs read the same design. The clean-clone run of 4f69aa2,
+before the second release's front end and the `input_range` bench, took 3,799 s with nothing else on the machine.
 The decks `bank_resistance`, `slicer_decision` and `demux_clock_to_output` hold no row, so
 `signoff run` does not run them; they are run with `signoff sim`, and their figures are in `doc/datasheet.rst`.
 
