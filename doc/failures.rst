@@ -247,24 +247,24 @@ Where the overload distortion is made (fourth attempt, open at slow_cold)
    bcc51c0). A scratch copy of the bench's overload sequence at slow_cold, saving every stage's output, gave the
    average less the middle of the swing and the pulse-width distortion about each node's average:
 
-   ========== ========== ============ ===========
+   ========== ========== ======================== ===============
    node       swing (mV) average less middle (mV) distortion (UI)
-   ========== ========== ============ ===========
-   pad        80         0.1          0.006
-   tia_out    416        0.9          0.010
-   mid1       242        7.8          0.075
-   post1_out  565        -12.0        0.056
-   mid2       364        7.1          0.129
-   sig        717        -22.2        0.105
-   ========== ========== ============ ===========
+   ========== ========== ======================== ===============
+   pad        80         0.1                      0.006
+   tia_out    416        0.9                      0.010
+   mid1       242        7.8                      0.075
+   post1_out  565        -12.0                    0.056
+   mid2       364        7.1                      0.129
+   sig        717        -22.2                    0.105
+   ========== ========== ======================== ===============
 
    So the TIA stays linear and the distortion starts in the first post-amplifier's transconductor, whose inverter
    input swings 416 mV about its trip point. The fourth attempt added decoupling on the stage supplies, because
    the second post-amplifier's supply moved 125 mV with the pattern when the filter was held off its working
-   point: 3.6 pF and 10.8 pF more on its supply, and 3.6 pF on each post-amplifier's supply, left the residual
-   between 10.1% and 10.2% in that scratch run (10.05% without them) and the distortion at sig between 0.105 UI
-   and 0.110 UI. At the working point the supply moves only 24 mV. The remaining fix is a sense point ahead of
-   the limiting. The feedback bank is the only DC path between the pad and tia_out, so the net current into the
+   point: 3.6 pF and 10.8 pF more on its supply, and 3.6 pF on each post-amplifier's supply, gave a residual of
+   10.2% to 10.3% in that scratch run (10.05% without them) and a distortion at sig of 0.108 UI to 0.110 UI
+   (0.105 UI without them). At the working point the supply moves only 24 mV. The remaining fix is a sense point
+   ahead of the limiting. The feedback bank is the only DC path between the pad and tia_out, so the net current into the
    TIA equals the difference of their averages over the bank's resistance (39 mV for 20.2 uA, 1.93 kOhm, at the
    top code at slow_cold). A loop that integrates low-passed tia_out against low-passed pad nulls that current to
    its pair's offset over 1.93 kOhm, whatever the post-amplifiers do, while the slicers' threshold stays a passive
@@ -281,8 +281,8 @@ Where the overload distortion is made (fourth attempt, open at slow_cold)
    at slow fell from 1.418 GHz to 1.404 GHz in the same decks. With the pair at L = 1 um and the mirror at 2 um the
    integrator's gain was 27 and left 3.7 uA at 67 uA, and filters of 1.7 MOhm put a pole at the loop's crossover
    (48% overshoot on a 5 uA step at slow_cold). The slow corner, mismatch, the crossings and the lane were not run
-   on it, and the slicers' threshold becomes an open RC of about 4 us that must be shortened for training's
-   settle count. It is not in the product yet.
+   on it, and the slicers' threshold becomes an open RC of about 4 us, which must be shortened to follow a code
+   step within training's settle count (2,048 cycles of the 250 MHz clock). It is not in the product yet.
 
 Slicer and latch
 ----------------
