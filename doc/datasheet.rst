@@ -1319,10 +1319,9 @@ corners its residual reaches 26% of 67 uA, and at ff, 1.89 V, 105 C with high re
 under the pattern, so ``input_range`` gives no figure there. The loop closes on sig's average, which the
 post-amplifiers' compression moves by a different amount at every corner. A loop that integrates the difference
 of the pad and the TIA's output, which the TIA's bank turns into the net current exactly, gave residuals under 2%
-in a scratch study (``doc/failures.rst``, Offset loop) and is the next change to the front end. The
-transimpedance at the ss low-resistor crossings stays under 68 dBohm, and at sf, -40 C the slicer decides 10 mV at
-code 0's common mode 466 ps after the clock, too late for its high phase. Each miss is listed in
-``doc/failures.rst`` under "Crossed corners of the second release" and on ``signoff/pending``.
+in a scratch study (``doc/failures.rst``, Offset loop) and is the next change to the front end. At sf, -40 C the
+slicer decides 10 mV at code 0's common mode 466 ps after the clock, too late for its high phase. Each miss is
+listed in ``doc/failures.rst`` under "Crossed corners of the second release" and on ``signoff/pending``.
 
 The transimpedance misses 68 dBohm only where slow transistors meet low resistors, by 3.2 dB and 3.0 dB. At the top
 code the array legs are in triode, so the inverters and not the reference set the stage current, and each

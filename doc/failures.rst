@@ -244,8 +244,9 @@ Sink at the overload point (three attempts, open at slow_cold)
 Where the overload distortion is made (fourth attempt, open at slow_cold)
    With the second release's stages the overload residual reads 10.85% at slow_cold (sink 147.0 uA against
    168.8 uA of light), -2.8% at tt, -5.5% at slow and +1.9% at fast, the sign being sink less light (CI run of
-   bcc51c0). A scratch copy of the bench's overload sequence at slow_cold, saving every stage's output, gave the
-   average less the middle of the swing and the pulse-width distortion about each node's average:
+   bcc51c0). A scratch copy of the bench's overload sequence at slow_cold on the extracted core, saving every
+   stage's output, gave the average less the middle of the swing and the pulse-width distortion about each node's
+   average:
 
    ========== ========== ======================== ===============
    node       swing (mV) average less middle (mV) distortion (UI)
