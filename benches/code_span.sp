@@ -32,11 +32,9 @@ Vslicer vdd_slicer 0 {vdd}
 Vclk clk 0 0
 Xslicers sig threshold clk clk clk clk vdd_slicer 0 slicer_load
 
-* The offset loop also has a latched state, in which the sink takes more than the photocurrent plus
-* the TIA's array current and the TIA's virtual supply collapses. These guesses start every operating
-* point on the working branch.
-.nodeset v(threshold)=0.8 v(sig)=0.8 v(pad)=0.75 v(xfe.xcore.tia_out)=0.75 v(xfe.xcore.vdd_tia)=1.3
-+ v(xfe.xoffset.drive)=0.85 v(xfe.xoffset.trip)=0.8
+* guesses near the working point, which keep the operating points quick
+.nodeset v(threshold)=0.8 v(sig)=0.8 v(pad)=0.75 v(xfe.tia_out)=0.75 v(xfe.xcore.vdd_tia)=1.3
++ v(xfe.xoffset.drive)=0.7
 
 .control
 set num_threads=1
@@ -73,8 +71,8 @@ foreach k 0 1 2 3 4 5 6 7
 
   ac dec 50 1e6 2e10
   let zt = db(v(sig))
-  let zt_tia = db(v(xfe.xcore.tia_out))
-  let gain_post1 = mag(v(xfe.post1_out)) / mag(v(xfe.xcore.tia_out))
+  let zt_tia = db(v(xfe.tia_out))
+  let gain_post1 = mag(v(xfe.post1_out)) / mag(v(xfe.tia_out))
   let gain_post2 = mag(v(sig)) / mag(v(xfe.post1_out))
   meas ac zt_db find zt at=1e8
   meas ac zt_tia_db find zt_tia at=1e8
@@ -139,8 +137,8 @@ let zt_spread_db = zt_high - zt_low
 echo "zt_change_db = $&zt_change_db"
 echo "zt_spread_db = $&zt_spread_db"
 
-* Offset loop at the lowest and top codes against average photocurrent. The gap is sig's average
-* less the replica's trip point, and the sink must carry the photocurrent at both codes.
+* Offset loop at the lowest and top codes against average photocurrent. The gap is the drop across the
+* TIA's bank, pad less tia_out, which the loop nulls, and the sink must carry the photocurrent at both codes.
 alterparam bit0 = 0
 alterparam bit1 = 0
 alterparam bit2 = 0
@@ -148,21 +146,21 @@ alterparam iavg = 40u
 reset
 op
 let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+let gap_mv = 1e3 * (v(pad) - v(xfe.tia_out))
 echo "sink_ua_code0_i40 = $&sink_ua"
 echo "gap_mv_code0_i40 = $&gap_mv"
 alterparam iavg = 67u
 reset
 op
 let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+let gap_mv = 1e3 * (v(pad) - v(xfe.tia_out))
 echo "sink_ua_code0_i67 = $&sink_ua"
 echo "gap_mv_code0_i67 = $&gap_mv"
 alterparam iavg = 120u
 reset
 op
 let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+let gap_mv = 1e3 * (v(pad) - v(xfe.tia_out))
 echo "sink_ua_code0_i120 = $&sink_ua"
 echo "gap_mv_code0_i120 = $&gap_mv"
 alterparam bit0 = 1
@@ -172,21 +170,21 @@ alterparam iavg = 40u
 reset
 op
 let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+let gap_mv = 1e3 * (v(pad) - v(xfe.tia_out))
 echo "sink_ua_code7_i40 = $&sink_ua"
 echo "gap_mv_code7_i40 = $&gap_mv"
 alterparam iavg = 67u
 reset
 op
 let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+let gap_mv = 1e3 * (v(pad) - v(xfe.tia_out))
 echo "sink_ua_code7_i67 = $&sink_ua"
 echo "gap_mv_code7_i67 = $&gap_mv"
 alterparam iavg = 120u
 reset
 op
 let sink_ua = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-let gap_mv = 1e3 * (v(sig) - v(xfe.xoffset.trip))
+let gap_mv = 1e3 * (v(pad) - v(xfe.tia_out))
 echo "sink_ua_code7_i120 = $&sink_ua"
 echo "gap_mv_code7_i120 = $&gap_mv"
 .endc

@@ -20,7 +20,14 @@ Cpd in 0 100f
 Ipd 0 in dc 0 ac 1
 Xesd in vdd 0 kp_input_esd
 
-Xdut in out code code code vdd 0 kp_gain_core
+Xdut in out code code code vdd 0 tia_out kp_gain_core
+
+* Load on tia_out: the route to the offset loop and the loop's input filter, as kp_frontend and
+* kp_offset_loop have them
+Cw_tia_out tia_out 0 5f
+Cw_sense tia_out 0 2f
+XRS tia_out sense_filtered 0 sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XCS sense_filtered 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=2
 
 * Load: the second post-amplifier with its bank and array as kp_frontend has them, the wire estimates that
 * kp_frontend carries, and the slicers on sig.
@@ -29,10 +36,10 @@ Xpost2 out mid2 sig vdd_post2 0 kp_postamp
 Xbank_post2 mid2 sig code code code vdd 0 kp_feedback_bank
 + ltop=1 wtop=2.85 lbase=4.13 wbase=0.69 l1=5.49 l2=7.84 l3=10.53 l4=13.82 l5=17.6 l6=22.48 l7=28.93
 + wsw1=10.34 wsw2=8.14 wsw3=6.36 wsw4=5 wsw5=4.09 wsw6=3.31 wsw7=2.66
-Xarray_post2 vdd vdd_post2 code code code 0 kp_current_array units=10
+Xarray_post2 vdd vdd_post2 code code code 0 kp_current_array units=9
 
 * The four slicers on sig as in the front-end benches, held in reset. Their threshold side sits on a filtered
-* copy of sig, as the offset loop's filter puts it.
+* copy of sig, as the offset loop's threshold filter puts it.
 Cw_sig sig 0 10f
 Rthreshold sig threshold 1meg
 Cthreshold threshold 0 10p

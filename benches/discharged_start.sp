@@ -12,7 +12,7 @@ KAIPRA front end from a discharged or charged offset-loop filter, average light 
 .include ../cells/kp_slicer.spice
 .include ../benches/optical_path.spice
 
-* The sweep sets filter_start (0 for a discharged filter, 1 for one charged to vdd), prbs_start_ns and run_ns.
+* The sweep sets filter_start (0 for a discharged integrator, 1 for one charged to vdd), prbs_start_ns and run_ns.
 .param vdd=1.8
 .param filter_start=0
 .param prbs_start_ns=4600
@@ -70,8 +70,9 @@ Xtrim clock_in clk_trim trim0 trim1 trim2 trim3 bw_code0 bw_code1 bw_code2 vdd_s
 Xtrim_load common common clk_trim trim_outp trim_outn vdd_slice 0 kp_slicer
 Cw_clk_trim clk_trim 0 4f
 
-* The filter capacitor starts at filter_start * vdd. Every other node starts at the operating point that this sets.
-.ic v(threshold)={filter_start*vdd}
+* The offset loop's integrator starts at filter_start * vdd. Every other node starts at the operating point
+* that this sets.
+.ic v(xfrontend.xoffset.drive)={filter_start*vdd}
 
 * KLU, as in the lane and the wander bench
 .options klu

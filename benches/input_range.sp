@@ -14,9 +14,12 @@ KAIPRA front end on PRBS7 at the two ends of the optical input range, top code
 
 .param vdd=1.8
 .param iavg=120u ipp=80u
-.param vstart=0.8 hold_until=0
-* Every run carries three PRBS7 periods from 2 ns, and the last one is measured.
+.param threshold_hold=0.8 drive_hold=0.7 hold_drive=0
+* The free run carries 23 PRBS7 periods from 2 ns and the held run three, and the last one is measured.
 .param prbs_start_ns=2 period_ns=63.5
+.csparam free_length={(prbs_start_ns+23*period_ns)*1n}
+.csparam free_window={(prbs_start_ns+22*period_ns)*1n}
+.csparam free_before={(prbs_start_ns+21*period_ns)*1n}
 .csparam run_length={(prbs_start_ns+3*period_ns)*1n}
 .csparam window_start={(prbs_start_ns+2*period_ns)*1n}
 
@@ -53,12 +56,16 @@ Vslicer vdd_slicer 0 {vdd}
 Vclk clk 0 0
 Xslicers sig threshold clk clk clk clk vdd_slicer 0 slicer_load
 
-* Bench hold on the filter node: 1 mOhm to vstart until hold_until, open after it and at hold_until=0
-Vfilter_hold filter_hold 0 {vstart}
-Bfilter_hold threshold filter_hold i = (time < {hold_until} ? 1e3 : 0) * v(threshold, filter_hold)
-.ic v(threshold)={vstart}
+* Bench holds, 1 mOhm to their sources. The slicer threshold is a low-pass of sig outside the loop, so it is
+* held throughout, at its operating point in the free run and at that run's average of sig in the held run.
+* The integrator is held only in the held run, at the free run's last-period average.
+Vthreshold_hold threshold_hold 0 {threshold_hold}
+Bthreshold_hold threshold threshold_hold i = 1e3 * v(threshold, threshold_hold)
+Vdrive_hold drive_hold 0 {drive_hold}
+Bdrive_hold xfe.xoffset.drive drive_hold i = {hold_drive} * 1e3 * v(xfe.xoffset.drive, drive_hold)
 
-.save v(sig) v(threshold) @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id] @b.xpath.bpd[i]
+.save v(sig) v(threshold) v(pad) v(xfe.tia_out) v(xfe.xoffset.drive)
++ @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id] @b.xpath.bpd[i]
 
 * KLU, as in the wander bench
 .options klu
@@ -68,196 +75,74 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Under the pattern the filter takes microseconds to settle from its DC operating point, because the chain's
-* compression moves sig's average. Each point therefore finds the filter voltage at which the pattern's average
-* at sig equals it, from runs with the filter held, and holds it there for the measured run. There no current
-* flows in the filter on average, as in the free loop once it has settled, and gap_*_mv shows how close it came.
-
-* -10 dBm OMA at a 3 dB extinction ratio
-alterparam iavg = 120u
-alterparam ipp = 80u
-alterparam hold_until = 0
-reset
-op
-let threshold_free = v(threshold)
-set threshold_free = "$&threshold_free"
-
-* DC loop gain, from an operating point with the filter held 2 mV under the free one
-let threshold_low = $threshold_free - 2e-3
-set threshold_low = "$&threshold_low"
-alterparam hold_until = 1
-alterparam vstart = $threshold_low
-reset
-op
-let loop_gain_dc = (v(sig) - $threshold_low) / 2e-3 - 1
-set loop_gain_dc = "$&loop_gain_dc"
-
-* Pattern with the filter held at its DC operating point, and then where the DC loop gain puts the pattern's
-* operating point (at least 0.5 mV away, for the slope)
-alterparam vstart = $threshold_free
-reset
-tran 5p $&run_length 0 1n
-meas tran sig_held avg v(sig) from=$&window_start to=$&run_length
-let gap_first = sig_held - $threshold_free
-set gap_first = "$&gap_first"
-let threshold_next = $threshold_free + gap_first / (1 + $loop_gain_dc)
-if abs(threshold_next - $threshold_free) lt 0.5e-3
-  let threshold_next = $threshold_free - 0.5e-3
-end
-set threshold_next = "$&threshold_next"
-alterparam vstart = $threshold_next
-reset
-tran 5p $&run_length 0 1n
-meas tran sig_held avg v(sig) from=$&window_start to=$&run_length
-let gap_next = sig_held - $threshold_next
-
-* The loop pulls back when a lower filter voltage lifts sig's average by more than it lowers the filter.
-let loop_gain = -(gap_next - $gap_first) / ($threshold_next - $threshold_free) - 1
-set loop_gain = "$&loop_gain"
-echo "loop_gain_low_er = $loop_gain"
-if loop_gain le 0
-  echo "Error: the offset loop does not pull back at the low_er point (loop gain $loop_gain under the pattern)"
-  quit 1
-end
-
-* Secant steps on held runs, each at most 20 mV, until the pattern's average at sig is within 0.5 mV of the
-* filter. Under heavy compression sig's average is far from linear in the filter voltage.
-set threshold_last = "$threshold_free"
-set gap_last = "$gap_first"
-set threshold_try = "$threshold_next"
-let gap_value = gap_next
-set gap_try = "$&gap_value"
-set steps = 0
-while $steps lt 4
-  if abs($gap_try) lt 0.5e-3
-    break
+* The TIA is linear and the loop senses across its bank, so the operating point at the average light is
+* within about 1 uA of the pattern's working point. Each point runs the loop free from there for 23 periods
+* at 1 ns steps, about five closed-loop time constants at slow_cold, and then holds the integrator at that
+* run's last-period average for three periods at the 20 ps step that the eye needs.
+foreach index 1 2
+  if $index = 1
+    set point = low_er
+    * -10 dBm OMA at a 3 dB extinction ratio
+    alterparam iavg = 120u
+    alterparam ipp = 80u
+    let peak_to_peak = 80e-6
+  else
+    set point = overload
+    * -6 dBm OMA at a 6 dB extinction ratio
+    alterparam iavg = 168u
+    alterparam ipp = 201u
+    let peak_to_peak = 201e-6
   end
-  let step = -($gap_try) * (($threshold_try) - ($threshold_last)) / (($gap_try) - ($gap_last))
-  if abs(step) gt 20e-3
-    let step = 20e-3 * step / abs(step)
-  end
-  let threshold_value = $threshold_try + step
-  set threshold_last = "$threshold_try"
-  set gap_last = "$gap_try"
-  set threshold_try = "$&threshold_value"
-  alterparam vstart = $threshold_try
+
+  * operating point at the average light
+  alterparam hold_drive = 0
   reset
-  tran 5p $&run_length 0 1n
-  meas tran sig_held avg v(sig) from=$&window_start to=$&run_length
-  let gap_value = sig_held - $threshold_try
-  set gap_try = "$&gap_value"
-  let steps_value = $steps + 1
-  set steps = "$&steps_value"
-end
-set threshold_start = "$threshold_try"
-let shift_mv = 1e3 * ($threshold_start - $threshold_free)
-echo "threshold_shift_low_er_mv = $&shift_mv"
-echo "held_runs_low_er = $steps"
+  op
+  let threshold_op = v(threshold)
+  set threshold_op = "$&threshold_op"
+  let sink_op = 1e6 * @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+  echo "sink_op_{$point}_ua = $&sink_op"
 
-* Held there for the eye and the residual. The eye needs the 20 ps step: at the held runs' 1 ns limit the
-* overload eye read 35 mV low at tt.
-alterparam vstart = $threshold_start
-reset
-tran 5p $&run_length 0 20p
-let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-let photocurrent = @b.xpath.bpd[i]
-meas tran sig_held avg v(sig) from=$&window_start to=$&run_length
-let gap_mv = 1e3 * (sig_held - $threshold_start)
-echo "gap_low_er_mv = $&gap_mv"
-wrdata input_range_low_er.txt v(sig) v(threshold) sink_current photocurrent
-
-* -6 dBm OMA at a 6 dB extinction ratio
-alterparam iavg = 168u
-alterparam ipp = 201u
-alterparam hold_until = 0
-reset
-op
-let threshold_free = v(threshold)
-set threshold_free = "$&threshold_free"
-
-* DC loop gain, from an operating point with the filter held 2 mV under the free one
-let threshold_low = $threshold_free - 2e-3
-set threshold_low = "$&threshold_low"
-alterparam hold_until = 1
-alterparam vstart = $threshold_low
-reset
-op
-let loop_gain_dc = (v(sig) - $threshold_low) / 2e-3 - 1
-set loop_gain_dc = "$&loop_gain_dc"
-
-* Pattern with the filter held at its DC operating point, and then where the DC loop gain puts the pattern's
-* operating point (at least 0.5 mV away, for the slope)
-alterparam vstart = $threshold_free
-reset
-tran 5p $&run_length 0 1n
-meas tran sig_held avg v(sig) from=$&window_start to=$&run_length
-let gap_first = sig_held - $threshold_free
-set gap_first = "$&gap_first"
-let threshold_next = $threshold_free + gap_first / (1 + $loop_gain_dc)
-if abs(threshold_next - $threshold_free) lt 0.5e-3
-  let threshold_next = $threshold_free - 0.5e-3
-end
-set threshold_next = "$&threshold_next"
-alterparam vstart = $threshold_next
-reset
-tran 5p $&run_length 0 1n
-meas tran sig_held avg v(sig) from=$&window_start to=$&run_length
-let gap_next = sig_held - $threshold_next
-
-* The loop pulls back when a lower filter voltage lifts sig's average by more than it lowers the filter.
-let loop_gain = -(gap_next - $gap_first) / ($threshold_next - $threshold_free) - 1
-set loop_gain = "$&loop_gain"
-echo "loop_gain_overload = $loop_gain"
-if loop_gain le 0
-  echo "Error: the offset loop does not pull back at the overload point (loop gain $loop_gain under the pattern)"
-  quit 1
-end
-
-* Secant steps on held runs, each at most 20 mV, until the pattern's average at sig is within 0.5 mV of the
-* filter. Under heavy compression sig's average is far from linear in the filter voltage.
-set threshold_last = "$threshold_free"
-set gap_last = "$gap_first"
-set threshold_try = "$threshold_next"
-let gap_value = gap_next
-set gap_try = "$&gap_value"
-set steps = 0
-while $steps lt 4
-  if abs($gap_try) lt 0.5e-3
-    break
-  end
-  let step = -($gap_try) * (($threshold_try) - ($threshold_last)) / (($gap_try) - ($gap_last))
-  if abs(step) gt 20e-3
-    let step = 20e-3 * step / abs(step)
-  end
-  let threshold_value = $threshold_try + step
-  set threshold_last = "$threshold_try"
-  set gap_last = "$gap_try"
-  set threshold_try = "$&threshold_value"
-  alterparam vstart = $threshold_try
+  * free run
+  alterparam threshold_hold = $threshold_op
   reset
-  tran 5p $&run_length 0 1n
-  meas tran sig_held avg v(sig) from=$&window_start to=$&run_length
-  let gap_value = sig_held - $threshold_try
-  set gap_try = "$&gap_value"
-  let steps_value = $steps + 1
-  set steps = "$&steps_value"
-end
-set threshold_start = "$threshold_try"
-let shift_mv = 1e3 * ($threshold_start - $threshold_free)
-echo "threshold_shift_overload_mv = $&shift_mv"
-echo "held_runs_overload = $steps"
+  tran 5p $&free_length 0 1n
+  let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+  let photocurrent = @b.xpath.bpd[i]
+  meas tran sink_free avg sink_current from=$&free_window to=$&free_length
+  meas tran light_free avg photocurrent from=$&free_window to=$&free_length
+  meas tran drive_end avg v(xfe.xoffset.drive) from=$&free_window to=$&free_length
+  meas tran drive_before avg v(xfe.xoffset.drive) from=$&free_before to=$&free_window
+  meas tran sig_free avg v(sig) from=$&free_window to=$&free_length
+  meas tran pad_free avg v(pad) from=$&free_window to=$&free_length
+  meas tran sense_free avg v(xfe.tia_out) from=$&free_window to=$&free_length
+  let residual_free = 100 * abs(light_free - sink_free) / peak_to_peak
+  let drift_uv = 1e6 * (drive_end - drive_before)
+  let bank_drop_mv = 1e3 * (pad_free - sense_free)
+  echo "residual_free_{$point}_pct = $&residual_free"
+  echo "drive_drift_{$point}_uv = $&drift_uv"
+  echo "bank_drop_{$point}_mv = $&bank_drop_mv"
+  * An integrator still moving by a millivolt a period has not settled, and the held run would freeze it there.
+  if abs(drift_uv) gt 1000
+    echo "Error: the integrator moved $&drift_uv uV over the last period of the free run at the $point point"
+    quit 1
+  end
 
-* Held there for the eye and the residual. The eye needs the 20 ps step: at the held runs' 1 ns limit the
-* overload eye read 35 mV low at tt.
-alterparam vstart = $threshold_start
-reset
-tran 5p $&run_length 0 20p
-let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-let photocurrent = @b.xpath.bpd[i]
-meas tran sig_held avg v(sig) from=$&window_start to=$&run_length
-let gap_mv = 1e3 * (sig_held - $threshold_start)
-echo "gap_overload_mv = $&gap_mv"
-wrdata input_range_overload.txt v(sig) v(threshold) sink_current photocurrent
+  * held run
+  set drive_end = "$&drive_end"
+  set sig_free = "$&sig_free"
+  alterparam hold_drive = 1
+  alterparam drive_hold = $drive_end
+  alterparam threshold_hold = $sig_free
+  reset
+  tran 5p $&run_length 0 20p
+  let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+  let photocurrent = @b.xpath.bpd[i]
+  meas tran sig_held avg v(sig) from=$&window_start to=$&run_length
+  let gap_mv = 1e3 * (sig_held - $sig_free)
+  echo "gap_{$point}_mv = $&gap_mv"
+  wrdata input_range_{$point}.txt v(sig) v(threshold) sink_current photocurrent
+end
 .endc
 
 .end

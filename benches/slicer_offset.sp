@@ -28,10 +28,9 @@ Cpd pad 0 100f
 Ipd 0 pad dc {67u * frontend_on}
 Xfe pad sig threshold code code code vdd_frontend 0 kp_frontend
 
-* The offset loop also has a latched state. These guesses start the operating point on the
-* working branch, as in the code_span bench.
-.nodeset v(threshold)=0.8 v(sig)=0.8 v(pad)=0.75 v(xfe.xcore.tia_out)=0.75 v(xfe.xcore.vdd_tia)=1.3
-+ v(xfe.xoffset.drive)=0.85 v(xfe.xoffset.trip)=0.8
+* guesses near the working point, as in the code_span bench
+.nodeset v(threshold)=0.8 v(sig)=0.8 v(pad)=0.75 v(xfe.tia_out)=0.75 v(xfe.xcore.vdd_tia)=1.3
++ v(xfe.xoffset.drive)=0.7
 
 * 1 GHz clock, rising edges at 0.5 ns + k ns
 Vclock clock_source 0 pulse(0 {vdd} 0.5n 40p 40p 0.46n 1n)

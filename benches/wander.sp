@@ -45,11 +45,11 @@ Vslicer vdd_slicer 0 {vdd}
 Vclk clk 0 0
 Xslicers sig threshold clk clk clk clk vdd_slicer 0 slicer_load
 
-* The filter start is set from the operating point in the control block. Holding the node at its own
+* The integrator's start is set from the operating point in the control block. Holding the node at its own
 * operating-point value changes nothing, so the wander runs start there and only the settling run is offset.
-.ic v(threshold)={vstart}
+.ic v(xfe.xoffset.drive)={vstart}
 
-.save v(sig) v(threshold) v(pad) @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+.save v(sig) v(threshold) v(pad) v(xfe.xoffset.drive) @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * KLU, because the 6 us settling runs on the extracted gain core are slow on the default solver
 .options klu
@@ -57,33 +57,45 @@ Xslicers sig threshold clk clk clk clk vdd_slicer 0 slicer_load
 .control
 set num_threads=1
 
-* filter operating point
+* integrator operating point
 op
-let threshold_op = v(threshold)
-set threshold_op = "$&threshold_op"
-alterparam vstart = $threshold_op
+let drive_op = v(xfe.xoffset.drive)
+set drive_op = "$&drive_op"
+alterparam vstart = $drive_op
 reset
+
+* The wander is read at the slicer input, sig less threshold, because the threshold is a low-pass of sig
+* that follows a long run. sig alone is printed beside it.
 
 * 32 ones
 tran 5p 36n 0 20p
-meas tran ones_ref avg v(sig) from=15.45n to=15.95n
-meas tran ones_other avg v(sig) from=17.45n to=17.95n
-meas tran ones_end avg v(sig) from=33.45n to=33.95n
+let slicer_input = v(sig) - v(threshold)
+meas tran ones_ref avg slicer_input from=15.45n to=15.95n
+meas tran ones_other avg slicer_input from=17.45n to=17.95n
+meas tran ones_end avg slicer_input from=33.45n to=33.95n
+meas tran ones_sig_ref avg v(sig) from=15.45n to=15.95n
+meas tran ones_sig_end avg v(sig) from=33.45n to=33.95n
 let ones_swing = abs(ones_other - ones_ref)
 let ones_pct = 100 * abs(ones_end - ones_ref) / ones_swing
+let ones_sig_pct = 100 * abs(ones_sig_end - ones_sig_ref) / ones_swing
 let swing_mv = 1e3 * ones_swing
 set ones_pct = "$&ones_pct"
+set ones_sig_pct = "$&ones_sig_pct"
 set swing_mv = "$&swing_mv"
 
 * 32 zeros
 alterparam polarity = -1
 reset
 tran 5p 36n 0 20p
-meas tran zeros_ref avg v(sig) from=15.45n to=15.95n
-meas tran zeros_other avg v(sig) from=17.45n to=17.95n
-meas tran zeros_end avg v(sig) from=33.45n to=33.95n
+let slicer_input = v(sig) - v(threshold)
+meas tran zeros_ref avg slicer_input from=15.45n to=15.95n
+meas tran zeros_other avg slicer_input from=17.45n to=17.95n
+meas tran zeros_end avg slicer_input from=33.45n to=33.95n
+meas tran zeros_sig_ref avg v(sig) from=15.45n to=15.95n
+meas tran zeros_sig_end avg v(sig) from=33.45n to=33.95n
 let zeros_swing = abs(zeros_other - zeros_ref)
 let zeros_pct = 100 * abs(zeros_end - zeros_ref) / zeros_swing
+let zeros_sig_pct = 100 * abs(zeros_sig_end - zeros_sig_ref) / zeros_swing
 let ones_pct = $ones_pct
 let wander_pct = ones_pct
 if zeros_pct > ones_pct
@@ -92,29 +104,30 @@ end
 echo "swing_mv = $swing_mv"
 echo "wander_ones_pct = $&ones_pct"
 echo "wander_zeros_pct = $&zeros_pct"
+echo "wander_sig_ones_pct = $ones_sig_pct"
+echo "wander_sig_zeros_pct = $&zeros_sig_pct"
 echo "wander_pct = $&wander_pct"
 
-* Offset removal, in two runs a code. The filter first settles from 0.1 V above its operating point on
-* the average photocurrent alone, with 1 ns steps. The pattern run then starts from where that left the
-* filter and takes 1.5 us at 100 ps steps, because the chain's compression moves the filter again with a
-* time constant of about 0.35 us at code 0. With 1 ns steps through the pattern, the code-0 sink at tt
-* settled 1 uA (1.5% of 67 uA) low.
+* Offset removal, in two runs a code. The integrator first settles from 0.1 V above its operating point
+* on the average photocurrent alone, with 1 ns steps. The pattern run then starts from where that left
+* the integrator and takes 1.5 us at 100 ps steps. With 1 ns steps through the pattern, the old loop's
+* code-0 sink at tt settled 1 uA (1.5% of 67 uA) low.
 
 * code 7, average alone
-let threshold_start = $threshold_op + 0.1
-set threshold_start = "$&threshold_start"
+let drive_start = $drive_op + 0.1
+set drive_start = "$&drive_start"
 alterparam polarity = 1
 alterparam wander_run = 0
 alterparam pattern_start = 10u
-alterparam vstart = $threshold_start
+alterparam vstart = $drive_start
 reset
-* The sink is cut off until the filter slews back into range, about 1.5 us at slow.
+* A 0.1 V kick on drive is about 90 uA more sink, which the loop takes back well within the run.
 tran 100p 4.5u 0 1n
 * A missing sink device must void the run, and meas alone would read it as 0 A.
 let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran sink_average_only avg sink_current from=4.3u to=4.5u
-let threshold_settled = v(threshold)[length(v(threshold)) - 1]
-set threshold_settled = "$&threshold_settled"
+let drive_settled = v(xfe.xoffset.drive)[length(v(xfe.xoffset.drive)) - 1]
+set drive_settled = "$&drive_settled"
 let residual_average_pct = 100 * abs(67e-6 - sink_average_only) / 67e-6
 set residual_average_pct = "$&residual_average_pct"
 echo "residual_average_only_pct = $residual_average_pct"
@@ -131,14 +144,15 @@ end
 if $loop_working eq 1
   * code 7, pattern
   alterparam pattern_start = 1n
-  alterparam vstart = $threshold_settled
+  alterparam vstart = $drive_settled
   reset
   tran 20p 1.5u 0 100p
   let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
   meas tran sink_avg avg sink_current from=1.3u to=1.5u
-  meas tran threshold_end avg v(threshold) from=1.3u to=1.5u
+  meas tran drive_end avg v(xfe.xoffset.drive) from=1.3u to=1.5u
   let residual_code7_pct = 100 * abs(67e-6 - sink_avg) / 67e-6
-  let threshold_shift_mv = 1e3 * (threshold_end - $threshold_op)
+  * the integrator's shift under the pattern, under the old loop's name
+  let threshold_shift_mv = 1e3 * (drive_end - $drive_op)
   set residual_code7_pct = "$&residual_code7_pct"
   echo "threshold_shift_mv = $&threshold_shift_mv"
   echo "residual_code7_pct = $&residual_code7_pct"
@@ -148,19 +162,19 @@ if $loop_working eq 1
   alterparam wander_run = 1
   reset
   op
-  let threshold_op_code0 = v(threshold)
-  set threshold_op_code0 = "$&threshold_op_code0"
-  let threshold_start = $threshold_op_code0 + 0.1
-  set threshold_start = "$&threshold_start"
+  let drive_op_code0 = v(xfe.xoffset.drive)
+  set drive_op_code0 = "$&drive_op_code0"
+  let drive_start = $drive_op_code0 + 0.1
+  set drive_start = "$&drive_start"
   alterparam wander_run = 0
   alterparam pattern_start = 10u
-  alterparam vstart = $threshold_start
+  alterparam vstart = $drive_start
   reset
   tran 100p 4.5u 0 1n
-  let threshold_settled = v(threshold)[length(v(threshold)) - 1]
-  set threshold_settled = "$&threshold_settled"
+  let drive_settled = v(xfe.xoffset.drive)[length(v(xfe.xoffset.drive)) - 1]
+  set drive_settled = "$&drive_settled"
   alterparam pattern_start = 1n
-  alterparam vstart = $threshold_settled
+  alterparam vstart = $drive_settled
   reset
   tran 20p 1.5u 0 100p
   let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -1,9 +1,9 @@
 * kp_current_array: reference-biased PMOS header for one gain stage
 .subckt kp_current_array vdd vdd_stage code0 code1 code2 vss units=7
 
-* The legs are counted in unit inverters (units=9 for the TIA and the first post-amplifier, 10 for the
-* second post-amplifier with the loop replica), so every unit runs at the same current at every code. A
-* parameter rather than m= on the instance, because m= would also copy the reference and the decoupling.
+* The legs are counted in unit inverters (units=9 for each stage), so every unit runs at the same current
+* at every code. A parameter rather than m= on the instance, because m= would also copy the reference
+* and the decoupling.
 
 * bias reference
 * about 21 uA at tt, four leg weights' worth

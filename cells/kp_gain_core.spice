@@ -3,7 +3,7 @@
 * (cells/make_device_only.py), because the layout's extraction stands for their wire estimates.
 .include kp_gain_core_leaves.spice
 
-.subckt kp_gain_core in out code0 code1 code2 vdd vss
+.subckt kp_gain_core in out code0 code1 code2 vdd vss tia_out
 
 * TIA
 Xtia in tia_out vdd_tia vss kp_tia_dev

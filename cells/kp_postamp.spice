@@ -2,8 +2,8 @@
 .subckt kp_postamp in mid out vdd_stage vss
 
 * transconductor
-* Two copies of the chain's unit inverter. The TIA, the output inverter and the loop replica are whole
-* copies of it too (m=), because another finger width or count trips at another point.
+* Two copies of the chain's unit inverter. The TIA and the output inverter are whole copies of it too
+* (m=), because another finger width or count trips at another point.
 * Two units, so the bank can be half as long for the same gain, which moves the stage's pole up.
 * gm about 1.7 mS at tt, gain near 1.7 with the 1.3 kOhm bank
 XMNA mid in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 m=2 mult=2

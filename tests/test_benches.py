@@ -176,7 +176,8 @@ def test_code_span_reads_the_offset_loop(tmp_path):
     for code in (0, 7):
         for current in (40, 67, 120):
             assert run.figures[f"sink_ua_code{code}_i{current}"] == pytest.approx(0.5 * 1e-3 * 0.3 ** 2 * 1e6, rel=1e-3)
-            gap = 0.9 - 4e3 * current * 1e-6 - 0.88
+            # the drop across the stand-in's bank, pad less tia_out
+            gap = 4e3 / 2 ** 2 * current * 1e-6
             assert run.figures[f"gap_mv_code{code}_i{current}"] == pytest.approx(gap * 1e3, abs=0.1)
 
 
@@ -284,6 +285,31 @@ def test_wander_reads_high_pass_droop(tmp_path, tau, sign):
     assert run.figures["swing_mv"] == pytest.approx(320, rel=0.03)
 
 
+@pytest.mark.parametrize("tau", [200e-9, 100e-9])
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_wander_reads_the_threshold_following_sig(tmp_path, tau, sign):
+    # A flat front end with a threshold that low-passes sig: the slicer input, sig less threshold, is the
+    # same first-order high-pass of the light, while sig alone does not droop.
+    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
+                    {"frontend_droop_tau": 1, "offset_threshold_tau": tau, "frontend_sign": sign})
+    assert_clean(run, "wander_pct", "wander_ones_pct", "wander_zeros_pct", "wander_sig_ones_pct",
+                 "wander_sig_zeros_pct")
+
+    answer = wander_answer(tau, sign=sign)
+    assert run.figures["wander_ones_pct"] == pytest.approx(answer["ones"], rel=WANDER_TOLERANCE)
+    assert run.figures["wander_zeros_pct"] == pytest.approx(answer["zeros"], rel=WANDER_TOLERANCE)
+    assert run.figures["wander_sig_ones_pct"] < 0.05
+    assert run.figures["wander_sig_zeros_pct"] < 0.05
+
+
+def test_wander_sig_alone_reads_the_droop(tmp_path):
+    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice", {"frontend_droop_tau": 100e-9})
+    assert_clean(run, "wander_sig_ones_pct", "wander_sig_zeros_pct")
+    answer = wander_answer(100e-9)
+    assert run.figures["wander_sig_ones_pct"] == pytest.approx(answer["ones"], rel=WANDER_TOLERANCE)
+    assert run.figures["wander_sig_zeros_pct"] == pytest.approx(answer["zeros"], rel=WANDER_TOLERANCE)
+
+
 @pytest.mark.parametrize("above, below", [(1, 2), (2, 1)])
 def test_wander_picks_the_worse_run(tmp_path, above, below):
     run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
@@ -310,7 +336,7 @@ def test_wander_reads_sink_residual_and_filter_settling(tmp_path, overdrive):
     assert run.figures["residual_code0_pct"] == pytest.approx(residual, abs=0.01)
     assert run.figures["residual_pct"] == pytest.approx(residual, abs=0.01)
 
-    # filter of 1 us released 0.1 V above its operating point, averaged from 5.8 us to 6 us
+    # integrator node of 1 us released 0.1 V above its operating point, averaged from 5.8 us to 6 us
     tau = 1e-6
     shift = 0.1 * tau / 0.2e-6 * (math.exp(-5.8e-6 / tau) - math.exp(-6e-6 / tau))
     assert run.figures["threshold_shift_mv"] == pytest.approx(shift * 1e3, rel=0.02)
@@ -383,12 +409,12 @@ def test_frontend_noise_without_gain_fails(tmp_path):
 
 # input_range
 
-def loop_residual(light, zt=4e3, trip=0.9, overdrive=0.4, drive_gain=5):
-    # loop_frontend at rest: sig = trip - zt * (light - sink) equals the filter, and the sink follows the filter
-    gap = np.roots([0.5e-3 * zt * drive_gain ** 2, 1e-3 * zt * drive_gain * overdrive + 1,
-                    0.5e-3 * zt * overdrive ** 2 - zt * light])
-    gap = gap[gap > 0][0]
-    return gap / zt, 1e-3 * zt * drive_gain * (overdrive + drive_gain * gap)
+def loop_residual(light, bank=2e3, gain=10, overdrive=0.4):
+    # loop_frontend at rest: drive sits loop_gain times the bank's drop above its level, and the
+    # square-law sink follows drive, so the current left y solves y = light - 0.5 mA/V^2 (overdrive + G y)^2
+    slope = gain * bank
+    left = np.roots([0.5e-3 * slope ** 2, 1e-3 * slope * overdrive + 1, 0.5e-3 * overdrive ** 2 - light])
+    return left[left > 0][0]
 
 
 def run_input_range(folder, params=None):
@@ -399,33 +425,51 @@ def run_input_range(folder, params=None):
     return run, Run(post.returncode, post.stdout + post.stderr)
 
 
+POINTS = (("low_er", 120e-6, 80e-6), ("overload", 168e-6, 201e-6))
+
+
 def test_input_range_reads_a_linear_loop(tmp_path):
     run, post = run_input_range(tmp_path)
-    assert_clean(run, "loop_gain_low_er", "loop_gain_overload", "gap_low_er_mv", "gap_overload_mv")
+    names = [f"{figure}_{point}{unit}" for point, _, _ in POINTS
+             for figure, unit in (("sink_op", "_ua"), ("residual_free", "_pct"), ("drive_drift", "_uv"),
+                                  ("bank_drop", "_mv"), ("gap", "_mv"))]
+    assert_clean(run, *names)
     assert_clean(post, "eye_low_er_mv", "eye_overload_mv", "pwd_ui", "residual_pct")
 
-    # PRBS7 holds 64 ones and 63 zeros, so a period's light sits i_pp / 254 above the average
+    # PRBS7 holds 64 ones and 63 zeros, so a period's light sits i_pp / 254 above the average. The free run's
+    # 1 ns steps place the repeated pattern's later edges less exactly, which moves a period's light by about
+    # 0.03 uA, and the held run takes the integrator from there, so the residuals get 2%.
     residuals = {}
-    for name, average, swing in (("low_er", 120e-6, 80e-6), ("overload", 168e-6, 201e-6)):
-        residual, loop_gain = loop_residual(average + swing / 254)
-        residuals[name] = 100 * residual / swing
-        assert post.figures[f"residual_{name}_pct"] == pytest.approx(residuals[name], rel=0.01)
-        assert run.figures[f"loop_gain_{name}"] == pytest.approx(loop_gain, rel=0.02)
-        assert abs(run.figures[f"gap_{name}_mv"]) < 0.05
+    for name, average, swing in POINTS:
+        left = loop_residual(average + swing / 254)
+        residuals[name] = 100 * left / swing
+        assert post.figures[f"residual_{name}_pct"] == pytest.approx(residuals[name], rel=0.02)
+        assert run.figures[f"residual_free_{name}_pct"] == pytest.approx(residuals[name], rel=0.02)
+        assert run.figures[f"bank_drop_{name}_mv"] == pytest.approx(2e3 * left * 1e3, rel=0.02)
+        assert run.figures[f"sink_op_{name}_ua"] == pytest.approx((average - loop_residual(average)) * 1e6, rel=1e-3)
+        assert abs(run.figures[f"drive_drift_{name}_uv"]) < 100
+        assert abs(run.figures[f"gap_{name}_mv"]) < 0.2
         assert post.figures[f"pwd_{name}_ui"] < 0.002
     assert post.figures["eye_low_er_mv"] == pytest.approx(4e3 * 80e-6 * 1e3, rel=0.002)
     assert post.figures["eye_overload_mv"] == pytest.approx(4e3 * 201e-6 * 1e3, rel=0.002)
     assert residuals["low_er"] > residuals["overload"] + 0.5
-    assert post.figures["residual_pct"] == pytest.approx(residuals["low_er"], rel=0.01)
+    assert post.figures["residual_pct"] == pytest.approx(residuals["low_er"], rel=0.02)
 
 
 def test_input_range_doubled_transimpedance_doubles_the_eye(tmp_path):
     run, post = run_input_range(tmp_path, {"loop_zt": "8k"})
     assert_clean(post, "eye_low_er_mv", "eye_overload_mv")
     assert post.figures["eye_low_er_mv"] == pytest.approx(8e3 * 80e-6 * 1e3, rel=0.002)
-    for name, average, swing in (("low_er", 120e-6, 80e-6), ("overload", 168e-6, 201e-6)):
-        residual, _ = loop_residual(average + swing / 254, zt=8e3)
-        assert post.figures[f"residual_{name}_pct"] == pytest.approx(100 * residual / swing, rel=0.01)
+    assert post.figures["eye_overload_mv"] == pytest.approx(8e3 * 201e-6 * 1e3, rel=0.002)
+
+
+def test_input_range_doubled_integrator_gain_halves_the_residual(tmp_path):
+    run, post = run_input_range(tmp_path, {"loop_gain": 20})
+    assert_clean(post, "residual_pct")
+    for name, average, swing in POINTS:
+        left = loop_residual(average + swing / 254, gain=20)
+        assert post.figures[f"residual_{name}_pct"] == pytest.approx(100 * left / swing, rel=0.02)
+    assert post.figures["residual_low_er_pct"] < 0.6 * 100 * loop_residual(120e-6 + 80e-6 / 254) / 80e-6
 
 
 def test_input_range_reversed_loop_leaves_the_light(tmp_path):
@@ -434,6 +478,15 @@ def test_input_range_reversed_loop_leaves_the_light(tmp_path):
     assert_clean(post, "residual_pct")
     assert post.figures["residual_low_er_pct"] == pytest.approx(100 * (120e-6 + 80e-6 / 254) / 80e-6, rel=0.01)
     assert post.figures["residual_pct"] == pytest.approx(post.figures["residual_low_er_pct"])
+
+
+def test_input_range_stops_on_an_integrator_still_moving(tmp_path):
+    # A slow integrator pushed by 100 uA into 1 nF climbs about 6 mV a period, so the free run has not settled.
+    run, post = run_input_range(tmp_path, {"loop_filter_tau": "1m", "loop_kick": "100u"})
+    assert run.voided
+    assert "gap_low_er_mv" not in run.figures
+    assert post.returncode != 0
+    assert_no_figure(post, "residual_pct")
 
 
 # bank_resistance

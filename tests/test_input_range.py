@@ -215,9 +215,11 @@ def test_post_without_its_folder_fails():
 
 def test_deck_sets_the_points_and_timing_that_the_post_reads():
     deck = (ROOT / "benches" / "input_range.sp").read_text()
-    points = re.findall(r"^alterparam iavg = (\S+)\nalterparam ipp = (\S+)$", deck, re.MULTILINE)
+    points = re.findall(r"^\s*alterparam iavg = (\S+)\n\s*alterparam ipp = (\S+)$", deck, re.MULTILINE)
     assert points == [("120u", "80u"), ("168u", "201u")]
-    assert [f"input_range_{name}.txt" for name in input_range.POINTS] == re.findall(r"wrdata (input_range_\w+\.txt)", deck)
+    # each point's run writes the file named by its point
+    assert list(input_range.POINTS) == re.findall(r"^\s*set point = (\w+)$", deck, re.MULTILINE)
+    assert re.findall(r"wrdata (\S+)", deck) == ["input_range_{$point}.txt"]
     assert re.search(r"^\.param prbs_start_ns=2 period_ns=63\.5$", deck, re.MULTILINE)
     assert PRBS_START == 2e-9 and PRBS_PERIOD == pytest.approx(63.5e-9)
     assert input_range.POINTS == {"low_er": 80e-6, "overload": 201e-6}

@@ -351,7 +351,7 @@ def test_discharged_deck():
     assert re.search(r"(?m)^Vhold data_hold 0 PWL\(0 -0\.5 \{prbs_start_ns\*1n\} -0\.5 \{prbs_start_ns\*1n\+40p\} 0\)",
                      deck)
     assert prbs7(PERIOD)[-1] == 1
-    assert re.search(r"(?m)^\.ic v\(threshold\)=\{filter_start\*vdd\}\s*$", deck)
+    assert re.search(r"(?m)^\.ic v\(xfrontend\.xoffset\.drive\)=\{filter_start\*vdd\}\s*$", deck)
     assert re.search(r"(?m)^\.csparam run_length=\{run_ns\*1n\}\s*$", deck)
     assert re.search(r"(?m)^tran 1n \$&run_length 0 1n\s*$", deck)
     settings = discharged_start.deck_settings(deck)

@@ -2,7 +2,7 @@
 .param coded_zt0=4k coded_zt1=4k coded_zt2=4k coded_zt3=4k coded_zt4=4k coded_zt5=4k coded_zt6=4k coded_zt7=4k
 .param coded_current0=1m coded_current1=1m coded_current2=1m coded_current3=1m
 .param coded_current4=1m coded_current5=1m coded_current6=1m coded_current7=1m
-.param coded_pole=2g coded_gain=2 coded_trip=0.88 coded_sink_overdrive=0.35
+.param coded_pole=2g coded_gain=2 coded_sink_overdrive=0.35
 
 .subckt kp_frontend pad sig threshold code0 code1 code2 vdd vss
 
@@ -13,8 +13,9 @@ Bzt zt vss v = v(code) < 0.5 ? {coded_zt0} : v(code) < 1.5 ? {coded_zt1} : v(cod
 + : v(code) < 3.5 ? {coded_zt3} : v(code) < 4.5 ? {coded_zt4} : v(code) < 5.5 ? {coded_zt5}
 + : v(code) < 6.5 ? {coded_zt6} : {coded_zt7}
 
-* TIA, first stage and a second stage behind one pole; the TIA takes zt over the two stage gains
-Vsense pad vss 0
+* TIA, first stage and a second stage behind one pole; the TIA takes zt over the two stage gains, so the
+* drop from the pad (held at 0.9 V) to tia_out is zt / gain^2 times the photocurrent
+Vsense pad vss 0.9
 Btia tia_out vss v = 0.9 - v(zt) / ({coded_gain}*{coded_gain}) * i(Vsense)
 Bpost1 post1_out vss v = 0.9 + {coded_gain} * (v(tia_out) - 0.9)
 Rpole post1_out pole 1k
@@ -27,23 +28,21 @@ Bsupply vdd vss i = v(code) < 0.5 ? {coded_current0} : v(code) < 1.5 ? {coded_cu
 + : v(code) < 5.5 ? {coded_current5} : v(code) < 6.5 ? {coded_current6} : {coded_current7}
 
 * nets the deck prints, drawing nothing from vdd
-Xcore tia_out post1_out vdd vss coded_core
+Xcore post1_out vdd vss coded_core
 Estage_post2 vdd_stage_post2 vss vdd vss 0.5
 Emid2 mid2 vss sig vss 1
 Vthreshold threshold vss 0.9
-Xoffset sig pad threshold vdd_stage_post2 vdd vss kp_offset_loop
+Xoffset tia_out pad sig threshold vdd vss kp_offset_loop
 .ends
 
 * the gain core's inner nets, where the deck finds them
-.subckt coded_core tia_outer post1_outer vdd vss
-Etia tia_out vss tia_outer vss 1
+.subckt coded_core post1_outer vdd vss
 Estage_tia vdd_tia vss vdd vss 0.5
 Estage_post1 vdd_post1 vss vdd vss 0.5
 Emid1 mid1 vss post1_outer vss 1
 .ends
 
-.subckt kp_offset_loop sense tia_in threshold vdd_stage vdd vss
-Vtrip trip vss {coded_trip}
+.subckt kp_offset_loop sense tia_in sig threshold vdd vss
 * Sink with a fixed gate and its own drain supply, off the sensed pad.
 Vdrive drive vss {0.4 + coded_sink_overdrive}
 Vdrain drain vss 0.9

@@ -12,18 +12,17 @@ Bthreshold threshold vss v = v(sig,vss)
 Rpad pad vss 1k
 
 * nets that the decks' operating-point guesses name
+Rtia_out tia_out vss 1k
 Xcore vss sampling_core
 Xoffset vss sampling_offset_loop
 .ends
 
 .subckt sampling_core vss
-Rtia_out tia_out vss 1k
 Rstage_tia vdd_tia vss 1k
 .ends
 
 .subckt sampling_offset_loop vss
 Rdrive drive vss 1k
-Rtrip trip vss 1k
 .ends
 
 .subckt kp_slicer inp inn clk outp outn vdd vss
