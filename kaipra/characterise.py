@@ -53,8 +53,9 @@ DECISION_LEVEL = 10e-3
 DECISION_CYCLES = 3
 RAMP_SPAN = 25e-3
 RAMP_STEP = 1e-3
-THRESHOLD_RESISTANCE = 100e3
-THRESHOLD_CAPACITANCE = 3.2e-12
+# The threshold's source is kp_offset_loop's low-pass of sig: XRF is 295 kOhm and XCF 3.44 pF at tt.
+THRESHOLD_RESISTANCE = 295e3
+THRESHOLD_CAPACITANCE = 3.44e-12
 SIGNAL_RESISTANCE = 150
 DEMUX_LOAD = 5e-15
 SLICER_MAX_STEP = 5e-12
@@ -447,7 +448,7 @@ def slicer_deck(header, netlist, vdd, common_mode):
              f"Vslicer vdd_slicer 0 {vdd}",
              clock("clock", "clk", CLOCK_PERIOD, CLOCK_START, vdd),
              "",
-             "* threshold from the offset loop's filter node, signal from the second post-amplifier",
+             "* threshold from the offset loop's low-pass of sig, signal from the second post-amplifier",
              f"Vthreshold threshold_source 0 {common_mode:.6f}",
              f"Rthreshold threshold_source threshold {THRESHOLD_RESISTANCE:g}",
              f"Cthreshold threshold 0 {THRESHOLD_CAPACITANCE:g}",
