@@ -94,8 +94,9 @@ sweep-crossed-corners: setup cells layout
 	$(PYTHON) sweeps/crossed_corners.py --out build/sweeps/crossed_corners --table doc/sweeps/crossed_corners.csv \
 		-j $(SWEEP_JOBS) --bench-jobs $(SWEEP_BENCH_JOBS)
 
-# The input-range sweep runs each locked corner at its own trained code and trims, CORNER:CODE:EVEN:ODD.
-SWEEP_TRAINED ?= tt:3:8:8 slow:3:8:8 slow_cold:4:8:8 fast:3:8:8
+# The input-range sweep runs each locked corner at its own trained code and trims, CORNER:CODE:EVEN:ODD, as the
+# model bench trained them on the loop that senses across the TIA's bank (signoff sim model at each corner).
+SWEEP_TRAINED ?= tt:3:8:8 slow:3:8:8 slow_cold:4:8:8 fast:2:8:8
 
 sweep-input-range: setup cells layout
 	$(PYTHON) -m sweeps.input_range_lane run --trained $(SWEEP_TRAINED) -j $(SWEEP_JOBS)

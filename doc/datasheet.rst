@@ -252,7 +252,7 @@ every bank, and code 7 is the top code (widest bandwidth, most power).
 The array is reference-biased. A res_high_po resistor sets about 21 uA in a diode-connected lvt PMOS, and the legs
 mirror it: an always-on leg of three weights and legs of two, four and eight weights switched between the bias and
 vdd by the code bits. Each weight is 1.2 um of lvt PMOS for every unit inverter of the stage, so the TIA (nine
-units), the first post-amplifier (nine) and the second post-amplifier with the offset loop's replica (ten) run
+units), the first post-amplifier (nine) and the second post-amplifier (nine) run
 every unit at the same current and trip at the same point at every code. The power then rises by one weight a
 code step, from 3/17 of the top-code current at code 0.
 
@@ -264,34 +264,41 @@ code 0 to 1.3 kOhm at code 7), while the TIA's bank rises only as much as its A/
 transmission gates with their bodies tied to their sources, each at most 10% of its leg over the signal swing at
 every corner (``bank_resistance``).
 
-Every inverter of the chain, and the offset loop's replica, is a whole number of copies of one unit inverter
+Every inverter of the chain is a whole number of copies of one unit inverter
 (lvt NMOS 1.35 um at L 0.15 um, lvt PMOS 6.075 um at L 0.35 um): nine in the TIA, two in each post-amplifier's
 transconductor and seven in its output inverter. The second release took the TIA from seven units and the
 post-amplifiers from one and five, for the bandwidth that the two edge slicers on ``sig`` cost and about 1.8 dB
 more transimpedance. Inverters with other finger widths trip several millivolts apart,
 and the post-amplifiers would multiply that into an offset that the offset loop then removes as if it were light.
 
-The chain inverts once: more light lowers the slicer input. ``kp_offset_loop`` low-pass filters the slicer input
-through a res_xhigh_po resistor and a 3.2 pF MIM capacitor (100 units of 4 x 4 um). The filtered node is also the
-slicers' threshold, so each slicer compares the signal with its own average. A PMOS pair compares that node with a
-trip-point replica on the second post-amplifier's virtual supply, and drives an NMOS mirror whose sink, twelve
-mirror units wide, takes the average photocurrent (40 uA to 168 uA) from the TIA input. At balance the sink carries
-twelve times half the comparator's tail, so the balance tracks the corner. About 9 uA into the replica lifts its trip
-point by 22 mV at code 0 and 10 mV at code 7 at tt, which cancels the rise of the signal's average that the
-post-amplifiers' compression causes. A minimum NMOS guard turns the sink off when the TIA input falls some tenths
-of a volt under the trip point, so the loop has one operating point at every code and corner and recovers from a
-discharged filter. Its closed-loop time constant is 195 ns at tt and the top code, and 65 ns (fast) to 720 ns
-(slow_cold, code 0) over the corners, from scratch runs of the schematic front end with a 20 mV step that CI does
-not repeat.
+The chain inverts once: more light lowers the slicer input. ``kp_offset_loop`` senses the TIA's own feedback
+bank. The only DC path from the pad to the TIA output (``tia_out``, the gain core's eighth pin) is that bank, so
+the difference of their averages is the net DC current into the TIA times the bank, whatever the post-amplifiers'
+compression does to ``sig``. Equal res_xhigh_po and MIM low-passes (about 200 kOhm and two 4 x 4 um units each)
+take the pad and ``tia_out`` to a PMOS pair on a 0.15 uA tail (L = 4 um), whose NMOS mirror (L = 8 um)
+integrates the difference on 20 MIM units at ``drive``, the gate of the sink. The sink, twelve 1 um lvt NMOS
+fingers, takes the average photocurrent (40 uA to 168 uA) from the TIA input. The integrator's DC gain of about 80
+leaves 1.5 mV to 3 mV across the bank, about 1 uA to 1.5 uA of the light. The sign of the error is Ohm's law
+across the bank, so the loop has one operating point at every code and corner and needs no start-up guard.
+Its closed-loop time constant is 225 ns to 248 ns at tt, 134 ns (fast, code 0) to 319 ns (slow_cold, code 7),
+from scratch runs of the schematic front end with a 5 uA step on 67 uA that CI does not repeat
+(``doc/failures.rst``, Offset loop).
+
+The slicers' ``threshold`` is a passive low-pass of ``sig`` outside the loop: a res_xhigh_po resistor (295 kOhm
+at tt, 339 kOhm at slow_cold) and 100 MIM units (3.44 pF at tt), about 1.0 us at tt and 1.4 us at slow_cold, so
+each slicer compares the signal with its own average. Training waits SETTLE (2048 cycles of the 250 MHz logic
+clock, 8.19 us) after each code step, which leaves under 0.1 mV of the largest step of sig's average between
+codes (32 mV, code 1 to 0, at tt). The price is 0.8% of the swing of slicer-input wander after 32 equal bits.
 
 Bank switches, from scratch ``signoff sim`` runs of ``bank_resistance`` while the second release's banks were
 designed (schematic): the largest share of any switch in its leg, from 0.70 V less the swing to 0.85 V plus the
 swing, is 3.7% at tt, 6.5% at slow, 9.3% at slow_cold and 2.1% at fast.
 
-The slicer decides 10 mV at code 0's common mode in 307 ps at tt (0.720 V) and 411 ps at slow_cold (0.776 V), from
-``signoff sim`` of ``slicer_decision`` during design with the front end of that time (schematic). It makes no
-decision below about 0.70 V at slow_cold, so it keeps little margin under the lowest common mode (see
-``doc/failures.rst``).
+The slicer decides 10 mV at code 0's common mode in 360 ps at tt (0.697 V), from ``signoff sim`` of
+``slicer_decision`` on commit df9e24d (extracted gain core, other cells schematic). At slow_cold code 0's common
+mode is 0.752 V, and there the slicer decides only after the clock's high phase (558 ps), so code 0 is not usable
+at slow_cold and training never reaches it there (see ``doc/failures.rst``, Lower common mode at code 0). With the
+replica loop it decided in 307 ps at tt (0.720 V) and 411 ps at slow_cold (0.776 V).
 
 Gain core layout
 ----------------
@@ -975,13 +982,17 @@ its code-dependent shift.
      - 168
 
 The ``input_range`` bench runs the front end alone at the top code on PRBS7 through the optical path's model, with
-the four slicers on ``sig``, at the two outer points. It finds the offset loop's operating point under the pattern
-(it holds the filter node at a voltage that it steps until the signal's average over the pattern equals it) and
-measures the last of three PRBS7 periods. The eye height is the vertical opening of ``threshold`` less ``sig`` at
+the four slicers on ``sig``, at the two outer points. From the operating point at the point's average light, the
+offset loop runs free for 23 PRBS7 periods at a 1 ns step limit, about five of its time constants at slow_cold.
+The integrator is then held at its average over that run's last period and the threshold at that run's average of
+``sig`` (the threshold's own low-pass settles there), and a run of three periods at a 20 ps step gives the
+waveforms; the last period is measured. The run stops with an error if the integrator still moves by more than
+1 mV over the free run's last period. The eye height is the vertical opening of ``threshold`` less ``sig`` at
 its best phase, the pulse-width distortion half the difference between the mean widths of the runs of ones and of
 zeros at the slicer input's crossings, and the residual the average photocurrent that the sink leaves, as a share
 of that point's peak-to-peak photocurrent. The figures are from the extracted gain core with the other cells as
-schematics, from the clean-clone CI run of commit bcc51c0.
+schematics, from ``signoff sim signoff/kaipra.toml input_range`` at one corner each (tt and slow_cold on commit
+e30fa7c, slow and fast on df9e24d, with the same cells).
 
 .. list-table::
    :header-rows: 1
@@ -992,30 +1003,31 @@ schematics, from the clean-clone CI run of commit bcc51c0.
      - slow_cold
      - fast
    * - eye height at 3 dB extinction, mV (at least 100)
-     - 331.9
-     - 279.1
-     - 260.1
-     - 341.1
+     - 332.9
+     - 278.2
+     - 264.5
+     - 345.7
    * - eye height at -6 dBm OMA, mV (at least 100)
-     - 673.8
-     - 544.2
-     - 465.2
-     - 688.7
+     - 685.1
+     - 546.7
+     - 473.9
+     - 751.2
    * - pulse-width distortion, worse point, UI (at most 0.10)
-     - 0.014
-     - 0.048
-     - 0.099
-     - 0.034
+     - 0.010
+     - 0.025
+     - 0.089
+     - 0.010
    * - residual, worse point, % (at most 10)
-     - 2.8
-     - 5.5
-     - 10.9
-     - 3.4
+     - 1.48
+     - 1.52
+     - 1.74
+     - 1.38
 
-The residual misses its row at slow_cold, at the overload point, and stands on ``signoff/pending``. The
-post-amplifiers compress the 201 uA pp swing unevenly there and lift the signal's average above the replica's trip
-point, and the loop can null only the average, so a larger sink does not help (``doc/failures.rst``). The
-distortion at slow_cold keeps 1% of its row. ``make sweep-input-range`` runs the whole transistor lane at both
+Every row is met at every corner. The residual is the integrator's finite gain, 1.7 mV to 3.0 mV across the TIA's
+bank; with the replica loop it read 10.9% at slow_cold, where the post-amplifiers' uneven compression moved the
+signal's average on which that loop closed (``doc/failures.rst``, Offset loop). The residual's worse point is now the low
+extinction point at every corner. The distortion at slow_cold keeps 11% of its row; it is made in the first
+post-amplifier's transconductor. ``make sweep-input-range`` runs the whole transistor lane at both
 points at every corner, at each corner's trained code (``doc/sweeps/input_range_lane.csv``, Sweeps below).
 
 Sweeps
@@ -1146,9 +1158,10 @@ Lane over the optical input range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make sweep-input-range`` runs the whole transistor lane (extracted gain core, every other block schematic) at the
-two outer input points at each locked corner, at the code and trims that training selected there in the CI run of
-commit bcc51c0 (``doc/sweeps/input_range_lane.csv``). Each point compares 152 PRBS7 bits in a noiseless
-transient.
+two outer input points at each locked corner, at the code and trims that the model bench trained there on the loop
+that senses across the TIA's bank (``signoff sim ... model`` at each corner on commit df9e24d; fast now trains
+code 2). The table is ``doc/sweeps/input_range_lane.csv`` from ``make sweep-input-range SWEEP_JOBS=4`` (20 minutes).
+Each point compares 152 PRBS7 bits in a noiseless transient.
 
 .. list-table::
    :header-rows: 1
@@ -1157,25 +1170,22 @@ transient.
      - 80 uA pp on 120 uA: errors, eye (mV)
      - 201 uA pp on 168 uA: errors, eye (mV)
    * - tt, 3
-     - 0, 258
-     - 0, 387
+     - 0, 275
+     - 0, 511
    * - slow, 3
-     - 0, 190
-     - 0, 305
+     - 0, 206
+     - 0, 395
    * - slow_cold, 4
-     - 0, 182
-     - **25 errors**, 253
-   * - fast, 3
-     - 0, 286
-     - 0, 407
+     - 0, 223
+     - 0, 339
+   * - fast, 2
+     - 0, 272
+     - 0, 520
 
-At slow_cold and the overload point the lane makes 25 errors in 152 bits although its eye is 253 mV high. That eye's
-best sampling instant lies 80 ps before the bench clock's (60 ps at the low-extinction point). At slow_cold the
-bench clock already samples the nominal input's trained eye 110 ps before its late 1e-12 edge, with only 10.4 ps
-of its phase window left on that side, so the one bench phase that serves every corner samples this eye off its
-open part. The failure is listed in
-``doc/failures.rst`` and on ``signoff/pending``. A phase that follows the data, as clock recovery gives it, removes
-the dependence on the bench phase; its own lane at this point is later work.
+Every point is clean. With the replica loop the slow_cold overload point made 25 errors in 152 bits with a 253 mV
+eye whose best instant lay 80 ps before the bench clock's, while that loop left 10.9% of the point's light at the
+TIA input. The loop that senses across the bank leaves 0.9% there, and the lane is clean with a 339 mV eye. Where
+that eye's best instant now lies was not measured (``doc/failures.rst``, Lane).
 
 Crossed corners
 ~~~~~~~~~~~~~~~

@@ -60,20 +60,24 @@ First review
        and on a bright input the transconductor rails.
      - medium
      - The replica runs from the second post-amplifier's virtual supply, and the sink is sized for 120 uA plus the
-       code shift.
-     - ``code_span`` prints the sink current and the gap between the output average and the trip point at codes 0
-       and 7 for 40, 67 and 120 uA, at every corner.
+       code shift. The second release removed the replica: the loop now integrates the pad against ``tia_out``
+       across the TIA's bank, so every stage sits at its own trip point.
+     - ``code_span`` prints the sink current and ``gap_mv``, now the drop across the TIA's bank (pad less
+       ``tia_out``) that the loop nulls, at codes 0 and 7 for 40, 67 and 120 uA, at every corner.
    * - R7
      - A dead or reversed offset loop passes every bench started at its operating point.
      - high
-     - The wander bench also starts the filter 0.1 V away and prints ``residual_pct`` (row ``offset_removal``).
-       Training waits ``SETTLE`` before its first scan.
+     - The wander bench also starts the loop 0.1 V away (the filter node, and since the second release's loop the
+       integrator node ``drive``) and prints ``residual_pct`` (row ``offset_removal``). Training waits ``SETTLE``
+       before its first scan.
      - ``wander`` at every corner prints ``residual_pct`` at codes 7 and 0 (row ``offset_removal``), and the
        planted fault ``transconductor_swap`` fails that row. ``make sweep-discharged-start`` starts the front end
        from a discharged filter at slow_cold (``doc/sweeps/discharged_start.csv``, first run): every bit is right at the slicer
        input with 25 mV to spare from 6.35 us. SETTLE's default went from 1024 to 2048 cycles (8.2 us) to cover
        that. The sweep now runs every corner from 0 V and from vdd, and the wait after start has its own register
-       (G5).
+       (G5). The table is the replica loop's. The sweep was not rerun on the loop that senses across the TIA's
+       bank; a scratch start of that loop from ``drive`` at 0 V took 4.61 us at slow_cold, code 0, to come within
+       5 mV of its working point (``doc/failures.rst``, Offset loop).
    * - R8
      - Each demultiplexer retimed on its own phase 0, so a word held even group n with odd group n-1 and per-bank
        checkers still read clean.
@@ -272,8 +276,9 @@ hand calculation and no simulation (G1 to G5). Each finding was checked against 
      - Rows ``range_eye_low_extinction``, ``range_eye_overload``, ``range_distortion`` and ``range_residual`` from the
        ``input_range`` bench at every corner, and the whole lane at both points at every corner
        (``make sweep-input-range``, ``doc/sweeps/input_range_lane.csv``), and ``input_range`` at the ten crossed
-       corners (``make sweep-crossed-corners``, ``doc/sweeps/crossed_corners.csv``). ``range_residual`` misses at
-       slow_cold and stays on ``signoff/pending`` with its four recorded attempts.
+       corners (``make sweep-crossed-corners``, ``doc/sweeps/crossed_corners.csv``). ``range_residual`` missed at
+       slow_cold through four recorded attempts and is met at every corner since the offset loop senses across the
+       TIA's bank (fifth attempt, ``doc/failures.rst``).
    * - G5
      - The first wait of training rested on one cold start (slow_cold, filter from 0 V) whose sink had not settled
        by the end of the run. The slow corner was never cold-started.

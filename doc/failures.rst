@@ -283,7 +283,49 @@ Where the overload distortion is made (fourth attempt, open at slow_cold)
    integrator's gain was 27 and left 3.7 uA at 67 uA, and filters of 1.7 MOhm put a pole at the loop's crossover
    (48% overshoot on a 5 uA step at slow_cold). The slow corner, mismatch, the crossings and the lane were not run
    on it, and the slicers' threshold becomes an open RC of about 4 us, which must be shortened to follow a code
-   step within training's settle count (2,048 cycles of the 250 MHz clock). It is not in the product yet.
+   step within training's settle count (2,048 cycles of the 250 MHz clock). It went into the product as the
+   next entry describes.
+
+Sense across the TIA's bank (fifth attempt, in the product)
+   ``kp_offset_loop`` is now the study's loop, with ``tia_out`` as the eighth pin of the drawn gain core (a met2
+   label on the existing wire in the gap between the halves; DRC clean in both decks, LVS 194 devices and 8 ports).
+   The second post-amplifier's array went from ten units to nine, since the replica's unit is gone. The slicers'
+   threshold RC was shortened from 1.2 MOhm (4.2 us) to 295 kOhm (about 1.0 us at tt, 1.4 us at slow_cold) with
+   the same 100 MIM units, so that it follows a code step within SETTLE. ``input_range`` now runs the loop free for
+   23 PRBS7 periods from the operating point at the point's average light and then holds the integrator for a
+   short measured run, and ``wander`` starts the integrator node ``drive`` 0.1 V away. From ``signoff sim`` of
+   each bench at one corner on the extracted gain core (tt and slow_cold on commit e30fa7c, slow and fast on
+   df9e24d, the same cells), the residual at the worse input point reads 1.48%, 1.52%, 1.74% and 1.38%, so ``range_residual`` is met at
+   every corner, ``offset_removal``
+   1.30%, 1.34%, 1.65% and 1.21%, ``baseline_wander`` 2.19%, 1.80%, 1.44% and 2.55%, and the distortion 0.010,
+   0.025, 0.089 and 0.010 UI (tt, slow, slow_cold, fast). The planted faults ``transconductor_swap`` (the pair's gates swapped: 100%
+   residual at tt) and ``filter_one_unit`` (one unit of the threshold's capacitor: 0.361 UI opening at tt) still
+   fail their rows in ``signoff sim`` of the patched copies. The model bench (df9e24d) trains codes 3, 3, 4 and 2
+   and opens 0.686, 0.625, 0.638 and 0.704 UI there, with the clock-trim tracking at 16.6, 24.8, 18.3 and 22.7 ps
+   against 25 ps; fast trained code 3 before, and slow's tracking keeps the least margin now.
+
+Transimpedance flatness over the codes (finding, rows met)
+   With the new loop, ``code_span`` at tt reads 0.90 dB from the top to the lowest code and 0.90 dB of spread
+   (limit 2 dB), against 0.02 dB and 0.04 dB with the replica loop (73.20 dBOhm at code 7, 72.30 dBOhm at code 0).
+   The replica held sig 29 mV above the chain's own trip point at code 0 (0.726 V against 0.697 V), where the
+   post-amplifiers' gain was higher (1.69 against 1.63), and the banks had been tuned for flat gain there. At
+   slow_cold, where the rows are not held, the change is 2.20 dB against 1.33 dB. The fix, not made, is to retune
+   the post-amplifier banks' low-code legs at the new operating point.
+
+Threshold RC sized from a misread settle count (finding)
+   The study took SETTLE as 2,048 UI (1 us). It counts cycles of the 250 MHz logic clock, so it is 8.19 us, and the
+   threshold RC was sized for 8.19 us: it leaves under 0.1 mV of the largest step of sig's average between codes
+   (32 mV, code 1 to 0, at tt), at the cost of about 0.8% of slicer-input wander after 32 equal bits, which
+   ``wander`` now reads at the slicer input, sig less threshold (2.19% against 1.56% on sig alone at tt).
+
+Lower common mode at code 0 (finding)
+   Every stage now sits at its own trip point, so sig's common mode at code 0 fell from 0.776 V to 0.752 V at
+   slow_cold (0.697 V at tt). ``slicer_decision`` at slow_cold (``signoff sim``, front end of df9e24d) decides
+   10 mV in 558 ps up and 532 ps down, after the clock's 460 ps high phase, and the deck rejects both decisions;
+   it made them in 411 ps at 0.776 V. The model bench at slow_cold finds that the slicer does not decide at code 0
+   and opens only 0.27 UI at code 1, and training keeps code 4 (0.638 UI). The slicer needs more overdrive at the
+   lowest codes, for example a PMOS-input pair or a common mode lifted by the second post-amplifier's array;
+   that is not done.
 
 Slicer and latch
 ----------------
@@ -447,14 +489,16 @@ Bench clock phase on the extracted core
    about 50 ps at slow_cold, and the trim spans about 100 ps. The bench clock phase moved to 650 ps, between those
    extremes. The same run then trained at code 4 with trims 8 and 116 ps and 163 ps of margin to the 1e-12 edges.
 
-Lane on bench clocks at the overload point, slow_cold (open)
+Lane on bench clocks at the overload point, slow_cold (mended by the offset loop)
    ``make sweep-input-range`` ran the whole lane at both outer input points at every corner. Seven points were
    clean, and slow_cold at 201 uA pp on 168 uA (code 4, trims 8 and 8) made 25 errors in 152 bits with a 253 mV
    eye. The eye's best instant lies 80 ps before the bench clock's there, against 60 ps at 80 uA pp on 120 uA, and
    the fixed bench phase of 580 ps leaves only 10.4 ps of phase window on the late side at slow_cold at the nominal
    input.
-   The pulse-width distortion there is 0.099 UI (``input_range``). Not mended in this release; the recovered
-   clock's lane is to be run at this point.
+   The pulse-width distortion there is 0.099 UI (``input_range``). With the loop that senses across the TIA's bank
+   (Offset loop, fifth attempt) the same sweep made no error at any of the eight points, and the slow_cold
+   overload point's eye is 339 mV at code 4 (``make sweep-input-range SWEEP_JOBS=4``,
+   ``doc/sweeps/input_range_lane.csv``). The recovered clock's lane is still to be run at this point.
 
 Gain core layout
 ----------------

@@ -337,6 +337,6 @@ def test_decks_follow_the_bench_conventions(tmp_path):
     assert "Vtrim9_0 trim9_0 0 1.8" in trims and "Vtrim9_1 trim9_1 0 0" in trims and "Vtrim9_3 trim9_3 0 1.8" in trims
 
     slicer = blocks.slicer_deck(corner, leaves, VDD, 0.75)
-    assert "Rthreshold threshold_source threshold 100000" in slicer and "Cthreshold threshold 0 3.2e-12" in slicer
+    assert "Rthreshold threshold_source threshold 295000" in slicer and "Cthreshold threshold 0 3.44e-12" in slicer
     assert "Rsignal signal_source sig 150" in slicer and "Rclock clk_source clk 50" in slicer
     assert "Xlatch outn outp q q_n vdd_slicer 0 kp_sr_latch" in slicer

@@ -23,7 +23,9 @@ OpenROAD flow on sky130hd, and `signoff/pending` lists whatever is still open.
  VCSEL+fibre+PD ──pad──┬─ kp_tia ── kp_postamp ── kp_postamp ──┬── sig ───── kp_slicer ─ kp_sr_latch ─ kp_demux4 ─┐
  80 uA pp on 67 uA     │  (array+bank) (array+bank) (array+bank)│  threshold ─ kp_slicer ─ kp_sr_latch ─ kp_demux4 ─┤
                        │  └── kp_gain_core (drawn) ─┘           │                                                   │
- 100 fF + kp_input_esd └──────────── kp_offset_loop ◄─────────┘                ▲ clk0      ▲ clk180   250 MHz   │
+                       │      tia_out ──┐                       │ sig ─► low-pass ─► threshold                      │
+ 100 fF + kp_input_esd └──── sink ◄── kp_offset_loop (pad less tia_out across the TIA's bank)                       │
+                                                                               ▲ clk0      ▲ clk180   250 MHz   │
                                                 1 GHz bench clocks ─ kp_clock_trim x2 (4-bit trim, bw_code tracking)│
                   kp_logic (RTL): deserialiser, three PRBS7 checkers, registers, training ── word[31:0] ◄──────────┘
                   bw_code, trim_even, trim_odd ──► arrays, banks and clock trims
