@@ -1096,6 +1096,13 @@ schematic, at the common modes that the extracted front end gives each sample.
 Start from a discharged filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The table below is the replica loop's, whose filter node was also the threshold. The sweep was not rerun on the
+loop that senses across the TIA's bank, whose deck now starts the integrator node ``drive``; a run begun this
+session was stopped to leave the machine to the crossed-corner sweep. A scratch start of the new loop from
+``drive`` at 0 V came within 5 mV of its working point in 4.61 us at slow_cold and 1.70 us at fast, code 0
+(plain ngspice, extracted core; ``doc/failures.rst``, Offset loop), well inside START_SETTLE's 32.8 us, but the
+threshold's own 1.4 us RC and the error-free time were not simulated from such a start.
+
 ``make sweep-discharged-start`` starts the front end at code 7 at every corner, once with the offset loop's filter
 at 0 V and once with it charged to vdd (``doc/sweeps/discharged_start.csv``, gain core extracted, other blocks
 schematic). The light holds its 67 uA average while the filter charges, then carries PRBS7. Each bit is judged at

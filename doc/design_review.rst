@@ -285,8 +285,9 @@ hand calculation and no simulation (G1 to G5). Each finding was checked against 
      - low
      - The cold start is run at every corner from a filter at 0 V and at vdd, and the wait before the first scan
        has its own register, START_SETTLE, sized from the worst case.
-     - ``make sweep-discharged-start`` (``doc/sweeps/discharged_start.csv``, eight runs), and logic bench case
-       ``training_start_settle`` (the first wait takes START_SETTLE, later ones SETTLE).
+     - ``make sweep-discharged-start`` (``doc/sweeps/discharged_start.csv``, eight runs on the replica loop, not
+       rerun on the loop that senses across the TIA's bank), and logic bench case ``training_start_settle`` (the
+       first wait takes START_SETTLE, later ones SETTLE).
 
 Review of the second-release plan
 ---------------------------------
