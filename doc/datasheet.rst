@@ -15,11 +15,11 @@ logic goes through the kit's stock OpenROAD flow on sky130hd, and ``signoff/pend
 Rows at every corner
 --------------------
 
-From the clean-clone CI run of commit bcc51c0 (``bash .ci/run`` with an empty HOME, exit 0 in 6,755 s on a machine
-shared with sweeps).
-``kp_gain_core`` ended SIGNOFF PASS, and the slice ended SIGNOFF OPEN with 36 of its 48 specification items
-passed. The twelve that fail are all on ``signoff/pending``: the offset loop's residual at the overload point at
-slow_cold, and the clocking and CDR rows, whose benches are not built yet. Extracted-core rows simulate the drawn
+From the clean-clone CI run of commit 701c0bc (``bash .ci/run`` with an empty HOME, exit 0 in 4,762 s, with two
+sweeps beside it at nice 19).
+``kp_gain_core`` ended SIGNOFF PASS, and the slice ended SIGNOFF OPEN with 37 of its 48 specification items
+passed. The eleven that fail are all on ``signoff/pending``: the clocking and CDR rows, whose benches are not built
+yet. Extracted-core rows simulate the drawn
 gain core's extracted netlist with the other cells as schematics; the schematic figures of the front end are in
 the tables below. Rows held at one corner give the figure in the tt column, and the flow's slacks are at its own
 slow and fast Liberty corners. The lane's 152 bits are a noiseless transient and prove no error rate; the opening
@@ -38,55 +38,55 @@ is the model's estimate at 1e-12 with 3 ps rms of random jitter.
    * - transimpedance, photodiode to slicer input, top code (dBohm)
      - at least 68
      - 73.2
-     - 72.4
-     - 71.9
-     - 73.2
+     - 72.3
+     - 71.8
+     - 73.3
      - extracted core
    * - -3 dB bandwidth, top code, four slicers on sig (GHz)
      - at least 1.2
-     - 1.78
-     - 1.42
-     - 1.65
-     - 2.19
+     - 1.76
+     - 1.40
+     - 1.63
+     - 2.16
      - extracted core
    * - gain core bandwidth, photodiode to first post-amplifier output (GHz)
      - at least 1.2
-     - 1.80
-     - 1.45
-     - 1.67
-     - 2.21
+     - 1.78
+     - 1.43
+     - 1.65
+     - 2.19
      - extracted core
    * - input-referred noise, 100 kHz to 1.5 GHz (uA rms)
      - at most 2
-     - 0.48
-     - 0.49
-     - 0.41
-     - 0.52
+     - 0.37
+     - 0.40
+     - 0.31
+     - 0.40
      - extracted core
    * - lowest-code power over top-code power
      - at most 0.30 at tt
-     - 0.269
+     - 0.261
      - 
      - 
      - 
      - extracted core
    * - transimpedance change, top to lowest code (dB)
      - at most 2 at tt
-     - 0.02
+     - 0.90
      - 
      - 
      - 
      - extracted core
    * - transimpedance spread over the eight codes (dB)
      - at most 2 at tt
-     - 0.04
+     - 0.90
      - 
      - 
      - 
      - extracted core
    * - largest power step between codes, over top-code power
      - at most 0.20 at tt
-     - 0.130
+     - 0.132
      - 
      - 
      - 
@@ -94,48 +94,48 @@ is the model's estimate at 1e-12 with 3 ps rms of random jitter.
    * - baseline wander after 32 identical bits (% of swing)
      - at most 10
      - 2.2
-     - 1.5
-     - 4.7
-     - 4.0
+     - 1.8
+     - 1.4
+     - 2.5
      - extracted core
    * - photocurrent left after the offset loop, worse of codes 7 and 0 (%)
      - at most 10
-     - 4.3
-     - 3.9
-     - 5.0
-     - 6.1
+     - 1.3
+     - 1.3
+     - 1.7
+     - 1.2
      - extracted core
    * - eye height at 3 dB extinction, 80 uA pp on 120 uA (mV)
      - at least 100
-     - 332
-     - 279
-     - 260
-     - 341
+     - 333
+     - 278
+     - 265
+     - 346
      - extracted core
    * - eye height at -6 dBm OMA, 201 uA pp on 168 uA (mV)
      - at least 100
-     - 674
-     - 544
-     - 465
-     - 689
+     - 685
+     - 547
+     - 474
+     - 751
      - extracted core
    * - pulse-width distortion, worse input point (UI)
      - at most 0.10
-     - 0.014
-     - 0.048
-     - 0.099
-     - 0.034
+     - 0.010
+     - 0.025
+     - 0.089
+     - 0.010
      - extracted core
    * - photocurrent left at the input points, worse point (% of its pp)
      - at most 10 (unmet at slow_cold, pending)
-     - 2.8
-     - 5.5
-     - 10.9
-     - 3.4
+     - 1.5
+     - 1.5
+     - 1.7
+     - 1.4
      - extracted core
    * - slicer offset, worst of 30 mismatch samples (mV)
      - at most 25
-     - 14.4
+     - 18.6
      - 
      - 
      - 
@@ -156,17 +156,17 @@ is the model's estimate at 1e-12 with 3 ps rms of random jitter.
      - schematic
    * - clock-trim tracking error over the codes (ps)
      - at most 25
-     - 16.8
-     - 22.5
-     - 18.7
-     - 24.5
+     - 16.6
+     - 24.8
+     - 18.3
+     - 22.7
      - model
    * - horizontal opening at 1e-12, trained code (UI)
      - at least 0.40
-     - 0.690
-     - 0.636
-     - 0.644
-     - 0.693
+     - 0.686
+     - 0.625
+     - 0.638
+     - 0.704
      - model
    * - training time (UI)
      - at most 1,000,000
@@ -191,24 +191,24 @@ is the model's estimate at 1e-12 with 3 ps rms of random jitter.
      - extracted core
    * - model eye height against the lane, top code (%)
      - at most 20
-     - 4.52
-     - 5.50
-     - 19.74
-     - 0.40
+     - 4.45
+     - 3.97
+     - 11.74
+     - 0.53
      - model and extracted core
    * - model eye height against the lane, trained code (%)
      - at most 20
-     - 4.53
-     - 1.89
-     - 17.97
-     - 3.16
+     - 0.19
+     - 4.09
+     - 3.80
+     - 1.03
      - model and extracted core
    * - energy at the trained code (pJ/bit)
      - at most 24 at tt (stretch)
-     - 5.14
-     - 
-     - 
-     - 
+     - 5.07
+     - 4.46
+     - 3.99
+     - 5.60
      - extracted core
    * - logic bench: failed checks, cases, unknown outputs
      - 0, at least 1, 0
@@ -304,9 +304,11 @@ Gain core layout
 ----------------
 
 ``kp_gain_core`` holds the TIA and the first post-amplifier with their two current arrays and two feedback banks
-(ports ``in``, ``out``, ``code0`` to ``code2``, ``vdd``, ``vss``). ``layout/kp_gain_core.py`` draws it with gdstk
+(ports ``in``, ``out``, ``code0`` to ``code2``, ``vdd``, ``vss`` and ``tia_out``, which the offset loop senses). ``layout/kp_gain_core.py`` draws it with gdstk
 into ``build/gds/kp_gain_core.gds`` (``make layout``), 213.8 um by 88.9 um (19,002 um2). The TIA lies left of the
-centre line and the post-amplifier right of it, mirrored, so ``tia_out`` crosses the middle in a few microns. Each
+centre line and the post-amplifier right of it, mirrored, so ``tia_out`` crosses the middle in a few microns. Its pin is a met2 label on that wire in the 4 um gap between the halves, with
+nothing drawn within 2.36 um of it on any layer up to the block's top edge, so a parent can come down the gap on met3 or met4 and drop a via
+stack onto it. Each
 bank sits under its stage: the switch pairs with their decoder around a channel of met2 tracks, and the leg
 resistors stacked above them with their near heads over the switches, so every leg drops straight onto its switch.
 The NMOS switches sit in a p-well isolated by deep n-well, with their bodies at the stage side of the bank, and the
@@ -327,9 +329,9 @@ counts, the arrays' legs and the banks' sizes and MIM legs from the schematic, a
 not draw.
 
 The front-end figures on both netlists follow, with four slicers on ``sig``. Schematic figures are from ``make
-frontend-schematic`` (``doc/results/frontend_schematic.csv``) and, for the gain core's own row, ``signoff sim
-signoff/kp_gain_core.toml core_ac --schematic``; extracted figures are from the CI run that the README's results
-come from.
+frontend-schematic`` (``doc/results/frontend_schematic.csv``, rerun on the loop that senses across the TIA's bank)
+and, for the gain core's own row, ``signoff sim signoff/kp_gain_core.toml core_ac --schematic`` on
+the same cells; extracted figures are from the CI run that the README's results come from (commit 701c0bc).
 
 .. list-table::
    :header-rows: 1
@@ -340,42 +342,42 @@ come from.
      - slow_cold
      - fast
    * - gain core bandwidth (GHz), schematic / extracted
-     - 1.93 / 1.80
-     - 1.53 / 1.45
-     - 1.81 / 1.67
-     - 2.35 / 2.21
+     - 1.90 / 1.78
+     - 1.51 / 1.43
+     - 1.78 / 1.65
+     - 2.33 / 2.19
    * - chain transimpedance (dBohm)
      - 73.2 / 73.2
-     - 72.4 / 72.4
-     - 71.9 / 71.9
-     - 73.2 / 73.2
+     - 72.3 / 72.3
+     - 71.7 / 71.8
+     - 73.3 / 73.3
    * - chain bandwidth (GHz)
-     - 1.87 / 1.78
-     - 1.48 / 1.42
-     - 1.75 / 1.65
-     - 2.30 / 2.19
+     - 1.86 / 1.76
+     - 1.47 / 1.40
+     - 1.74 / 1.63
+     - 2.27 / 2.16
    * - chain peaking (dB)
-     - 1.41 / 1.78
-     - 1.27 / 1.62
-     - 1.49 / 1.92
+     - 1.45 / 1.81
+     - 1.34 / 1.68
+     - 1.60 / 1.99
      - 1.23 / 1.58
    * - input-referred noise (uA rms)
-     - 0.48 / 0.48
-     - 0.48 / 0.49
-     - 0.41 / 0.41
-     - 0.52 / 0.52
+     - 0.37 / 0.37
+     - 0.39 / 0.40
+     - 0.31 / 0.31
+     - 0.40 / 0.40
    * - baseline wander (%)
      - 2.1 / 2.2
-     - 1.6 / 1.5
-     - 4.5 / 4.7
-     - 4.0 / 4.0
+     - 1.9 / 1.8
+     - 1.3 / 1.4
+     - 2.5 / 2.5
    * - offset removal, worse of codes 7 and 0 (%)
-     - 4.4 / 4.3
-     - 3.0 / 3.9
-     - 5.0 / 5.0
-     - 6.1 / 6.1
+     - 1.3 / 1.3
+     - 1.3 / 1.3
+     - 1.7 / 1.7
+     - 1.2 / 1.2
 
-The extraction costs the most bandwidth at slow, where the gain core gives 1.53 GHz on the schematic and 1.45 GHz
+The extraction costs the most bandwidth at slow, where the gain core gives 1.51 GHz on the schematic and 1.43 GHz
 extracted. The bank switches' gates are driven by minimum inverters and do not sit at AC ground near 1.2 GHz, so a
 leg's coupling to its switch gate costs more than the same capacitance to ground, and the layout shields the
 switch-gate tracks with vdd on met1 and met3.
@@ -396,56 +398,56 @@ four slicers on ``sig``). The front end alone is counted in the power, at 67 uA 
      - peaking (dB)
      - slicer-input common mode (V)
    * - 0
-     - 1.006
-     - 73.21
-     - 0.53
+     - 0.930
+     - 72.30
+     - 0.54
      - -0.00
-     - 0.726
+     - 0.697
    * - 1
-     - 1.492
-     - 73.22
-     - 0.88
+     - 1.399
+     - 72.70
+     - 0.90
      - 0.01
-     - 0.754
+     - 0.729
    * - 2
-     - 1.944
-     - 73.21
+     - 1.835
+     - 72.90
      - 1.15
-     - 0.06
-     - 0.776
+     - 0.04
+     - 0.753
    * - 3
-     - 2.365
-     - 73.19
-     - 1.37
-     - 0.15
-     - 0.794
+     - 2.242
+     - 73.00
+     - 1.36
+     - 0.13
+     - 0.773
    * - 4
-     - 2.755
-     - 73.19
-     - 1.51
-     - 0.49
-     - 0.810
+     - 2.618
+     - 73.08
+     - 1.50
+     - 0.53
+     - 0.789
    * - 5
-     - 3.114
-     - 73.19
-     - 1.62
-     - 0.99
-     - 0.824
+     - 2.965
+     - 73.13
+     - 1.61
+     - 1.03
+     - 0.804
    * - 6
-     - 3.441
-     - 73.18
-     - 1.71
-     - 1.39
-     - 0.836
+     - 3.281
+     - 73.16
+     - 1.69
+     - 1.42
+     - 0.816
    * - 7
-     - 3.736
-     - 73.19
-     - 1.78
-     - 1.78
-     - 0.847
+     - 3.566
+     - 73.20
+     - 1.76
+     - 1.81
+     - 0.828
 
 The code rows are held at tt, and the crossed corners below give the code table away from it. The top-code power
-is 3.74 mW at tt, 2.70 mW at slow, 1.68 mW at slow_cold and 5.21 mW at fast (``frontend_ac``).
+is 3.57 mW at tt, 2.57 mW at slow, 1.60 mW at slow_cold and 4.98 mW at fast (``frontend_ac``).
 
 The model's horizontal opening at 1e-12 at each code, from the model bench of the same run (model on block
 simulations with the extracted gain core):
@@ -464,8 +466,8 @@ simulations with the extracted gain core):
      - 7
    * - tt
      - 0
-     - 0.60
-     - 0.68
+     - 0.63
+     - 0.67
      - 0.69
      - 0.70
      - 0.71
@@ -473,40 +475,40 @@ simulations with the extracted gain core):
      - 0.73
    * - slow
      - 0
-     - 0.29
-     - 0.61
-     - 0.64
+     - 0.38
+     - 0.60
+     - 0.62
      - 0.64
      - 0.64
      - 0.64
      - 0.64
    * - slow_cold
      - 0
-     - 0
-     - 0.54
-     - 0.62
+     - 0.27
+     - 0.59
+     - 0.63
+     - 0.64
+     - 0.64
      - 0.64
      - 0.65
-     - 0.65
-     - 0.65
    * - fast
-     - 0.22
-     - 0.61
-     - 0.66
-     - 0.69
-     - 0.71
+     - 0.52
+     - 0.68
+     - 0.70
      - 0.72
      - 0.73
-     - 0.73
+     - 0.74
+     - 0.75
+     - 0.75
 
 A code can read clean over all 16 trims with less than 0.40 UI at 1e-12, so the GUARD default of 2 keeps two codes
-above the lowest code that scans clean. In this run every corner trains to a code with at least 0.63 UI.
+above the lowest code that scans clean. In this run every corner trains to a code with at least 0.62 UI.
 
 Trained codes
 -------------
 
-From the model and lane benches of the clean-clone CI run of commit bcc51c0 (``bash .ci/run``), with the second
-release's front end, four slicers on ``sig`` in the block decks, and the bench clock phase at 580 ps. The trims are
+From the model and lane benches of the clean-clone CI run of commit 701c0bc (``bash .ci/run``), with the second
+release's front end and the offset loop that senses across the TIA's bank, four slicers on ``sig`` in the block decks, and the bench clock phase at 580 ps. The trims are
 the same for both banks, because both see the same pulse and the same trim cell half a clock apart. Margins are from
 the trained phase to the left and right 1e-12 edges (model). Training time is the model bench's, with START_SETTLE
 at 8192 cycles and SETTLE at 2048. Energy is the lane's supply energy per bit at the trained code over the PRBS bits
@@ -525,34 +527,34 @@ at 8192 cycles and SETTLE at 2048. Energy is the lane's supply energy per bit at
    * - tt
      - 8, 8
      - 3, 8 and 8
-     - 0.690
-     - 152, 193
+     - 0.686
+     - 149, 195
      - 498,688
-     - 1.19 + 3.95 = 5.14
+     - 1.12 + 3.95 = 5.07
    * - slow
      - 8, 8
      - 3, 8 and 8
-     - 0.636
-     - 166, 152
+     - 0.625
+     - 160, 153
      - 498,688
-     - 0.90 + 3.60 = 4.50
+     - 0.86 + 3.60 = 4.46
    * - slow_cold
      - 8, 8
      - 4, 8 and 8
-     - 0.644
-     - 212, 110
+     - 0.638
+     - 207, 112
      - 448,760
-     - 0.67 + 3.35 = 4.02
+     - 0.64 + 3.35 = 3.99
    * - fast
      - 8, 8
-     - 3, 8 and 8
-     - 0.693
-     - 125, 222
+     - 2, 8 and 8
+     - 0.704
+     - 118, 234
      - 498,688
-     - 1.60 + 4.20 = 5.80
+     - 1.24 + 4.36 = 5.60
 
 The lane at the trained code (extracted gain core, other cells schematic) compared 152 PRBS7 bits with no error at
-every corner, with an inner eye of 269 mV (tt), 200 mV (slow), 200 mV (slow_cold) and 295 mV (fast) at the slicer
+every corner, with an inner eye of 276 mV (tt), 207 mV (slow), 224 mV (slow_cold) and 273 mV (fast) at the slicer
 input. These are noiseless transients of 152 bits and show only that the eye is open at that corner and code; the
 1e-12 figures above are model estimates.
 
@@ -614,10 +616,10 @@ the lane bench, so that the front-end power and the sampling power can be measur
      - photodiode anode, current into the TIA input; the ESD clamps sit here
    * - sig
      - out
-     - slicer input (second post-amplifier output), 0.72 V (code 0) to 0.84 V (code 7) average at tt
+     - slicer input (second post-amplifier output), 0.70 V (code 0) to 0.85 V (code 7) average at tt
    * - threshold
      - out
-     - offset loop's filtered node, the slicers' threshold
+     - the slicers' threshold, a passive low-pass of ``sig`` (about 1 us at tt) inside ``kp_offset_loop``
    * - code0, code1, code2
      - in
      - ``bw_code``, active high at CMOS levels, 7 is the top code
@@ -883,8 +885,9 @@ fast's early window against slow_cold's late one. The demultiplexer phases start
 output changes a trim delay plus the slicer's clock-to-q after the bench clock edge. The trim delay runs from about
 0.28 ns (fast, top code, trim 0) to about 0.6 ns at the trained codes, so 1.3 ns lies inside the latch's 1 ns hold
 window at every code that the lane runs. At slow and code 0 the trim delay alone reaches about 1 ns, and the clock
-loses edges from trim 12, so the fixed demultiplexer phases would not hold that code there. Code 0 has no opening
-at any corner, and training never reaches it.
+loses edges from trim 12, so the fixed demultiplexer phases would not hold that code there. Code 0 opens only at
+fast (0.52 UI, where the trim delay is shortest), where training's descent reaches it and keeps code 2 with its
+guard; at the other corners it has no opening and training stops above it.
 
 Clock-phase window
 ------------------
@@ -894,7 +897,7 @@ clock that replaces the bench clocks must hold that phase. The model bench print
 clock may move earlier and later with each 1e-12 edge of the trained code still at least 0.20 UI (half the
 0.40 UI row) from the sampling instant. A negative figure would mean the instant already sits closer than that.
 Both banks see the same pulse and the same trims, so their windows are equal. From the model benches of the
-clean-clone CI run of commit bcc51c0 (extracted gain core, model estimate with 3 ps rms of random jitter):
+clean-clone CI run of commit 701c0bc (extracted gain core, model estimate with 3 ps rms of random jitter):
 
 .. list-table::
    :header-rows: 1
@@ -905,23 +908,23 @@ clean-clone CI run of commit bcc51c0 (extracted gain core, model estimate with 3
      - window, earlier and later (ps)
    * - tt
      - 3
-     - 151.6, 193.3
-     - 51.6, 93.3
+     - 148.5, 194.5
+     - 48.5, 94.5
    * - slow
      - 3
-     - 165.6, 152.2
-     - 65.6, 52.2
+     - 159.5, 152.9
+     - 59.5, 52.9
    * - slow_cold
      - 4
-     - 211.6, 110.4
-     - 111.6, 10.4
+     - 207.1, 111.8
+     - 107.1, 11.8
    * - fast
-     - 3
-     - 124.9, 221.7
-     - 24.9, 121.7
+     - 2
+     - 117.7, 234.1
+     - 17.7, 134.1
 
 One phase serves every corner, so the window that a forwarded clock must hold is the narrowest on each side: at
-most 24.9 ps earlier (set at fast) and at most 10.4 ps later (set at slow_cold, where the eye centre lies early
+most 17.7 ps earlier (set at fast) and at most 11.8 ps later (set at slow_cold, where the eye centre lies early
 against the clock) than the bench clock's 580 ps after the start of the bit at the laser drive. Clock recovery in
 the second release takes the phase from the data instead.
 
@@ -932,7 +935,7 @@ The model bench also estimates the lowest optical modulation amplitude at which 
 at 1e-12, at 0.8 A/W. It scales the trained code's simulated pulse with the signal while the simulated output noise,
 the 25 mV slicer offset bound and 3 ps rms of random jitter stay, and bisects the scale to 0.01 dB. The pulse is
 taken at the nominal 80 uA pp, so the chain's compression at that level is scaled down with it, which errs on the
-side of less gain. These are model estimates from the CI run of commit bcc51c0, printed and not judged.
+side of less gain. These are model estimates from the clean-clone CI run of commit 701c0bc, printed and not judged.
 
 .. list-table::
    :header-rows: 1
@@ -943,12 +946,12 @@ side of less gain. These are model estimates from the CI run of commit bcc51c0, 
      - slow_cold
      - fast
    * - sensitivity, OMA (dBm)
-     - -15.2
-     - -14.0
-     - -15.0
-     - -15.4
+     - -15.6
+     - -14.3
+     - -15.3
+     - -15.7
 
-The nominal input is -10 dBm OMA, so the trained code keeps 4.0 dB or more in hand at every corner.
+The nominal input is -10 dBm OMA, so the trained code keeps 4.3 dB or more in hand at every corner.
 
 Optical input range
 -------------------
@@ -1069,7 +1072,9 @@ Slicer offset over 200 samples
 ``make sweep-slicer-offset`` runs ``slicer_offset`` over 200 mismatch samples at tt, where the row holds 30
 (``doc/sweeps/slicer_offset.csv``). The table in the repository was made from ``signoff sim signoff/kaipra.toml
 slicer_offset --corner tt --samples 200 -j 2`` with the same deck, read from each sample's log. The slicer is the
-schematic, at the common modes that the extracted front end gives each sample.
+schematic, at the common modes that the extracted front end gives each sample. The table was made on the replica
+loop's front end and was not rerun on the loop that senses across the TIA's bank, whose CI row reads 18.6 mV over
+its 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -1200,9 +1205,13 @@ Crossed corners
 ``make sweep-crossed-corners`` runs each block's shortest bench at corners that cross the locked ones: the six
 crossings of the first release and the skewed sf and fs processes at both temperature ends and 1.71 V, with
 ``frontend_ac``, ``code_span``, ``frontend_noise``, ``wander``, ``input_range``, ``phase_trim``, ``slicer_decision``
-and ``slicer_offset``. The table below is its run on the second release's design (``make sweep-crossed-corners
-SWEEP_JOBS=3 SWEEP_BENCH_JOBS=2``, 83 minutes, gain core extracted, every other cell from its schematic), taken from
-``doc/sweeps/crossed_corners.csv``. The first row is the locked slow_cold corner. Bold figures miss their row, the
+and ``slicer_offset``. The table below is its run on the loop that senses across the TIA's bank, from commit
+df9e24d's cells (gain core extracted, every other cell from its schematic), taken from
+``doc/sweeps/crossed_corners.csv``. It ran as ``make sweep-crossed-corners SWEEP_JOBS=3 SWEEP_BENCH_JOBS=2`` for
+six crossings and, beside it to use the idle cores, ``python3 sweeps/crossed_corners.py --corners ... -j 4
+--bench-jobs 2`` for the four sf and fs crossings into a second folder; the folders were joined and the table
+written with ``--tabulate-only`` (86 minutes of wall time in all, with the machine shared with the input-range
+lane sweep and one lane bench). The first row is the locked slow_cold corner. Bold figures miss their row, the
 residual and distortion are the worse input point's, and the decision time is the slicer's at code 0's common
 mode, for 10 mV, against a 460 ps clock-high window.
 
@@ -1221,126 +1230,127 @@ mode, for 10 mV, against a 460 ps clock-high window.
      - trim range (ps)
      - decision (ps)
    * - ss, 1.71 V, -40 C, R high, C high
-     - 71.9
-     - 1.65
-     - 0.41
-     - 4.7
-     - 5.0
-     - **10.9**
-     - 0.099
-     - 260
+     - 71.8
+     - 1.63
+     - 0.31
+     - 1.4
+     - 1.7
+     - 1.7
+     - 0.089
+     - 265
      - 100.8
-     - 450
+     - **no decision** (up 558, down 532)
    * - ff, 1.71 V, 105 C, R low, C low
-     - 68.9
-     - 1.68
-     - 0.55
-     - 0.8
-     - **14.2**
-     - 6.8
-     - 0.036
-     - 199
-     - 72.3
-     - 229
-   * - ss, 1.71 V, -40 C, R low, C low
-     - **64.8**
-     - 1.90
-     - 0.47
-     - 2.3
-     - **13.2**
-     - 7.4
-     - 0.083
-     - 126
-     - 82.9
-     - 387
-   * - ss, 1.71 V, 105 C, R low, C low
-     - **65.0**
-     - 1.64
-     - 0.56
-     - 1.3
-     - **24.3**
-     - 6.6
-     - 0.029
-     - 130
-     - 81.9
-     - 333
-   * - ff, 1.89 V, -40 C, R high, C high
-     - 79.8
-     - 1.80
-     - 0.46
-     - 3.2
-     - **15.0**
-     - **24.8**
-     - **0.190**
-     - 254
-     - 83.1
-     - 248
-   * - ff, 1.89 V, 105 C, R high, C high
-     - 77.1
-     - 1.45
-     - 0.50
-     - **16.5**
-     - **26.1**
-     - not measured (loop)
-     - not measured (loop)
-     - not measured (loop)
-     - 82.3
-     - 222
-   * - sf, 1.71 V, -40 C
-     - 70.7
-     - 2.11
-     - 0.43
-     - 4.6
-     - 2.5
-     - 9.9
-     - 0.064
-     - 240
-     - 80.0
-     - no up decision (466)
-   * - sf, 1.71 V, 105 C
-     - 70.6
-     - 1.65
-     - 0.50
-     - 2.5
-     - 9.0
-     - 4.9
-     - 0.030
-     - 242
-     - 79.1
-     - 355
-   * - fs, 1.71 V, -40 C
-     - 73.8
-     - 1.83
+     - 69.0
+     - 1.67
      - 0.46
      - 2.0
-     - 7.1
-     - 4.2
-     - 0.048
-     - 350
+     - 0.7
+     - 1.1
+     - 0.025
+     - 201
+     - 72.3
+     - 267
+   * - ss, 1.71 V, -40 C, R low, C low
+     - **64.6**
+     - 1.89
+     - 0.38
+     - 1.5
+     - 1.9
+     - 2.0
+     - 0.072
+     - 126
+     - 82.9
+     - **no decision** (up 496, down 468)
+   * - ss, 1.71 V, 105 C, R low, C low
+     - **64.9**
+     - 1.63
+     - 0.47
+     - 1.7
+     - 1.5
+     - 1.8
+     - 0.027
+     - 129
+     - 81.9
+     - 400
+   * - ff, 1.89 V, -40 C, R high, C high
+     - 79.8
+     - 1.78
+     - 0.32
+     - 2.6
+     - 1.1
+     - 1.2
+     - 0.070
+     - 665
+     - 83.1
+     - 298
+   * - ff, 1.89 V, 105 C, R high, C high
+     - 77.3
+     - 1.44
+     - 0.38
+     - 3.4
+     - 0.3
+     - 0.6
+     - 0.053
+     - 472
+     - 82.3
+     - 257
+   * - sf, 1.71 V, -40 C
+     - 70.6
+     - 2.09
+     - 0.33
+     - 1.7
+     - 1.6
+     - 1.7
+     - 0.037
+     - 242
+     - 80.0
+     - **no decision** (up 563, down 530)
+   * - sf, 1.71 V, 105 C
+     - 70.5
+     - 1.64
+     - 0.40
+     - 2.2
+     - 1.3
+     - 1.5
+     - 0.017
+     - 241
+     - 79.1
+     - 426
+   * - fs, 1.71 V, -40 C
+     - 73.7
+     - 1.81
+     - 0.34
+     - 1.7
+     - 1.5
+     - 1.6
+     - 0.040
+     - 354
      - 97.9
-     - 290
+     - 364
    * - fs, 1.71 V, 105 C
      - 71.3
      - 1.43
-     - 0.52
-     - 4.6
-     - **11.0**
-     - 4.9
-     - 0.050
-     - 242
+     - 0.43
+     - 1.8
+     - 1.0
+     - 1.3
+     - 0.036
+     - 246
      - 96.5
-     - 244
+     - 282
 
-The bandwidth, noise and trim rows hold at every crossing. The offset loop does not: away from the locked
-corners its residual reaches 26% of 67 uA, and at ff, 1.89 V, 105 C with high resistors it no longer pulls back
-under the pattern, so ``input_range`` gives no figure there. The loop closes on sig's average, which the
-post-amplifiers' compression moves by a different amount at every corner. A loop that integrates the difference
-of the pad and the TIA's output, which the TIA's bank turns into the net current exactly, gave residuals under 2%
-in a scratch study (``doc/failures.rst``, Offset loop) and is the next change to the front end. At sf, -40 C the
-slicer decides 10 mV at code 0's common mode 466 ps after the clock, too late for its high phase. Each miss is
+The offset loop's rows now hold at every crossing: the residual is at most 1.9% of 67 uA and 2.0% at the worse
+input point, the wander at most 3.4%, and ``input_range`` runs at all ten. With the replica loop the residual reached
+26% and the loop did not pull back at ff, 1.89 V, 105 C with high resistors. The bandwidth, noise and trim rows hold
+too. The slicer makes no decision within the clock's high phase at code 0's common mode at the three cold ss and
+sf crossings (496 ps to 563 ps), because every stage now sits at its own trip point and code 0's common mode fell
+(by 24 mV at slow_cold); at sf, -40 C, the ``slicer_offset`` deck finds no decision at code 0's 0.636 V either.
+Training keeps codes 2 to 4 at the locked corners, two above the lowest clean code, so a slicer that fails at
+code 0 vetoes that code and costs power, not data; a slice at those crossings has fewer usable codes. Each miss is
 listed in ``doc/failures.rst`` under "Crossed corners of the second release" and on ``signoff/pending``.
 
-The transimpedance misses 68 dBohm only where slow transistors meet low resistors, by 3.2 dB and 3.0 dB. At the top
+The transimpedance misses 68 dBohm only where slow transistors meet low resistors, by 3.4 dB and 3.1 dB. At the top
 code the array legs are in triode, so the inverters and not the reference set the stage current, and each
 post-amplifier's gain follows the bank's resistance. A constant-gm reference cannot act there, and three attempts
 at it are recorded in ``doc/failures.rst`` (Front end, Gain over the resistor corners). The code table's misses

@@ -726,30 +726,33 @@ Crossed corners of the first release (listed, not mended)
    The other figures met their limits at every crossing.
 
 Crossed corners of the second release (listed, open)
-   ``make sweep-crossed-corners SWEEP_JOBS=3 SWEEP_BENCH_JOBS=2`` ran its eight benches at the ten crossings on the
-   second release's design (extracted gain core, 83 minutes on 6 of the 8 cores) into
-   ``doc/sweeps/crossed_corners.csv``. The earlier run, stopped after 95 minutes beside a CI run, is replaced by it.
-   The bandwidth (1.43 GHz at least), noise (0.56 uA rms at most) and trim rows are met at every crossing, and the
-   range eyes wherever ``input_range`` ran (126 mV at least). The slicer's offset rows need mismatch samples, which
-   the sweep leaves out. The misses are these.
+   The first run of ``make sweep-crossed-corners SWEEP_JOBS=3 SWEEP_BENCH_JOBS=2`` on the second release's design
+   (commit 2b8e34e, replica loop, 83 minutes) found the offset loop missing at most crossings: ``offset_removal``
+   11.0% to 26.1% at six crossings, ``baseline_wander`` 16.5% and no ``input_range`` figure at ff, 1.89 V, 105 C with
+   high R and C (the loop did not pull back under the pattern), and ``range_residual`` 24.8% with 0.19 UI of
+   distortion at ff, 1.89 V, -40 C with high R and C. The loop closed on sig's average against a replica's trip
+   point, and the post-amplifiers' compression moved that average differently at every corner.
 
-   * The offset loop. ``offset_removal`` reads 14.2% (ff, 1.71 V, 105 C, R and C low), 13.2% and 24.3% (ss, 1.71 V,
-     -40 C and 105 C, R and C low), 15.0% and 26.1% (ff, 1.89 V, -40 C and 105 C, R and C high) and 11.0% (fs,
-     1.71 V, 105 C). At ff, 1.89 V, 105 C with high R and C, ``baseline_wander`` reads 16.5% and ``input_range``
-     stops, because a held filter 2 mV away moves sig's average under the pattern the wrong way (loop gain -0.04).
-     At ff, 1.89 V, -40 C with high R and C, ``range_residual`` reads 24.8% and ``range_distortion`` 0.19 UI.
-     The loop closes on sig's average against a replica's trip point, and the post-amplifiers' compression moves
-     that average by an amount that changes with every corner (the three attempts under "Offset loop" above). The
-     fix is the loop sensed across the TIA's bank described there, which does not depend on the compression.
-   * The transimpedance at the ss low-resistor crossings, 64.8 dBohm (-40 C) and 65.0 dBohm (105 C) against
+   The sweep was run again on the loop that senses across the TIA's bank (df9e24d's cells, the six first crossings
+   by the make target and the four sf and fs crossings by a second instance beside it, joined with
+   ``--tabulate-only``). Now the offset loop's rows and the four range rows are met at all ten crossings
+   (residual at most 1.9% and 2.0%, wander at most 3.4%), as are the bandwidth (1.43 GHz at least), noise
+   (0.47 uA rms at most), trim and range-eye rows (126 mV at least). The slicer's offset rows need mismatch samples,
+   which the sweep leaves out. The misses that remain are these.
+
+   * The transimpedance at the ss low-resistor crossings, 64.6 dBohm (-40 C) and 64.9 dBohm (105 C) against
      68 dBohm (three attempts under "Gain over the resistor corners").
-   * The slicer at sf, 1.71 V, -40 C. ``slicer_decision`` reads its up decision 466 ps after the clock, past the
-     clock's high phase, at code 0's common mode, so the deck reports no up decision (the open slicer item
-     above). Elsewhere the slowest decision is 450 ps at slow_cold.
+   * The slicer at code 0's common mode at the cold ss and sf crossings: ``slicer_decision`` decides 10 mV only
+     after the clock's 460 ps high phase, 558 ps at slow_cold (0.752 V), 496 ps at ss, -40 C with low R and C, and
+     563 ps at sf, -40 C, and at sf, -40 C the ``slicer_offset`` deck finds no decision at code 0 (0.636 V). The
+     common mode fell when the replica went (see Lower common mode at code 0); with the replica loop only sf, -40 C
+     missed (466 ps).
    * The code-span rows, which the specification holds at tt alone, judged against their tt limits. The
-     lowest-code power ratio is 0.31 to 0.38 against 0.30 at four crossings and 0.32 at slow_cold, and the
-     transimpedance change from the top to the lowest code 2.05 dB to 4.06 dB against 2 dB at four crossings
-     (4.06 dB at fs, 1.71 V, 105 C). Their cause has not been analysed.
+     lowest-code power ratio is 0.31 to 0.37 against 0.30 at four crossings and 0.31 at slow_cold, and the
+     transimpedance change from the top to the lowest code 2.24 dB to 3.68 dB against 2 dB at three crossings and
+     2.20 dB at slow_cold (3.68 dB at fs, 1.71 V, 105 C), against 2.05 dB to 4.06 dB at four crossings with the
+     replica loop. At tt the change grew with the new operating point (see Transimpedance flatness over the
+     codes); at the crossings its cause has not been analysed, and the bank retune is not done.
 
 Logic
 -----

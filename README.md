@@ -59,9 +59,10 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 ## Results
 
 The table gives every row with the run that made it. The extracted, model and lane figures are from the
-clean-clone CI run of commit bcc51c0 (`bash .ci/run` with an empty HOME, exit 0, SIGNOFF PASS for `kp_gain_core` and
-SIGNOFF OPEN for the slice with 36 of its 48 specification items met and every one that failed on
-`signoff/pending`). The first release was signed off on commit 17dea74, where
+clean-clone CI run of commit 701c0bc (`bash .ci/run` with an empty HOME, exit 0, SIGNOFF PASS for `kp_gain_core` and
+SIGNOFF OPEN for the slice with 37 of its 48 specification items met and the 11 that failed, the clocking and CDR
+rows, all on `signoff/pending`). The commits after it change only documents, plots and the front end's schematic
+table. The first release was signed off on commit 17dea74, where
 `signoff run --release` ended SIGNOFF PASS for both configurations (`doc/datasheet.rst`, Release). Every front-end
 figure, the model's block simulations and the lane simulate the extracted netlist of the drawn gain core; the second
 post-amplifier, the offset loop, the pad clamp and the sampling half are schematics with junction areas and
@@ -73,52 +74,57 @@ of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, 
 
 | row of the specification | limit | tt | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
-| gain core bandwidth, photodiode model to first post-amplifier output, top code, four slicers on sig (GHz) | ≥ 1.2 | 1.80 | 1.45 | 1.67 | 2.21 | extracted |
-| transimpedance, photodiode to slicer input, top code (dBΩ) | ≥ 68 | 73.2 | 72.4 | 71.9 | 73.2 | extracted |
-| -3 dB bandwidth, top code, four slicers on sig (GHz) | ≥ 1.2 | 1.78 | 1.42 | 1.65 | 2.19 | extracted |
-| lowest-code power over top-code power | ≤ 0.30 at tt | 0.269 | | | | extracted |
-| transimpedance change, top to lowest code (dB) | ≤ 2 at tt | 0.02 | | | | extracted |
-| transimpedance spread over the eight codes (dB) | ≤ 2 at tt | 0.04 | | | | extracted |
-| largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.130 | | | | extracted |
+| gain core bandwidth, photodiode model to first post-amplifier output, top code, four slicers on sig (GHz) | ≥ 1.2 | 1.78 | 1.43 | 1.65 | 2.19 | extracted |
+| transimpedance, photodiode to slicer input, top code (dBΩ) | ≥ 68 | 73.2 | 72.3 | 71.8 | 73.3 | extracted |
+| -3 dB bandwidth, top code, four slicers on sig (GHz) | ≥ 1.2 | 1.76 | 1.40 | 1.63 | 2.16 | extracted |
+| lowest-code power over top-code power | ≤ 0.30 at tt | 0.261 | | | | extracted |
+| transimpedance change, top to lowest code (dB) | ≤ 2 at tt | 0.90 | | | | extracted |
+| transimpedance spread over the eight codes (dB) | ≤ 2 at tt | 0.90 | | | | extracted |
+| largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.132 | | | | extracted |
 | power rises at every code step | 1 at tt | 1 | | | | extracted |
-| input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.48 | 0.49 | 0.41 | 0.52 | extracted |
-| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 2.2 | 1.5 | 4.7 | 4.0 | extracted |
-| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 4.3 | 3.9 | 5.0 | 6.1 | extracted |
-| eye at -10 dBm OMA, 3 dB extinction (80 µA pp on 120 µA) (mV) | ≥ 100 | 332 | 279 | 260 | 341 | extracted |
-| eye at -6 dBm OMA, 6 dB extinction (201 µA pp on 168 µA) (mV) | ≥ 100 | 674 | 544 | 465 | 689 | extracted |
-| pulse-width distortion at the slicer input, worse input point (UI) | ≤ 0.10 | 0.014 | 0.048 | 0.099 | 0.034 | extracted |
-| photocurrent left by the offset loop, worse input point (% of its pp photocurrent) | ≤ 10 | 2.8 | 5.5 | **10.9, unmet** | 3.4 | extracted; on `signoff/pending` |
-| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 14.4 | | | | extracted core |
+| input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.37 | 0.40 | 0.31 | 0.40 | extracted |
+| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 2.2 | 1.8 | 1.4 | 2.5 | extracted |
+| photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 1.3 | 1.3 | 1.7 | 1.2 | extracted |
+| eye at -10 dBm OMA, 3 dB extinction (80 µA pp on 120 µA) (mV) | ≥ 100 | 333 | 278 | 265 | 346 | extracted |
+| eye at -6 dBm OMA, 6 dB extinction (201 µA pp on 168 µA) (mV) | ≥ 100 | 685 | 547 | 474 | 751 | extracted |
+| pulse-width distortion at the slicer input, worse input point (UI) | ≤ 0.10 | 0.010 | 0.025 | 0.089 | 0.010 | extracted |
+| photocurrent left by the offset loop, worse input point (% of its pp photocurrent) | ≤ 10 | 1.5 | 1.5 | 1.7 | 1.4 | extracted |
+| slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 18.6 | | | | extracted core |
 | largest phase-trim step (ps) | ≤ 10 | 7.16 | 9.22 | 9.29 | 5.17 | schematic clock trim, 4 um unit |
 | phase-trim range, code 0 to 15 (ps) | ≥ 60 | 84.4 | 100.0 | 100.8 | 67.4 | schematic clock trim |
 | phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic clock trim |
-| clock-trim tracking error over the codes (ps) | ≤ 25 | 16.8 | 22.5 | 18.7 | 24.5 | model |
-| trained bandwidth code | | 3 | 3 | 4 | 3 | model and RTL |
-| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.690 | 0.636 | 0.644 | 0.693 | model |
-| clock-phase window, earlier / later, each 1e-12 edge at least 0.20 UI away (ps) | printed | 51.6 / 93.3 | 65.6 / 52.2 | 111.6 / 10.4 | 24.9 / 121.7 | model |
-| optical sensitivity, lowest OMA with an opening at 1e-12 (dBm) | printed | -15.2 | -14.0 | -15.0 | -15.4 | model estimate |
+| clock-trim tracking error over the codes (ps) | ≤ 25 | 16.6 | 24.8 | 18.3 | 22.7 | model |
+| trained bandwidth code | | 3 | 3 | 4 | 2 | model and RTL |
+| horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.686 | 0.625 | 0.638 | 0.704 | model |
+| clock-phase window, earlier / later, each 1e-12 edge at least 0.20 UI away (ps) | printed | 48.5 / 94.5 | 59.5 / 52.9 | 107.1 / 11.8 | 17.7 / 134.1 | model |
+| optical sensitivity, lowest OMA with an opening at 1e-12 (dBm) | printed | -15.6 | -14.3 | -15.3 | -15.7 | model estimate |
 | training time (UI) | ≤ 1,000,000 | 498,688 | 498,688 | 448,760 | 498,688 | model and RTL (START_SETTLE 8192, SETTLE 2048) |
 | lane, top code with TOP_TRIMS: PRBS7 bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
 | lane, trained code: bits compared, errors | ≥ 127, 0 | 152, 0 | 152, 0 | 152, 0 | 152, 0 | extracted core |
-| model eye height against the transistor lane, top code (%) | ≤ 20 | 4.52 | 5.50 | 19.74 | 0.40 | model and extracted core |
-| model eye height against the transistor lane, trained code (%) | ≤ 20 | 4.53 | 1.89 | 17.97 | 3.16 | model and extracted core |
-| analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 5.14 | 4.50 | 4.02 | 5.80 | extracted core |
+| model eye height against the transistor lane, top code (%) | ≤ 20 | 4.45 | 3.97 | 11.74 | 0.53 | model and extracted core |
+| model eye height against the transistor lane, trained code (%) | ≤ 20 | 0.19 | 4.09 | 3.80 | 1.03 | model and extracted core |
+| analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 5.07 | 4.46 | 3.99 | 5.60 | extracted core |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, ≥ 1, 0 | 0, 19, 0 | | | | Icarus, current RTL |
 | routed logic: setup slack slow / fast, hold slack slow / fast (ns), route violations | ≥ 0, 0 | +0.073 / +1.941, +0.492 / +0.102, 0 | | | | OpenROAD flow (`flow` bench) |
 
 The gain core is 213.8 µm by 88.9 µm (19,002 µm²). `signoff run signoff/kp_gain_core.toml` finds it clean in the
 kit's KLayout deck and in Magic's full rules, LVS matches, and the capacitance-only extraction holds 1,736 fF of
 wiring, 28.9 fF of it on `tia_out` and 44.3 fF on `out`. Its layout is `doc/img/kp_gain_core_layout.png`. The
-extraction costs the slow corner most: the gain core's bandwidth there is 1.53 GHz on the schematic and 1.45 GHz
+extraction costs the slow corner most: the gain core's bandwidth there is 1.51 GHz on the schematic and 1.43 GHz
 extracted (`signoff sim signoff/kp_gain_core.toml core_ac`, with and without `--schematic`).
 
 Every bench that loads the front end carries the four slicers that clock recovery will put on `sig` and
 `threshold` (`benches/slicer_load.spice`: the data pair and the edge pair, all held in reset), and with them the
-chain keeps 18% over its bandwidth row at slow. The rows that keep least margin are the model's agreement with the
-lane at slow_cold (19.74% against 20%, the chain's compression at the higher gain, which the model's linear
-superposition leaves out), the clock-trim tracking at fast (24.5 ps against 25 ps) and the input range's pulse-width
-distortion at slow_cold (0.099 UI against 0.10 UI). The offset loop's residual at the overload point misses its row
-at slow_cold and stays on `signoff/pending` (`doc/failures.rst`, Offset loop).
+chain keeps 17% over its bandwidth row at slow. The offset loop integrates the pad against the TIA's output across
+the TIA's own feedback bank (`tia_out`, the gain core's eighth pin), so it nulls the net current into the TIA
+whatever the post-amplifiers' compression does to `sig`; the slicers' threshold is a passive low-pass of `sig`
+(about 1 µs). The photocurrent it leaves is at most 1.7% of 67 µA, and at most 1.74% of the swing at both ends of
+the optical input range, at every corner, and the crossed-corner sweep finds the loop's rows met at all ten
+crossings (`doc/datasheet.rst`, Crossed corners). The rows that keep least margin are the clock-trim tracking at
+slow (24.8 ps against 25 ps) and the input range's pulse-width distortion at slow_cold (0.089 UI against 0.10 UI).
+With every stage now at its own trip point, code 0's common mode is lower, and at slow_cold the slicer decides too
+late at code 0, which has no opening there; training stops above it (`doc/failures.rst`, Lower common mode at
+code 0). The transimpedance change over the codes at tt rose from 0.02 dB to 0.90 dB, within its 2 dB.
 
 The opening is a model estimate at 1e-12 that assumes 3 ps rms of random jitter and the simulated output noise, with
 the slicer's offset taken at the 25 mV that its row bounds. No row gives a measured bit error rate. Each lane run
@@ -127,19 +133,19 @@ lane carries data with its noiseless eye at that corner and code.
 
 Training stops at the first code on the way down at which any trim reads an error, and then adds the guard of two
 codes. Of the energy, the sampling side (clock trims, slicers, latches and demultiplexers) takes 3.4 pJ/bit to
-4.2 pJ/bit and the front end 0.7 pJ/bit to 1.6 pJ/bit.
+4.4 pJ/bit and the front end 0.6 pJ/bit to 1.2 pJ/bit.
 
 The plots `lane_eye_tt.png` (transistor lane at the top code), `bathtub_tt.png` (model at the trained code) and
 `training_trace_tt.png` (the RTL's codes during training on the model, with the 32.8 us wait before the first scan)
 in `doc/img/` are drawn from the tt runs of that CI run. `channel_loss.png` is the optical path's model, and
 `kp_gain_core_layout.png` is drawn from the GDS by `doc/plots/layout.py`.
 
-The clean-clone CI run of 2b8e34e, whose design is that of bcc51c0, took 5,682 s (95 minutes), past the 80
-minutes that CI must stay within: the unit tests (101 s), the drawn block, the slice's specification rows (4,265 s,
-36 of 48, the 12 others on `signoff/pending`) and its three planted faults (1,294 s). One other ngspice run shared
-the machine for most of that time. The figures above are from the earlier run of bcc51c0, which shared the
-machine with sweeps and took 6,755 s; the rows of both runs read the same design. The clean-clone run of 4f69aa2,
-before the second release's front end and the `input_range` bench, took 3,799 s with nothing else on the machine.
+The clean-clone CI run of 701c0bc took 4,762 s (79 minutes), inside the 80 minutes that CI must stay within, with
+little to spare: the unit tests (436 passed in 120 s), the drawn block, the slice's specification rows (3,587 s, 37
+of 48, the 11 others on `signoff/pending`) and its three planted faults (1,026 s). Two sweeps ran beside it at nice
+19 (`make frontend-schematic` and the discharged-start sweep). The earlier clean-clone run of 2b8e34e, on the
+replica loop, took 5,682 s with one other ngspice run beside it, and that of 4f69aa2, before the second release's
+front end and the `input_range` bench, took 3,799 s with nothing else on the machine.
 The decks `bank_resistance`, `slicer_decision` and `demux_clock_to_output` hold no row, so
 `signoff run` does not run them; they are run with `signoff sim`, and their figures are in `doc/datasheet.rst`.
 
