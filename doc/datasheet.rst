@@ -1101,56 +1101,54 @@ its 30 samples.
 Start from a discharged filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below is the replica loop's, whose filter node was also the threshold. The sweep was not rerun on the
-loop that senses across the TIA's bank, whose deck now starts the integrator node ``drive``; a run begun this
-session was stopped to leave the machine to the crossed-corner sweep. A scratch start of the new loop from
-``drive`` at 0 V came within 5 mV of its working point in 4.61 us at slow_cold and 1.70 us at fast, code 0
-(plain ngspice, extracted core; ``doc/failures.rst``, Offset loop), well inside START_SETTLE's 32.8 us, but the
-threshold's own 1.4 us RC and the error-free time were not simulated from such a start.
-
-``make sweep-discharged-start`` starts the front end at code 7 at every corner, once with the offset loop's filter
-at 0 V and once with it charged to vdd (``doc/sweeps/discharged_start.csv``, gain core extracted, other blocks
-schematic). The light holds its 67 uA average while the filter charges, then carries PRBS7. Each bit is judged at
-the slicer input at its sampling instant (the bench clock phase plus the clock trim's delay at trim 8, simulated
+``make sweep-discharged-start`` starts the front end at code 7 at every corner, once with the offset loop's
+integrator node ``drive`` at 0 V and once at vdd (``doc/sweeps/discharged_start.csv``, gain core extracted, other
+blocks schematic). The light holds its 67 uA average while the loop settles, then carries PRBS7. Each bit is judged
+at the slicer input at its sampling instant (the bench clock phase plus the clock trim's delay at trim 8, simulated
 in the same run), and passes when threshold - sig has the bit's sign with at least the 25 mV that the slicer offset
 row allows. Slicers and latches are not simulated in this run. The sink counts as settled once it stays within 2%
-of its own end value.
+of its own end value, and the threshold once it stays within 5 mV of its own.
+
+The table is the sweep's run on the loop that senses across the TIA's bank (``python3 -m sweeps.discharged_start
+run -j 3``, 63 minutes, beside the CI run and then alone). The pattern starts of the sweep's plan were sized for the
+replica loop, which was two to three times slower, so in six of the eight runs every bit already passes when the
+pattern starts. Those runs fail with "starts the pattern too late" and give no error-free time; the slicer input
+was error-free before the pattern's start, which is the figure given below as an upper bound.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - filter start
+     - start
      - error-free from (us)
      - sink settled (us)
-     - least margin (mV)
+     - threshold within 5 mV (us)
    * - tt
      - 0 V / vdd
-     - 3.93 / 7.19
-     - 4.60 / 7.96
-     - 29.0 / 27.4
+     - before 3.10 / before 5.60
+     - 3.08 / 3.73
+     - 5.63 / 7.70
    * - slow
      - 0 V / vdd
-     - 6.08 / 10.04
-     - 7.28 / 11.31
-     - 26.2 / 28.4
+     - before 5.10 / before 8.20
+     - 4.55 / 5.12
+     - 7.86 / 9.76
    * - slow_cold
      - 0 V / vdd
-     - 6.34 / 11.06
-     - 7.63 / 12.34
-     - 25.6 / 26.4
+     - 5.61 (least margin 25.4 mV) / before 9.40
+     - 5.27 / 5.73
+     - 8.32 / 8.99
    * - fast
      - 0 V / vdd
-     - 2.57 / 5.26
-     - 2.90 / 5.68
-     - 26.6 / 31.4
+     - 2.12 (least margin 31.8 mV) / before 3.70
+     - 2.00 / 2.60
+     - 4.10 / 5.77
 
-From 0 V the sink starts at several times the photocurrent and the TIA input sits under the trip point until the
-filter has charged. From vdd the sink stays off while the filter discharges at about 0.1 V/us, which is the slower
-start at every corner. The latest settling is slow_cold from vdd at 12.34 us (about 3,090 cycles of the 250 MHz
-logic clock). START_SETTLE's default of 8192 cycles (32.8 us) covers it with 20 us to spare, so training that
-starts with the light and the supply waits long enough before its top-code scan. SETTLE keeps 2048 cycles for the
-code changes, where the loop only follows the code's shift of the trip point.
+The sink settles within 2.0 us to 5.7 us, against 2.9 us to 12.3 us with the replica loop; the latest is slow_cold
+from vdd. The threshold's own RC then takes up to 10 us to come within 5 mV, but the slicer input is error-free with
+25 mV to spare well before that. START_SETTLE's default of 8192 cycles (32.8 us) covers every start with more than
+20 us to spare, and SETTLE keeps 2048 cycles for the code changes. The plan's pattern starts must move earlier
+before the sweep can give every error-free time (``doc/failures.rst``, Sweeps).
 
 Lane over 45 points
 ~~~~~~~~~~~~~~~~~~~

@@ -75,9 +75,10 @@ First review
        from a discharged filter at slow_cold (``doc/sweeps/discharged_start.csv``, first run): every bit is right at the slicer
        input with 25 mV to spare from 6.35 us. SETTLE's default went from 1024 to 2048 cycles (8.2 us) to cover
        that. The sweep now runs every corner from 0 V and from vdd, and the wait after start has its own register
-       (G5). The table is the replica loop's. The sweep was not rerun on the loop that senses across the TIA's
-       bank; a scratch start of that loop from ``drive`` at 0 V took 4.61 us at slow_cold, code 0, to come within
-       5 mV of its working point (``doc/failures.rst``, Offset loop).
+       (G5). Rerun on the loop that senses across the TIA's bank, whose deck starts the integrator node
+       ``drive``: the sink settles within 5.7 us at every corner, and six of the eight runs fail because the plan,
+       sized for the replica loop, starts the pattern after the slicer input is already error-free
+       (``doc/failures.rst``, Sweeps).
    * - R8
      - Each demultiplexer retimed on its own phase 0, so a word held even group n with odd group n-1 and per-bank
        checkers still read clean.
@@ -285,9 +286,9 @@ hand calculation and no simulation (G1 to G5). Each finding was checked against 
      - low
      - The cold start is run at every corner from a filter at 0 V and at vdd, and the wait before the first scan
        has its own register, START_SETTLE, sized from the worst case.
-     - ``make sweep-discharged-start`` (``doc/sweeps/discharged_start.csv``, eight runs on the replica loop, not
-       rerun on the loop that senses across the TIA's bank), and logic bench case ``training_start_settle`` (the
-       first wait takes START_SETTLE, later ones SETTLE).
+     - ``make sweep-discharged-start`` (``doc/sweeps/discharged_start.csv``, eight runs on the loop that senses
+       across the TIA's bank, six of them failed with a pattern that starts too late), and logic bench case
+       ``training_start_settle`` (the first wait takes START_SETTLE, later ones SETTLE).
 
 Review of the second-release plan
 ---------------------------------

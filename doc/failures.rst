@@ -325,7 +325,10 @@ Lower common mode at code 0 (finding)
    it made them in 411 ps at 0.776 V. The model bench at slow_cold finds that the slicer does not decide at code 0
    and opens only 0.27 UI at code 1, and training keeps code 4 (0.638 UI). The slicer needs more overdrive at the
    lowest codes, for example a PMOS-input pair or a common mode lifted by the second post-amplifier's array;
-   that is not done.
+   that is not done. A scratch sweep of the same deck's common mode at slow_cold (plain ngspice on the run's own
+   netlist with signoff's start-up lines, ``runs/`` only) decides the up step in 558 ps at 0.752 V, 463 ps at
+   0.77 V, 416 ps at 0.78 V and 348 ps at 0.80 V, so the slicer wants about 0.775 V there, which code 1 (0.774 V)
+   only just has.
 
 Slicer and latch
 ----------------
@@ -709,6 +712,15 @@ Lane sweep points killed for memory
    corner of the CI run. signoff leaves a row out of its values file when any point gave it no value, so the table
    came out empty, and the sweep's script now reads each point's own log (``--logs``). The six points were run again
    on their own and are clean.
+
+Discharged-start plan sized for the replica loop (open)
+   The sweep's plan starts PRBS7 800 ns before the replica loop's error-free time at each corner and start. On the
+   loop that senses across the TIA's bank (``python3 -m sweeps.discharged_start run -j 3``, 63 minutes) the sink
+   settles within 2.0 us to 5.7 us, two to three times sooner, and in six of the eight runs every bit already passes
+   when the pattern starts, so those rows fail with "starts the pattern too late" and give only an upper bound on
+   the error-free time. slow_cold and fast from 0 V give 5.61 us and 2.12 us. The fix is a plan whose pattern
+   starts about 1 us before the new sink settling at each corner and start; it is not made, and
+   ``doc/sweeps/discharged_start.csv`` holds the failed rows as they ran.
 
 Crossed corners of the first release (listed, not mended)
    ``make sweep-crossed-corners`` runs each block's shortest bench at corners that cross the locked ones. The
