@@ -278,17 +278,20 @@ compression does to ``sig``. Equal res_xhigh_po and MIM low-passes (about 200 kO
 take the pad and ``tia_out`` to a PMOS pair on a 0.15 uA tail (L = 4 um), whose NMOS mirror (L = 8 um)
 integrates the difference on 20 MIM units at ``drive``, the gate of the sink. The sink, twelve 1 um lvt NMOS
 fingers, takes the average photocurrent (40 uA to 168 uA) from the TIA input. The integrator's DC gain of about 80
-leaves 1.5 mV to 3 mV across the bank, about 1 uA to 1.5 uA of the light. The sign of the error is Ohm's law
+(a scratch study, plain ngspice on the extracted core) leaves 1.7 mV to 3.0 mV across the bank, about 1 uA to
+1.5 uA of the light (``bank_drop_*_mv`` of ``input_range`` in the CI run of 701c0bc, extracted core). The sign of the error is Ohm's law
 across the bank, so the loop has one operating point at every code and corner and needs no start-up guard.
 Its closed-loop time constant is 225 ns to 248 ns at tt, 134 ns (fast, code 0) to 319 ns (slow_cold, code 7),
 from scratch runs of the schematic front end with a 5 uA step on 67 uA that CI does not repeat
 (``doc/failures.rst``, Offset loop).
 
 The slicers' ``threshold`` is a passive low-pass of ``sig`` outside the loop: a res_xhigh_po resistor (295 kOhm
-at tt, 339 kOhm at slow_cold) and 100 MIM units (3.44 pF at tt), about 1.0 us at tt and 1.4 us at slow_cold, so
+at tt, 339 kOhm at slow_cold) and 100 MIM units (3.44 pF at tt, 4.02 pF at slow_cold), values from a scratch
+ngspice run of the kit's devices at those corners, about 1.0 us at tt and 1.4 us at slow_cold, so
 each slicer compares the signal with its own average. Training waits SETTLE (2048 cycles of the 250 MHz logic
 clock, 8.19 us) after each code step, which leaves under 0.1 mV of the largest step of sig's average between
-codes (32 mV, code 1 to 0, at tt). The price is 0.8% of the swing of slicer-input wander after 32 equal bits.
+codes (32 mV, code 1 to 0, at tt, ``code_span`` in the CI run of 701c0bc, extracted core). The price, by hand
+calculation, is about 0.8% of the swing of slicer-input wander after 32 equal bits.
 
 Bank switches, from scratch ``signoff sim`` runs of ``bank_resistance`` while the second release's banks were
 designed (schematic): the largest share of any switch in its leg, from 0.70 V less the swing to 0.85 V plus the
@@ -886,7 +889,7 @@ output changes a trim delay plus the slicer's clock-to-q after the bench clock e
 0.28 ns (fast, top code, trim 0) to about 0.6 ns at the trained codes, so 1.3 ns lies inside the latch's 1 ns hold
 window at every code that the lane runs. At slow and code 0 the trim delay alone reaches about 1 ns, and the clock
 loses edges from trim 12, so the fixed demultiplexer phases would not hold that code there. Code 0 opens only at
-fast (0.52 UI, where the trim delay is shortest), where training's descent reaches it and keeps code 2 with its
+fast (0.52 UI in the model bench of the CI run of 701c0bc, a model estimate), where training's descent reaches it and keeps code 2 with its
 guard; at the other corners it has no opening and training stops above it.
 
 Clock-phase window

@@ -302,10 +302,12 @@ Sense across the TIA's bank (fifth attempt, in the product)
    residual at tt) and ``filter_one_unit`` (one unit of the threshold's capacitor: 0.361 UI opening at tt) still
    fail their rows in ``signoff sim`` of the patched copies. The model bench (df9e24d) trains codes 3, 3, 4 and 2
    and opens 0.686, 0.625, 0.638 and 0.704 UI there, with the clock-trim tracking at 16.6, 24.8, 18.3 and 22.7 ps
-   against 25 ps; fast trained code 3 before, and slow's tracking keeps the least margin now.
+   against 25 ps (model, on block simulations with the extracted core); fast trained code 3 before, and slow's
+   tracking keeps the least margin now.
 
 Transimpedance flatness over the codes (finding, rows met)
-   With the new loop, ``code_span`` at tt reads 0.90 dB from the top to the lowest code and 0.90 dB of spread
+   With the new loop, ``code_span`` at tt (``signoff sim`` on e30fa7c, extracted core; the CI run of 701c0bc reads
+   the same) reads 0.90 dB from the top to the lowest code and 0.90 dB of spread
    (limit 2 dB), against 0.02 dB and 0.04 dB with the replica loop (73.20 dBOhm at code 7, 72.30 dBOhm at code 0).
    The replica held sig 29 mV above the chain's own trip point at code 0 (0.726 V against 0.697 V), where the
    post-amplifiers' gain was higher (1.69 against 1.63), and the banks had been tuned for flat gain there. At
@@ -316,13 +318,15 @@ Threshold RC sized from a misread settle count (finding)
    The study took SETTLE as 2,048 UI (1 us). It counts cycles of the 250 MHz logic clock, so it is 8.19 us, and the
    threshold RC was sized for 8.19 us: it leaves under 0.1 mV of the largest step of sig's average between codes
    (32 mV, code 1 to 0, at tt), at the cost of about 0.8% of slicer-input wander after 32 equal bits, which
-   ``wander`` now reads at the slicer input, sig less threshold (2.19% against 1.56% on sig alone at tt).
+   ``wander`` now reads at the slicer input, sig less threshold (2.19% against 1.56% on sig alone at tt,
+   ``signoff sim`` on e30fa7c, extracted core).
 
 Lower common mode at code 0 (finding)
    Every stage now sits at its own trip point, so sig's common mode at code 0 fell from 0.776 V to 0.752 V at
-   slow_cold (0.697 V at tt). ``slicer_decision`` at slow_cold (``signoff sim``, front end of df9e24d) decides
+   slow_cold (0.697 V at tt). ``slicer_decision`` at slow_cold (``signoff sim``, front end of df9e24d with the
+   extracted core, slicer schematic) decides
    10 mV in 558 ps up and 532 ps down, after the clock's 460 ps high phase, and the deck rejects both decisions;
-   it made them in 411 ps at 0.776 V. The model bench at slow_cold finds that the slicer does not decide at code 0
+   it made them in 411 ps at 0.776 V. The model bench at slow_cold (a model estimate) finds that the slicer does not decide at code 0
    and opens only 0.27 UI at code 1, and training keeps code 4 (0.638 UI). The slicer needs more overdrive at the
    lowest codes, for example a PMOS-input pair or a common mode lifted by the second post-amplifier's array;
    that is not done. A scratch sweep of the same deck's common mode at slow_cold (plain ngspice on the run's own
@@ -500,7 +504,7 @@ Lane on bench clocks at the overload point, slow_cold (mended by the offset loop
    input.
    The pulse-width distortion there is 0.099 UI (``input_range``). With the loop that senses across the TIA's bank
    (Offset loop, fifth attempt) the same sweep made no error at any of the eight points, and the slow_cold
-   overload point's eye is 339 mV at code 4 (``make sweep-input-range SWEEP_JOBS=4``,
+   overload point's eye is 339 mV at code 4 (``make sweep-input-range SWEEP_JOBS=4``, extracted core,
    ``doc/sweeps/input_range_lane.csv``). The recovered clock's lane is still to be run at this point.
 
 Gain core layout
@@ -715,7 +719,8 @@ Lane sweep points killed for memory
 
 Discharged-start plan sized for the replica loop (open)
    The sweep's plan starts PRBS7 800 ns before the replica loop's error-free time at each corner and start. On the
-   loop that senses across the TIA's bank (``python3 -m sweeps.discharged_start run -j 3``, 63 minutes) the sink
+   loop that senses across the TIA's bank (``python3 -m sweeps.discharged_start run -j 3``, 63 minutes, extracted
+   core) the sink
    settles within 2.0 us to 5.7 us, two to three times sooner, and in six of the eight runs every bit already passes
    when the pattern starts, so those rows fail with "starts the pattern too late" and give only an upper bound on
    the error-free time. slow_cold and fast from 0 V give 5.61 us and 2.12 us. The fix is a plan whose pattern
@@ -747,7 +752,7 @@ Crossed corners of the second release (listed, open)
 
    The sweep was run again on the loop that senses across the TIA's bank (df9e24d's cells, the six first crossings
    by the make target and the four sf and fs crossings by a second instance beside it, joined with
-   ``--tabulate-only``). Now the offset loop's rows and the four range rows are met at all ten crossings
+   ``--tabulate-only``; extracted core, other cells schematic). Now the offset loop's rows and the four range rows are met at all ten crossings
    (residual at most 1.9% and 2.0%, wander at most 3.4%), as are the bandwidth (1.43 GHz at least), noise
    (0.47 uA rms at most), trim and range-eye rows (126 mV at least). The slicer's offset rows need mismatch samples,
    which the sweep leaves out. The misses that remain are these.

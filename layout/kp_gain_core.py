@@ -942,7 +942,8 @@ def main():
     tia.label("in", "met1", tia_amp["gate_x"], amp_y - 1.0)
     post.label("out", "met2", x, output["drain_y"])
     # The offset loop's sense pin goes on the existing wire in the gap between the halves. Nothing is drawn
-    # above it up to the top edge, so the parent drops onto it there, and the TIA output gains no metal.
+    # within 2.36 um of it above it up to the top edge, so the parent drops onto it there, and the TIA output
+    # gains no metal.
     top.label("tia_out", "met2", 0, tia_amp["drain_y"])
 
     library.write_gds(sys.argv[1])
