@@ -61,8 +61,8 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 The table gives every row with the run that made it. The extracted, model and lane figures are from the
 clean-clone CI run of commit 701c0bc (`bash .ci/run` with an empty HOME, exit 0, SIGNOFF PASS for `kp_gain_core` and
 SIGNOFF OPEN for the slice with 37 of its 48 specification items met and the 11 that failed, the clocking and CDR
-rows, all on `signoff/pending`). The commits after it change only documents, plots, the front end's schematic table and
-the discharged-start sweep's table. The first release was signed off on commit 17dea74, where
+rows, all on `signoff/pending`). The commits after it change only documents, plots, the front end's schematic table,
+the discharged-start sweep's table and one comment in the layout script (the GDS differs only in its timestamps). The first release was signed off on commit 17dea74, where
 `signoff run --release` ended SIGNOFF PASS for both configurations (`doc/datasheet.rst`, Release). Every front-end
 figure, the model's block simulations and the lane simulate the extracted netlist of the drawn gain core; the second
 post-amplifier, the offset loop, the pad clamp and the sampling half are schematics with junction areas and
