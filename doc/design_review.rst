@@ -348,6 +348,119 @@ stands on ``signoff/pending``.
      - The clean-clone CI time in the README. The Python copy is not built yet (``model_cdr`` on
        ``signoff/pending``).
 
+Review of the CDR logic plan
+----------------------------
+
+The CDR logic's part of the plan (frequency search, integral path, register bus on ``ref_clk`` and the model's CDR
+rows) was reviewed by reading and hand calculation before it was built (J1 to J5). None of it is built yet, so each
+cover below stands on ``signoff/pending`` under ``logic_cdr`` or ``model_cdr``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - J1
+     - One count of a 512-cycle window is 488 ppm and the synchronised edges add one more, so a correct search
+       cannot promise to end within one fine step of 1 GHz, and where it ends depends on the reference's phase.
+     - high
+     - The search's known answer is the code that a Python model of the same search picks from the same table and
+       reference phase, within one count plus the largest fine step.
+     - Logic bench search cases at each corner's table and four reference phases, each ending on the Python
+       model's code. Not built yet.
+   * - J2
+     - With the light off, stuck data and edge bits vote one way every cycle, so a search with the phase detector
+       on measures the ring with a proportional leg held and finds a code one proportional step off.
+     - high
+     - ``kp_bbpd`` gets ``pd_enable``, off during the search and while no transitions hold; the integral path
+       freezes while no transitions hold.
+     - Logic bench light-off case over the 16 constant patterns, and a search under one-sided votes followed by a
+       hold at -500 ppm. Not built yet.
+   * - J3
+     - Nothing ties the logic's pairing of edge bits and data bits to the transistor edge path, so a pairing one
+       period off or a swapped bank would pass every bench.
+     - high
+     - The edge demultiplexers sample on named phases and retime with the data on the even bank's phase 0.
+     - A transistor run of the four slicers, latches and demultiplexers at tt on bench clocks 100 ps early and late,
+       replayed in the logic bench. Not built yet (``edge_path`` on ``signoff/pending``).
+   * - J4
+     - Coarse bits decided at fine code 0 leave the fine code at 0 when the kept coarse code runs fast, so the
+       integral path has nothing below and slips at -500 ppm.
+     - medium
+     - Coarse bits are decided with the fine code at 128.
+     - Logic bench search cases on tables whose fine-128 frequency sits 0.3, 0.6 and 0.9 counts above 1 GHz, with
+       holds at ±500 ppm. Not built yet.
+   * - J5
+     - An RTL hold at the largest offset that one seed held is a coin toss, and a hold that replays the reference's
+       stream unchecked proves nothing.
+     - medium
+     - Offsets count as held only when eight stated seeds hold them; the RTL holds in lockstep with the Python copy
+       started from its state at lock and fails at the first differing cycle.
+     - The model bench's seeds and first differing cycle of each hold, and a unit test of the comparison on a trace
+       that diverges at a known cycle. Not built yet.
+
+Review of the second release's front end
+----------------------------------------
+
+After the second release's front end landed, its clean-clone run and its lane decks were reviewed (K1 and K2),
+and the repair plan was reviewed again by reading, recomputing the budgets from the run folders and four short
+simulations (K3 to K7). The repair is not built yet. The two new rows stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - CI costs 317 CPU-minutes, so a 2-core machine needs at least 160 minutes, and the block characterisation
+       runs twelve times a run with two ngspice runs in each model and lane bench.
+     - high
+     - CI within 200 CPU-minutes and 45 minutes on 8 cores, at most 16 GB, no more ngspice runs at once than cores.
+     - The README's clean-clone run with its wall time, CPU time and peak memory. Not met yet: the last
+       clean-clone run (701c0bc) took 4,762 s with two sweeps beside it.
+   * - K2
+     - The lane starts from the DC operating point, so its threshold stays where that point put it, up to 15 mV
+       from ``sig``'s mean, and the lane never shows the pulse-width distortion at the decision level.
+     - medium
+     - Each lane run starts from a free run's last-period averages of the integrator and the threshold.
+     - Rows ``lane_threshold_gap`` and ``lane_distortion`` at every corner, on ``signoff/pending`` until the lane
+       prints them.
+   * - K3
+     - A corner's characterisation of 4 CPU-minutes cannot be reached with the pulse record that the model needs.
+     - high
+     - At most 6 CPU-minutes a corner, won in the two-copy pulse deck.
+     - Each corner's characterisation time printed by the model bench. Not built yet.
+   * - K4
+     - A threshold set alone misses the settled level by about 3 mV, because the integrator is still moving.
+     - high
+     - A free run until the integrator's remaining error is at most 0.2 mV, then both nodes set by initial
+       conditions with no holding source.
+     - The lane's ``sig_drift_mv`` and ``lane_threshold_gap``. Not built yet.
+   * - K5
+     - A model term switched on by the lane's distortion cannot gate the opening row, which reads the model bench.
+     - medium
+     - The model's opening stays an estimate without the distortion, and the lane bounds it in a row of its own.
+     - ``lane_distortion`` at every corner, on ``signoff/pending``.
+   * - K6
+     - Two ngspice runs inside each model and lane bench oversubscribe any machine under signoff's ``-j``.
+     - medium
+     - Every bench runs its ngspice runs one at a time.
+     - The ngspice processes sampled through the clean-clone run. Not built yet: both benches run with
+       ``--jobs 2``.
+   * - K7
+     - The ``input_range`` free run accepts an integrator that moves 1,000 uV in its last period.
+     - medium
+     - The remaining error is bounded at 0.2 mV in ``input_range``, ``wander`` and the lane's free runs.
+     - The benches' error branches at that bound. Not built yet.
+
 Schematic against extraction
 ----------------------------
 

@@ -87,7 +87,7 @@ Bandwidth for the edge slicers
    (``signoff sim ... frontend_ac --corner slow``), and to 1.205 GHz with two of the four deciding. The row held
    by 0.6%. The stages were reworked below, and the chain now gives 1.42 GHz at slow with the four slicers.
 
-Gain over the resistor corners (three attempts, open at the low-resistor crossings)
+Gain over the resistor corners (four attempts, open at the low-resistor crossings)
    At the top code the array legs sit in triode: 0.120 V across them at slow_cold against a saturation voltage of
    0.158 V, 0.098 V against 0.178 V at ss, -40 C and low R and C. The inverters, not the reference, set the stage
    current, so from high to low resistors the reference rises 30% but the TIA's current only 11% and the
@@ -109,6 +109,24 @@ Gain over the resistor corners (three attempts, open at the low-resistor crossin
    crossings at ss rose from 62.9 dBohm and 63.3 dBohm to 64.7 dBohm and 65.0 dBohm on the schematic, still under
    68 dBohm. They need more headroom a unit (more units at a lower current density, at the cost of input
    capacitance) or an offset loop that tolerates more compression.
+
+   4. More gain at nominal again, once the offset loop sensed across the TIA's bank and no longer cared about the
+      post-amplifiers' compression: a three-unit transconductor in the second post-amplifier only (its array at ten
+      units, so every unit keeps its current), with its bank legs 16% longer. The second post-amplifier is not drawn,
+      so the gain core stayed as it was. ``signoff sim`` of ``frontend_ac`` on a scratch copy of da59650 with the
+      change (extracted gain core, other cells schematic) gave 69.0 dBohm and 69.4 dBohm at the ss low-resistor
+      crossings, 76.7 dBohm and 1.38 GHz at slow, and 1.39 GHz at the slowest crossing. ``input_range`` at slow_cold
+      met all four rows (distortion 0.062 UI, from 0.089 UI), and ``code_span`` at tt held every code row (0.86 dB,
+      0.260). The model bench (``signoff sim ... model``, all four corners) then missed ``trim_tracking``: 35.6 ps at
+      fast, code 0, against 22.3 ps from the same bench on da59650 itself, and at code 1 the error read 26.5 ps at
+      fast and -23.4 ps at slow_cold (22.6 ps and -18.3 ps on da59650). Those two have opposite signs, so no code
+      load in the clock trim brings both within 25 ps. The change was not taken. It raised the gain at every corner
+      (4.4 dB at slow), where only the ss low-resistor crossings need it, and the eye centre's shift at the low codes
+      moved with it, most at fast, code 0 (13.3 ps).
+
+   So the transimpedance at the ss low-resistor crossings stays open. Meeting it needs a smaller gain spread over the
+   corners rather than more gain at every corner, that is, legs that limit at the top code everywhere, and the
+   headroom at ss, -40 C, 1.71 V does not allow that at the present unit current (attempts 1 and 2).
 
 Stage rework, the sizes that failed
    These come from scratch configurations of ``signoff sim`` on the schematic.
@@ -769,7 +787,20 @@ Crossed corners of the second release (listed, open)
      transimpedance change from the top to the lowest code 2.24 dB to 3.68 dB against 2 dB at three crossings and
      2.20 dB at slow_cold (3.68 dB at fs, 1.71 V, 105 C), against 2.05 dB to 4.06 dB at four crossings with the
      replica loop. At tt the change grew with the new operating point (see Transimpedance flatness over the
-     codes); at the crossings its cause has not been analysed, and the bank retune is not done.
+     codes).
+
+     The cause is the one behind the transimpedance at the low-resistor crossings. At code 0 the always-on leg
+     limits, so the resistor reference sets the current, while at the top code the legs are in triode and the
+     inverters set it. The reference's current rises at low resistance and when hot, and the inverters' own current
+     does not follow it. ``code_span`` at three crossings (``signoff sim sweeps/crossed_corners.toml code_span``,
+     extracted gain core, on da59650) shows this. At ss, -40 C, low R and C the code-0 power was 27% above
+     slow_cold's in the sweep's table and the top code's 13%. At fs, 1.71 V, 105 C each post-amplifier's gain was
+     1.88 at code 0 and 1.55 at the top code, so code 0 carries 3.7 dB more transimpedance. At sf, 1.71 V, -40 C the
+     gains were 1.26 and 1.51, and code 0 carries 3.3 dB less. The TIA moved 0.4 dB at both. The banks follow 1/gm
+     from code to code as tt has it, so they hold the gain where the two currents keep tt's ratio and nowhere else.
+     No attempt at these rows has been made. A reference that follows the unit inverter's own current (a unit
+     inverter at its trip point as the reference diode) would keep that ratio, and it would take a redraw of the gain
+     core's arrays.
 
 Logic
 -----
