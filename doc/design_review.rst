@@ -465,9 +465,10 @@ Schematic against extraction
 ----------------------------
 
 Case S1 asked that the front-end rows be judged on the drawn block. The table gives each front-end figure at the top
-code on both netlists, schematic first. The schematic figures are from ``make frontend-schematic`` and ``signoff sim
-signoff/kp_gain_core.toml core_ac --schematic``, the extracted ones from the CI run that the README's results come
-from. The gain core is 213.8 um by 88.9 um (19,002 um2).
+code on both netlists, schematic first. The schematic figures are from ``make frontend-schematic``
+(``doc/results/frontend_schematic.csv``) and ``signoff sim signoff/kp_gain_core.toml core_ac --schematic``, the
+extracted ones from the CI run of commit 701c0bc that the README's results come from, both on the loop that senses
+across the TIA's bank. The gain core is 213.8 um by 88.9 um (19,002 um2).
 
 .. list-table::
    :header-rows: 1
@@ -478,36 +479,36 @@ from. The gain core is 213.8 um by 88.9 um (19,002 um2).
      - slow_cold
      - fast
    * - gain core bandwidth, GHz (at least 1.2)
-     - 1.93 / 1.80
-     - 1.53 / 1.45
-     - 1.81 / 1.67
-     - 2.35 / 2.21
+     - 1.90 / 1.78
+     - 1.51 / 1.43
+     - 1.78 / 1.65
+     - 2.33 / 2.19
    * - chain transimpedance, dBohm (at least 68)
      - 73.2 / 73.2
-     - 72.4 / 72.4
-     - 71.9 / 71.9
-     - 73.2 / 73.2
+     - 72.3 / 72.3
+     - 71.7 / 71.8
+     - 73.3 / 73.3
    * - chain bandwidth, GHz (at least 1.2)
-     - 1.87 / 1.78
-     - 1.48 / 1.42
-     - 1.75 / 1.65
-     - 2.30 / 2.19
+     - 1.86 / 1.76
+     - 1.47 / 1.40
+     - 1.74 / 1.63
+     - 2.27 / 2.16
    * - input-referred noise, uA rms (at most 2)
-     - 0.48 / 0.48
-     - 0.48 / 0.49
-     - 0.41 / 0.41
-     - 0.52 / 0.52
+     - 0.37 / 0.37
+     - 0.39 / 0.40
+     - 0.31 / 0.31
+     - 0.40 / 0.40
    * - baseline wander, % (at most 10)
      - 2.1 / 2.2
-     - 1.6 / 1.5
-     - 4.5 / 4.7
-     - 4.0 / 4.0
+     - 1.9 / 1.8
+     - 1.3 / 1.4
+     - 2.5 / 2.5
    * - offset removal, % (at most 10)
-     - 4.4 / 4.3
-     - 3.0 / 3.9
-     - 5.0 / 5.0
-     - 6.1 / 6.1
+     - 1.3 / 1.3
+     - 1.3 / 1.3
+     - 1.7 / 1.7
+     - 1.2 / 1.2
 
-The code rows at tt hold on both netlists: lowest-code power 0.269 on each, transimpedance spread 0.07 dB and
-0.04 dB, largest power step 0.130 on each. Every row met on the schematic stays met on the extracted netlist. With
-the four slicers on ``sig`` the chain's bandwidth at slow keeps 18% over its row on the extraction.
+The code rows at tt hold on both netlists: lowest-code power 0.261 on each, transimpedance spread 0.85 dB and
+0.90 dB, largest power step 0.132 on each. Every row met on the schematic stays met on the extracted netlist. With
+the four slicers on ``sig`` the chain's bandwidth at slow keeps 17% over its row on the extraction.
