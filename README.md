@@ -62,7 +62,10 @@ The table gives every row with the run that made it. The extracted, model and la
 clean-clone CI run of commit 701c0bc (`bash .ci/run` with an empty HOME, exit 0, SIGNOFF PASS for `kp_gain_core` and
 SIGNOFF OPEN for the slice with 37 of its 48 specification items met and the 11 that failed, the clocking and CDR
 rows, all on `signoff/pending`). The commits after it change only documents, plots, the front end's schematic table,
-the discharged-start sweep's table and one comment in the layout script (the GDS differs only in its timestamps). The first release was signed off on commit 17dea74, where
+the discharged-start sweep's table, one comment in the layout script (the GDS differs only in its timestamps) and
+the lock, which gained `lane_threshold_gap` and `lane_distortion`. Those two are not printed yet and stand on
+`signoff/pending`. The clean-clone CI run of commit cc73974 gave the same worst figure in every row as that of
+701c0bc, with 37 of 50 items met. The first release was signed off on commit 17dea74, where
 `signoff run --release` ended SIGNOFF PASS for both configurations (`doc/datasheet.rst`, Release). Every front-end
 figure, the model's block simulations and the lane simulate the extracted netlist of the drawn gain core; the second
 post-amplifier, the offset loop, the pad clamp and the sampling half are schematics with junction areas and
@@ -140,10 +143,13 @@ The plots `lane_eye_tt.png` (transistor lane at the top code), `bathtub_tt.png` 
 in `doc/img/` are drawn from the tt runs of that CI run. `channel_loss.png` is the optical path's model, and
 `kp_gain_core_layout.png` is drawn from the GDS by `doc/plots/layout.py`.
 
-The clean-clone CI run of 701c0bc took 4,762 s (79 minutes), inside the 80 minutes that CI must stay within, with
-little to spare: the unit tests (436 passed in 120 s), the drawn block, the slice's specification rows (3,587 s, 37
-of 48, the 11 others on `signoff/pending`) and its three planted faults (1,026 s). Two sweeps ran beside it at nice
-19 (`make frontend-schematic` and the discharged-start sweep). The earlier clean-clone run of 2b8e34e, on the
+CI must stay within 45 minutes and 200 CPU-minutes on a clean clone with 8 cores, with at most 16 GB of memory in
+use, and it does not yet. The clean-clone run of cc73974 (`/usr/bin/time -v bash .ci/run` with an empty HOME and
+nothing else on the machine, exit 0) took 5,117 s and 505 CPU-minutes (29,955 s user and 364 s system). Used memory,
+sampled every 5 s, peaked at 14.1 GB, and up to 16 ngspice runs were at work at once on the 8 cores, because the
+model and lane benches each start two. The unit tests took 114 s (436 passed), the slice's specification rows
+3,945 s (37 of 50, the 13 others on `signoff/pending`) and its three planted faults 1,034 s. The clean-clone run of
+701c0bc took 4,762 s with two sweeps beside it at nice 19. The earlier clean-clone run of 2b8e34e, on the
 replica loop, took 5,682 s with one other ngspice run beside it, and that of 4f69aa2, before the second release's
 front end and the `input_range` bench, took 3,799 s with nothing else on the machine.
 The decks `bank_resistance`, `slicer_decision` and `demux_clock_to_output` hold no row, so
