@@ -677,6 +677,14 @@ CI past its hour once the benches stopped sharing
    (one deck stepping the codes with ``alter``, or shorter pulse windows) that keep the closed codes' eye centres
    where they are, or a tracking figure that does not rest on a closed eye's flat top.
 
+CI past its CPU budget (open)
+   CI must stay within 45 minutes and 200 CPU-minutes on 8 cores. The clean-clone CI run of commit cc73974
+   (``/usr/bin/time -v bash .ci/run``, empty HOME, nothing else on the machine) took 5,117 s and 505 CPU-minutes,
+   with used memory at most 14.1 GB (sampled every 5 s) and up to 16 ngspice runs at once on 8 cores. The rows took
+   3,945 s and the planted faults 1,034 s. Nothing has been changed for it yet. The costs are the twelve block
+   characterisations (model and lane benches at four corners, and the one-unit filter fault's model bench at four),
+   the two ngspice runs inside each model and lane bench, and the free runs of ``input_range`` and ``wander``.
+
 The input-range bench could not wait for the loop
    Letting the offset loop settle freely at each input point took two 1.5 us runs at a 20 ps step, 12 min 51 s at
    tt, because the overload point settles with about a 170 ns time constant. The bench now finds each point's
