@@ -1352,15 +1352,15 @@ code 0 vetoes that code and costs power, not data; a slice at those crossings ha
 listed in ``doc/failures.rst`` under "Crossed corners of the second release" and on ``signoff/pending``.
 
 The transimpedance misses 68 dBohm only where slow transistors meet low resistors, by 3.4 dB and 3.1 dB. At the top
-code the array legs are in triode, so the inverters and not the reference set the stage current, and each
-post-amplifier's gain follows the bank's resistance. A constant-gm reference cannot act there. Four attempts are
-recorded in ``doc/failures.rst`` (Front end, Gain over the resistor corners). The last, more gain in the second
-post-amplifier, met the row at both crossings but moved the eye centre's shift at the low codes past what the
-clock trim's code loads can follow (``trim_tracking``), so it was not taken. The code table's misses were already
-there in the first release. They have the same cause: at code 0 the resistor reference sets the current and at
-the top code the inverters do, and the two part away from tt. The power still rises at every code step at every crossing, with no step
-above 0.15 of the top code's power, but a user who runs the slice far from the typical corner saves less power at
-the low codes than the code table shows.
+code the array legs are in triode, so the inverters and not the reference set the stage current, and each post-
+amplifier's gain follows the bank's resistance. A constant-gm reference cannot act there. Four attempts are recorded
+in ``doc/failures.rst`` (Front end, Gain over the resistor corners). The last, more gain in the second post-
+amplifier, met the row at both crossings but moved the eye centre's shift at the low codes past what the clock trim's
+code loads can follow (``trim_tracking``), so it was not taken. The code table's misses were already there in the
+first release. They have the same cause: at code 0 the resistor reference sets the current and at the top code the
+inverters do, and the two part away from tt. The power still rises at every code step at every crossing, with no step
+above 0.15 of the top code's power, but a user who runs the slice far from the typical corner saves less power at the
+low codes than the code table shows.
 
 Release
 -------
