@@ -15,13 +15,14 @@ KAIPRA front end on PRBS7 at the two ends of the optical input range, top code
 .param vdd=1.8
 .param iavg=120u ipp=80u
 .param threshold_hold=0.8 drive_hold=0.7 hold_drive=0
-* The free run carries 23 PRBS7 periods from 2 ns and the held run three, and the last one is measured.
+* The free run carries 12 PRBS7 periods from 2 ns and the held run two, and the last one is measured.
 .param prbs_start_ns=2 period_ns=63.5
-.csparam free_length={(prbs_start_ns+23*period_ns)*1n}
-.csparam free_window={(prbs_start_ns+22*period_ns)*1n}
-.csparam free_before={(prbs_start_ns+21*period_ns)*1n}
-.csparam run_length={(prbs_start_ns+3*period_ns)*1n}
-.csparam window_start={(prbs_start_ns+2*period_ns)*1n}
+.param free_periods=12
+.csparam period={period_ns*1n}
+.csparam free_length={(prbs_start_ns+free_periods*period_ns)*1n}
+.csparam free_window={(prbs_start_ns+(free_periods-1)*period_ns)*1n}
+.csparam run_length={(prbs_start_ns+2*period_ns)*1n}
+.csparam window_start={(prbs_start_ns+period_ns)*1n}
 
 * supply and code 7
 Vdd vdd 0 {vdd}
@@ -76,9 +77,10 @@ set wr_singlescale
 set wr_vecnames
 
 * The TIA is linear and the loop senses across its bank, so the operating point at the average light is
-* within about 1 uA of the pattern's working point. Each point runs the loop free from there for 23 periods
-* at 1 ns steps, about five closed-loop time constants at slow_cold, and then holds the integrator at that
-* run's last-period average for three periods at the 20 ps step that the eye needs.
+* within about 1 uA of the pattern's working point. Each point runs the loop free from there for 12 periods
+* and then holds the integrator at that run's last-period average for two periods at the 20 ps step that the
+* eye needs. The free run takes a truncation-error tolerance of 20 rather than 7, which saves about 30% of
+* its steps and moves its average of sig by about 0.2 mV (gap_*_mv) and the distortion by under 0.001 UI.
 foreach index 1 2
   if $index = 1
     set point = low_er
@@ -106,25 +108,54 @@ foreach index 1 2
   * free run
   alterparam threshold_hold = $threshold_op
   reset
+  option trtol=20
   tran 5p $&free_length 0 1n
+  option trtol=7
   let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
   let photocurrent = @b.xpath.bpd[i]
-  meas tran sink_free avg sink_current from=$&free_window to=$&free_length
-  meas tran light_free avg photocurrent from=$&free_window to=$&free_length
-  meas tran drive_end avg v(xfe.xoffset.drive) from=$&free_window to=$&free_length
-  meas tran drive_before avg v(xfe.xoffset.drive) from=$&free_before to=$&free_window
-  meas tran sig_free avg v(sig) from=$&free_window to=$&free_length
-  meas tran pad_free avg v(pad) from=$&free_window to=$&free_length
-  meas tran sense_free avg v(xfe.tia_out) from=$&free_window to=$&free_length
-  let residual_free = 100 * abs(light_free - sink_free) / peak_to_peak
-  let drift_uv = 1e6 * (drive_end - drive_before)
-  let bank_drop_mv = 1e3 * (pad_free - sense_free)
+  * The averages come from integrals. meas avg drops the part-step before a window's end that falls between
+  * time points, and so read the light 0.12% low in a 12-period free run at slow.
+  meas tran sink_area integ sink_current from=$&free_window to=$&free_length
+  meas tran light_area integ photocurrent from=$&free_window to=$&free_length
+  meas tran sig_area integ v(sig) from=$&free_window to=$&free_length
+  meas tran pad_area integ v(pad) from=$&free_window to=$&free_length
+  meas tran sense_area integ v(xfe.tia_out) from=$&free_window to=$&free_length
+  let residual_free = 100 * abs(light_area - sink_area) / period / peak_to_peak
+  let bank_drop_mv = 1e3 * (pad_area - sense_area) / period
+  let sig_free = sig_area / period
   echo "residual_free_{$point}_pct = $&residual_free"
-  echo "drive_drift_{$point}_uv = $&drift_uv"
   echo "bank_drop_{$point}_mv = $&bank_drop_mv"
-  * An integrator still moving by a millivolt a period has not settled, and the held run would freeze it there.
-  if abs(drift_uv) gt 1000
-    echo "Error: the integrator moved $&drift_uv uV over the last period of the free run at the $point point"
+
+  * integrator's remaining error
+  * The last four period averages change by d1 (newest), d2 and d3. If none of these is over 10 uV the run has
+  * settled, because to be 200 uV out while moving less than that a period the loop would need a time constant
+  * of over 20 periods (1.3 us), and its own is 134 ns to 319 ns. Otherwise the decay a period is the larger of
+  * d1/d2 and d2/d3, and the estimate is the geometric tail from the larger of d1 and decay times d2, so that a
+  * run caught at the turn of a dip is judged by the dip.
+  let drive_last = v(xfe.xoffset.drive)[length(time) - 1]
+  let drive_shift = v(xfe.xoffset.drive) - drive_last
+  foreach back 0 1 2 3
+    let block_end = free_length - $back * period
+    let block_start = block_end - period
+    meas tran shift_area$back integ drive_shift from=$&block_start to=$&block_end
+  end
+  let drive_end = drive_last + shift_area0 / period
+  let change_new = abs(shift_area0 - shift_area1) / period
+  let change_mid = abs(shift_area1 - shift_area2) / period
+  let change_old = abs(shift_area2 - shift_area3) / period
+  let remaining_uv = 10
+  if change_new gt 10e-6 or change_mid gt 10e-6 or change_old gt 10e-6
+    let decay = max(change_new / max(change_mid, 1e-12), change_mid / max(change_old, 1e-12))
+    if decay ge 1
+      let changes_uv = 1e6 * change_new
+      echo "Error: the integrator's changes from period to period do not shrink in the $point free run (last $&changes_uv uV)"
+      quit 1
+    end
+    let remaining_uv = 1e6 * max(change_new, decay * change_mid) * decay / (1 - decay)
+  end
+  echo "drive_remaining_{$point}_uv = $&remaining_uv"
+  if remaining_uv gt 200
+    echo "Error: the integrator ends the $point free run about $&remaining_uv uV from its settled level (bound 200 uV)"
     quit 1
   end
 
@@ -138,8 +169,8 @@ foreach index 1 2
   tran 5p $&run_length 0 20p
   let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
   let photocurrent = @b.xpath.bpd[i]
-  meas tran sig_held avg v(sig) from=$&window_start to=$&run_length
-  let gap_mv = 1e3 * (sig_held - $sig_free)
+  meas tran sig_held integ v(sig) from=$&window_start to=$&run_length
+  let gap_mv = 1e3 * (sig_held / period - $sig_free)
   echo "gap_{$point}_mv = $&gap_mv"
   wrdata input_range_{$point}.txt v(sig) v(threshold) sink_current photocurrent
 end

@@ -51,7 +51,7 @@ Xslicers sig threshold clk clk clk clk vdd_slicer 0 slicer_load
 
 .save v(sig) v(threshold) v(pad) v(xfe.xoffset.drive) @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
 
-* KLU, because the 6 us settling runs on the extracted gain core are slow on the default solver
+* KLU, because the settling runs on the extracted gain core were slow on the default solver
 .options klu
 
 .control
@@ -108,85 +108,119 @@ echo "wander_sig_ones_pct = $ones_sig_pct"
 echo "wander_sig_zeros_pct = $&zeros_sig_pct"
 echo "wander_pct = $&wander_pct"
 
-* Offset removal, in two runs a code. The integrator first settles from 0.1 V above its operating point
-* on the average photocurrent alone, with 1 ns steps. The pattern run then starts from where that left
-* the integrator and takes 1.5 us at 100 ps steps. With 1 ns steps through the pattern, the old loop's
-* code-0 sink at tt settled 1 uA (1.5% of 67 uA) low.
-
-* code 7, average alone
-let drive_start = $drive_op + 0.1
-set drive_start = "$&drive_start"
-alterparam polarity = 1
-alterparam wander_run = 0
-alterparam pattern_start = 10u
-alterparam vstart = $drive_start
-reset
-* A 0.1 V kick on drive is about 90 uA more sink, which the loop takes back well within the run.
-tran 100p 4.5u 0 1n
-* A missing sink device must void the run, and meas alone would read it as 0 A.
-let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran sink_average_only avg sink_current from=4.3u to=4.5u
-let drive_settled = v(xfe.xoffset.drive)[length(v(xfe.xoffset.drive)) - 1]
-set drive_settled = "$&drive_settled"
-let residual_average_pct = 100 * abs(67e-6 - sink_average_only) / 67e-6
-set residual_average_pct = "$&residual_average_pct"
-echo "residual_average_only_pct = $residual_average_pct"
-
-* A loop that leaves more than half the average photocurrent here will not be mended by the pattern,
-* so that figure stands and the pattern runs are skipped.
+* Offset removal at codes 7 and 0, in two runs a code. The integrator first settles for 3 us from 0.1 V above
+* its operating point on the average photocurrent alone, at steps up to 10 ns. The pattern run then starts from
+* where that left the integrator and takes 0.6 us at steps up to 500 ps, which read the residual within 0.01%
+* of 100 ps steps at tt and slow_cold. With 1 ns steps through the pattern, the old loop's code-0 sink at tt
+* settled 1 uA (1.5% of 67 uA) low.
+*
+* Each run ends with the integrator's remaining error, from its averages over the last four blocks (200 ns in
+* the settling run, 100 ns in the pattern run). These change by d1 (newest), d2 and d3. If none of these is over
+* 10 uV the run has settled, because to be 200 uV out while moving less than that a block the loop would need a
+* time constant of over 20 blocks (2 us), and its own is 134 ns to 319 ns. Otherwise the decay a block is the
+* larger of d1/d2 and d2/d3, and the estimate is the geometric tail from the larger of d1 and decay times d2,
+* so that a run caught at the turn of a dip is judged by the dip.
 set loop_working = 1
-if residual_average_pct gt 50
-  set loop_working = 0
-  echo "residual_code7_pct = $residual_average_pct"
-  echo "residual_pct = $residual_average_pct"
+set residual_worst = 0
+foreach code 7 0
+  if $code = 7
+    alterparam code_level = 1
+  else
+    alterparam code_level = 0
+  end
+  alterparam wander_run = 0
+  alterparam pattern_start = 10u
+  reset
+  op
+  let drive_op = v(xfe.xoffset.drive)
+  set drive_op = "$&drive_op"
+  let drive_start = $drive_op + 0.1
+  set drive_start = "$&drive_start"
+
+  foreach stage 1 2
+    if $stage = 1
+      set run = settling
+      alterparam pattern_start = 10u
+      alterparam vstart = $drive_start
+      reset
+      * A 0.1 V kick on drive is about 90 uA more sink, which the loop takes back well within the run.
+      tran 1n 3u 0 10n
+      let block = 200e-9
+    else
+      set run = pattern
+      alterparam pattern_start = 1n
+      alterparam vstart = $drive_settled
+      reset
+      tran 20p 0.6u 0 500p
+      let block = 100e-9
+    end
+
+    * remaining error
+    * Block averages come from integrals, because meas avg drops the part-step before a window's end that
+    * falls between time points.
+    let run_end = time[length(time) - 1]
+    let last_block = run_end - block
+    let drive_last = v(xfe.xoffset.drive)[length(time) - 1]
+    let drive_shift = v(xfe.xoffset.drive) - drive_last
+    foreach back 0 1 2 3
+      let block_end = run_end - $back * block
+      let block_start = block_end - block
+      meas tran shift_area$back integ drive_shift from=$&block_start to=$&block_end
+    end
+    let drive_end = drive_last + shift_area0 / block
+    let change_new = abs(shift_area0 - shift_area1) / block
+    let change_mid = abs(shift_area1 - shift_area2) / block
+    let change_old = abs(shift_area2 - shift_area3) / block
+    let remaining_uv = 10
+    if change_new gt 10e-6 or change_mid gt 10e-6 or change_old gt 10e-6
+      let decay = max(change_new / max(change_mid, 1e-12), change_mid / max(change_old, 1e-12))
+      if decay ge 1
+        let changes_uv = 1e6 * change_new
+        echo "Error: the integrator's changes from block to block do not shrink in the code-$code $run run (last $&changes_uv uV)"
+        quit 1
+      end
+      let remaining_uv = 1e6 * max(change_new, decay * change_mid) * decay / (1 - decay)
+    end
+    echo "{$run}_remaining_code{$code}_uv = $&remaining_uv"
+    if remaining_uv gt 200
+      echo "Error: the integrator ends the code-$code $run run about $&remaining_uv uV from its settled level (bound 200 uV)"
+      quit 1
+    end
+
+    * A missing sink device must void the run, and meas alone would read it as 0 A.
+    let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+    meas tran sink_area integ sink_current from=$&last_block to=$&run_end
+    let residual = 100 * abs(67e-6 - sink_area / block) / 67e-6
+    if $stage = 1
+      set drive_settled = "$&drive_last"
+      echo "residual_average_only_code{$code}_pct = $&residual"
+      * A loop that leaves more than half the average photocurrent here will not be mended by the pattern,
+      * so that figure stands and the runs that are left are skipped.
+      if residual gt 50
+        set loop_working = 0
+        echo "residual_code{$code}_pct = $&residual"
+        echo "residual_pct = $&residual"
+        break
+      end
+    else
+      echo "residual_code{$code}_pct = $&residual"
+      if $code = 7
+        * the integrator's shift under the pattern, under the old loop's name
+        let threshold_shift_mv = 1e3 * (drive_end - $drive_op)
+        echo "threshold_shift_mv = $&threshold_shift_mv"
+      end
+      if residual gt $residual_worst
+        set residual_worst = "$&residual"
+      end
+    end
+  end
+  if $loop_working eq 0
+    break
+  end
 end
 
 if $loop_working eq 1
-  * code 7, pattern
-  alterparam pattern_start = 1n
-  alterparam vstart = $drive_settled
-  reset
-  tran 20p 1.5u 0 100p
-  let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-  meas tran sink_avg avg sink_current from=1.3u to=1.5u
-  meas tran drive_end avg v(xfe.xoffset.drive) from=1.3u to=1.5u
-  let residual_code7_pct = 100 * abs(67e-6 - sink_avg) / 67e-6
-  * the integrator's shift under the pattern, under the old loop's name
-  let threshold_shift_mv = 1e3 * (drive_end - $drive_op)
-  set residual_code7_pct = "$&residual_code7_pct"
-  echo "threshold_shift_mv = $&threshold_shift_mv"
-  echo "residual_code7_pct = $&residual_code7_pct"
-
-  * code 0, from its own operating point
-  alterparam code_level = 0
-  alterparam wander_run = 1
-  reset
-  op
-  let drive_op_code0 = v(xfe.xoffset.drive)
-  set drive_op_code0 = "$&drive_op_code0"
-  let drive_start = $drive_op_code0 + 0.1
-  set drive_start = "$&drive_start"
-  alterparam wander_run = 0
-  alterparam pattern_start = 10u
-  alterparam vstart = $drive_start
-  reset
-  tran 100p 4.5u 0 1n
-  let drive_settled = v(xfe.xoffset.drive)[length(v(xfe.xoffset.drive)) - 1]
-  set drive_settled = "$&drive_settled"
-  alterparam pattern_start = 1n
-  alterparam vstart = $drive_settled
-  reset
-  tran 20p 1.5u 0 100p
-  let sink_current = @m.xfe.xoffset.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-  meas tran sink_avg_code0 avg sink_current from=1.3u to=1.5u
-  let residual_code0_pct = 100 * abs(67e-6 - sink_avg_code0) / 67e-6
-  echo "residual_code0_pct = $&residual_code0_pct"
-
-  let residual_pct = $residual_code7_pct
-  if residual_code0_pct gt residual_pct
-    let residual_pct = residual_code0_pct
-  end
-  echo "residual_pct = $&residual_pct"
+  echo "residual_pct = $residual_worst"
 end
 .endc
 

@@ -408,7 +408,8 @@ Review of the second release's front end
 
 After the second release's front end landed, its clean-clone run and its lane decks were reviewed (K1 and K2),
 and the repair plan was reviewed again by reading, recomputing the budgets from the run folders and four short
-simulations (K3 to K7). The repair is not built yet. The two new rows stand on ``signoff/pending``.
+simulations (K3 to K7). The repair is built. The figures below are from the clean-clone CI run that the README
+names, unless a scratch run is named.
 
 .. list-table::
    :header-rows: 1
@@ -424,42 +425,48 @@ simulations (K3 to K7). The repair is not built yet. The two new rows stand on `
        runs twelve times a run with two ngspice runs in each model and lane bench.
      - high
      - CI within 200 CPU-minutes and 45 minutes on 8 cores, at most 16 GB, no more ngspice runs at once than cores.
-     - The README's clean-clone run with its wall time, CPU time and peak memory. Not met yet: the last
-       clean-clone run (701c0bc) took 4,762 s with two sweeps beside it.
+     - The README's clean-clone run with its wall time, CPU time, peak memory and ngspice count (CI section).
    * - K2
      - The lane starts from the DC operating point, so its threshold stays where that point put it, up to 15 mV
        from ``sig``'s mean, and the lane never shows the pulse-width distortion at the decision level.
      - medium
-     - Each lane run starts from a free run's last-period averages of the integrator and the threshold.
-     - Rows ``lane_threshold_gap`` and ``lane_distortion`` at every corner, on ``signoff/pending`` until the lane
-       prints them.
+     - Each lane run starts from a free run's last-period averages of the offset loop's slow nodes, with the
+       threshold at ``sig``'s average.
+     - Rows ``lane_threshold_gap`` and ``lane_distortion`` at every corner, printed by the lane bench. The gap
+       row misses at fast (``signoff/pending``, ``doc/failures.rst``, The lane's start).
    * - K3
      - A corner's characterisation of 4 CPU-minutes cannot be reached with the pulse record that the model needs.
      - high
      - At most 6 CPU-minutes a corner, won in the two-copy pulse deck.
-     - Each corner's characterisation time printed by the model bench. Not built yet.
+     - ``characterisation_total_cpu_s``, printed by the model and lane benches at every corner. The pulse decks
+       run under truncation-error control and every kind of deck is one ngspice run over the codes
+       (``doc/failures.rst``, Pulse decks at a longer step).
    * - K4
      - A threshold set alone misses the settled level by about 3 mV, because the integrator is still moving.
      - high
-     - A free run until the integrator's remaining error is at most 0.2 mV, then both nodes set by initial
-       conditions with no holding source.
-     - The lane's ``sig_drift_mv`` and ``lane_threshold_gap``. Not built yet.
+     - A free run until the integrator's remaining error is at most 0.2 mV, then the integrator, the loop's mirror
+       and tail and the threshold set by initial conditions with no holding source.
+     - ``free_remaining_top_uv`` and ``free_remaining_trained_uv`` (the bench fails over 200 uV), and the lane's
+       ``sig_drift_mv``, which stays over 0.3 mV because the preamble moves the loop (``doc/failures.rst``, The
+       lane's start).
    * - K5
      - A model term switched on by the lane's distortion cannot gate the opening row, which reads the model bench.
      - medium
-     - The model's opening stays an estimate without the distortion, and the lane bounds it in a row of its own.
-     - ``lane_distortion`` at every corner, on ``signoff/pending``.
+     - The model's opening stays an estimate without the distortion at the decision level, and the lane bounds
+       that distortion in a row of its own.
+     - ``lane_distortion`` at every corner. The model bench's ``horizontal_opening`` has no term for it.
    * - K6
      - Two ngspice runs inside each model and lane bench oversubscribe any machine under signoff's ``-j``.
      - medium
      - Every bench runs its ngspice runs one at a time.
-     - The ngspice processes sampled through the clean-clone run. Not built yet: both benches run with
-       ``--jobs 2``.
+     - The model and lane benches have no ``--jobs``. The ngspice processes sampled every 5 s through the
+       clean-clone run (README, CI section).
    * - K7
      - The ``input_range`` free run accepts an integrator that moves 1,000 uV in its last period.
      - medium
      - The remaining error is bounded at 0.2 mV in ``input_range``, ``wander`` and the lane's free runs.
-     - The benches' error branches at that bound. Not built yet.
+     - The benches' error branches at that bound (``tests/test_benches.py``, ``tests/test_lane.py``), and the
+       remaining errors each run prints.
 
 Schematic against extraction
 ----------------------------

@@ -685,6 +685,58 @@ CI past its CPU budget (open)
    characterisations (model and lane benches at four corners, and the one-unit filter fault's model bench at four),
    the two ngspice runs inside each model and lane bench, and the free runs of ``input_range`` and ``wander``.
 
+Pulse decks on one copy of the front end
+   To halve the pulse decks, one copy started at its operating point with no light, the threshold and the
+   offset loop's integrator held at their values at the average light. At slow it moved code 0's pulse by 12.7 mV
+   and code 7's by 1.6 mV against the two-copy deck, because four bits after the step from the average light the
+   front end at code 0 is still settling (the all-zeros copy's slicer input moves 20 mV between 5 ns and 20 ns). The
+   holds alone, on both copies, moved code 7 by 0.8 mV. Both are past the 0.5 mV that a pulse may move, so the two
+   copies stay (scratch runs at slow, codes 0 and 7, against the b05d4aa run's decks).
+
+Pulse decks at a longer step
+   With every step at the 10 ps limit the pulse decks were 60% of a corner's characterisation. A 20 ps limit moved
+   code 7's pulse at slow by 0.71 mV and 40 ps by 3.4 mV. Tightening ngspice's truncation error (``trtol`` 0.05 under
+   a 50 ps limit) puts short steps on the edges and long ones on the tail: 825 points instead of 2,435, and codes 0
+   and 7 within 0.06 mV and 0.28 mV of the 10 ps decks. That was taken, with the codes stepped by ``alterparam`` in one
+   run. Over the four corners every pulse stayed within 0.36 mV, the clock-trim delays within 0.04 ps and the noise
+   exactly, and a corner's characterisation took 291 CPU-s to 324 CPU-s with the machine loaded (627 CPU-s to
+   669 CPU-s before). The same ``trtol`` on the clock-trim decks cost more (443 CPU-s against 134 CPU-s at slow),
+   because their clocks are edges throughout, so they keep the 10 ps limit.
+
+A lane transient at a 20 ps step
+   It saved 25% of the 213 CPU-s of a top-code lane run at tt but moved the trim delay by 1.3 ps, so the lane keeps
+   its 10 ps limit.
+
+Lane start at the free run's integrator alone
+   With only the integrator and the threshold set from a free run, ``sig`` in the lane at fast, top code, still
+   fell 3.6 mV a period and sat 3.1 mV under the threshold's start. Saving every front-end node showed why: the
+   loop's input filter held 8 mV more at the start of the compared PRBS than in the free run's last period, because
+   in the lane the PRBS follows the 1010 preamble and in the free run it follows the end of the last period (seven
+   ones). The integrator took that in and fell 1.2 mV over 60 ns. Setting the loop's mirror and tail too (they settle
+   over tens of nanoseconds at 0.15 uA) changed the figures by under 0.1 mV. A free run of the lane's whole pattern
+   over and over, so that the PRBS follows the preamble there too, cut the drift to 0.6 mV to 0.85 mV a period, but
+   that pattern holds more zeros than PRBS7 and put the integrator 3.6 mV away from the data's own point, a 9 mV to
+   13 mV gap. The free run therefore stays on PRBS7 after the preamble, as the data holds it. See the lane's start
+   (open) below for what is left.
+
+Free runs with the slicers clocked throughout
+   Twelve periods of free run with the two data slicers clocked took 321 CPU-s to 424 CPU-s, against the
+   5 CPU-minutes a corner that both free runs may take. Held in reset the same run took 86 CPU-s and left the
+   integrator within 1 uV (the loop senses across the TIA's bank, so the slicers do not reach it) and ``sig``'s
+   period average within 0.15 mV. The slicers are now clocked over the last period only, from which the averages
+   are taken.
+
+The lane's start (open)
+   Each lane run now starts from a free run of eleven PRBS7 periods after the lane's preamble, with the integrator,
+   the loop's mirror and tail at their last-period averages and the threshold at ``sig``'s. The free runs leave the
+   integrator within 1 uV to 72 uV of where it settles, against 200 uV. The threshold still starts 3.1 mV above
+   ``sig``'s mean over the first compared period at fast (``signoff sim`` of the lane at fast, top and trained codes),
+   against the 2 mV of ``lane_threshold_gap``, and ``sig``'s mean falls 0.9 mV to 3.6 mV a period over the compared
+   bits, against 0.3 mV. Three starts were tried (Lane start at the free run's integrator alone, above). The cause
+   is the 1010 preamble ahead of the compared PRBS. It leaves the loop's input filter off the data's own point, and
+   the integrator follows for about 60 ns. The real slice, whose threshold is a 1 us low-pass of ``sig``, would show
+   the same gap after such a preamble. The row stands on ``signoff/pending`` with its figure.
+
 The input-range bench could not wait for the loop
    Letting the offset loop settle freely at each input point took two 1.5 us runs at a 20 ps step, 12 min 51 s at
    tt, because the overload point settles with about a 170 ns time constant. The bench now finds each point's

@@ -2,8 +2,8 @@
 
 import math
 import re
+import resource
 import time as clock_time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,9 +24,13 @@ BITS_BEFORE = 4
 PULSE_SPAN_UI = 40
 PULSE_LEAD_UI = 2
 PULSE_STEP = 2e-12
-# A 10 ps limit moved the tt pulse by 0.2 mV of 300 mV against 5 ps and halves the run. 20 ps moved a closed
-# code's eye centre by 6.5 ps at slow_cold and took trim_tracking past its row.
-PULSE_MAX_STEP = 10e-12
+# The step is set by the truncation error, not by a fixed limit. A 10 ps limit with ngspice's default trtol of 7
+# held every step at 10 ps and moved the tt pulse by 0.2 mV of 300 mV against 5 ps; 20 ps moved a closed code's
+# eye centre by 6.5 ps at slow_cold and took trim_tracking past its row. A trtol of 0.05 under a 50 ps limit
+# takes short steps on the edges and long ones on the tail: at slow it kept codes 0 and 7 within 0.06 mV and
+# 0.28 mV of the 10 ps runs at every sample in a third of the steps (doc/failures.rst, CI budget).
+PULSE_MAX_STEP = 50e-12
+PULSE_TRTOL = 0.05
 
 # noise
 NOISE_LOW = 1e5
@@ -108,6 +112,7 @@ class Characterisation:
     slicer: dict
     lost_clocks: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
+    cpu_seconds: dict = field(default_factory=dict)
 
 
 # deck helpers
@@ -122,30 +127,50 @@ def _includes(header, netlist, *extra):
     return lines
 
 
-def _transient(step, stop, max_step, vectors):
+def _code_sources(vdd):
+    """The three code lines, each a source whose level a parameter sets, so that one run steps the codes."""
+    return [".param " + " ".join(f"code{bit}_level=0" for bit in range(3)),
+            *(f"Vcode{bit} code{bit} 0 {{code{bit}_level}}" for bit in range(3))]
+
+
+def _set_code(code, vdd):
+    return [f"alterparam code{bit}_level = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
+
+
+def _transient(step, stop, max_step, vectors, table):
     # KLU runs the front-end transients about a quarter faster than the default solver. It stays out of .noise.
-    return [".options klu", f".tran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p",
-            ".control", "save " + " ".join(vectors), "run", "set wr_singlescale", "set wr_vecnames",
-            "wrdata lane.txt " + " ".join(vectors), ".endc", ".end"]
+    return ["reset", f"tran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p",
+            f"wrdata {table}.txt " + " ".join(vectors)]
 
 
-def _run(folder, text, what):
-    """Run one deck and return its table; any ngspice complaint voids it."""
-    # simulate() names every deck lane.sp and its table lane.txt, so each deck gets a folder of its own.
+def _control(vectors, steps):
+    """A .control block that saves `vectors` and then runs each step's lines, one ngspice run for every step."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    if vectors:
+        lines.append("save " + " ".join(vectors))
+    for step in steps:
+        lines += step
+    return lines + [".endc", ".end"]
+
+
+def _run(folder, text, what, tables):
+    """Run one deck and return its tables by name; any ngspice complaint voids it."""
+    # simulate() names every deck lane.sp, so each deck gets a folder of its own.
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        waves = simulate(folder, text)
+        found = simulate(folder, text, tables)
     except (RuntimeError, ValueError) as failure:
         raise RuntimeError(f"{what}: {failure}") from None
     log = (folder / "lane.log").read_text(errors="replace")
     void = [line.strip() for line in log.splitlines() if VOID.search(line)]
     if void:
         raise RuntimeError(f"{what}: ngspice said '{void[0]}'; see {folder / 'lane.log'}")
-    for name, values in waves.items():
-        if not np.all(np.isfinite(values)):
-            raise RuntimeError(f"{what}: {name} holds NaN or infinite values")
-    return waves
+    for name, waves in found.items():
+        for vector, values in waves.items():
+            if not np.all(np.isfinite(values)):
+                raise RuntimeError(f"{what}: {vector} in {name} holds NaN or infinite values")
+    return found, log
 
 
 def _column(waves, name, what):
@@ -165,30 +190,23 @@ def _slice_wire(node):
     raise RuntimeError(f"kp_slice places no wire estimate on {node}")
 
 
-def _pool(jobs):
-    if not 1 <= jobs <= 8:
-        raise ValueError(f"jobs is 1 to 8, not {jobs}")
-    return ThreadPoolExecutor(max_workers=jobs)
-
-
-def _gather(jobs, work, cases):
-    """work(*case) for every case, in order, with up to `jobs` runs at once; the first failure stops the rest."""
-    pool = _pool(jobs)
-    try:
-        runs = [pool.submit(work, *case) for case in cases]
-        return [run.result() for run in runs]
-    finally:
-        pool.shutdown(cancel_futures=True)
+def _codes(codes):
+    codes = list(codes)
+    if not codes or any(code not in CODES for code in codes) or len(set(codes)) != len(codes):
+        raise ValueError(f"codes are distinct values from 0 to 7, not {codes}")
+    return codes
 
 
 # pulse response
 
-def pulse_deck(header, netlist, vdd, code):
+def pulse_deck(header, netlist, vdd, codes=CODES):
+    """One run for every code: two copies of the front end, one bit of light among zeros and all zeros."""
+    codes = _codes(codes)
     start = DATA_START + BITS_BEFORE * UI
     stop = start + PULSE_SPAN_UI * UI
     count = BITS_BEFORE + PULSE_SPAN_UI + 2
     bits = {"pulse": [0] * BITS_BEFORE + [1] + [0] * (count - BITS_BEFORE - 1), "zeros": [0] * count}
-    lines = [f"* KAIPRA pulse response at bw_code {code}",
+    lines = [f"* KAIPRA pulse responses at bw_codes {', '.join(map(str, codes))}",
              *_includes(header, netlist, "kp_frontend"),
              f'.include "{OPTICAL_PATH}"',
              f'.include "{SLICER_LOAD}"',
@@ -196,7 +214,7 @@ def pulse_deck(header, netlist, vdd, code):
              "* supplies and code",
              f"Vfrontend vdd_frontend 0 {vdd}",
              f"Vslicer vdd_slicer 0 {vdd}",
-             levels("code", code, 3, vdd),
+             *_code_sources(vdd),
              "",
              "* the four slicers held in reset",
              "Vclock clock_hold 0 0"]
@@ -210,12 +228,13 @@ def pulse_deck(header, netlist, vdd, code):
                   f"Xslicers_{copy} {copy}_sig {copy}_threshold clock_hold clock_hold clock_hold clock_hold "
                   f"vdd_slicer 0 slicer_load"]
     vectors = [f"v({copy}_{node})" for copy in bits for node in ("sig", "threshold")]
-    return "\n".join(lines + ["", *_transient(PULSE_STEP, stop, PULSE_MAX_STEP, vectors)]) + "\n"
+    steps = [[f"* bw_code {code}", *_set_code(code, vdd),
+              *_transient(PULSE_STEP, stop, PULSE_MAX_STEP, vectors, f"pulse_code{code}")] for code in codes]
+    return "\n".join(lines + ["", f".options klu trtol={PULSE_TRTOL:g}", *_control(vectors, steps)]) + "\n"
 
 
-def _pulse(header, netlist, vdd, folder, code):
+def _pulse(waves, code):
     what = f"pulse response at bw_code {code}"
-    waves = _run(Path(folder) / f"pulse_code{code}", pulse_deck(header, netlist, vdd, code), what)
     time = waves["time"]
     pulse_eye = _column(waves, "v(pulse_threshold)", what) - _column(waves, "v(pulse_sig)", what)
     zeros_eye = _column(waves, "v(zeros_threshold)", what) - _column(waves, "v(zeros_sig)", what)
@@ -247,27 +266,30 @@ def _pulse(header, netlist, vdd, folder, code):
     return PulseResponse(code, grid, volts, common_mode)
 
 
-def pulse_responses(header, netlist, vdd, folder, codes=CODES, jobs=1):
-    """Response at the slicer input to one bit of light against all zeros, for each code.
+def pulse_responses(header, netlist, vdd, folder, codes=CODES):
+    """Response at the slicer input to one bit of light against all zeros, for each code, from one ngspice run.
 
     The pulse is threshold - sig, so a one is positive, on a time axis from the start of the pulsed bit at the
     laser drive. The common mode is sig with the data held at mid level (67 uA).
     """
-    codes = list(codes)
-    return dict(zip(codes, _gather(jobs, _pulse, [(header, netlist, vdd, folder, code) for code in codes])))
+    codes = _codes(codes)
+    tables, _ = _run(Path(folder) / "pulse", pulse_deck(header, netlist, vdd, codes), "pulse responses",
+                     [f"pulse_code{code}" for code in codes])
+    return {code: _pulse(tables[f"pulse_code{code}"], code) for code in codes}
 
 
 # noise
 
-def noise_deck(header, netlist, vdd, code):
-    lines = [f"* KAIPRA front-end noise at bw_code {code}",
+def noise_deck(header, netlist, vdd, codes=CODES):
+    codes = _codes(codes)
+    lines = [f"* KAIPRA front-end noise at bw_codes {', '.join(map(str, codes))}",
              *_includes(header, netlist, "kp_frontend"),
              f'.include "{SLICER_LOAD}"',
              "",
              "* supplies and code",
              f"Vfrontend vdd_frontend 0 {vdd}",
              f"Vslicer vdd_slicer 0 {vdd}",
-             levels("code", code, 3, vdd),
+             *_code_sources(vdd),
              "",
              "* photodiode at the mid level",
              "Cpd pad 0 100f",
@@ -278,30 +300,28 @@ def noise_deck(header, netlist, vdd, code):
              "* the four slicers, held in reset",
              "Vclock clock_hold 0 0",
              "Xslicers sig threshold clock_hold clock_hold clock_hold clock_hold vdd_slicer 0 slicer_load",
-             "",
-             ".control",
-             # A chain without gain would refer its output noise to an absurd input figure.
-             "ac lin 1 1e8 1e8",
-             "let transimpedance = mag(v(sig))",
-             f"if transimpedance lt {MIN_TRANSIMPEDANCE:g}",
-             '  echo "Error: transimpedance at 100 MHz is $&transimpedance ohm, too low to refer noise to the input"',
-             "  quit 1",
-             "end",
-             "",
-             "* differential at the slicer, then sig alone for the input-referred figure",
-             f"noise v(threshold,sig) Ipd dec 50 {NOISE_LOW:g} {NOISE_HIGH:g}",
-             f"noise v(sig) Ipd dec 50 {NOISE_LOW:g} {NOISE_HIGH:g}",
-             "",
-             "* noise1 and noise3 hold the two spectra, noise2 and noise4 their totals",
-             "setplot noise3",
-             "let output_spectrum = noise1.onoise_spectrum",
-             "let input_spectrum = inoise_spectrum",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "wrdata lane.txt output_spectrum input_spectrum",
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n"
+             ""]
+    steps = []
+    for index, code in enumerate(codes):
+        # each code's two noise analyses make four plots, the spectra first: noise1 to noise4 for the first code
+        first = 4 * index + 1
+        steps.append([f"* bw_code {code}", *_set_code(code, vdd), "reset",
+                      # A chain without gain would refer its output noise to an absurd input figure.
+                      "ac lin 1 1e8 1e8",
+                      "let transimpedance = mag(v(sig))",
+                      f"if transimpedance lt {MIN_TRANSIMPEDANCE:g}",
+                      f'  echo "Error: transimpedance at 100 MHz is $&transimpedance ohm at bw_code {code}, '
+                      'too low to refer noise to the input"',
+                      "  quit 1",
+                      "end",
+                      "* differential at the slicer, then sig alone for the input-referred figure",
+                      f"noise v(threshold,sig) Ipd dec 50 {NOISE_LOW:g} {NOISE_HIGH:g}",
+                      f"noise v(sig) Ipd dec 50 {NOISE_LOW:g} {NOISE_HIGH:g}",
+                      f"setplot noise{first + 2}",
+                      f"let output_spectrum = noise{first}.onoise_spectrum",
+                      "let input_spectrum = inoise_spectrum",
+                      f"wrdata noise_code{code}.txt output_spectrum input_spectrum"])
+    return "\n".join(lines + _control([], steps)) + "\n"
 
 
 def band_rms(frequency, density, low, high):
@@ -328,36 +348,38 @@ def band_rms(frequency, density, low, high):
     return math.sqrt(total)
 
 
-def _noise(header, netlist, vdd, folder, code):
-    what = f"noise at bw_code {code}"
-    waves = _run(Path(folder) / f"noise_code{code}", noise_deck(header, netlist, vdd, code), what)
-    frequency = _column(waves, "frequency", what)
-    try:
-        output = band_rms(frequency, _column(waves, "output_spectrum", what), NOISE_LOW, NOISE_HIGH)
-        referred = band_rms(frequency, _column(waves, "input_spectrum", what), NOISE_LOW, INPUT_NOISE_HIGH)
-    except ValueError as failure:
-        raise RuntimeError(f"{what}: {failure}") from None
-    return NoiseFigures(code, output, referred)
-
-
-def output_noise(header, netlist, vdd, folder, codes=CODES, jobs=1):
+def output_noise(header, netlist, vdd, folder, codes=CODES):
     """Noise at the slicer input (threshold - sig, V rms, 100 kHz to 10 GHz) and referred to the photodiode
-    (A rms, 100 kHz to 1.5 GHz), at the 67 uA operating point, for each code."""
-    codes = list(codes)
-    return dict(zip(codes, _gather(jobs, _noise, [(header, netlist, vdd, folder, code) for code in codes])))
+    (A rms, 100 kHz to 1.5 GHz), at the 67 uA operating point, for each code, from one ngspice run."""
+    codes = _codes(codes)
+    what = "front-end noise"
+    tables, _ = _run(Path(folder) / "noise", noise_deck(header, netlist, vdd, codes), what,
+                     [f"noise_code{code}" for code in codes])
+    found = {}
+    for code in codes:
+        waves = tables[f"noise_code{code}"]
+        frequency = _column(waves, "frequency", what)
+        try:
+            output = band_rms(frequency, _column(waves, "output_spectrum", what), NOISE_LOW, NOISE_HIGH)
+            referred = band_rms(frequency, _column(waves, "input_spectrum", what), NOISE_LOW, INPUT_NOISE_HIGH)
+        except ValueError as failure:
+            raise RuntimeError(f"{what} at bw_code {code}: {failure}") from None
+        found[code] = NoiseFigures(code, output, referred)
+    return found
 
 
 # clock trim
 
-def trim_deck(header, netlist, vdd, code, common_mode=TRIM_SLICER_COMMON):
+def trim_deck(header, netlist, vdd, codes=CODES, common_mode=TRIM_SLICER_COMMON):
+    codes = _codes(codes)
     stop = CLOCK_START + TRIM_CYCLES * CLOCK_PERIOD
     wire = _slice_wire("clk_even")
-    lines = [f"* KAIPRA clock-trim delays at bw_code {code}, every trim code",
+    lines = [f"* KAIPRA clock-trim delays at bw_codes {', '.join(map(str, codes))}, every trim code",
              *_includes(header, netlist),
              "",
              "* supply, code and slicer inputs",
              f"Vslice vdd_slice 0 {vdd}",
-             levels("code", code, 3, vdd),
+             *_code_sources(vdd),
              f"Vcommon common 0 {common_mode:g}"]
     for trim in range(TRIMS):
         lines += ["",
@@ -369,7 +391,9 @@ def trim_deck(header, netlist, vdd, code, common_mode=TRIM_SLICER_COMMON):
                   f"Xslicer{trim} common common clk{trim} outp{trim} outn{trim} vdd_slice 0 kp_slicer",
                   f"Cw_clk{trim} clk{trim} 0 {wire * 1e15:g}f"]
     vectors = [f"v(clk{trim})" for trim in range(TRIMS)]
-    return "\n".join(lines + ["", *_transient(TRIM_MAX_STEP, stop, TRIM_MAX_STEP, vectors)]) + "\n"
+    steps = [[f"* bw_code {code}", *_set_code(code, vdd),
+              *_transient(TRIM_MAX_STEP, stop, TRIM_MAX_STEP, vectors, f"trim_code{code}")] for code in codes]
+    return "\n".join(lines + ["", ".options klu", *_control(vectors, steps)]) + "\n"
 
 
 def edge_delays(time, volts, vdd, start=CLOCK_START, period=CLOCK_PERIOD, settle=SETTLE_PERIODS):
@@ -393,13 +417,12 @@ def edge_delays(time, volts, vdd, start=CLOCK_START, period=CLOCK_PERIOD, settle
     return float(np.mod(np.median(delays) - DELAY_WINDOW_START, period) + DELAY_WINDOW_START)
 
 
-def _trim(header, netlist, vdd, folder, code):
+def _trims(waves, vdd, code):
     """Delays at every trim of one code; NaN for a trim whose clock loses edges or wanders, with the reason.
 
     Such a clock samples nothing reliably, so the model reads it as a coin toss rather than voiding the corner.
     """
     what = f"clock-trim delays at bw_code {code}"
-    waves = _run(Path(folder) / f"trim_code{code}", trim_deck(header, netlist, vdd, code), what)
     delays, lost = [], {}
     for trim in range(TRIMS):
         try:
@@ -412,10 +435,12 @@ def _trim(header, netlist, vdd, folder, code):
     return delays, lost
 
 
-def trim_delays(header, netlist, vdd, folder, jobs=1):
+def trim_delays(header, netlist, vdd, folder):
     """delay[code][trim] in seconds, from the start of the bench clock edge at its source to the trimmed clock
-    at the slicer crossing vdd/2, NaN where the clock loses edges, and the reasons by (code, trim)."""
-    found = _gather(jobs, _trim, [(header, netlist, vdd, folder, code) for code in CODES])
+    at the slicer crossing vdd/2, NaN where the clock loses edges, and the reasons by (code, trim); one run."""
+    tables, _ = _run(Path(folder) / "trim", trim_deck(header, netlist, vdd), "clock-trim delays",
+                     [f"trim_code{code}" for code in CODES])
+    found = [_trims(tables[f"trim_code{code}"], vdd, code) for code in CODES]
     lost = {(code, trim): reason for code, (_, reasons) in zip(CODES, found) for trim, reason in reasons.items()}
     return np.array([delays for delays, _ in found]), lost
 
@@ -434,33 +459,44 @@ def slicer_levels():
     return held + ramp + ramp[::-1]
 
 
-def slicer_deck(header, netlist, vdd, common_mode):
+def slicer_deck(header, netlist, vdd, common_modes):
+    """One run for every common mode: threshold and signal sources about it, the same inputs each time."""
+    common_modes = [float(level) for level in common_modes]
+    if not common_modes:
+        raise ValueError("the slicer deck needs at least one common mode")
     inputs = slicer_levels()
-    points = [(0.0, common_mode - inputs[0])]
+    points = [(0.0, -inputs[0])]
     for k in range(1, len(inputs)):
         change = CLOCK_START + (k - 0.5) * CLOCK_PERIOD
-        points += [(change, common_mode - inputs[k - 1]), (change + 20e-12, common_mode - inputs[k])]
+        points += [(change, -inputs[k - 1]), (change + 20e-12, -inputs[k])]
     stop = CLOCK_START + len(inputs) * CLOCK_PERIOD
     signal = " ".join(f"{time * 1e12:.1f}p {volts:.6f}" for time, volts in points)
-    lines = [f"* KAIPRA slicer at {common_mode:.4f} V common mode",
+    vectors = ["v(clk)", "v(outp)", "v(outn)", "v(q)"]
+    lines = [f"* KAIPRA slicer at common modes {', '.join(f'{level:.4f}' for level in common_modes)} V",
              *_includes(header, netlist),
              "",
              f"Vslicer vdd_slicer 0 {vdd}",
              clock("clock", "clk", CLOCK_PERIOD, CLOCK_START, vdd),
              "",
-             "* threshold from the offset loop's low-pass of sig, signal from the second post-amplifier",
-             f"Vthreshold threshold_source 0 {common_mode:.6f}",
+             "* threshold from the offset loop's low-pass of sig, signal from the second post-amplifier, both about",
+             "* the common mode",
+             f".param slicer_common={common_modes[0]:.6f}",
+             "Vthreshold threshold_source 0 {slicer_common}",
              f"Rthreshold threshold_source threshold {THRESHOLD_RESISTANCE:g}",
              f"Cthreshold threshold 0 {THRESHOLD_CAPACITANCE:g}",
-             f"Vsignal signal_source 0 PWL({signal})",
+             f"Vsignal signal_source signal_common PWL({signal})",
+             "Vcommon signal_common 0 {slicer_common}",
              f"Rsignal signal_source sig {SIGNAL_RESISTANCE:g}",
              "",
              "Xslicer threshold sig clk outp outn vdd_slicer 0 kp_slicer",
              "Xlatch outn outp q q_n vdd_slicer 0 kp_sr_latch",
              f"Cdemux q 0 {DEMUX_LOAD * 1e15:g}f",
-             ""]
-    return "\n".join(lines + _transient(SLICER_MAX_STEP, stop, SLICER_MAX_STEP,
-                                        ["v(clk)", "v(outp)", "v(outn)", "v(q)"])) + "\n"
+             "",
+             ".options klu"]
+    steps = [[f"alterparam slicer_common = {level:.6f}",
+              *_transient(SLICER_MAX_STEP, stop, SLICER_MAX_STEP, vectors, f"slicer_{index}")]
+             for index, level in enumerate(common_modes)]
+    return "\n".join(lines + _control(vectors, steps)) + "\n"
 
 
 def _falls(time, volts, level, start, stop):
@@ -533,68 +569,68 @@ def slicer_result(common_mode, inputs, found):
     return figures
 
 
-def _slicer(header, netlist, vdd, folder, common_mode, index):
-    what = f"slicer at {common_mode:.4f} V"
-    inputs = slicer_levels()
-    waves = _run(Path(folder) / f"slicer_{index}", slicer_deck(header, netlist, vdd, common_mode), what)
-    for name in ("v(clk)", "v(outp)", "v(outn)", "v(q)"):
-        _column(waves, name, what)
-    try:
-        found = decisions(waves, vdd, len(inputs))
-    except ValueError as failure:
-        raise RuntimeError(f"{what}: {failure}") from None
-    return slicer_result(common_mode, inputs, found)
-
-
-def slicer_figures(header, netlist, vdd, folder, common_modes, jobs=1):
-    """Offset, sensitivity and 10 mV decision times of the nominal slicer at each common mode, in that order.
+def slicer_figures(header, netlist, vdd, folder, common_modes):
+    """Offset, sensitivity and 10 mV decision times of the nominal slicer at each common mode, in that order,
+    from one ngspice run.
 
     Inputs are threshold - sig at the sources, so the slicer decides a one above its offset. A slicer that does
     not decide both ways within the ramp gives decided=False and NaN figures, not an exception. A decision
     time is NaN where 10 mV of that sign is decided wrongly, which an offset beyond 10 mV does.
     """
-    cases = [(header, netlist, vdd, folder, float(level), index) for index, level in enumerate(common_modes)]
-    return _gather(jobs, _slicer, cases)
+    common_modes = [float(level) for level in common_modes]
+    inputs = slicer_levels()
+    tables, _ = _run(Path(folder) / "slicer", slicer_deck(header, netlist, vdd, common_modes), "slicer",
+                     [f"slicer_{index}" for index in range(len(common_modes))])
+    found = []
+    for index, common_mode in enumerate(common_modes):
+        what = f"slicer at {common_mode:.4f} V"
+        waves = tables[f"slicer_{index}"]
+        for name in ("v(clk)", "v(outp)", "v(outn)", "v(q)"):
+            _column(waves, name, what)
+        try:
+            decided = decisions(waves, vdd, len(inputs))
+        except ValueError as failure:
+            raise RuntimeError(f"{what}: {failure}") from None
+        found.append(slicer_result(common_mode, inputs, decided))
+    return found
 
 
 # whole corner
 
-def characterise(header, netlist, vdd, folder, jobs=2):
-    """Every block simulation of one corner, with up to `jobs` ngspice runs at once.
+def characterise(header, netlist, vdd, folder):
+    """Every block simulation of one corner, one ngspice run at a time: the pulse responses, then the slicer at
+    each code's common mode, the clock-trim delays and the noise, each kind of deck one run over the codes.
 
-    `seconds` holds the wall time of the whole and the time spent in each kind of run, summed over the runs.
+    `seconds` holds the wall time of each kind of run and of the whole, `cpu_seconds` the CPU time of ngspice.
     """
     folder = Path(folder)
-    started = clock_time.monotonic()
-    seconds = {}
+    seconds, cpu_seconds = {}, {}
+
+    def spent():
+        return clock_time.monotonic(), _children_cpu()
 
     def timed(part, work, *arguments):
-        begin = clock_time.monotonic()
+        wall, cpu = spent()
         result = work(*arguments)
-        seconds[part] = seconds.get(part, 0.0) + clock_time.monotonic() - begin
+        seconds[part] = clock_time.monotonic() - wall
+        cpu_seconds[part] = _children_cpu() - cpu
         return result
 
+    started, started_cpu = spent()
     common = (header, netlist, vdd, folder)
-    pool = _pool(jobs)
-    try:
-        pulses = {code: pool.submit(timed, "pulse", _pulse, *common, code) for code in CODES}
-        trims = [pool.submit(timed, "trim", _trim, *common, code) for code in CODES]
-        noise = {code: pool.submit(timed, "noise", _noise, *common, code) for code in CODES}
-
-        # each slicer run is queued once its code's common mode is known
-        slicer = {}
-        for code in CODES:
-            common_mode = pulses[code].result().common_mode
-            slicer[code] = pool.submit(timed, "slicer", _slicer, *common, common_mode, f"code{code}")
-
-        found = Characterisation(pulses={code: run.result() for code, run in pulses.items()},
-                                 noise={code: run.result() for code, run in noise.items()},
-                                 delays=np.array([run.result()[0] for run in trims]),
-                                 lost_clocks={(code, trim): reason for code, run in zip(CODES, trims)
-                                              for trim, reason in run.result()[1].items()},
-                                 slicer={code: run.result() for code, run in slicer.items()})
-    finally:
-        pool.shutdown(cancel_futures=True)
+    pulses = timed("pulse", pulse_responses, *common)
+    slicer = timed("slicer", slicer_figures, *common, [pulses[code].common_mode for code in CODES])
+    delays, lost = timed("trim", trim_delays, *common)
+    noise = timed("noise", output_noise, *common)
+    found = Characterisation(pulses=pulses, noise=noise, delays=delays, lost_clocks=lost,
+                             slicer=dict(zip(CODES, slicer)))
     seconds["wall"] = clock_time.monotonic() - started
-    found.seconds = seconds
+    cpu_seconds["total"] = _children_cpu() - started_cpu
+    found.seconds, found.cpu_seconds = seconds, cpu_seconds
     return found
+
+
+def _children_cpu():
+    """User and system time of the finished child processes, ngspice here."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -49,7 +49,9 @@ def levels(prefix, value, count, vdd):
     return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(count))
 
 
-def simulate(folder, text):
+def simulate(folder, text, tables=("lane",)):
+    """Run lane.sp in folder with ngspice; return the table it wrote with wrdata, or a dict of tables by name
+    when it writes more than one (each table's file is its name with .txt)."""
     (folder / "lane.sp").write_text(text)
     log = folder / "lane.log"
     with open(log, "w") as stream:
@@ -58,19 +60,22 @@ def simulate(folder, text):
     problems = [line for line in output.splitlines()
                 if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
                 or "could not find a valid modelname" in line]
-    if done.returncode or problems or not (folder / "lane.txt").is_file():
-        detail = problems[0] if problems else f"exit code {done.returncode}, or no lane.txt"
+    missing = [name for name in tables if not (folder / f"{name}.txt").is_file()]
+    if done.returncode or problems or missing:
+        detail = problems[0] if problems else f"exit code {done.returncode}, or no {missing[0] if missing else ''}.txt"
         raise RuntimeError(f"ngspice failed on the lane: {detail}; see {log}")
-    return read_table(folder)
+    if tuple(tables) == ("lane",):
+        return read_table(folder)
+    return {name: read_table(folder, name) for name in tables}
 
 
-def read_table(folder):
+def read_table(folder, name="lane"):
     """The waveform table that a deck wrote with wrdata, by vector name in lower case."""
-    path = folder / "lane.txt"
+    path = folder / f"{name}.txt"
     names = path.read_text().split("\n", 1)[0].split()
-    table = np.loadtxt(path, skiprows=1)
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
     if table.ndim != 2 or table.shape[1] != len(names) or table.shape[0] < 100:
-        raise RuntimeError(f"the lane's waveform file is garbled: {table.shape} against {len(names)} names")
+        raise RuntimeError(f"the waveform file {path.name} is garbled: {table.shape} against {len(names)} names")
     return {name.lower(): table[:, column] for column, name in enumerate(names)}
 
 

@@ -200,11 +200,11 @@ def checked_training(figures):
     return failed
 
 
-def study(header, netlist, vdd, folder, jobs=2):
+def study(header, netlist, vdd, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    blocks = characterise(header, netlist, vdd, folder / "blocks", jobs=jobs)
+    blocks = characterise(header, netlist, vdd, folder / "blocks")
 
     analyses, decided, prbs_eye_mv, noise_mv, wander_mv, slicer, common_mode = {}, {}, {}, {}, {}, {}, {}
     settings = {}
@@ -239,6 +239,7 @@ def study(header, netlist, vdd, folder, jobs=2):
     found = Study(corner, analyses, decided, np.asarray(blocks.delays), phases, table, training, prbs_eye_mv,
                   {code: error * 1e12 for code, error in tracking.items()}, noise_mv, wander_mv, slicer, common_mode)
     found.lost_clocks = dict(blocks.lost_clocks)
+    found.cpu_seconds = dict(blocks.cpu_seconds)
     found.top_trims = (int(training["top_trim_even"]), int(training["top_trim_odd"]))
     found.trained_code = int(training["trained_code"])
     found.trained_trims = (int(training["trained_trim_even"]), int(training["trained_trim_odd"]))
@@ -269,6 +270,8 @@ def report(found):
         print(f"common_mode_code{code} = {found.common_mode[code]:.4f}")
         print(f"tracking_ps_code{code} = {found.tracking_ps[code]:.1f}")
     print(f"tracking_error_ps = {max(abs(error) for error in found.tracking_ps.values()):.1f}")
+    for part, seconds in found.cpu_seconds.items():
+        print(f"characterisation_{part}_cpu_s = {seconds:.1f}")
     print(f"lost_clock_trims = {len(found.lost_clocks)}")
     for (code, trim), reason in sorted(found.lost_clocks.items()):
         print(f"note: at code {code}, trim {trim} the clock trim loses edges ({reason}); the model reads that trim as "

@@ -266,16 +266,28 @@ def wander_answer(tau, zt=4e3, sign=-1, above=1.0, below=1.0):
     return answer
 
 
+def settled_tail(tau, run_end, block=200e-9, kick=0.1):
+    # average over the last block of a first-order integrator node released kick above its level at time 0
+    return kick * tau / block * (math.exp(-(run_end - block) / tau) - math.exp(-run_end / tau))
+
+
 # The windows end halfway through the next data edge and ngspice's avg drops the last part-step,
 # so the bench reads about 2% under the exact average. We allow 3%.
 WANDER_TOLERANCE = 0.03
+
+# The stand-in's integrator node settles at offset_filter_tau. At its default of 1 us the 3 us settling run
+# ends 5.5 mV out, and at 200 ns well under a microvolt out.
+SETTLED = {"offset_filter_tau": "200n"}
+
+
+def run_wander(folder, params=None, standin="high_pass_frontend.spice"):
+    return run_bench(folder, "wander.sp", standin, {**SETTLED, **(params or {})})
 
 
 @pytest.mark.parametrize("tau", [200e-9, 100e-9])
 @pytest.mark.parametrize("sign", [-1, 1])
 def test_wander_reads_high_pass_droop(tmp_path, tau, sign):
-    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
-                    {"frontend_droop_tau": tau, "frontend_sign": sign})
+    run = run_wander(tmp_path, {"frontend_droop_tau": tau, "frontend_sign": sign})
     assert_clean(run, "wander_pct", "wander_ones_pct", "wander_zeros_pct", "swing_mv")
 
     answer = wander_answer(tau, sign=sign)
@@ -290,8 +302,7 @@ def test_wander_reads_high_pass_droop(tmp_path, tau, sign):
 def test_wander_reads_the_threshold_following_sig(tmp_path, tau, sign):
     # A flat front end with a threshold that low-passes sig: the slicer input, sig less threshold, is the
     # same first-order high-pass of the light, while sig alone does not droop.
-    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
-                    {"frontend_droop_tau": 1, "offset_threshold_tau": tau, "frontend_sign": sign})
+    run = run_wander(tmp_path, {"frontend_droop_tau": 1, "offset_threshold_tau": tau, "frontend_sign": sign})
     assert_clean(run, "wander_pct", "wander_ones_pct", "wander_zeros_pct", "wander_sig_ones_pct",
                  "wander_sig_zeros_pct")
 
@@ -303,7 +314,7 @@ def test_wander_reads_the_threshold_following_sig(tmp_path, tau, sign):
 
 
 def test_wander_sig_alone_reads_the_droop(tmp_path):
-    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice", {"frontend_droop_tau": 100e-9})
+    run = run_wander(tmp_path, {"frontend_droop_tau": 100e-9})
     assert_clean(run, "wander_sig_ones_pct", "wander_sig_zeros_pct")
     answer = wander_answer(100e-9)
     assert run.figures["wander_sig_ones_pct"] == pytest.approx(answer["ones"], rel=WANDER_TOLERANCE)
@@ -312,8 +323,7 @@ def test_wander_sig_alone_reads_the_droop(tmp_path):
 
 @pytest.mark.parametrize("above, below", [(1, 2), (2, 1)])
 def test_wander_picks_the_worse_run(tmp_path, above, below):
-    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
-                    {"frontend_gain_above": above, "frontend_gain_below": below})
+    run = run_wander(tmp_path, {"frontend_gain_above": above, "frontend_gain_below": below})
     assert_clean(run, "wander_pct", "wander_ones_pct", "wander_zeros_pct")
 
     answer = wander_answer(200e-9, above=above, below=below)
@@ -325,27 +335,77 @@ def test_wander_picks_the_worse_run(tmp_path, above, below):
 
 
 @pytest.mark.parametrize("overdrive", [0.35, 0.38])
-def test_wander_reads_sink_residual_and_filter_settling(tmp_path, overdrive):
-    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
-                    {"offset_sink_overdrive": overdrive, "offset_sink_overdrive_code0": overdrive})
-    assert_clean(run, "residual_pct", "residual_code7_pct", "residual_code0_pct", "threshold_shift_mv")
+def test_wander_reads_sink_residual(tmp_path, overdrive):
+    run = run_wander(tmp_path, {"offset_sink_overdrive": overdrive, "offset_sink_overdrive_code0": overdrive})
+    assert_clean(run, "residual_pct", "residual_code7_pct", "residual_code0_pct", "residual_average_only_code7_pct",
+                 "residual_average_only_code0_pct")
 
     sink = 0.5 * 100e-6 * 10 * overdrive ** 2
     residual = 100 * abs(67e-6 - sink) / 67e-6
-    assert run.figures["residual_code7_pct"] == pytest.approx(residual, abs=0.01)
-    assert run.figures["residual_code0_pct"] == pytest.approx(residual, abs=0.01)
-    assert run.figures["residual_pct"] == pytest.approx(residual, abs=0.01)
+    for name in ("residual_code7_pct", "residual_code0_pct", "residual_pct", "residual_average_only_code7_pct",
+                 "residual_average_only_code0_pct"):
+        assert run.figures[name] == pytest.approx(residual, abs=0.01)
 
-    # integrator node of 1 us released 0.1 V above its operating point, averaged from 5.8 us to 6 us
-    tau = 1e-6
-    shift = 0.1 * tau / 0.2e-6 * (math.exp(-5.8e-6 / tau) - math.exp(-6e-6 / tau))
-    assert run.figures["threshold_shift_mv"] == pytest.approx(shift * 1e3, rel=0.02)
+
+def test_wander_reads_the_integrator_settling(tmp_path):
+    # The stand-in's integrator node is a 450 ns filter released 0.1 V above its level. Block averages of
+    # such a node fall geometrically, so each estimate is exactly its run's last block's distance from the
+    # level: 200 ns up to 3 us in the settling run, and 100 ns up to 3.6 us in the pattern run, which carries
+    # the node on. That last block also gives the shift under the pattern.
+    tau = 450e-9
+    run = run_wander(tmp_path, {"offset_filter_tau": tau})
+    names = [f"{run_name}_remaining_code{code}_uv" for code in (7, 0) for run_name in ("settling", "pattern")]
+    assert_clean(run, "threshold_shift_mv", *names)
+
+    settling, pattern = settled_tail(tau, 3e-6), settled_tail(tau, 3.6e-6, block=100e-9)
+    assert (settling, pattern) == pytest.approx((160.2e-6, 37.6e-6), abs=0.1e-6)
+    for code in (7, 0):
+        assert run.figures[f"settling_remaining_code{code}_uv"] == pytest.approx(settling * 1e6, rel=0.01)
+        assert run.figures[f"pattern_remaining_code{code}_uv"] == pytest.approx(pattern * 1e6, rel=0.01)
+    assert run.figures["threshold_shift_mv"] == pytest.approx(pattern * 1e3, rel=0.01)
+
+
+def test_wander_reports_a_settled_integrator_at_the_floor(tmp_path):
+    run = run_wander(tmp_path)
+    names = [f"{run_name}_remaining_code{code}_uv" for code in (7, 0) for run_name in ("settling", "pattern")]
+    assert_clean(run, *names)
+    for name in names:
+        assert run.figures[name] == 10
+
+
+@pytest.mark.parametrize("tau", ["1u", "600n"])
+def test_wander_stops_on_an_integrator_still_settling(tmp_path, tau):
+    # At 600 ns the node is still 0.8 mV out after 3 us but moves only 0.3 mV a block, which a bound of 1 mV
+    # on the last change would pass.
+    run = run_wander(tmp_path, {"offset_filter_tau": tau})
+    assert run.voided
+    assert re.search(r"^Error: the integrator ends the code-7 settling run about \S+ uV from its settled level",
+                     run.log, re.MULTILINE)
+    seconds = float(tau.replace("u", "e-6").replace("n", "e-9"))
+    assert run.figures["settling_remaining_code7_uv"] == pytest.approx(settled_tail(seconds, 3e-6) * 1e6, rel=0.01)
+    assert settled_tail(seconds, 3e-6) > 200e-6
+    for name in ("residual_average_only_code7_pct", "residual_code7_pct", "residual_pct",
+                 "pattern_remaining_code7_uv"):
+        assert name not in run.figures
+
+
+def test_wander_stops_on_an_integrator_that_does_not_decay(tmp_path):
+    # A current growing with time is pushed into the node, so its block-to-block changes grow.
+    standin = (CASES / "high_pass_frontend.spice").read_text()
+    assert "\nCdrive drive vss" in standin
+    ramping = tmp_path / "ramping_frontend.spice"
+    ramping.write_text(standin.replace("\nCdrive drive vss", "\nBramp vss drive i = 1e3 * time\nCdrive drive vss"))
+    run = run_bench(tmp_path, "wander.sp", ramping, {"offset_filter_tau": "1m"})
+    assert run.voided
+    assert re.search(r"^Error: the integrator.s changes from block to block do not shrink in the code-7 settling run",
+                     run.log, re.MULTILINE)
+    assert "settling_remaining_code7_uv" not in run.figures
+    assert "residual_pct" not in run.figures
 
 
 @pytest.mark.parametrize("code7, code0", [(0.33, 0.36), (0.36, 0.33)])
 def test_wander_residual_takes_the_worse_code(tmp_path, code7, code0):
-    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
-                    {"offset_sink_overdrive": code7, "offset_sink_overdrive_code0": code0})
+    run = run_wander(tmp_path, {"offset_sink_overdrive": code7, "offset_sink_overdrive_code0": code0})
     assert_clean(run, "residual_pct", "residual_code7_pct", "residual_code0_pct")
 
     residual = {name: 100 * abs(67e-6 - 0.5 * 100e-6 * 10 * overdrive ** 2) / 67e-6
@@ -357,9 +417,8 @@ def test_wander_residual_takes_the_worse_code(tmp_path, code7, code0):
 
 @pytest.mark.parametrize("overdrive", [0.15, 0.2])
 def test_wander_stops_on_a_loop_that_leaves_half_the_current(tmp_path, overdrive):
-    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice",
-                    {"offset_sink_overdrive": overdrive, "offset_sink_overdrive_code0": 0.35})
-    assert_clean(run, "residual_pct", "residual_code7_pct", "residual_average_only_pct")
+    run = run_wander(tmp_path, {"offset_sink_overdrive": overdrive, "offset_sink_overdrive_code0": 0.35})
+    assert_clean(run, "residual_pct", "residual_code7_pct", "residual_average_only_code7_pct")
 
     sink = 0.5 * 100e-6 * 10 * overdrive ** 2
     residual = 100 * abs(67e-6 - sink) / 67e-6
@@ -367,12 +426,13 @@ def test_wander_stops_on_a_loop_that_leaves_half_the_current(tmp_path, overdrive
     assert run.figures["residual_pct"] == pytest.approx(residual, abs=0.01)
     assert run.figures["residual_code7_pct"] == pytest.approx(residual, abs=0.01)
     # the pattern runs are skipped, code 0 included
-    assert "residual_code0_pct" not in run.figures
-    assert "threshold_shift_mv" not in run.figures
+    for name in ("residual_code0_pct", "threshold_shift_mv", "pattern_remaining_code7_uv",
+                 "settling_remaining_code0_uv"):
+        assert name not in run.figures
 
 
 def test_wander_without_swing_gives_no_figure(tmp_path):
-    run = run_bench(tmp_path, "wander.sp", "high_pass_frontend.spice", {"frontend_zt": 0})
+    run = run_wander(tmp_path, {"frontend_zt": 0})
     assert_no_figure(run, "wander_pct")
 
 
@@ -380,7 +440,7 @@ def test_wander_without_the_sink_device_gives_no_residual(tmp_path):
     standin = (CASES / "high_pass_frontend.spice").read_text()
     renamed = tmp_path / "renamed_sink_frontend.spice"
     renamed.write_text(standin.replace("\nXMS ", "\nXMSINK "))
-    run = run_bench(tmp_path, "wander.sp", renamed)
+    run = run_wander(tmp_path, standin=renamed)
     assert_no_figure(run, "residual_pct")
 
 
@@ -417,8 +477,8 @@ def loop_residual(light, bank=2e3, gain=10, overdrive=0.4):
     return left[left > 0][0]
 
 
-def run_input_range(folder, params=None):
-    run = run_bench(folder, "input_range.sp", "loop_frontend.spice", params,
+def run_input_range(folder, params=None, standin="loop_frontend.spice"):
+    run = run_bench(folder, "input_range.sp", standin, params,
                     benches={"optical_path.spice": CASES / "flat_optical_path.spice"})
     post = subprocess.run([sys.executable, "-m", "kaipra.input_range"], cwd=ROOT, capture_output=True, text=True,
                           env={**os.environ, "SIGNOFF_DIR": str(folder)})
@@ -431,7 +491,7 @@ POINTS = (("low_er", 120e-6, 80e-6), ("overload", 168e-6, 201e-6))
 def test_input_range_reads_a_linear_loop(tmp_path):
     run, post = run_input_range(tmp_path)
     names = [f"{figure}_{point}{unit}" for point, _, _ in POINTS
-             for figure, unit in (("sink_op", "_ua"), ("residual_free", "_pct"), ("drive_drift", "_uv"),
+             for figure, unit in (("sink_op", "_ua"), ("residual_free", "_pct"), ("drive_remaining", "_uv"),
                                   ("bank_drop", "_mv"), ("gap", "_mv"))]
     assert_clean(run, *names)
     assert_clean(post, "eye_low_er_mv", "eye_overload_mv", "pwd_ui", "residual_pct")
@@ -447,7 +507,7 @@ def test_input_range_reads_a_linear_loop(tmp_path):
         assert run.figures[f"residual_free_{name}_pct"] == pytest.approx(residuals[name], rel=0.02)
         assert run.figures[f"bank_drop_{name}_mv"] == pytest.approx(2e3 * left * 1e3, rel=0.02)
         assert run.figures[f"sink_op_{name}_ua"] == pytest.approx((average - loop_residual(average)) * 1e6, rel=1e-3)
-        assert abs(run.figures[f"drive_drift_{name}_uv"]) < 100
+        assert 0 < run.figures[f"drive_remaining_{name}_uv"] < 20
         assert abs(run.figures[f"gap_{name}_mv"]) < 0.2
         assert post.figures[f"pwd_{name}_ui"] < 0.002
     assert post.figures["eye_low_er_mv"] == pytest.approx(4e3 * 80e-6 * 1e3, rel=0.002)
@@ -473,8 +533,9 @@ def test_input_range_doubled_integrator_gain_halves_the_residual(tmp_path):
 
 
 def test_input_range_reversed_loop_leaves_the_light(tmp_path):
-    # Reversed, the stand-in's loop rests with its sink cut off, so all the light is left.
-    run, post = run_input_range(tmp_path, {"loop_sign": -1})
+    # Reversed, the stand-in's loop rests with its sink cut off, so all the light is left. Its integrator
+    # then heads for its own level at loop_filter_tau, which is made short enough to settle there.
+    run, post = run_input_range(tmp_path, {"loop_sign": -1, "loop_filter_tau": "50n"})
     assert_clean(post, "residual_pct")
     assert post.figures["residual_low_er_pct"] == pytest.approx(100 * (120e-6 + 80e-6 / 254) / 80e-6, rel=0.01)
     assert post.figures["residual_pct"] == pytest.approx(post.figures["residual_low_er_pct"])
@@ -487,6 +548,85 @@ def test_input_range_stops_on_an_integrator_still_moving(tmp_path):
     assert "gap_low_er_mv" not in run.figures
     assert post.returncode != 0
     assert_no_figure(post, "residual_pct")
+
+
+def test_input_range_stops_on_an_integrator_speeding_up(tmp_path):
+    # A kick that grows with time makes each period's change larger than the one before.
+    standin = (CASES / "loop_frontend.spice").read_text()
+    kick = "Bkick vss drive i = time > 0 ? {loop_kick} : 0"
+    assert kick in standin
+    growing = tmp_path / "growing_loop_frontend.spice"
+    growing.write_text(standin.replace(kick, "Bkick vss drive i = {loop_kick} * time / 1u"))
+    run, post = run_input_range(tmp_path, {"loop_filter_tau": "1m", "loop_kick": "100u"}, standin=growing)
+    assert run.voided
+    assert re.search(r"^Error: the integrator.s changes from period to period do not shrink in the low_er free run",
+                     run.log, re.MULTILINE)
+    assert "drive_remaining_low_er_uv" not in run.figures and "gap_low_er_mv" not in run.figures
+    assert post.returncode != 0
+
+
+PRBS7_PERIOD = 63.5e-9
+OPEN_LOOP = {"loop_gain": 0.01, "loop_filter_tau": "500n"}
+
+
+def open_loop_tail(kick, tau=500e-9, gain=0.01, bank=2e3, swing=80e-6, periods=12):
+    # At a loop gain of 0.01 the stand-in's integrator is nearly a plain filter. The kick and the pattern's
+    # extra light (i_pp / 254) move its level, and the node approaches it at tau over 1 + G, G being gain
+    # times bank times the sink's 0.4 mS. The result is the last period's average distance from that level.
+    loop = gain * bank * 0.4e-3
+    settling = tau / (1 + loop)
+    shift = (kick * 1e6 + gain * bank * swing / 254) / (1 + loop)
+    end = 2e-9 + periods * PRBS7_PERIOD
+    fall = math.exp(-(end - PRBS7_PERIOD) / settling) - math.exp(-end / settling)
+    return shift * settling / PRBS7_PERIOD * fall
+
+
+def test_input_range_reads_the_remaining_error_of_a_slow_integrator(tmp_path):
+    run, post = run_input_range(tmp_path, {**OPEN_LOOP, "loop_kick": "0.4n"})
+    assert_clean(run, "drive_remaining_low_er_uv", "drive_remaining_overload_uv", "gap_low_er_mv")
+    assert_clean(post, "residual_pct")
+    tail = open_loop_tail(0.4e-9)
+    assert tail == pytest.approx(92.2e-6, abs=0.1e-6)
+    assert run.figures["drive_remaining_low_er_uv"] == pytest.approx(tail * 1e6, rel=0.03)
+
+
+def test_input_range_stops_at_the_remaining_error_bound(tmp_path):
+    # 1 nA leaves the node about 0.23 mV out while it moves only 31 uV a period, which a bound of 1 mV on
+    # the last period's change would pass.
+    run, post = run_input_range(tmp_path, {**OPEN_LOOP, "loop_kick": "1n"})
+    assert run.voided
+    assert re.search(r"^Error: the integrator ends the low_er free run about \S+ uV from its settled level",
+                     run.log, re.MULTILINE)
+    tail = open_loop_tail(1e-9)
+    assert tail > 200e-6
+    assert run.figures["drive_remaining_low_er_uv"] == pytest.approx(tail * 1e6, rel=0.03)
+    last_change = abs(run.figures["shift_area0"] - run.figures["shift_area1"]) / PRBS7_PERIOD
+    assert 28e-6 < last_change < 34e-6
+    assert "gap_low_er_mv" not in run.figures and "drive_remaining_overload_uv" not in run.figures
+    assert post.returncode != 0
+    assert_no_figure(post, "residual_pct")
+
+
+def test_input_range_judges_a_run_at_the_turn_by_its_hump(tmp_path):
+    # A kick that stops 10.5 periods into the free run lifts the node about 1.4 mV and lets it fall back
+    # slowly. The last two period averages differ by about 25 uV while the node is still 1.4 mV out, and the
+    # estimate, which is taken from the rise before the turn, is over the bound.
+    standin = (CASES / "loop_frontend.spice").read_text()
+    kick = "Bkick vss drive i = time > 0 ? {loop_kick} : 0"
+    assert kick in standin
+    pulsed = tmp_path / "pulsed_loop_frontend.spice"
+    pulse = "Bkick vss drive i = time > 0 && time < {loop_kick_end} ? {loop_kick} : 0"
+    pulsed.write_text(standin.replace(kick, pulse))
+    run, post = run_input_range(tmp_path, {**OPEN_LOOP, "loop_filter_tau": "2u", "loop_kick": "5n",
+                                           "loop_kick_end": "668.75n"},
+                                standin=pulsed)
+    assert run.voided
+    assert re.search(r"^Error: the integrator ends the low_er free run about \S+ uV from its settled level",
+                     run.log, re.MULTILINE)
+    assert run.figures["drive_remaining_low_er_uv"] > 250
+    areas = [run.figures[f"shift_area{back}"] for back in range(2)]
+    assert abs(areas[0] - areas[1]) / PRBS7_PERIOD < 30e-6
+    assert "gap_low_er_mv" not in run.figures
 
 
 # bank_resistance

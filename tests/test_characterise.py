@@ -262,7 +262,7 @@ def test_slicer_sensitivity_from_hysteresis(tmp_path):
 @pytest.mark.parametrize("common_modes", [[0.6, 0.8], [0.8, 0.6]])
 def test_slicer_without_a_decision_is_reported(tmp_path, common_modes):
     path = netlist(tmp_path, "timed_slicer.spice", params={"slicer_offset": 3e-3, "slicer_lowest_common": 0.7})
-    found = blocks.slicer_figures(header(tmp_path), path, VDD, tmp_path, common_modes, jobs=2)
+    found = blocks.slicer_figures(header(tmp_path), path, VDD, tmp_path, common_modes)
     assert [figures.common_mode for figures in found] == common_modes
     for figures in found:
         if figures.common_mode > 0.7:
@@ -285,7 +285,7 @@ def test_slicer_with_swapped_outputs_fails(tmp_path):
 
 def test_garbled_waveform_fails(tmp_path, monkeypatch):
     def fake_run(*args, cwd, **kwargs):
-        (cwd / "lane.txt").write_text("time v(pulse_sig)\n0 0.8\n1e-12\n")
+        (cwd / "pulse_code7.txt").write_text("time v(pulse_sig)\n0 0.8\n1e-12\n")
 
         class Done:
             returncode = 0
@@ -301,7 +301,7 @@ def test_characterise_passes_each_code_its_common_mode(tmp_path, flat_path):
     cells = ("first_order_frontend.spice", "code_delay_trim.spice", "timed_slicer.spice")
     path = netlist(tmp_path, *cells, drop={"kp_slicer": "timed_slicer.spice"},
                    params={"frontend_zt_code0": "2k", "frontend_zt_code7": "4k", "slicer_lowest_common": 0.67})
-    found = blocks.characterise(header(tmp_path), path, VDD, tmp_path / "corner", jobs=2)
+    found = blocks.characterise(header(tmp_path), path, VDD, tmp_path / "corner")
 
     assert found.delays.shape == (8, 16)
     assert sorted(found.pulses) == sorted(found.noise) == sorted(found.slicer) == list(range(8))
@@ -313,6 +313,12 @@ def test_characterise_passes_each_code_its_common_mode(tmp_path, flat_path):
         assert found.slicer[code].decided == (common_mode > 0.68)
     assert found.pulses[0].peak < found.pulses[7].peak
     assert found.seconds["wall"] > 0
+    assert set(found.cpu_seconds) == {"pulse", "slicer", "trim", "noise", "total"}
+    assert found.cpu_seconds["total"] == pytest.approx(sum(found.cpu_seconds[part] for part in
+                                                           ("pulse", "slicer", "trim", "noise")), rel=0.01)
+
+    # one ngspice run for each kind of deck, the codes stepped inside it
+    assert sorted(path.name for path in (tmp_path / "corner").iterdir()) == ["noise", "pulse", "slicer", "trim"]
 
 
 def test_decks_follow_the_bench_conventions(tmp_path):
@@ -320,23 +326,57 @@ def test_decks_follow_the_bench_conventions(tmp_path):
     leaves.write_text(".subckt kp_slicer inp inn clk outp outn vdd vss\n.ends\n")
     corner = header(tmp_path)
 
-    pulse = blocks.pulse_deck(corner, leaves, VDD, 5)
+    pulse = blocks.pulse_deck(corner, leaves, VDD, [5, 2])
     assert str(blocks.PARENTS["kp_frontend"]) in pulse
     assert "Rpulse pulse_source pulse_data 50" in pulse and "Rzeros zeros_source zeros_data 50" in pulse
     assert pulse.count("optical_path\n") == 2 and pulse.count(" slicer_load") == 2
     assert str(blocks.SLICER_LOAD) in pulse
-    noise = blocks.noise_deck(corner, leaves, VDD, 7)
+    assert "Vcode0 code0 0 {code0_level}" in pulse
+    code5 = pulse[pulse.index("* bw_code 5"):pulse.index("* bw_code 2")]
+    assert ("alterparam code0_level = 1.8" in code5 and "alterparam code1_level = 0" in code5
+            and "alterparam code2_level = 1.8" in code5)
+    assert code5.index("alterparam") < code5.index("reset") < code5.index("tran ") < code5.index("pulse_code5.txt")
+    assert "pulse_code2.txt" in pulse[pulse.index("* bw_code 2"):]
+    assert f"trtol={blocks.PULSE_TRTOL:g}" in pulse
+    noise = blocks.noise_deck(corner, leaves, VDD, [7, 1])
     assert noise.count(" slicer_load") == 1 and str(blocks.SLICER_LOAD) in noise
-    assert "Vcode0 code0 0 1.8" in pulse and "Vcode1 code1 0 0" in pulse and "Vcode2 code2 0 1.8" in pulse
+    # each code's two noise analyses make four plots, the second code's starting at noise5
+    assert "setplot noise3" in noise and "let output_spectrum = noise1.onoise_spectrum" in noise
+    assert "setplot noise7" in noise and "let output_spectrum = noise5.onoise_spectrum" in noise
     own = netlist(tmp_path, "first_order_frontend.spice")
-    assert str(blocks.PARENTS["kp_frontend"]) not in blocks.pulse_deck(corner, own, VDD, 5)
+    assert str(blocks.PARENTS["kp_frontend"]) not in blocks.pulse_deck(corner, own, VDD, [5])
 
-    trims = blocks.trim_deck(corner, leaves, VDD, 2)
+    trims = blocks.trim_deck(corner, leaves, VDD, [2])
     assert trims.count(" kp_clock_trim") == 16 and trims.count(" kp_slicer") == 16
     assert trims.count("PULSE(0 1.8 500.0p 40p 40p 460.0p 1000.0p)") == 16
     assert "Vtrim9_0 trim9_0 0 1.8" in trims and "Vtrim9_1 trim9_1 0 0" in trims and "Vtrim9_3 trim9_3 0 1.8" in trims
+    assert "alterparam code1_level = 1.8" in trims and "trim_code2.txt" in trims
 
-    slicer = blocks.slicer_deck(corner, leaves, VDD, 0.75)
+    slicer = blocks.slicer_deck(corner, leaves, VDD, [0.75, 0.7])
     assert "Rthreshold threshold_source threshold 295000" in slicer and "Cthreshold threshold 0 3.44e-12" in slicer
     assert "Rsignal signal_source sig 150" in slicer and "Rclock clk_source clk 50" in slicer
     assert "Xlatch outn outp q q_n vdd_slicer 0 kp_sr_latch" in slicer
+    assert "alterparam slicer_common = 0.750000" in slicer and "alterparam slicer_common = 0.700000" in slicer
+    assert "slicer_1.txt" in slicer
+
+
+@pytest.mark.parametrize("codes", [[], [8], [3, 3]])
+def test_decks_refuse_bad_codes(tmp_path, codes):
+    leaves = tmp_path / "leaves.spice"
+    leaves.write_text(".subckt kp_slicer inp inn clk outp outn vdd vss\n.ends\n")
+    with pytest.raises(ValueError):
+        blocks.pulse_deck(header(tmp_path), leaves, VDD, codes)
+
+
+def test_a_missing_code_table_fails(tmp_path, flat_path, monkeypatch):
+    # a run that writes one code's table and not the other's must not pass
+    original = blocks.pulse_deck
+
+    def one_table(*args):
+        text = original(*args)
+        return text.replace("wrdata pulse_code7.txt", "echo pulse_code7 not written\n*")
+
+    monkeypatch.setattr(blocks, "pulse_deck", one_table)
+    with pytest.raises(RuntimeError, match="pulse_code7"):
+        blocks.pulse_responses(header(tmp_path), netlist(tmp_path, "first_order_frontend.spice"), VDD, tmp_path,
+                               codes=[0, 7])

@@ -223,3 +223,8 @@ def test_deck_sets_the_points_and_timing_that_the_post_reads():
     assert re.search(r"^\.param prbs_start_ns=2 period_ns=63\.5$", deck, re.MULTILINE)
     assert PRBS_START == 2e-9 and PRBS_PERIOD == pytest.approx(63.5e-9)
     assert input_range.POINTS == {"low_er": 80e-6, "overload": 201e-6}
+    # the held run is two periods long and its second is measured, whole periods from PRBS_START
+    assert re.search(r"^\.csparam run_length=\{\(prbs_start_ns\+2\*period_ns\)\*1n\}$", deck, re.MULTILINE)
+    assert re.search(r"^\.csparam window_start=\{\(prbs_start_ns\+period_ns\)\*1n\}$", deck, re.MULTILINE)
+    start, end = input_range.last_period(np.array([0.0, PRBS_START + 2 * PRBS_PERIOD]))
+    assert (start, end) == pytest.approx((PRBS_START + PRBS_PERIOD, PRBS_START + 2 * PRBS_PERIOD))

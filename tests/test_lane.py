@@ -89,7 +89,7 @@ def test_missing_environment_fails(monkeypatch):
         lane.main(["lane"])
 
 
-@pytest.mark.parametrize("argv", [[], ["eye"], ["lane", "--jobs", "0"]])
+@pytest.mark.parametrize("argv", [[], ["eye"], ["lane", "--jobs", "2"]])
 def test_bad_arguments_fail(argv):
     with pytest.raises(SystemExit):
         lane.main(argv)
@@ -140,3 +140,121 @@ def test_agreement_error_needs_an_open_lane_eye():
         lane.agreement_error(0.1, 0.0)
     with pytest.raises(ValueError, match="closed"):
         lane.agreement_error(0.1, float("nan"))
+
+
+# start of each lane run
+
+UI = decks.UI
+PERIOD_TIME = 127 * UI
+
+
+def test_period_averages_of_a_ramp():
+    time = np.linspace(0, 200e-9, 20001)
+    slope = 3e6
+    averages = lane.period_averages(time, slope * time, 4, 2)
+    starts = decks.DATA_START + (4 + 127 * np.arange(2)) * UI
+    assert averages == pytest.approx(slope * (starts + PERIOD_TIME / 2), rel=1e-6)
+
+
+def test_period_averages_need_the_whole_run():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(ValueError, match="periods"):
+        lane.period_averages(time, np.zeros_like(time), 4, 2)
+
+
+def test_remaining_error_of_a_geometric_settle():
+    # 1 - 0.5**n ends at 1, so after the last average 0.5**n is left
+    averages = 1 - 0.5 ** np.arange(10)
+    assert lane.remaining_error(averages, 3) == pytest.approx(0.5 ** 9, rel=1e-9)
+    assert lane.remaining_error(2 - averages, 3) == pytest.approx(0.5 ** 9, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_remaining_error_of_a_run_caught_turning(order):
+    # a dip and a rise back: the differences change sign, so the larger one is taken, whichever comes first
+    dip = np.array([0.0, -0.9e-3, -0.9e-3, -0.9e-3, -0.3e-3, 0.0, 0.0])
+    averages = dip if order == 1 else dip[::-1]
+    assert lane.remaining_error(averages, 3) == pytest.approx(0.9e-3)
+
+
+def test_remaining_error_of_a_steady_run_is_zero():
+    assert lane.remaining_error(np.full(7, 0.66), 3) == 0
+
+
+@pytest.mark.parametrize("averages", [np.zeros(6), np.array([0, 1, np.nan, 1, 1, 1, 1.0])])
+def test_remaining_error_needs_three_finite_averages(averages):
+    with pytest.raises(ValueError):
+        lane.remaining_error(averages, 3)
+
+
+def _bit_stream(time, bits, start, rise):
+    """A waveform that steps between -1 and +1 with linear edges of `rise` seconds, one bit each UI."""
+    volts = np.full_like(time, -1.0)
+    level = -1.0
+    for n, bit in enumerate(bits):
+        target = 1.0 if bit else -1.0
+        edge = start + n * UI
+        ramp = np.clip((time - edge) / rise, 0, 1)
+        volts = np.where(time >= edge, level + (target - level) * ramp, volts)
+        level = target
+    return volts
+
+
+def test_start_figures_of_a_known_lane():
+    bits = lane.bits_sent()
+    time = np.arange(0, decks.DATA_START + (len(bits) + 8) * UI, 1e-12)
+    # light lowers sig, so sig is the inverted bit stream about 0.8 V, 300 mV pp on 100 ps edges
+    sig = 0.8 - 0.15 * _bit_stream(time, bits, decks.DATA_START + UI, 100e-12)
+    threshold = np.full_like(time, 0.803)
+    found = lane.start_figures(time, sig, threshold)
+    # a period holds 64 ones and 63 zeros, so sig's mean sits 0.15 / 127 V below 0.8 V
+    assert found["threshold_gap"] == pytest.approx(0.003 + 0.15 / 127, abs=2e-5)
+    assert abs(found["sig_drift"]) < 1e-5
+    # 3 mV above the middle on edges of 3 mV/ps lengthens every one by 2 ps and shortens every zero by as much
+    assert found["distortion_ui"] == pytest.approx(2e-12 / UI, rel=0.05)
+
+
+def test_start_figures_of_a_drifting_lane():
+    bits = lane.bits_sent()
+    time = np.arange(0, decks.DATA_START + (len(bits) + 8) * UI, 1e-12)
+    falling = 1e-3 / PERIOD_TIME
+    sig = 0.8 - 0.15 * _bit_stream(time, bits, decks.DATA_START + UI, 100e-12) - falling * time
+    found = lane.start_figures(time, sig, np.full_like(time, 0.8))
+    assert found["sig_drift"] == pytest.approx(-1e-3, rel=0.01)
+
+
+def test_start_figures_sign_of_the_gap():
+    bits = lane.bits_sent()
+    time = np.arange(0, decks.DATA_START + (len(bits) + 8) * UI, 1e-12)
+    sig = 0.8 - 0.15 * _bit_stream(time, bits, decks.DATA_START + UI, 100e-12)
+    (first, end), _ = lane.compared_windows()
+    mean = lane.window_mean(time, sig, first, end)
+    below = lane.start_figures(time, sig, np.full_like(time, mean - 0.002))
+    assert below["threshold_gap"] == pytest.approx(-0.002, abs=1e-5)
+    assert abs(below["sig_drift"]) < 1e-5
+
+
+def test_start_figures_need_the_compared_bits():
+    time = np.arange(0, 50e-9, 1e-12)
+    with pytest.raises(ValueError):
+        lane.start_figures(time, np.full_like(time, 0.8), np.full_like(time, 0.8))
+
+
+def test_free_deck_clocks_the_slicers_over_the_last_period():
+    text = lane.free_deck("header.spice", "cells.spice", 1.8, 3, periods=4)
+    clocks = [line for line in text.splitlines() if "PULSE(" in line]
+    assert len(clocks) == 2
+    delay = float(clocks[0].split()[5].rstrip("p")) * 1e-12
+    clocked_from = decks.DATA_START + (lane.PREAMBLE_BITS + 3 * 127) * UI
+    assert clocked_from - 3e-9 < delay < clocked_from
+    assert "Xslicer_even threshold sig clk_even" in text and "Xslicer_odd threshold sig clk_odd" in text
+    assert "Xslice " not in text
+    with pytest.raises(ValueError):
+        lane.free_deck("header.spice", "cells.spice", 1.8, 3, periods=0)
+
+
+def test_lane_deck_starts_at_the_given_state():
+    start = {"xfrontend.xoffset.drive": 0.661, "threshold": 0.785}
+    text = lane.deck("header.spice", "cells.spice", 1.8, 3, 8, 8, 100e-9, start_at=start)
+    assert ".ic v(xfrontend.xoffset.drive)=0.661000 v(threshold)=0.785000" in text
+    assert ".ic" not in lane.deck("header.spice", "cells.spice", 1.8, 3, 8, 8, 100e-9)
