@@ -865,12 +865,32 @@ wander from the cursors of a 32-bit run that lie beyond the window. The slicer's
 the ``slicer_offset`` row bounds over its mismatch samples, unless the nominal slicer is already further off. The
 bit error rate at a phase averages the Gaussian noise tail over 3 ps rms of random jitter, and the horizontal
 opening is the width of the phases where that rate is at most 1e-12. Every rate the model gives is an estimate
-under these assumptions of noise and jitter. It is not a measured rate.
+under these assumptions of noise and jitter. It is not a measured rate. The pulse is linear in the model, so the
+opening has no term for the pulse-width distortion at the decision level. The lane bench measures that
+distortion against the threshold in the transistor lane, and ``lane_distortion`` bounds it.
+
+Each kind of block deck is one ngspice run at a corner, with the codes stepped by ``alterparam``. The pulse decks
+hold two copies of the front end, one bit of light and all zeros, so that the difference cancels the step from the
+average light and the offset loop's own motion. Their time step is set by ngspice's truncation error (``trtol``
+0.05 under a 50 ps limit), which takes short steps on the edges and long ones on the tail. The model bench prints
+each corner's characterisation time in CPU-seconds (``characterisation_total_cpu_s``).
 
 The same script trains the RTL on the model. It turns the model's rate at each code, bank and trim into a table,
 and the logic bench's link model flips each received bit with that probability while ``kp_logic`` trains. The
 lane bench then runs the transistor lane at the top code with the trims found there and at the trained code with
-its trims.
+its trims, one ngspice run at a time.
+
+Each lane run starts where the data holds the slice. A free run of the front end first takes the lane's preamble
+and fifteen PRBS7 periods from the operating point at the average light, with the two data slicers on ``sig`` and
+``threshold`` (clocked over the last period). The offset loop's remaining error is estimated from the integrator's
+averages over periods 9, 12 and 15 as the geometric tail of their differences, or as the larger difference where
+they do not shrink, and must be at most 0.2 mV. The lane then starts with the integrator and the loop's mirror and
+tail at their last-period averages and the threshold at ``sig``'s, all by ``.ic`` with no source holding them.
+The threshold is a 1 us low-pass of ``sig``, so it starts at the value it settles at rather than at its own average
+in a run much shorter than that. The bench prints the threshold's start against ``sig``'s mean over the first
+compared period (``threshold_gap_mv``), the change of that mean over a period (``sig_drift_mv``, from two
+one-period windows 28 bits apart) and the pulse-width distortion of ``sig`` against the threshold over the compared
+bits (``decision_pwd_ui``, measured as the ``input_range`` bench measures it), each run's own and the worse.
 
 Bench clocking
 --------------
@@ -989,11 +1009,14 @@ its code-dependent shift.
 
 The ``input_range`` bench runs the front end alone at the top code on PRBS7 through the optical path's model, with
 the four slicers on ``sig``, at the two outer points. From the operating point at the point's average light, the
-offset loop runs free for 23 PRBS7 periods at a 1 ns step limit, about five of its time constants at slow_cold.
+offset loop runs free for 12 PRBS7 periods under a loose truncation error (``trtol`` 20) with a 1 ns step limit.
 The integrator is then held at its average over that run's last period and the threshold at that run's average of
-``sig`` (the threshold's own low-pass settles there), and a run of three periods at a 20 ps step gives the
-waveforms; the last period is measured. The run stops with an error if the integrator still moves by more than
-1 mV over the free run's last period. The eye height is the vertical opening of ``threshold`` less ``sig`` at
+``sig`` (the threshold's own low-pass settles there), and a run of two periods at a 20 ps step gives the
+waveforms; the second period is measured. The integrator's remaining error is estimated from its averages over the
+free run's last four periods, as the geometric tail of their changes (the larger of the last change and the decay
+times the one before, so that a run caught at the turn of a dip is judged by the dip), and the run stops with an
+error if it is over 0.2 mV or the changes do not shrink. Changes all under 10 uV count as settled. The ``wander``
+bench's settling runs are judged the same way over their last four blocks. The eye height is the vertical opening of ``threshold`` less ``sig`` at
 its best phase, the pulse-width distortion half the difference between the mean widths of the runs of ones and of
 zeros at the slicer input's crossings, and the residual the average photocurrent that the sink leaves, as a share
 of that point's peak-to-peak photocurrent. The figures are from the extracted gain core with the other cells as

@@ -719,6 +719,12 @@ Lane start at the free run's integrator alone
    13 mV gap. The free run therefore stays on PRBS7 after the preamble, as the data holds it. See the lane's start
    (open) below for what is left.
 
+Eleven free periods were too few at slow
+   The first clean-clone CI run of this lane start (commit 001019c, stopped once it had failed) ended the lane
+   bench at slow, top code, with the integrator's remaining error at 0.248 mV against 0.2 mV. The loop is slowest at
+   slow (ss, 105 °C), about 0.83 a period, not at slow_cold, where the scratch runs had been judged. The free run now
+   takes fifteen periods, which leaves about 0.12 mV there.
+
 Free runs with the slicers clocked throughout
    Twelve periods of free run with the two data slicers clocked took 321 CPU-s to 424 CPU-s, against the
    5 CPU-minutes a corner that both free runs may take. Held in reset the same run took 86 CPU-s and left the
@@ -727,7 +733,7 @@ Free runs with the slicers clocked throughout
    are taken.
 
 The lane's start (open)
-   Each lane run now starts from a free run of eleven PRBS7 periods after the lane's preamble, with the integrator,
+   Each lane run now starts from a free run of fifteen PRBS7 periods after the lane's preamble, with the integrator,
    the loop's mirror and tail at their last-period averages and the threshold at ``sig``'s. The free runs leave the
    integrator within 1 uV to 72 uV of where it settles, against 200 uV. The threshold still starts 3.1 mV above
    ``sig``'s mean over the first compared period at fast (``signoff sim`` of the lane at fast, top and trained codes),
@@ -736,6 +742,20 @@ The lane's start (open)
    is the 1010 preamble ahead of the compared PRBS. It leaves the loop's input filter off the data's own point, and
    the integrator follows for about 60 ns. The real slice, whose threshold is a 1 us low-pass of ``sig``, would show
    the same gap after such a preamble. The row stands on ``signoff/pending`` with its figure.
+
+Shorter runs in input_range and wander
+   To fit the CI budget, ``input_range``'s free run went from 23 PRBS7 periods to 12 under ``trtol`` 20 and its held
+   run from three periods to two, and ``wander``'s settling runs from 4.5 us at 1 ns and 1.5 us at 100 ps to 3 us at
+   up to 10 ns and 0.6 us at up to 500 ps. At each corner ``input_range`` fell from about 500 CPU-s to 600 CPU-s
+   to about 200 CPU-s, and ``wander`` from 330 CPU-s to 420 CPU-s to about 100 CPU-s, with every figure within its
+   tolerance of the b05d4aa run (``signoff sim`` at the four corners on a scratch copy). These were tried and
+   dropped. ``trtol`` 0.05 on the measured runs doubled their steps. A held run of 97.5 ns moved the distortion by
+   0.002 UI, because its window cut different runs of bits. ``trtol`` 50 on the free run left ``sig``'s average
+   0.76 mV off. A longer step limit, a start at the PRBS7 average light and holding the integrator for the first
+   period saved nothing. Ten free periods left 126 uV and 176 uV at slow, where the loop is slowest, and moved
+   ``range_residual`` by 0.12 points, so the run has 12. ``meas avg`` dropped the last part-step of a window that
+   ends between time points and read the light 0.12% low, so the averages now use ``meas integ``. A first rule that
+   floored each change at 5 uV inside the ratios failed the bench on settled ringing at tt overload and was replaced.
 
 The input-range bench could not wait for the loop
    Letting the offset loop settle freely at each input point took two 1.5 us runs at a 20 ps step, 12 min 51 s at

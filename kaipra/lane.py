@@ -27,7 +27,7 @@ FIRST_WORD_AFTER = DATA_START + 12e-9
 # Free run ahead of each lane run, on the lane's pattern: its preamble, then PRBS7 for whole periods as the data
 # holds it. The integrator's remaining error, estimated from three period averages FREE_SPACING periods apart,
 # must be within FREE_BOUND at the end.
-FREE_PERIODS = 11
+FREE_PERIODS = 15
 FREE_SPACING = 3
 FREE_BOUND = 0.2e-3
 FREE_MAX_STEP = 200e-12
