@@ -677,13 +677,17 @@ CI past its hour once the benches stopped sharing
    (one deck stepping the codes with ``alter``, or shorter pulse windows) that keep the closed codes' eye centres
    where they are, or a tracking figure that does not rest on a closed eye's flat top.
 
-CI past its CPU budget (open)
-   CI must stay within 45 minutes and 200 CPU-minutes on 8 cores. The clean-clone CI run of commit cc73974
-   (``/usr/bin/time -v bash .ci/run``, empty HOME, nothing else on the machine) took 5,117 s and 505 CPU-minutes,
-   with used memory at most 14.1 GB (sampled every 5 s) and up to 16 ngspice runs at once on 8 cores. The rows took
-   3,945 s and the planted faults 1,034 s. Nothing has been changed for it yet. The costs are the twelve block
-   characterisations (model and lane benches at four corners, and the one-unit filter fault's model bench at four),
-   the two ngspice runs inside each model and lane bench, and the free runs of ``input_range`` and ``wander``.
+CI past its CPU budget
+   CI must stay within 45 minutes and 200 CPU-minutes on 8 cores. The clean-clone CI run of commit cc73974 took
+   5,117 s and 505 CPU-minutes, with up to 16 ngspice runs at once on 8 cores. The costs were the twelve block
+   characterisations (model and lane benches at four corners, and the one-unit filter fault's model bench at
+   four), the two ngspice runs inside each model and lane bench, and the free runs of ``input_range`` and
+   ``wander``. Each kind of block deck is now one ngspice run over the codes, the pulse decks run under
+   truncation-error control, the model and lane benches run one ngspice run at a time, and ``input_range`` and
+   ``wander`` run shorter, as the entries below give. The clean-clone run of commit bb1a379 took 1,850 s and
+   151 CPU-minutes with at most 8 ngspice runs and 8.2 GB in use, and its rows and faults passed as before. Two
+   earlier clean-clone runs of this work were stopped once they had failed (Eleven free periods were too few at
+   slow, and a pending row for ``lane_distortion``, which was met and so failed the pending check).
 
 Pulse decks on one copy of the front end
    To halve the pulse decks, one copy started at its operating point with no light, the threshold and the
@@ -733,15 +737,21 @@ Free runs with the slicers clocked throughout
    are taken.
 
 The lane's start (open)
-   Each lane run now starts from a free run of fifteen PRBS7 periods after the lane's preamble, with the integrator,
-   the loop's mirror and tail at their last-period averages and the threshold at ``sig``'s. The free runs leave the
-   integrator within 1 uV to 72 uV of where it settles, against 200 uV. The threshold still starts 3.1 mV above
-   ``sig``'s mean over the first compared period at fast (``signoff sim`` of the lane at fast, top and trained codes),
-   against the 2 mV of ``lane_threshold_gap``, and ``sig``'s mean falls 0.9 mV to 3.6 mV a period over the compared
-   bits, against 0.3 mV. Three starts were tried (Lane start at the free run's integrator alone, above). The cause
-   is the 1010 preamble ahead of the compared PRBS. It leaves the loop's input filter off the data's own point, and
-   the integrator follows for about 60 ns. The real slice, whose threshold is a 1 us low-pass of ``sig``, would show
-   the same gap after such a preamble. The row stands on ``signoff/pending`` with its figure.
+   Each lane run now starts from a free run of fifteen PRBS7 periods after the lane's preamble, with the
+   integrator, the loop's mirror and tail at their last-period averages and the threshold at ``sig``'s. In the CI
+   runs of commits e345068 and bb1a379 the free runs left the integrator 0.1 uV to 87 uV from where it settles,
+   against 200 uV. The threshold starts 0.6 mV to 1.4 mV from ``sig``'s mean over the first compared period at
+   tt, slow and slow_cold, but 3.0 mV and 3.1 mV at fast (top and trained codes), against the 2 mV of
+   ``lane_threshold_gap``. ``sig``'s mean falls 0.85 mV (slow) to 3.6 mV (fast) a period over the compared bits,
+   against 0.3 mV. Three starts were tried (Lane start at the free run's integrator alone, above). The cause is
+   the 1010 preamble ahead of the compared PRBS. It leaves the loop's input filter off the data's own point, and
+   the integrator follows for about 60 ns. The real slice, whose threshold is a 1 us low-pass of ``sig``, would
+   show the same gap after such a preamble. The row stands on ``signoff/pending`` with its figure.
+   ``lane_distortion`` is met at every corner (0.063 UI to 0.088 UI). Against the b05d4aa run, which started at
+   the operating point, the lane's eye heights moved by 0.6 mV at most, the energy by 0.004 pJ/bit at most (5.074
+   pJ/bit at tt either way), the model agreement rows by 0.27 points at most and the opening by 0.0007 UI at
+   most, and every lane run still compared 152 bits with no error (CI run of bb1a379,
+   ``doc/results/figure_moves.md``).
 
 Shorter runs in input_range and wander
    To fit the CI budget, ``input_range``'s free run went from 23 PRBS7 periods to 12 under ``trtol`` 20 and its held
