@@ -28,7 +28,8 @@ PULSE_STEP = 2e-12
 # held every step at 10 ps and moved the tt pulse by 0.2 mV of 300 mV against 5 ps; 20 ps moved a closed code's
 # eye centre by 6.5 ps at slow_cold and took trim_tracking past its row. A trtol of 0.05 under a 50 ps limit
 # takes short steps on the edges and long ones on the tail: at slow it kept codes 0 and 7 within 0.06 mV and
-# 0.28 mV of the 10 ps runs at every sample in a third of the steps (doc/failures.rst, CI budget).
+# 0.28 mV of the 10 ps runs at every sample in a third of the steps (doc/failures.rst, Pulse decks at a longer
+# step).
 PULSE_MAX_STEP = 50e-12
 PULSE_TRTOL = 0.05
 

@@ -39,8 +39,8 @@ FREE_CLOCKED_PERIODS = 1
 FREE_TRIM_DELAY = 0.4e-9
 DRIVE = "xfrontend.xoffset.drive"
 # The integrator and the two other nodes of the offset loop that settle over tens of nanoseconds, because the
-# pair runs at 0.15 uA: the lane starts each at its free-run average. Started at the operating point instead,
-# the mirror sat 2 mV off at fast and pulled the integrator 1.2 mV down over the first 60 ns.
+# pair runs at 0.15 uA: the lane starts each at its free-run average. At the operating point the mirror sat
+# 2 mV off its free-run average at fast.
 LOOP_STATES = ("xfrontend.xoffset.drive", "xfrontend.xoffset.mirror", "xfrontend.xoffset.tail")
 
 # sig's windows over the compared bits
@@ -88,7 +88,7 @@ def free_deck(header, netlist, vdd, bw_code, periods=FREE_PERIODS):
         "Xfrontend pad sig threshold code0 code1 code2 vdd_frontend 0 kp_frontend",
         levels("code", bw_code, 3, vdd),
         "",
-        "* data slicers and latches, as in kp_slice, held in reset until the last periods",
+        "* data slicers and latches, as in kp_slice, held in reset until the last period",
         clock("clk_even", "clk_even", 1e-9, start, vdd),
         clock("clk_odd", "clk_odd", 1e-9, start + UI, vdd),
         *(f"Xslicer_{bank} threshold sig clk_{bank} outp_{bank} outn_{bank} vdd_slice 0 kp_slicer\n"
