@@ -756,8 +756,8 @@ The lane's start (open)
 Shorter runs in input_range and wander
    To fit the CI budget, ``input_range``'s free run went from 23 PRBS7 periods to 12 under ``trtol`` 20 and its held
    run from three periods to two, and ``wander``'s settling runs from 4.5 us at 1 ns and 1.5 us at 100 ps to 3 us at
-   up to 10 ns and 0.6 us at up to 500 ps. At each corner ``input_range`` fell from about 500 CPU-s to 600 CPU-s
-   to about 200 CPU-s, and ``wander`` from 330 CPU-s to 420 CPU-s to about 100 CPU-s, with every figure within its
+   up to 10 ns and 0.6 us at up to 500 ps. At each corner ``input_range`` fell from 476 CPU-s to 601 CPU-s
+   to 189 CPU-s to 216 CPU-s, and ``wander`` from 331 CPU-s to 419 CPU-s to 91 CPU-s to 100 CPU-s, with every figure within its
    tolerance of the b05d4aa run (``signoff sim`` at the four corners on a scratch copy). These were tried and
    dropped. ``trtol`` 0.05 on the measured runs doubled their steps. A held run of 97.5 ns moved the distortion by
    0.002 UI, because its window cut different runs of bits. ``trtol`` 50 on the free run left ``sig``'s average
