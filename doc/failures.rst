@@ -685,7 +685,8 @@ CI past its CPU budget
    ``wander``. Each kind of block deck is now one ngspice run over the codes, the pulse decks run under
    truncation-error control, the model and lane benches run one ngspice run at a time, and ``input_range`` and
    ``wander`` run shorter, as the entries below give. The clean-clone run of commit bb1a379 took 1,850 s and
-   151 CPU-minutes with at most 8 ngspice runs and 8.2 GB in use, and its rows and faults passed as before. Two
+   151 CPU-minutes with at most 8 ngspice runs and 8.2 GB in use, and its rows and faults passed as before
+   (extracted gain core, other cells schematic). Two
    earlier clean-clone runs of this work were stopped once they had failed (Eleven free periods were too few at
    slow, and a pending row for ``lane_distortion``, which was met and so failed the pending check).
 
@@ -695,7 +696,8 @@ Pulse decks on one copy of the front end
    and code 7's by 1.6 mV against the two-copy deck, because four bits after the step from the average light the
    front end at code 0 is still settling (the all-zeros copy's slicer input moves 20 mV between 5 ns and 20 ns). The
    holds alone, on both copies, moved code 7 by 0.8 mV. Both are past the 0.5 mV that a pulse may move, so the two
-   copies stay (scratch runs at slow, codes 0 and 7, against the b05d4aa run's decks).
+   copies stay (scratch ngspice runs at slow, codes 0 and 7, on the b05d4aa run's netlist, extracted gain core
+   with the other cells as schematics, against that run's own decks).
 
 Pulse decks at a longer step
    With every step at the 10 ps limit the pulse decks were 60% of a corner's characterisation. A 20 ps limit moved
@@ -705,11 +707,12 @@ Pulse decks at a longer step
    run. Over the four corners every pulse stayed within 0.36 mV, the clock-trim delays within 0.04 ps and the noise
    exactly, and a corner's characterisation took 291 CPU-s to 324 CPU-s with the machine loaded (627 CPU-s to
    669 CPU-s before). The same ``trtol`` on the clock-trim decks cost more (443 CPU-s against 134 CPU-s at slow),
-   because their clocks are edges throughout, so they keep the 10 ps limit.
+   because their clocks are edges throughout, so they keep the 10 ps limit. All are scratch runs of the block
+   decks on the b05d4aa run's netlists (extracted gain core, other cells schematic).
 
 A lane transient at a 20 ps step
    It saved 25% of the 213 CPU-s of a top-code lane run at tt but moved the trim delay by 1.3 ps, so the lane keeps
-   its 10 ps limit.
+   its 10 ps limit (scratch run at tt, top code, on the b05d4aa run's netlist, extracted gain core).
 
 Lane start at the free run's integrator alone
    With only the integrator and the threshold set from a free run, ``sig`` in the lane at fast, top code, still
@@ -721,7 +724,8 @@ Lane start at the free run's integrator alone
    over and over, so that the PRBS follows the preamble there too, cut the drift to 0.6 mV to 0.85 mV a period, but
    that pattern holds more zeros than PRBS7 and put the integrator 3.6 mV away from the data's own point, a 9 mV to
    13 mV gap. The free run therefore stays on PRBS7 after the preamble, as the data holds it. See the lane's start
-   (open) below for what is left.
+   (open) below for what is left. These are scratch lane and free runs at tt, slow_cold and fast on the b05d4aa
+   run's netlists (extracted gain core, other cells schematic).
 
 Eleven free periods were too few at slow
    The first clean-clone CI run of this lane start (commit 001019c, stopped once it had failed) ended the lane
@@ -734,7 +738,7 @@ Free runs with the slicers clocked throughout
    5 CPU-minutes a corner that both free runs may take. Held in reset the same run took 86 CPU-s and left the
    integrator within 1 uV (the loop senses across the TIA's bank, so the slicers do not reach it) and ``sig``'s
    period average within 0.15 mV. The slicers are now clocked over the last period only, from which the averages
-   are taken.
+   are taken (scratch runs at tt, slow_cold and fast on the b05d4aa run's netlists, extracted gain core).
 
 The lane's start (open)
    Each lane run now starts from a free run of fifteen PRBS7 periods after the lane's preamble, with the
@@ -758,7 +762,8 @@ Shorter runs in input_range and wander
    run from three periods to two, and ``wander``'s settling runs from 4.5 us at 1 ns and 1.5 us at 100 ps to 3 us at
    up to 10 ns and 0.6 us at up to 500 ps. At each corner ``input_range`` fell from 476 CPU-s to 601 CPU-s
    to 189 CPU-s to 216 CPU-s, and ``wander`` from 331 CPU-s to 419 CPU-s to 91 CPU-s to 100 CPU-s, with every figure within its
-   tolerance of the b05d4aa run (``signoff sim`` at the four corners on a scratch copy). These were tried and
+   tolerance of the b05d4aa run (``signoff sim`` at the four corners on a scratch copy, extracted gain core
+   with the other cells as schematics). These were tried and
    dropped. ``trtol`` 0.05 on the measured runs doubled their steps. A held run of 97.5 ns moved the distortion by
    0.002 UI, because its window cut different runs of bits. ``trtol`` 50 on the free run left ``sig``'s average
    0.76 mV off. A longer step limit, a start at the PRBS7 average light and holding the integrator for the first

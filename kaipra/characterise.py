@@ -128,7 +128,7 @@ def _includes(header, netlist, *extra):
     return lines
 
 
-def _code_sources(vdd):
+def _code_sources():
     """The three code lines, each a source whose level a parameter sets, so that one run steps the codes."""
     return [".param " + " ".join(f"code{bit}_level=0" for bit in range(3)),
             *(f"Vcode{bit} code{bit} 0 {{code{bit}_level}}" for bit in range(3))]
@@ -215,7 +215,7 @@ def pulse_deck(header, netlist, vdd, codes=CODES):
              "* supplies and code",
              f"Vfrontend vdd_frontend 0 {vdd}",
              f"Vslicer vdd_slicer 0 {vdd}",
-             *_code_sources(vdd),
+             *_code_sources(),
              "",
              "* the four slicers held in reset",
              "Vclock clock_hold 0 0"]
@@ -290,7 +290,7 @@ def noise_deck(header, netlist, vdd, codes=CODES):
              "* supplies and code",
              f"Vfrontend vdd_frontend 0 {vdd}",
              f"Vslicer vdd_slicer 0 {vdd}",
-             *_code_sources(vdd),
+             *_code_sources(),
              "",
              "* photodiode at the mid level",
              "Cpd pad 0 100f",
@@ -380,7 +380,7 @@ def trim_deck(header, netlist, vdd, codes=CODES, common_mode=TRIM_SLICER_COMMON)
              "",
              "* supply, code and slicer inputs",
              f"Vslice vdd_slice 0 {vdd}",
-             *_code_sources(vdd),
+             *_code_sources(),
              f"Vcommon common 0 {common_mode:g}"]
     for trim in range(TRIMS):
         lines += ["",

@@ -10,7 +10,7 @@ from .bits import compare, interleave, logic_levels, rising_edges
 from .decks import (CLOCK_PERIOD, DATA_START, EDGE, ROOT, SAMPLE_DELAY, TOP_CODE, UI, clock, core_source,
                     environment, levels, pwl, simulate)
 from .eye import eye_height
-from .input_range import pulse_width_distortion
+from .input_range import pulse_width_distortion, window_average
 from .model_bench import report, study
 from .prbs import PERIOD, prbs7
 
@@ -323,10 +323,7 @@ def compared_windows():
 def window_mean(time, volts, start, end):
     if not end > start or time[0] > start or time[-1] < end:
         raise ValueError(f"the waveform from {time[0]:g} s to {time[-1]:g} s does not cover {start:g} s to {end:g} s")
-    inside = (time > start) & (time < end)
-    grid = np.concatenate(([start], time[inside], [end]))
-    samples = np.interp(grid, time, volts)
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (end - start))
+    return window_average(time, volts, start, end)
 
 
 def start_figures(time, sig, threshold):

@@ -58,8 +58,8 @@ example `signoff sim signoff/kaipra.toml frontend_ac --corner slow_cold`.
 
 ## Results
 
-The table gives every row with the run that made it. The clean-clone CI run of commit bb1a379 (CI section below)
-gives every figure of this table within its stated tolerance (`doc/results/figure_moves.md`), and adds the lane's
+The table gives every row with the run that made it. The clean-clone CI run of commit bb1a379 (CI section below, extracted gain core
+with the other cells as schematics, model figures from its block simulations) gives every figure of this table within its stated tolerance (`doc/results/figure_moves.md`), and adds the lane's
 start rows: the threshold starts 0.7 mV to 1.4 mV from `sig`'s mean at tt, slow and slow_cold and 3.1 mV at fast
 (`lane_threshold_gap`, at most 2 mV, on `signoff/pending`), and the pulse-width distortion of `sig` against the
 threshold is 0.063 UI to 0.088 UI (`lane_distortion`, at most 0.10 UI). The extracted, model and lane figures below
