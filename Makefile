@@ -9,7 +9,7 @@ export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
 .PHONY: setup cells layout lane test pytest signoff signoff-core frontend-schematic tables plots model-case clean \
 	flow sweep-trim-unit sweep-discharged-start sweep-slicer-offset sweep-lane-corners sweep-crossed-corners \
-	sweep-input-range
+	sweep-input-range proportional-loop
 
 # Python packages the benches, model and tests import
 setup: build/setup.stamp
@@ -100,6 +100,19 @@ SWEEP_TRAINED ?= tt:3:8:8 slow:3:8:8 slow_cold:4:8:8 fast:2:8:8
 
 sweep-input-range: setup cells layout
 	$(PYTHON) -m sweeps.input_range_lane run --trained $(SWEEP_TRAINED) -j $(SWEEP_JOBS)
+
+# The proportional path on transistors at tt: the oscillator held at the clocking bench's code nearest 1 GHz there
+# (COARSE:FINE), the lane's trained code and trims, the ring a quarter UI late at the start
+LOOP_CODES ?= 16:256
+LOOP_TRAINED ?= 3:8:8
+LOOP_RUN := build/sweeps/proportional_loop
+proportional-loop: setup cells layout
+	-$(SIGNOFF) sim sweeps/proportional_loop.toml proportional_loop --corner tt -j 1 --out $(LOOP_RUN) \
+		-D coarse=$(word 1,$(subst :, ,$(LOOP_CODES))) -D fine=$(word 2,$(subst :, ,$(LOOP_CODES))) \
+		-D code=$(word 1,$(subst :, ,$(LOOP_TRAINED))) -D trim_even=$(word 2,$(subst :, ,$(LOOP_TRAINED))) \
+		-D trim_odd=$(word 3,$(subst :, ,$(LOOP_TRAINED)))
+	$(PYTHON) -m kaipra.proportional_record $(LOOP_RUN)/spec/proportional_loop/tt doc/sweeps/proportional_loop.csv \
+		doc/img/proportional_loop_tt.png
 
 # Sizing tables from the kit, committed with their generator
 tables: setup

@@ -294,8 +294,9 @@ Review of the second-release plan
 ---------------------------------
 
 The plan's second release (clock recovery, the input range and the crossed corners) was reviewed by reading and hand
-calculation (H1 to H5). H3 is built. None of the clocking parts is built yet, so every row below that needs them
-stands on ``signoff/pending``.
+calculation (H1 to H5). H2 and H3 are built. The oscillator, phase detector, divider and edge path are transistors
+and the CDR model is in ``model/cdr.py``, but the CDR logic is not built yet, so H1 and H4 stand on
+``signoff/pending`` under ``logic_cdr``.
 
 .. list-table::
    :header-rows: 1
@@ -321,8 +322,9 @@ stands on ``signoff/pending``.
      - About 14 bits (5 coarse and 9 fine, each coarse step at most half the fine range), and the proportional row
        is half the change from late to early.
      - Rows ``dco_low``, ``dco_high``, ``dco_fine_step``, ``dco_monotonic``, ``dco_proportional_min`` and
-       ``dco_proportional_max`` from the ``clocking`` bench, all on ``signoff/pending`` with ``kp_ring_dco`` and
-       ``bench_clocking``.
+       ``dco_proportional_max`` from the ``clocking`` bench at every corner (``benches/clocking.sp``, 5 coarse and
+       9 fine bits, the proportional figure half the change from late to early with both banks voting), and the
+       planted fault ``fine_bits_swap``, which ``dco_monotonic`` must catch.
    * - H3
      - Two edge slicers add about 35 fF to ``sig`` and take the slow corner's 1.22 GHz bandwidth to its 1.2 GHz
        row or below.
@@ -330,7 +332,8 @@ stands on ``signoff/pending``.
      - The front end wins bandwidth first, and every front-end bench carries four slicers from then on.
      - Rows ``bandwidth`` and ``core_bandwidth`` at every corner with four slicers on ``sig`` and ``threshold``
        (``benches/slicer_load.spice`` in ``frontend_ac``, ``code_span``, ``frontend_noise``, ``wander``,
-       ``core_ac`` and the model's pulse and noise decks).
+       ``core_ac`` and the model's pulse and noise decks) The second release's parent ``cells/kp_slice_cdr.spice`` puts the same four
+       slicers on ``sig``.
    * - H4
      - The logic clocked by the oscillator had no safe state: without ``ref_clk`` it could not report, and after a
        lost lock the integral path could walk the clock fast enough to break the logic's setup slack.
@@ -345,8 +348,9 @@ stands on ``signoff/pending``.
      - medium
      - Budget from the measured run. The integral path gets a bit-exact Python copy for the offset and jitter
        searches, and the RTL runs only the search, the lock and one hold each way.
-     - The clean-clone CI time in the README. The Python copy is not built yet (``model_cdr`` on
-       ``signoff/pending``).
+     - The clean-clone CI time in the README. The Python copy of the integral path is ``IntegralPath`` in
+       ``model/cdr.py``, tested against hand-computed vote sequences in ``tests/test_cdr.py``
+       (``tests/cases/cdr_integral_by_hand.csv``). The RTL that it must match is not built yet (``logic_cdr``).
 
 Review of the CDR logic plan
 ----------------------------

@@ -897,6 +897,57 @@ Crossed corners of the second release (listed, open)
      inverter at its trip point as the reference diode) would keep that ratio, and it would take a redraw of the gain
      core's arrays.
 
+Clock recovery
+--------------
+
+The oscillator's figures in this section come from scratch decks and drafts of ``benches/clocking.sp`` run by hand
+at the corner named; the final bench's figures are in the README.
+
+Ring latched from a one-node start
+   With the cross-coupled pairs at a third of the main inverters, a ring started by ``.ic`` on one node settled in
+   its common-mode latch, both rails of a stage equal, and never ran. The pairs are now half the main inverters.
+
+Coarse mirror ratios sagged with the current
+   The coarse bits switch legs inside a chain of five mirrors, so each bit multiplies the current by a fixed ratio.
+   With 1 x 1 um units the ratios fell as the diodes' voltages rose, and the step into coarse code 16 came out at
+   11.8 % against about 5 % for the others. Units of 2 x 4 um hold the ratios, and bit 4 moved from 19/6 to 22/7
+   because its step then came out at 0.45 of the fine range.
+
+Fine range read wrong with the fine code switched within a run
+   The 511 steered fine drains jolt the fine bias when the code changes, and it takes about 70 ns to recover, so a
+   frequency taken after a code change within one transient was off. The bench now gives every code its own
+   operating point and transient.
+
+Frequencies timed on the buffered clock
+   Periods timed on ``clk0`` scattered by a few hundred ppm, because its edges are too fast for the 20 ps step to
+   place. The bench times the periods on a ring node.
+
+A fine current sweep over all 512 codes
+   A ``.dc`` sweep over every fine code resolved about 0.3 uA on the total, more than one fine unit, and took 24 s.
+   The bench now takes each fine bit's current alone with vring held, at reltol 1e-7, which gives all nine possible
+   step values, and checks their sums against direct points at the carry codes.
+
+Proportional response two periods long (open)
+   At tt, half of the proportional step arrives about 2.0 ns after the late input's edge, against the 0.5 ns that
+   the 2 ns budget from edge sample to oscillator leaves after the phase detector, and the period first moves the
+   wrong way for about 0.5 ns. A dumped proportional leg's drain sits near 0.57 V. Steered to vring it must charge
+   2 fF to 3 fF by 0.6 V, more charge than its 0.65 uA delivers in a nanosecond, and it takes that charge from
+   vring first. The fix to try is to hold the dumped drains near vring, with the dump switches' gates driven to
+   about vring less one threshold instead of 0 V, or gate-switched proportional legs on a stiff bias of their own.
+   No attempt has been made yet, and ``proportional_latency`` stands on ``signoff/pending``.
+
+Operating points at fast
+   At fast the bench's operating point did not converge at the 54th of its 64 coarse runs, and ngspice fell back
+   to a transient operating point that ran for over six minutes. The ring had been started by ``.ic`` on one node
+   and vring. Every ring node now starts at full swing, rails apart, so the operating point has no cross-coupled
+   pair to balance, and the fast corner runs through.
+
+Phase detector and divider in every code run
+   With the latches, phase detector and divider simulated in every one of the bench's 79 runs, the bench took
+   382 CPU-s at tt against 183 CPU-s without them, even with their clocks held still in the code runs, because
+   ngspice evaluates every device at every step. Their load on the data clocks is one minimum inverter each, so
+   the bench carries it as 2 fF on each data clock.
+
 Logic
 -----
 

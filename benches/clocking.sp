@@ -1,0 +1,514 @@
+KAIPRA ring oscillator codes, steps and proportional path, with the phase loads of the slice
+
+.param coarse=0 fine=0 vote_early=0 vote_late=0 hold=0 vhold=1.2 vring_start=1
+
+* oscillator on its own supply, for the current figure
+* A listed kp_ring_dco replaces this include's definition.
+.include ../cells/kp_ring_dco.spice
+Vdco vdd_dco 0 {vdd}
+Xdco coarse0 coarse1 coarse2 coarse3 coarse4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
++ early late early late clk0 clk90 clk180 clk270 vdd_dco 0 kp_ring_dco
+* Every stage is started at full swing, rails apart, so the operating point has no cross-coupled pair
+* to balance; a single node left the fast corner's operating point without convergence at some codes.
+.ic v(xdco.vring)={vring_start} v(xdco.ring_p0)={vring_start} v(xdco.ring_n0)=0 v(xdco.ring_p1)=0
++ v(xdco.ring_n1)={vring_start} v(xdco.ring_p2)={vring_start} v(xdco.ring_n2)=0 v(xdco.ring_p3)=0
++ v(xdco.ring_n3)={vring_start}
+
+* codes
+* The fine code is a voltage, so that one .dc sweep of Vpick can step the codes that the current
+* check reads: code 0, each bit alone, then the carry codes.
+Vcoarse coarse 0 {coarse}
+Vfine fine_set 0 {fine}
+Vpick pick 0 0
+Bfine fine 0 v = v(fine_set) + pwl(v(pick), 0, 0, 1, 1, 2, 2, 3, 4, 4, 8, 5, 16, 6, 32, 7, 64, 8, 128, 9, 256,
++ 10, 0, 11, 1, 12, 63, 13, 64, 14, 127, 15, 128, 16, 255, 17, 256, 18, 511)
+Bcoarse0 coarse0 0 v = {vdd} * (floor(v(coarse) + 0.5) - 2 * floor((v(coarse) + 0.5) / 2))
+Bcoarse1 coarse1 0 v = {vdd} * (floor((v(coarse) + 0.5) / 2) - 2 * floor((v(coarse) + 0.5) / 4))
+Bcoarse2 coarse2 0 v = {vdd} * (floor((v(coarse) + 0.5) / 4) - 2 * floor((v(coarse) + 0.5) / 8))
+Bcoarse3 coarse3 0 v = {vdd} * (floor((v(coarse) + 0.5) / 8) - 2 * floor((v(coarse) + 0.5) / 16))
+Bcoarse4 coarse4 0 v = {vdd} * (floor((v(coarse) + 0.5) / 16) - 2 * floor((v(coarse) + 0.5) / 32))
+Bfine0 fine0 0 v = {vdd} * (floor(v(fine) + 0.5) - 2 * floor((v(fine) + 0.5) / 2))
+Bfine1 fine1 0 v = {vdd} * (floor((v(fine) + 0.5) / 2) - 2 * floor((v(fine) + 0.5) / 4))
+Bfine2 fine2 0 v = {vdd} * (floor((v(fine) + 0.5) / 4) - 2 * floor((v(fine) + 0.5) / 8))
+Bfine3 fine3 0 v = {vdd} * (floor((v(fine) + 0.5) / 8) - 2 * floor((v(fine) + 0.5) / 16))
+Bfine4 fine4 0 v = {vdd} * (floor((v(fine) + 0.5) / 16) - 2 * floor((v(fine) + 0.5) / 32))
+Bfine5 fine5 0 v = {vdd} * (floor((v(fine) + 0.5) / 32) - 2 * floor((v(fine) + 0.5) / 64))
+Bfine6 fine6 0 v = {vdd} * (floor((v(fine) + 0.5) / 64) - 2 * floor((v(fine) + 0.5) / 128))
+Bfine7 fine7 0 v = {vdd} * (floor((v(fine) + 0.5) / 128) - 2 * floor((v(fine) + 0.5) / 256))
+Bfine8 fine8 0 v = {vdd} * (floor((v(fine) + 0.5) / 256) - 2 * floor((v(fine) + 0.5) / 512))
+
+* proportional votes, both banks together
+Vearly early 0 {vdd * vote_early}
+Vlate late 0 {vdd * vote_late}
+
+* For the current sweep we hold vring at its running average through Rhold; otherwise Rhold is open.
+Vhold hold 0 {vhold}
+Rhold xdco.vring hold {1e-3 + (1 - hold) * 1e15}
+
+* phase loads, as in kp_slice_cdr
+* Every phase drives one clock trim at trim 8, the data trims from clk0 and clk180 and the edge buffers
+* from clk90 and clk270, all at the bw_code set by bw, and each trim clocks a slicer whose inputs sit at
+* the front end's output level.
+* The phase detector and the divider each take a data clock through one minimum inverter, 1.26 um of
+* gate. We put their 2 fF on the data clocks as capacitors, because simulating their 340 devices at
+* every code run would double the bench's time, and they do not load the ring.
+.param bw=7
+Vload vdd_load 0 {vdd}
+Vcommon common 0 0.93
+Vbw0 bw0 0 {vdd * (bw - 2 * floor(bw / 2))}
+Vbw1 bw1 0 {vdd * (floor(bw / 2) - 2 * floor(bw / 4))}
+Vbw2 bw2 0 {vdd * floor(bw / 4)}
+Xtrim0 clk0 clk_even 0 0 0 vdd_load bw0 bw1 bw2 vdd_load 0 kp_clock_trim
+Xtrim90 clk90 clk_edge_even 0 0 0 vdd_load bw0 bw1 bw2 vdd_load 0 kp_clock_trim
+Xtrim180 clk180 clk_odd 0 0 0 vdd_load bw0 bw1 bw2 vdd_load 0 kp_clock_trim
+Xtrim270 clk270 clk_edge_odd 0 0 0 vdd_load bw0 bw1 bw2 vdd_load 0 kp_clock_trim
+Xslicer0 common common clk_even outp0 outn0 vdd_load 0 kp_slicer
+Xslicer90 common common clk_edge_even outp90 outn90 vdd_load 0 kp_slicer
+Xslicer180 common common clk_odd outp180 outn180 vdd_load 0 kp_slicer
+Xslicer270 common common clk_edge_odd outp270 outn270 vdd_load 0 kp_slicer
+Cretime_even clk_even 0 2f
+Cretime_odd clk_odd 0 2f
+Cdivider_even clk_even 0 2f
+Cdivider_odd clk_odd 0 2f
+* wire estimates, as in kp_slice_cdr
+Cw_clk0 clk0 0 5f
+Cw_clk90 clk90 0 5f
+Cw_clk180 clk180 0 5f
+Cw_clk270 clk270 0 5f
+Cw_clk_even clk_even 0 6f
+Cw_clk_odd clk_odd 0 6f
+Cw_clk_edge_even clk_edge_even 0 4f
+Cw_clk_edge_odd clk_edge_odd 0 4f
+
+.option noinit
+
+.control
+set num_threads=1
+
+* Vectors that outlive an analysis are made here, in the constant plot, before the first run.
+let failed = 0
+let spacing_error_ps = 0
+let half = 0.9
+let t_even = -1
+let t_edge_even = -1
+let t_odd = -1
+let t_edge_odd = -1
+let t_next = -1
+let worst = -1
+let spacing_runs = 0
+let f_low = vector(32)
+let f_high = vector(32)
+let vring_low = vector(32)
+let vring_high = vector(32)
+let period_guess = 3n
+let c = 0
+let k = 0
+let code = 0
+let coarse_1g = 0
+let fine_1g = 0
+let carry_codes = vector(9)
+let f_carry = vector(9)
+let f_vote = vector(3)
+let i_dco = 1
+let vring_avg = -1
+let vring_1g = 1
+let swing_max = -1
+let swing_min = -1
+let period = -1
+let vring_mean = -1
+let f_min_ghz = 0
+let f_max_ghz = 0
+let coarse_monotonic = 1
+let coarse_step_ratio = 0
+let start = 1
+let fine = 0
+let t_stop = 1n
+let t_begin = 0
+let t_end = 0
+let period_1g = 1n
+let current_ma = 0
+let swing_v = 0
+let proportional_ppm = 0
+let fine_step_ppm = 0
+let fine_current_monotonic = 1
+let fine_transient_monotonic = 1
+let monotonic = 0
+let f_none_ghz = 0
+let i_bit = vector(10)
+let i_step = vector(9)
+let i_carry = vector(9)
+let sum_error = 0
+let step = 0
+let slope = 0
+let top = 0
+let inside = 0
+let a = 0
+let b = 0
+let t = 0
+let j = 0
+let n = 0
+let i_sum = 0
+let i_direct = 0
+let i_unit = 1
+let f_late_ghz = 0
+let f_early_ghz = 0
+
+* Every run starts the ring from .ic on one ring node and vring from an estimate, and waits
+* settle before it measures. The frequency is then within about 0.1 % of its settled value, and
+* codes that are compared in ppm run over identical windows, so what is left cancels.
+* Periods are timed on a ring node rather than a buffered clock, whose edges are too fast for the
+* 20 ps step to place to better than a few hundred ppm.
+
+* coarse sweep
+* One run for each coarse code at fine 0 and one at fine 511; vring starts where the previous codes
+* say it will settle.
+let settle = 1n
+while c lt 32
+  let fine = 0
+  while fine le 511
+    if c eq 0
+      let start = 1 + 0.04 * fine / 511
+    end
+    if c eq 1 and fine eq 0
+      let start = vring_low[0] + 0.02
+    end
+    if c gt 1 and fine eq 0
+      let start = 2 * vring_low[c - 1] - vring_low[c - 2]
+    end
+    if c gt 0 and fine gt 0
+      let start = vring_low[c] + vring_high[c - 1] - vring_low[c - 1]
+    end
+    let t_stop = settle + 2.1 * period_guess
+    alterparam coarse = $&c
+    alterparam fine = $&fine
+    alterparam vring_start = $&start
+    reset
+    tran 20p $&t_stop
+    let period = -1
+    let vring_mean = -1
+    meas tran period trig v(xdco.ring_p0) val=0.5 rise=1 td=$&settle targ v(xdco.ring_p0) val=0.5 rise=2 td=$&settle
+    meas tran vring_mean avg v(xdco.vring) from=$&settle to=$&t_stop
+    if period le 0 or vring_mean le 0
+      let failed = failed + 1
+      let period = 1
+    end
+    if fine eq 0
+      let f_low[c] = 1 / period
+      let vring_low[c] = vring_mean
+      let period_guess = period
+    else
+      let f_high[c] = 1 / period
+      let vring_high[c] = vring_mean
+    end
+    let fine = fine + 511
+  end
+  let c = c + 1
+end
+
+* rows from the coarse sweep
+let f_min_ghz = f_low[0] / 1e9
+let f_max_ghz = f_high[31] / 1e9
+let coarse_monotonic = 1
+let coarse_step_ratio = 0
+let c = 0
+while c lt 31
+  let range_low = f_high[c] - f_low[c]
+  let range_high = f_high[c + 1] - f_low[c + 1]
+  let range = min(range_low, range_high)
+  let step = max(f_low[c + 1] - f_low[c], f_high[c + 1] - f_high[c])
+  if f_low[c + 1] le f_low[c] or f_high[c + 1] le f_high[c] or range le 0
+    let coarse_monotonic = 0
+  else
+    let coarse_step_ratio = max(coarse_step_ratio, step / range)
+  end
+  let c = c + 1
+end
+if coarse_step_ratio gt 0.5
+  let coarse_monotonic = 0
+end
+
+* the coarse code that holds 1 GHz, as the search picks it with the fine code at 128
+let coarse_1g = 0
+let c = 0
+while c lt 32
+  if f_low[c] + (f_high[c] - f_low[c]) * 128 / 511 le 1e9
+    let coarse_1g = c
+  end
+  let c = c + 1
+end
+
+* fine carries at that coarse code, transient
+let period_1g = 2 / (f_low[coarse_1g] + f_high[coarse_1g])
+let carry_codes[1] = 1
+let carry_codes[2] = 63
+let carry_codes[3] = 64
+let carry_codes[4] = 127
+let carry_codes[5] = 128
+let carry_codes[6] = 255
+let carry_codes[7] = 256
+let carry_codes[8] = 511
+let k = 0
+while k lt 9
+  let code = carry_codes[k]
+  let start = vring_low[coarse_1g] + (vring_high[coarse_1g] - vring_low[coarse_1g]) * code / 511
+  let t_stop = 2n + 3.3 * period_1g
+  alterparam coarse = $&coarse_1g
+  alterparam fine = $&code
+  alterparam vring_start = $&start
+  reset
+  tran 20p $&t_stop
+  let period = -1
+  meas tran period trig v(xdco.ring_p0) val=0.5 rise=1 td=2n targ v(xdco.ring_p0) val=0.5 rise=3 td=2n
+  if period le 0
+    let failed = failed + 1
+    let period = 2
+  end
+  let f_carry[k] = 2 / period
+  let k = k + 1
+end
+
+* the code nearest 1 GHz, between the carry codes
+let fine_1g = 0
+let k = 0
+while k lt 8
+  if f_carry[k] le 1e9 and f_carry[k + 1] gt 1e9
+    let fine_1g = carry_codes[k] + (1e9 - f_carry[k]) / (f_carry[k + 1] - f_carry[k]) * (carry_codes[k + 1] - carry_codes[k])
+  end
+  let k = k + 1
+end
+if f_carry[8] le 1e9
+  let fine_1g = 511
+end
+let fine_1g = floor(fine_1g + 0.5)
+
+* code nearest 1 GHz: no vote, late, early
+* The three runs share their window, so the start-up tail cancels in the proportional step.
+let start = vring_low[coarse_1g] + (vring_high[coarse_1g] - vring_low[coarse_1g]) * fine_1g / 511
+let k = 0
+while k lt 3
+  let t_stop = 2n + 3.3 * period_1g
+  alterparam coarse = $&coarse_1g
+  alterparam fine = $&fine_1g
+  alterparam vring_start = $&start
+  alterparam vote_late = 0
+  alterparam vote_early = 0
+  if k eq 1
+    alterparam vote_late = 1
+  end
+  if k eq 2
+    alterparam vote_early = 1
+  end
+  reset
+  tran 20p $&t_stop
+  let period = -1
+  let t_end = -1
+  meas tran period trig v(xdco.ring_p0) val=0.5 rise=1 td=2n targ v(xdco.ring_p0) val=0.5 rise=3 td=2n
+  meas tran t_end when v(xdco.ring_p0)=0.5 rise=3 td=2n
+  if period le 0 or t_end le 0
+    let failed = failed + 1
+    let period = 2
+    let t_end = t_stop
+  end
+  let f_vote[k] = 2 / period
+  if k eq 0
+    let t_begin = t_end - period
+    let i_dco = 1
+    let vring_avg = -1
+    let swing_max = -1
+    let swing_min = -1
+    meas tran i_dco avg i(vdco) from=$&t_begin to=$&t_end
+    meas tran vring_avg avg v(xdco.vring) from=$&t_begin to=$&t_end
+    meas tran swing_max max v(xdco.ring_p0) from=$&t_begin to=$&t_end
+    meas tran swing_min min v(xdco.ring_p0) from=$&t_begin to=$&t_end
+    if i_dco ge 0 or vring_avg le 0 or swing_max le 0
+      let failed = failed + 1
+    end
+    let vring_1g = vring_avg
+    let current_ma = -i_dco * 1e3
+    let swing_v = swing_max - swing_min
+  end
+  let k = k + 1
+end
+alterparam vote_late = 0
+alterparam vote_early = 0
+let proportional_ppm = (f_vote[1] - f_vote[2]) / 2 / f_vote[0] * 1e6
+
+* clock spacing at the slicers, code nearest 1 GHz, trim 8, top and lowest bw_code
+* The trims' off MIM plates float and take a few cycles to pump down, so the edges are taken after 6 ns.
+foreach bw_code 7 0
+  let t_stop = 6n + 3.3 * period_1g
+  alterparam bw = $bw_code
+  alterparam coarse = $&coarse_1g
+  alterparam fine = $&fine_1g
+  alterparam vring_start = $&start
+  reset
+  tran 20p $&t_stop
+  let half = mean(v(vdd_load)) / 2
+  let t_even = -1
+  let t_edge_even = -1
+  let t_odd = -1
+  let t_edge_odd = -1
+  let t_next = -1
+  let worst = -1
+  meas tran t_even when v(clk_even)=$&half rise=1 td=6n
+  meas tran t_edge_even when v(clk_edge_even)=$&half rise=1 td=$&t_even
+  meas tran t_odd when v(clk_odd)=$&half rise=1 td=$&t_edge_even
+  meas tran t_edge_odd when v(clk_edge_odd)=$&half rise=1 td=$&t_odd
+  meas tran t_next when v(clk_even)=$&half rise=1 td=$&t_edge_odd
+  if t_even le 0 or t_edge_even le t_even or t_odd le t_edge_even or t_edge_odd le t_odd or t_next le t_edge_odd
+    echo "clocking: the four clocks at the slicers give no full cycle of edges at bw_code $bw_code"
+  else
+    let spacing = vector(4)
+    let spacing[0] = t_edge_even - t_even
+    let spacing[1] = t_odd - t_edge_even
+    let spacing[2] = t_edge_odd - t_odd
+    let spacing[3] = t_next - t_edge_odd
+    let worst = vecmax(abs(spacing - 250e-12)) * 1e12
+    let spacing_ps = spacing * 1e12
+    echo "bw_code $bw_code spacings $&spacing_ps ps"
+    if worst ge 0
+      let spacing_error_ps = max(spacing_error_ps, worst)
+      let spacing_runs = spacing_runs + 1
+    end
+  end
+end
+alterparam bw = 7
+
+* fine leg currents
+* vring held at its running average at the 1 GHz code. The fine legs share only vring and their
+* bias, so with vring held the current at any code is the code-0 current plus the currents of its
+* set bits, and the step into a code with t trailing zeros is bit t's current less the sum of the
+* bits below it. The nine possible steps therefore cover all 511. We check the sum against
+* direct operating points at the carry codes, with tolerances tight enough to resolve 0.01 of a
+* fine unit on top of the base current.
+alterparam coarse = $&coarse_1g
+alterparam fine = 0
+alterparam hold = 1
+alterparam vhold = $&vring_1g
+reset
+option reltol=1e-7 abstol=1e-16
+dc vpick 0 18 1
+let i_pick = i(vhold)
+let k = 0
+while k lt 10
+  let i_bit[k] = i_pick[k]
+  let k = k + 1
+end
+let fine_current_monotonic = 1
+let t = 0
+while t lt 9
+  let step = i_bit[t + 1] - i_bit[0]
+  let j = 0
+  while j lt t
+    let step = step - (i_bit[j + 1] - i_bit[0])
+    let j = j + 1
+  end
+  let i_step[t] = step
+  if step le 0
+    let fine_current_monotonic = 0
+  end
+  let t = t + 1
+end
+let i_unit = (i_bit[9] - i_bit[0]) / 256
+let k = 0
+while k lt 9
+  let code = carry_codes[k]
+  let i_direct = i_pick[k + 10]
+  let i_sum = i_bit[0]
+  let j = 0
+  while j lt 9
+    let i_sum = i_sum + (floor(code / 2 ^ j) - 2 * floor(code / 2 ^ (j + 1))) * (i_bit[j + 1] - i_bit[0])
+    let j = j + 1
+  end
+  let i_carry[k] = i_direct
+  let sum_error = max(sum_error, abs(i_direct - i_sum) / i_unit)
+  let k = k + 1
+end
+if sum_error gt 0.05
+  let fine_current_monotonic = 0
+  echo "fine currents do not add at the carry codes, $&sum_error of a unit"
+end
+
+* largest step in ppm
+* The largest current step inside each stretch between carry codes, times df/dI from the transient
+* frequencies over 0 to 63, 63 to 127, 127 to 255 or 255 to 511 around it, over the lower frequency.
+* The one-code carry runs span too little for a slope.
+let fine_step_ppm = 0
+let k = 0
+while k lt 8
+  let a = k - (k eq 1) - (k eq 3) - (k eq 5) - (k eq 7)
+  let b = a + 1 + (a eq 0) + (a eq 2) + (a eq 4) + (a eq 6)
+  let slope = (f_carry[b] - f_carry[a]) / (i_carry[b] - i_carry[a])
+  let top = 0
+  let t = 0
+  while t lt 9
+    let inside = 0
+    let n = 2 ^ t - 1
+    while n lt 511
+      if n ge carry_codes[k] and n lt carry_codes[k + 1]
+        let inside = 1
+      end
+      let n = n + 2 ^ (t + 1)
+    end
+    if inside gt 0
+      let top = max(top, abs(i_step[t]))
+    end
+    let t = t + 1
+  end
+  let fine_step_ppm = max(fine_step_ppm, top * slope / f_carry[a] * 1e6)
+  let k = k + 1
+end
+
+* monotonic
+* Coarse: transients at every coarse code, fine 0 and 511. Fine: the current sweep at every step,
+* and transients across each carry (0 to 1, 63 to 64, 127 to 128, 255 to 256) and up to 511.
+let k = 0
+while k lt 8
+  if f_carry[k + 1] le f_carry[k]
+    let fine_transient_monotonic = 0
+  end
+  let k = k + 1
+end
+let monotonic = coarse_monotonic * fine_current_monotonic * fine_transient_monotonic
+
+let k = 0
+while k lt 32
+  let fl = f_low[k] / 1e9
+  let fh = f_high[k] / 1e9
+  echo "coarse $&k fine 0 $&fl GHz fine 511 $&fh GHz"
+  let k = k + 1
+end
+let k = 0
+while k lt 9
+  let fc = f_carry[k] / 1e9
+  let code = carry_codes[k]
+  echo "coarse $&coarse_1g fine $&code $&fc GHz"
+  let k = k + 1
+end
+let f_late_ghz = f_vote[1] / 1e9
+let f_none_ghz = f_vote[0] / 1e9
+let f_early_ghz = f_vote[2] / 1e9
+echo "code nearest 1 GHz: coarse $&coarse_1g fine $&fine_1g, $&f_none_ghz GHz, late $&f_late_ghz, early $&f_early_ghz"
+echo "f_min_ghz = $&f_min_ghz"
+echo "f_max_ghz = $&f_max_ghz"
+echo "fine_step_ppm = $&fine_step_ppm"
+echo "monotonic = $&monotonic"
+echo "coarse_step_ratio = $&coarse_step_ratio"
+echo "proportional_ppm = $&proportional_ppm"
+* A spacing not measured at both codes leaves the figure out, so clock_spacing fails.
+if spacing_runs eq 2
+  echo "spacing_error_ps = $&spacing_error_ps"
+else
+  echo "clocking: the clock spacing was measured at $&spacing_runs of the two bw_codes, so it is not printed"
+end
+echo "current_ma = $&current_ma"
+echo "swing_v = $&swing_v"
+echo "vring_v = $&vring_1g"
+echo "coarse monotonic $&coarse_monotonic, fine current monotonic $&fine_current_monotonic, fine transient monotonic $&fine_transient_monotonic"
+if failed gt 0
+  echo "clocking: $&failed measurements failed"
+  quit 1
+end
+.endc
+
+.end

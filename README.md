@@ -44,7 +44,7 @@ Two commands do everything on a fresh machine with the tools below; each install
 channel-loss and layout plots. `make flow` takes `kp_logic` through the stock OpenROAD flow into `build/flow/`. The
 longer sweeps run outside CI and record their tables in `doc/sweeps/`: `make sweep-trim-unit`,
 `sweep-slicer-offset`, `sweep-discharged-start`, `sweep-lane-corners`, `sweep-crossed-corners` and
-`sweep-input-range`, which runs the whole lane at both ends of the optical input range at each corner's trained code. `make frontend-schematic` runs the front-end rows on the schematic at every corner and
+`sweep-input-range`, which runs the whole lane at both ends of the optical input range at each corner's trained code. `make proportional-loop` runs the front end and the second release's recovered-clock slice at tt with the oscillator held at its code nearest 1 GHz, and records the proportional path's lock in `doc/sweeps/proportional_loop.csv` and `doc/img/proportional_loop_tt.png`. `make frontend-schematic` runs the front-end rows on the schematic at every corner and
 records them in `doc/results/frontend_schematic.csv`, beside the extracted figures of a whole run. `make model-case`
 rewrites `tests/cases/model_typical.json`, the logic bench's typical-corner case, from the model bench at tt.
 
@@ -167,11 +167,11 @@ The decks `bank_resistance`, `slicer_decision` and `demux_clock_to_output` hold 
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per leaf cell, the drawn block `kp_gain_core` with its generated device-only leaves, and the parents `kp_frontend` and `kp_slice` |
+| `cells/` | one SPICE subcircuit per leaf cell, the drawn block `kp_gain_core` with its generated device-only leaves, and the parents `kp_frontend`, `kp_slice` and the second release's `kp_slice_cdr` (ring oscillator, four slicers, phase detector and divider) |
 | `layout/` | the gdstk script that draws `kp_gain_core` |
 | `benches/` | plain ngspice decks, the optical path and the logic load |
 | `kaipra/` | the model and lane benches (block characterisation, training, the lane), the logic bench runner, and their measurement code (PRBS7, bit rebuilding and alignment, eye height, energy) |
-| `model/` | the optical path's transfer function, the peak-distortion model and the link model that injects its errors into the logic bench |
+| `model/` | the optical path's transfer function, the peak-distortion model, the link model that injects its errors into the logic bench, and the CDR loop's discrete-time model (`cdr.py`) with its bit-exact integral path |
 | `rtl/` | `kp_logic` in SystemVerilog, and its cocotb bench in `rtl/bench/` |
 | `flow/` | the script, design configuration and constraints that take `kp_logic` through the stock OpenROAD flow |
 | `sweeps/` | the recorded design sweeps and their configurations, run by the `sweep-*` make targets |
