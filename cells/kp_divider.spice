@@ -30,7 +30,7 @@ XMN_even_clock_delay5 even_clock_delay5 even_clock_delay4 vss vss sky130_fd_pr__
 XMP_even_clock_delay5 even_clock_delay5 even_clock_delay4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ 2x for equal rise and fall
 XMN_even_clock_delay6 even_clock_delay6 even_clock_delay5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ delay only
 XMP_even_clock_delay6 even_clock_delay6 even_clock_delay5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ 2x for equal rise and fall
-XMN_even_clock_n even_clock_n even_clock_delay6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ second stage plus four clock gates
+XMN_even_clock_n even_clock_n even_clock_delay6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ next stage plus four clock gates
 XMP_even_clock_n even_clock_n even_clock_delay6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 $ 2x for equal rise and fall
 XMN_even_clock even_clock even_clock_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ four clock gates
 XMP_even_clock even_clock even_clock_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1 $ 2x for equal rise and fall
@@ -48,10 +48,15 @@ XMN_odd_clock_delay5 odd_clock_delay5 odd_clock_delay4 vss vss sky130_fd_pr__nfe
 XMP_odd_clock_delay5 odd_clock_delay5 odd_clock_delay4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ 2x for equal rise and fall
 XMN_odd_clock_delay6 odd_clock_delay6 odd_clock_delay5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ delay only
 XMP_odd_clock_delay6 odd_clock_delay6 odd_clock_delay5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ 2x for equal rise and fall
-XMN_odd_clock_n odd_clock_n odd_clock_delay6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ second stage plus four clock gates
+XMN_odd_clock_n odd_clock_n odd_clock_delay6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ next stage, matches the even side
 XMP_odd_clock_n odd_clock_n odd_clock_delay6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 $ 2x for equal rise and fall
 XMN_odd_clock odd_clock odd_clock_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ four clock gates
 XMP_odd_clock odd_clock odd_clock_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1 $ 2x for equal rise and fall
+* The copy flops close on a complement taken after the clock rather than before it, which
+* samples about one stage later: the count changes only 0.4 ns before this edge at slow_cold
+* with trims 15 and 0, and the earlier complement missed it.
+XMN_odd_clock_late_n odd_clock_late_n odd_clock vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ four clock gates
+XMP_odd_clock_late_n odd_clock_late_n odd_clock vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 $ 2x for equal rise and fall
 
 * counter
 XMN_count0_master_pass count0_master even_clock_n count1_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ minimum, small master node
@@ -65,11 +70,15 @@ XMN_count0_master_hold_clock count0_master even_clock count0_master_hold_ns vss 
 XMP_count0_master_hold_data count0_master_hold_ps count0_master_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_count0_master_hold_clock count0_master even_clock_n count0_master_hold_ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMN_count0_slave_pass count0_slave even_clock count0_master_out vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ on the clock-to-phase path
-XMP_count0_slave_pass count0_slave even_clock_n count0_master_out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 $ on the clock-to-phase path
-XMN_count0_slave_gate_a count0 reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ parallel pull-down
-XMN_count0_slave_gate_b count0 count0_slave vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ parallel pull-down
-XMP_count0_slave_gate_a count0_slave_gate_stack reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1 $ stack of two at 2x; the odd copy takes it 0.4 ns later at slow with trims 15 and 0
-XMP_count0_slave_gate_b count0 count0_slave count0_slave_gate_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1 $ stack of two
+XMP_count0_slave_pass count0_slave even_clock_n count0_master_out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 mult=1 $ 3x the n side, so the slave rises about as fast as it falls
+XMN_count0_slave_gate_a count0 reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ parallel pull-down
+XMN_count0_slave_gate_b count0 count0_slave vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ parallel pull-down
+XMP_count0_slave_gate_a count0_slave_gate_stack reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ feeds the next counter flop, a period later
+XMP_count0_slave_gate_b count0 count0_slave count0_slave_gate_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ stack of two
+* The odd copy takes the count 0.4 ns after this flop at slow_cold with trims 15 and 0, too
+* soon after the NOR's slow rise, so it gets its own inverter from the slave node.
+XMN_count0_copy count0_copy count0_slave vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ odd copy's setup path
+XMP_count0_copy count0_copy count0_slave vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 $ 2x for equal rise and fall
 XMN_count0_slave_hold_data count0_slave_hold_ns count0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMN_count0_slave_hold_clock count0_slave even_clock_n count0_slave_hold_ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_count0_slave_hold_data count0_slave_hold_ps count0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
@@ -85,19 +94,23 @@ XMN_count1_master_hold_clock count1_master even_clock count1_master_hold_ns vss 
 XMP_count1_master_hold_data count1_master_hold_ps count1_master_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_count1_master_hold_clock count1_master even_clock_n count1_master_hold_ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMN_count1_slave_pass count1_n even_clock count1_master_out vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ on the clock-to-phase path
-XMP_count1_slave_pass count1_n even_clock_n count1_master_out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 $ on the clock-to-phase path
-XMN_count1_slave_gate_a count1 reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ parallel pull-down
-XMN_count1_slave_gate_b count1 count1_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ parallel pull-down
-XMP_count1_slave_gate_a count1_slave_gate_stack reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1 $ stack of two at 2x; the odd copy takes it 0.4 ns later at slow with trims 15 and 0
-XMP_count1_slave_gate_b count1 count1_n count1_slave_gate_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1 $ stack of two
+XMP_count1_slave_pass count1_n even_clock_n count1_master_out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 mult=1 $ 3x the n side, so the slave rises about as fast as it falls
+XMN_count1_slave_gate_a count1 reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ parallel pull-down
+XMN_count1_slave_gate_b count1 count1_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ parallel pull-down
+XMP_count1_slave_gate_a count1_slave_gate_stack reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ feeds the next counter flop, a period later
+XMP_count1_slave_gate_b count1 count1_n count1_slave_gate_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ stack of two
+* The odd copy takes the count 0.4 ns after this flop at slow_cold with trims 15 and 0, too
+* soon after the NOR's slow rise, so it gets its own inverter from the slave node.
+XMN_count1_copy count1_copy count1_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ odd copy's setup path
+XMP_count1_copy count1_copy count1_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 $ 2x for equal rise and fall
 XMN_count1_slave_hold_data count1_slave_hold_ns count1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMN_count1_slave_hold_clock count1_n even_clock_n count1_slave_hold_ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_count1_slave_hold_data count1_slave_hold_ps count1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_count1_slave_hold_clock count1_n even_clock count1_slave_hold_ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 
 * odd copy
-XMN_copy0_master_pass copy0_master odd_clock_n count0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ minimum, small master node
-XMP_copy0_master_pass copy0_master odd_clock count0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ passes the rising edge as fast as the n side
+XMN_copy0_master_pass copy0_master odd_clock_late_n count0_copy vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ minimum, small master node
+XMP_copy0_master_pass copy0_master odd_clock count0_copy vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ passes the rising edge as fast as the n side
 XMN_copy0_master_gate_b copy0_master_out copy0_master copy0_master_gate_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ stack of two, 2x the unit
 XMN_copy0_master_gate_a copy0_master_gate_stack reset_n_buf vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ stack of two
 XMP_copy0_master_gate_a copy0_master_out reset_n_buf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ parallel pull-up
@@ -105,19 +118,19 @@ XMP_copy0_master_gate_b copy0_master_out copy0_master vdd vdd sky130_fd_pr__pfet
 XMN_copy0_master_hold_data copy0_master_hold_ns copy0_master_out vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMN_copy0_master_hold_clock copy0_master odd_clock copy0_master_hold_ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_copy0_master_hold_data copy0_master_hold_ps copy0_master_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
-XMP_copy0_master_hold_clock copy0_master odd_clock_n copy0_master_hold_ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
+XMP_copy0_master_hold_clock copy0_master odd_clock_late_n copy0_master_hold_ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMN_copy0_slave_pass copy0_slave odd_clock copy0_master_out vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ on the clock-to-phase path
-XMP_copy0_slave_pass copy0_slave odd_clock_n copy0_master_out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 $ on the clock-to-phase path
+XMP_copy0_slave_pass copy0_slave odd_clock_late_n copy0_master_out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 mult=1 $ 3x the n side, so the slave rises about as fast as it falls
 XMN_copy0_slave_gate_a copy0 reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ parallel pull-down
 XMN_copy0_slave_gate_b copy0 copy0_slave vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ parallel pull-down
 XMP_copy0_slave_gate_a copy0_slave_gate_stack reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ keeper only
 XMP_copy0_slave_gate_b copy0 copy0_slave copy0_slave_gate_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ stack of two
 XMN_copy0_slave_hold_data copy0_slave_hold_ns copy0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
-XMN_copy0_slave_hold_clock copy0_slave odd_clock_n copy0_slave_hold_ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
+XMN_copy0_slave_hold_clock copy0_slave odd_clock_late_n copy0_slave_hold_ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_copy0_slave_hold_data copy0_slave_hold_ps copy0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_copy0_slave_hold_clock copy0_slave odd_clock copy0_slave_hold_ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
-XMN_copy1_master_pass copy1_master odd_clock_n count1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ minimum, small master node
-XMP_copy1_master_pass copy1_master odd_clock count1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ passes the rising edge as fast as the n side
+XMN_copy1_master_pass copy1_master odd_clock_late_n count1_copy vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ minimum, small master node
+XMP_copy1_master_pass copy1_master odd_clock count1_copy vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ passes the rising edge as fast as the n side
 XMN_copy1_master_gate_b copy1_master_out copy1_master copy1_master_gate_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ stack of two, 2x the unit
 XMN_copy1_master_gate_a copy1_master_gate_stack reset_n_buf vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ stack of two
 XMP_copy1_master_gate_a copy1_master_out reset_n_buf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ parallel pull-up
@@ -125,15 +138,15 @@ XMP_copy1_master_gate_b copy1_master_out copy1_master vdd vdd sky130_fd_pr__pfet
 XMN_copy1_master_hold_data copy1_master_hold_ns copy1_master_out vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMN_copy1_master_hold_clock copy1_master odd_clock copy1_master_hold_ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_copy1_master_hold_data copy1_master_hold_ps copy1_master_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
-XMP_copy1_master_hold_clock copy1_master odd_clock_n copy1_master_hold_ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
+XMP_copy1_master_hold_clock copy1_master odd_clock_late_n copy1_master_hold_ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMN_copy1_slave_pass copy1_slave odd_clock copy1_master_out vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ on the clock-to-phase path
-XMP_copy1_slave_pass copy1_slave odd_clock_n copy1_master_out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 $ on the clock-to-phase path
+XMP_copy1_slave_pass copy1_slave odd_clock_late_n copy1_master_out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 mult=1 $ 3x the n side, so the slave rises about as fast as it falls
 XMN_copy1_slave_gate_a copy1 reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ parallel pull-down
 XMN_copy1_slave_gate_b copy1 copy1_slave vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ parallel pull-down
 XMP_copy1_slave_gate_a copy1_slave_gate_stack reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ keeper only
 XMP_copy1_slave_gate_b copy1 copy1_slave copy1_slave_gate_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ stack of two
 XMN_copy1_slave_hold_data copy1_slave_hold_ns copy1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
-XMN_copy1_slave_hold_clock copy1_slave odd_clock_n copy1_slave_hold_ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
+XMN_copy1_slave_hold_clock copy1_slave odd_clock_late_n copy1_slave_hold_ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_copy1_slave_hold_data copy1_slave_hold_ps copy1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 XMP_copy1_slave_hold_clock copy1_slave odd_clock copy1_slave_hold_ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper
 
@@ -200,10 +213,12 @@ Cw_odd_clock_delay5 odd_clock_delay5 vss 0.5f
 Cw_odd_clock_delay6 odd_clock_delay6 vss 0.5f
 Cw_odd_clock odd_clock vss 1.5f
 Cw_odd_clock_n odd_clock_n vss 1.5f
+Cw_odd_clock_late_n odd_clock_late_n vss 1.5f
 Cw_count0_master_gate_stack count0_master_gate_stack vss 0.3f
 Cw_count0_master_hold_ns count0_master_hold_ns vss 0.3f
 Cw_count0_master_hold_ps count0_master_hold_ps vss 0.3f
 Cw_count0_slave_gate_stack count0_slave_gate_stack vss 0.3f
+Cw_count0_copy count0_copy vss 0.5f
 Cw_count0_slave_hold_ns count0_slave_hold_ns vss 0.3f
 Cw_count0_slave_hold_ps count0_slave_hold_ps vss 0.3f
 Cw_count0_master count0_master vss 0.5f
@@ -214,6 +229,7 @@ Cw_count1_master_gate_stack count1_master_gate_stack vss 0.3f
 Cw_count1_master_hold_ns count1_master_hold_ns vss 0.3f
 Cw_count1_master_hold_ps count1_master_hold_ps vss 0.3f
 Cw_count1_slave_gate_stack count1_slave_gate_stack vss 0.3f
+Cw_count1_copy count1_copy vss 0.5f
 Cw_count1_slave_hold_ns count1_slave_hold_ns vss 0.3f
 Cw_count1_slave_hold_ps count1_slave_hold_ps vss 0.3f
 Cw_count1_master count1_master vss 0.5f

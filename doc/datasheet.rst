@@ -951,6 +951,232 @@ most 17.7 ps earlier (set at fast) and at most 11.8 ps later (set at slow_cold, 
 against the clock) than the bench clock's 580 ps after the start of the bit at the laser drive. Clock recovery in
 the second release takes the phase from the data instead.
 
+Clock recovery (second release, blocks)
+---------------------------------------
+
+The second release recovers the clock from the data with a half-rate bang-bang loop around a ring oscillator. The
+transistor blocks and the loop's model are built. The CDR logic (frequency search, integral path and register bus
+on ``ref_clk``) is not built yet, so the lane still runs on the bench clocks, and the parent
+``cells/kp_slice_cdr.spice`` that wires the blocks together is simulated only by ``make proportional-loop``.
+
+``kp_ring_dco`` is a four-stage pseudo-differential lvt inverter ring on its own virtual supply ``vring``. Every leg
+into ``vring`` mirrors one coarse-set current. The five coarse bits switch legs inside a chain of five mirrors, so
+each bit multiplies the reference by a fixed ratio (14/13, 15/13, 4/3, 16/9 and 22/7) and every coarse step is about
+7% of the current at any code and corner. The nine fine bits and the proportional legs carry a fixed share of the
+same current (all 511 fine units together 0.227 of the base leg), so a fine step is a device ratio, about 200 ppm to
+250 ppm of the frequency at every corner. The fine and proportional legs always conduct and their drains are steered
+to ``vring`` or to ground, which leaves their small bias undisturbed. Each bank has an early leg that is on unless
+``early`` is high and a late leg that is on only while ``late`` is high, five fine units each, so with no vote the
+ring runs at its code's own frequency. Cross-coupled level shifters and two inverters bring stages 0 and 2 to full
+swing as ``clk0``, ``clk180``, ``clk90`` and ``clk270``. The logic holds every code bit low at reset, which gives
+the lowest frequency.
+
+``kp_bbpd`` forms early and late for each bank from three latched bits: the bank's data bit, the edge sample after
+it and the next data bit. Early means that the edge sample equals the earlier bit, late that it equals the later
+one. The vote is taken in a flip-flop on the bank's own trimmed data clock, delayed by four inverters to centre the
+window, and held for one clock period. ``enable`` low holds every output low. ``kp_divider`` is a Johnson counter
+of two flip-flops on the delayed rising edge of the even data clock, with two more flip-flops copying it on the odd
+data clock half a period later. ``reset_n`` low holds phases 0 and 1 low and 2 and 3 high in both banks. The edge
+path is two more ``kp_slicer``, ``kp_sr_latch`` and ``kp_demux4`` on ``sig`` and ``threshold``, clocked at 90 and
+270 degrees through ``kp_clock_trim`` cells with the trim tied at 8 and the same ``bw_code`` as the data clocks, so
+that the edge clocks follow the data clocks over corners and codes by construction. The 90-degree latch is sampled
+on the odd bank's phases and the 270-degree latch on the even bank's, because each changes close to its own bank's
+phases. The logic pairs each edge bit with the two data bits it lies between.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+   * - kp_ring_dco
+     - coarse0..4 fine0..8 early_even late_even early_odd late_odd clk0 clk90 clk180 clk270 vdd vss
+   * - kp_bbpd
+     - data_even edge_even data_odd edge_odd clk_retime_even clk_retime_odd enable early_even late_even early_odd
+       late_odd vdd vss
+   * - kp_divider
+     - clk_even clk_odd reset_n phase_even0..3 phase_odd0..3 vdd vss
+   * - kp_slice_cdr (parent)
+     - sig threshold coarse0..4 fine0..8 pd_enable reset_n trim_even0..3 trim_odd0..3 code0..2 data_even0..3
+       data_odd0..3 edge_even0..3 edge_odd0..3 phase_even2 vdd vdd_dco vdd_edge vss
+
+Oscillator and clock paths
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``clocking`` deck bench runs the oscillator with its phase loads as in the slice (each phase into a clock trim at
+trim 8, each trim into a slicer, and the phase detector's and divider's clock pins as 2 fF on the data clocks). It
+steps the codes with ``alterparam`` in one ngspice run: every coarse code at fine 0 and fine 511, the fine carry
+codes at the coarse code that holds 1 GHz, no vote, late and early at the code nearest 1 GHz, and the clock spacing
+at the slicers at ``bw_code`` 7 and 0. The frequencies are timed on a ring node after 1 ns to 2 ns of settling.
+Every fine step is judged from the fine legs' currents with ``vring`` held at its 1 GHz average (each bit's
+current alone, checked against direct points at the carry codes), with the transient frequencies across each carry.
+``proportional_ppm`` is half the change from both banks late to both banks early. The figures below are from
+``signoff sim signoff/kaipra.toml clocking`` on the schematics at each corner (hand runs of the bench as committed
+with this section, 183 CPU-s at tt to 312 CPU-s at fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - lowest codes (GHz, ``dco_low`` at most 0.90)
+     - 0.631
+     - 0.508
+     - 0.487
+     - 0.814
+   * - highest codes (GHz, ``dco_high`` at least 1.10)
+     - 1.642
+     - 1.229
+     - 1.485
+     - 2.187
+   * - code nearest 1 GHz (coarse, fine)
+     - 12, 174
+     - 19, 218
+     - 18, 138
+     - 5, 147
+   * - largest fine step (ppm, ``dco_fine_step`` at most 300)
+     - 229
+     - 198
+     - 237
+     - 237
+   * - largest coarse step over the fine range (at most 0.5 in ``dco_monotonic``)
+     - 0.41
+     - 0.40
+     - 0.42
+     - 0.44
+   * - proportional step (ppm, 1,000 to 4,000)
+     - 2,100
+     - 1,715
+     - 2,281
+     - 2,207
+   * - clock spacing error at the slicers (ps, ``clock_spacing`` at most 20)
+     - 5.2
+     - not measured
+     - not measured
+     - 4.5
+   * - oscillator supply current at 1 GHz (mA)
+     - 0.921
+     - 0.966
+     - 0.829
+     - 0.891
+   * - ring swing at 1 GHz (V)
+     - 1.24
+     - 1.42
+     - 1.30
+     - 1.09
+
+Every coarse step and every fine step rises at every corner (``monotonic`` is 1). At slow and slow_cold the data
+clock trim gives no edge at ``bw_code`` 0, trim 8, so the spacing there is not measured and ``clock_spacing`` stays
+on ``signoff/pending``. At the top code the spacing error is 4.3 ps (slow) and 5.0 ps (slow_cold). The clock trim's
+tracking nodes do not settle at slow and code 0 (``doc/failures.rst``, Tracking nodes do not settle). Training does
+not reach code 0 at those corners, but the row holds the lowest code.
+
+The proportional path is slower than its budget. At tt, half of a proportional step reaches the ring about 2.0 ns
+after the vote (scratch deck, ``doc/failures.rst``, Proportional response two periods long), so the latency from
+the edge sample to the oscillator's change is near 3.4 ns with the phase detector's own (under 1.4 ns in its design
+runs, which CI does not repeat), against the 2 ns budget.
+It stands on ``signoff/pending`` as ``proportional_latency``.
+
+Proportional path on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make proportional-loop`` runs the extracted gain core's front end and ``kp_slice_cdr`` (every other block from
+its schematic) at tt, at the trained code 3 with trims 8 and 8, with the oscillator held at the ``clocking``
+bench's code nearest 1 GHz (coarse 12, fine 174) and only the proportional path moving it. The offset loop starts
+from the lane's free run, the ring from ``.ic``, and the data are delayed so that the ring's even clock would come a
+quarter UI after the eye's centre (the centre taken half a UI from the circular mean of ``sig``'s crossings of the
+threshold). The run then carries the 24-bit preamble and 300 bits of PRBS7 (one ngspice transient, 899 CPU-s).
+The phase is the even data clock's edge at its slicer against the eye's centre, and lock is the first edge after
+which the phase stays within 0.05 UI of its mean over the last 40 edges. From ``doc/sweeps/proportional_loop.csv``
+and ``doc/img/proportional_loop_tt.png``, made on the cells of commit 110c031. The divider's odd copy was
+retimed after that run, for its margin at slow_cold with the trims at 15 and 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - phase at the first edge 2 ns into the data (UI, late positive)
+     - 0.164
+   * - lock by the band above (ns, UI)
+     - 73.6, 147
+   * - phase over the last 40 edges (UI)
+     - -0.071
+   * - dither over the last 40 edges (ps rms, ps pp)
+     - 5.65, 18.3
+   * - bits checked by a PRBS7 generator seeded from the data demultiplexers, errors
+     - 282, 0
+   * - oscillator and edge path supply currents (mA)
+     - 0.924, 4.356
+
+The proportional path pulls the phase from 0.16 UI to about 0.06 UI within 20 ns. After that the phase keeps
+moving earlier, by about 0.1 UI in 100 ns, and it is still moving at the end of the 165 ns run, so the band above
+holds but the run does not show a settled phase. The ring's open-loop frequency at this code is 55 ppm slow, which
+would move the phase later, so the earlier drift is not a plain frequency offset; its cause has not been analysed
+yet, and the slow proportional response is the first suspect. The recovered bits are a noiseless transient of 282 bits and
+show only that the data demultiplexers deliver PRBS7 on the recovered clock. The first attempt aimed the start from
+the bench clocks' sampling phase and began 0.114 UI late instead of a quarter UI, so the start now comes from the
+free run's crossings. A longer run, with the integral path, follows in the lane on the recovered clock.
+
+CDR model
+~~~~~~~~~
+
+``model/cdr.py`` models the loop at one vote a bank a clock period. The chance of a late or early vote at a phase
+error comes from the same pulse, noise and random jitter as ``pda.py``, taken at the edges of PRBS7. The votes
+switch the proportional step after the latency and, counted eight to a 250 MHz cycle, drive a bit-exact integer
+copy of the integral path (``IntegralPath``: a 22-bit accumulator with 12 fraction bits, gain as a shift, clamped
+to the searched code plus or minus ``clamp_codes``, frozen while a bank shows no transitions and returned to the
+searched code on lost lock). The ring's thermal jitter is a random walk with sigma_T^2 = F kT / (I V f0) a period,
+from Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring oscillators" (single-ended ring oscillators),
+with the excess factor F = 17.8 assumed (the paper's eta of 0.75 and a swing five times the characteristic
+voltage). The frequency search is not modelled yet, so lock is timed from the searched code.
+
+At tt, with the trained code's pulse and noise from the model bench of the clean-clone CI run of bb1a379 (code 3,
+1.58 mV rms of noise, 3 ps rms of random jitter, the 25 mV slicer offset bound, an opening of 0.688 UI at 1e-12)
+and the ``clocking`` bench's tt figures above (0.999945 GHz at the searched code, 229 ppm fine step, 2,100 ppm
+proportional step, 0.921 mA and 1.24 V for the thermal jitter, which gives 0.25 ps rms a period), with a latency of
+3.4 ns assumed from the proportional response above and the clamp at 8 fine codes, the model gives these estimates
+(``/usr/bin/time`` 329 CPU-s, a scratch script that CI does not run; eight named seeds, 1,000,000 UI each for the
+offset and jitter searches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model estimate at tt
+     - row
+   * - lock from a quarter UI off, searched code (UI, worst seed)
+     - 174
+     - ``cdr_lock`` adds the search, not modelled yet
+   * - largest offset held either way (ppm)
+     - 1,492 (faster), 1,840 (slower)
+     - ``cdr_tracking`` at least 500
+   * - sinusoidal jitter tolerance at 120 kHz (UI pp)
+     - 9.0
+     - ``jitter_tolerance_low`` at least 1.5
+   * - sinusoidal jitter tolerance at 12 MHz (UI pp)
+     - 0.55
+     - ``jitter_tolerance_high`` at least 0.15
+   * - dither at lock (ps rms, ps pp)
+     - 5.7, 36
+     -
+   * - opening at 1e-12 with the CDR's phase error (UI)
+     - 0.610 (0.688 without)
+     -
+
+The jitter tolerance and the opening take the largest phase error over the run, not an extrapolation to 1e-12, so
+they are estimates. The dither is larger than the proportional step times the latency suggests. It comes from the
+edges' spread by ISI and noise, which leaves late less early changing by only about 4.8 a UI a bank near lock, and
+it stays with no latency and with the integral path off. The rows are judged only when the model bench runs the
+CDR logic in the RTL at every corner, in a later release step, so they stay on ``signoff/pending``.
+
+Energy with clock recovery is an estimate until the lane runs on the recovered clock. From the proportional-loop run at tt and code 3 the oscillator draws 0.924 mA (0.83 pJ/bit at 1.8 V and 2 Gb/s) and
+the edge path (its two clock trims, slicers, latches and demultiplexers) 4.356 mA (3.92 pJ/bit). Added to the first
+release's 5.07 pJ/bit at the trained code at tt, the slice with clock recovery would take about 9.8 pJ/bit, plus
+the phase detector and divider, which share the data path's supply in that run and are not counted apart.
+
 Optical sensitivity
 -------------------
 

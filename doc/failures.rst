@@ -942,6 +942,13 @@ Operating points at fast
    and vring. Every ring node now starts at full swing, rails apart, so the operating point has no cross-coupled
    pair to balance, and the fast corner runs through.
 
+Proportional loop's start taken from the bench clock phase
+   The first ``make proportional-loop`` run aimed the ring a quarter UI late from the bench clocks' sampling phase
+   (580 ps after a bit's start plus the trim's delay) and began 0.114 UI late instead. The eye's centre from the
+   free run's crossings of the threshold lies about 68 ps from that estimate. The start is now taken from the free
+   run's crossings, and the second run measured 0.164 UI at its first edge, 2 ns into the data, after the loop had
+   already pulled it.
+
 Phase detector and divider in every code run
    With the latches, phase detector and divider simulated in every one of the bench's 79 runs, the bench took
    382 CPU-s at tt against 183 CPU-s without them, even with their clocks held still in the code runs, because
