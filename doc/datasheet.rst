@@ -1069,9 +1069,11 @@ with this section, 183 CPU-s at tt to 312 CPU-s at fast):
 
 Every coarse step and every fine step rises at every corner (``monotonic`` is 1). At slow and slow_cold the data
 clock trim gives no edge at ``bw_code`` 0, trim 8, so the spacing there is not measured and ``clock_spacing`` stays
-on ``signoff/pending``. At the top code the spacing error is 4.3 ps (slow) and 5.0 ps (slow_cold). The clock trim's
-tracking nodes do not settle at slow and code 0 (``doc/failures.rst``, Tracking nodes do not settle). Training does
-not reach code 0 at those corners, but the row holds the lowest code.
+on ``signoff/pending``. At the top code the spacing error is 4.3 ps (slow) and 5.0 ps (slow_cold). The ring's
+``clk0`` is high for only 41% of the period at slow, and the trim's code-0 tracking loads then have too little of
+the high phase to complete, while the bench clocks' 50% duty drives the same trim there (``doc/failures.rst``, Clock
+trim at bw_code 0 on the ring's clock). Training does not reach code 0 at those corners, but the row holds the
+lowest code.
 
 The proportional path is slower than its budget. At tt, half of a proportional step reaches the ring about 2.0 ns
 after the vote (scratch deck, ``doc/failures.rst``, Proportional response two periods long), so the latency from
@@ -1090,8 +1092,8 @@ quarter UI after the eye's centre (the centre taken half a UI from the circular 
 threshold). The run then carries the 24-bit preamble and 300 bits of PRBS7 (one ngspice transient, 899 CPU-s).
 The phase is the even data clock's edge at its slicer against the eye's centre, and lock is the first edge after
 which the phase stays within 0.05 UI of its mean over the last 40 edges. From ``doc/sweeps/proportional_loop.csv``
-and ``doc/img/proportional_loop_tt.png``, made on the cells of commit 110c031. The divider's odd copy was
-retimed after that run, for its margin at slow_cold with the trims at 15 and 0:
+and ``doc/img/proportional_loop_tt.png``, made on the cells of commit 75b03eb (the run took 33 minutes at nice 19
+beside that commit's CI run):
 
 .. list-table::
    :header-rows: 1
@@ -1099,26 +1101,27 @@ retimed after that run, for its margin at slow_cold with the trims at 15 and 0:
    * - figure
      - value
    * - phase at the first edge 2 ns into the data (UI, late positive)
-     - 0.164
-   * - lock by the band above (ns, UI)
-     - 73.6, 147
+     - 0.371
+   * - first edge inside the band (ns, UI)
+     - 115.2, 230
    * - phase over the last 40 edges (UI)
-     - -0.071
-   * - dither over the last 40 edges (ps rms, ps pp)
-     - 5.65, 18.3
+     - 0.081
+   * - phase spread over the last 40 edges (ps rms, ps pp)
+     - 10.9, 34.8
    * - bits checked by a PRBS7 generator seeded from the data demultiplexers, errors
-     - 282, 0
+     - 289, 0
    * - oscillator and edge path supply currents (mA)
-     - 0.924, 4.356
+     - 0.924, 4.334
 
-The proportional path pulls the phase from 0.16 UI to about 0.06 UI within 20 ns. After that the phase keeps
-moving earlier, by about 0.1 UI in 100 ns, and it is still moving at the end of the 165 ns run, so the band above
-holds but the run does not show a settled phase. The ring's open-loop frequency at this code is 55 ppm slow, which
-would move the phase later, so the earlier drift is not a plain frequency offset; its cause has not been analysed
-yet, and the slow proportional response is the first suspect. The recovered bits are a noiseless transient of 282 bits and
-show only that the data demultiplexers deliver PRBS7 on the recovered clock. The first attempt aimed the start from
-the bench clocks' sampling phase and began 0.114 UI late instead of a quarter UI, so the start now comes from the
-free run's crossings. A longer run, with the integral path, follows in the lane on the recovered clock.
+The proportional path does not hold the phase on the transistors yet. It pulls the phase from 0.37 UI to about
+0.28 UI within 20 ns, and after that the phase keeps moving earlier at about 0.15 UI in 100 ns, nearly steadily,
+until the end of the 165 ns run. The band above is met only because that drift is slow, so the figures in its rows
+describe no lock. The ring's open-loop frequency at this code is 55 ppm slow, which would move the phase later, so
+the drift is not a plain frequency offset. Its cause has not been analysed yet, and the slow proportional response
+that first moves the wrong way is the first suspect (``doc/failures.rst``, Proportional path does not hold the
+phase). The recovered bits are a noiseless transient of 289 bits and show only that the data demultiplexers deliver
+PRBS7 on the recovered clock. The run before it, on commit 110c031's cells, started 0.164 UI late and drifted
+earlier in the same way.
 
 CDR model
 ~~~~~~~~~
@@ -1173,7 +1176,7 @@ it stays with no latency and with the integral path off. The rows are judged onl
 CDR logic in the RTL at every corner, in a later release step, so they stay on ``signoff/pending``.
 
 Energy with clock recovery is an estimate until the lane runs on the recovered clock. From the proportional-loop run at tt and code 3 the oscillator draws 0.924 mA (0.83 pJ/bit at 1.8 V and 2 Gb/s) and
-the edge path (its two clock trims, slicers, latches and demultiplexers) 4.356 mA (3.92 pJ/bit). Added to the first
+the edge path (its two clock trims, slicers, latches and demultiplexers) 4.334 mA (3.90 pJ/bit). Added to the first
 release's 5.07 pJ/bit at the trained code at tt, the slice with clock recovery would take about 9.8 pJ/bit, plus
 the phase detector and divider, which share the data path's supply in that run and are not counted apart.
 

@@ -942,12 +942,31 @@ Operating points at fast
    and vring. Every ring node now starts at full swing, rails apart, so the operating point has no cross-coupled
    pair to balance, and the fast corner runs through.
 
+Clock trim at bw_code 0 on the ring's clock (open)
+   At slow and slow_cold the data clock trim at trim 8 and ``bw_code`` 0 gives no edge at all when the ring drives
+   it, so the ``clocking`` bench cannot measure the clock spacing at the lowest code there. The trim's RC node swings
+   only 0.11 V to 1.37 V and the lvt tracking chain with all seven code loads never crosses. With the bench clocks'
+   source (50 ohm, 40 ps edges, 50% duty) the same trim at slow, code 0, trim 8 gives a full-swing clock (scratch
+   deck). The ring's ``clk0`` at slow is high for 406 ps of its 997 ps period (41% duty, 60 ps from 20% to 80%), so
+   the trim's inner nodes have too little of the high phase to complete. The buffers of stages 0 and 2 need their
+   level shifter and inverters balanced for 50% duty at slow. No fix has been tried yet.
+
+Proportional path does not hold the phase (open)
+   In both ``make proportional-loop`` runs at tt (commits 110c031 and 75b03eb) the proportional path pulls the phase
+   about 0.1 UI earlier within the first 20 ns and then lets it drift earlier at 0.1 UI to 0.15 UI in 100 ns to the
+   end of the 165 ns run. The ring runs 55 ppm slow open-loop at its code, which would move the phase later, so the
+   drift is not a frequency offset. The run's lock figure (the first edge after which the phase stays within
+   0.05 UI of its last 40 edges' mean) is met by so slow a drift, so it shows no lock. The cause is not analysed
+   yet. The first suspect is the proportional legs' response (Proportional response two periods long), which first
+   moves the frequency the wrong way and may leave a net bias that depends on how often the votes toggle.
+
 Proportional loop's start taken from the bench clock phase
    The first ``make proportional-loop`` run aimed the ring a quarter UI late from the bench clocks' sampling phase
    (580 ps after a bit's start plus the trim's delay) and began 0.114 UI late instead. The eye's centre from the
    free run's crossings of the threshold lies about 68 ps from that estimate. The start is now taken from the free
-   run's crossings, and the second run measured 0.164 UI at its first edge, 2 ns into the data, after the loop had
-   already pulled it.
+   run's crossings. The second run measured 0.164 UI at its first edge, 2 ns into the data, after the loop had
+   already pulled it, and the third, after the divider's change, 0.371 UI. Why the same aim gives such different
+   starts has not been found.
 
 Phase detector and divider in every code run
    With the latches, phase detector and divider simulated in every one of the bench's 79 runs, the bench took

@@ -111,6 +111,12 @@ of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, 
 | model eye height against the transistor lane, top code (%) | ≤ 20 | 4.45 | 3.97 | 11.74 | 0.53 | model and extracted core |
 | model eye height against the transistor lane, trained code (%) | ≤ 20 | 0.19 | 4.09 | 3.80 | 1.03 | model and extracted core |
 | analog energy at the trained code (pJ/bit) | ≤ 24 stretch, tt | 5.07 | 4.46 | 3.99 | 5.60 | extracted core |
+| ring oscillator at its lowest codes (GHz) | ≤ 0.90 | 0.631 | 0.508 | 0.487 | 0.814 | schematic, CI run of 75b03eb |
+| ring oscillator at its highest codes (GHz) | ≥ 1.10 | 1.642 | 1.229 | 1.485 | 2.187 | schematic, CI run of 75b03eb |
+| largest fine step at the coarse code holding 1 GHz (ppm) | ≤ 300 | 229 | 198 | 237 | 237 | schematic, CI run of 75b03eb |
+| frequency rises at every coarse and fine step, coarse steps at most half the fine range | 1 | 1 | 1 | 1 | 1 | schematic, CI run of 75b03eb |
+| proportional step, half of late to early near 1 GHz (ppm) | 1,000 to 4,000 | 2,100 | 1,715 | 2,281 | 2,207 | schematic, CI run of 75b03eb |
+| data-to-edge clock spacing error at the slicers, trim 8, bw_code 7 and 0 (ps) | ≤ 20 | 5.2 | not measured at code 0 | not measured at code 0 | 4.5 | schematic, CI run of 75b03eb, on `signoff/pending` |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, ≥ 1, 0 | 0, 19, 0 | | | | Icarus, current RTL |
 | routed logic: setup slack slow / fast, hold slack slow / fast (ns), route violations | ≥ 0, 0 | +0.073 / +1.941, +0.492 / +0.102, 0 | | | | OpenROAD flow (`flow` bench) |
 
@@ -148,7 +154,15 @@ in `doc/img/` are drawn from the tt runs of that CI run. `channel_loss.png` is t
 `kp_gain_core_layout.png` is drawn from the GDS by `doc/plots/layout.py`.
 
 CI must stay within 45 minutes and 200 CPU-minutes on a clean clone with 8 cores, with at most 16 GB of memory in
-use. The clean-clone run of commit bb1a379 (`/usr/bin/time -v bash .ci/run` with an empty HOME, `CI=true` and
+use. The clean-clone run of commit 75b03eb (`/usr/bin/time -v bash .ci/run` with an empty HOME and `CI=true`, exit 0)
+took 2,180 s and 198 CPU-minutes (11,761 s user and 134 s system), with one `make proportional-loop` run at nice 19
+beside it. The unit tests took 84 s (550 passed), `kp_gain_core` ended SIGNOFF PASS, the slice's specification rows
+took 1,498 s (44 of 50, the 6 others on `signoff/pending`) and its four planted faults 586 s, all caught. The
+`clocking` bench, new in that run, takes 183 CPU-s (tt) to 312 CPU-s (fast) a corner in hand runs, and its planted
+fault reruns it at every corner, so the second release's first blocks leave CI 2 CPU-minutes under its budget.
+The bench's 64 coarse runs carry the trims and slicers as phase loads and are its largest share; they are the first
+place to save before the next bench lands. The run before it, of bb1a379, follows.
+The clean-clone run of commit bb1a379 (`/usr/bin/time -v bash .ci/run` with an empty HOME, `CI=true` and
 nothing else on the machine, exit 0) took 1,850 s and 151 CPU-minutes (8,973 s user and 101 s system). Used memory,
 sampled every 5 s, peaked at 8.2 GB, and at most 8 ngspice runs were at work at once. The unit tests took 75 s
 (476 passed), the slice's specification rows 1,264 s (38 of 50, the 12 others on `signoff/pending`) and its three
