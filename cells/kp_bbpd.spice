@@ -73,9 +73,9 @@ XMP_even_late_term_b_n even_late_pull even_edge_low vdd vdd sky130_fd_pr__pfet_0
 
 * even bank retime clock
 * Four inverters ahead of the flop clocks move the sampling instant about 0.2 ns after the pin
-* edge. b changes as little as 84 ps before that edge at slow with the data trims at 0 and 15,
-* and a changes at least 0.28 ns after it, so this centres the window and keeps the latency
-* under 1.4 ns.
+* edge. b changes as little as 74 ps before that edge at slow with the data trims at 0 and 15,
+* while a, which changes at least 0.17 ns after it, takes four gates to reach the flop. More
+* delay would push the latency past 1.4 ns.
 XMN_even_clock_delay1 even_clock_delay1 clk_retime_even vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ delay only
 XMP_even_clock_delay1 even_clock_delay1 clk_retime_even vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ 2x for equal rise and fall
 XMN_even_clock_delay2 even_clock_delay2 even_clock_delay1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ delay only

@@ -5,8 +5,8 @@
 * Two flops on the delayed rising edge of clk_even step count0, count1 through 00, 10, 11, 01, so
 * count0, count1 and their complements rise 1 ns apart as phase_even0 to 3. Two flops on the same
 * delayed edge of clk_odd copy them half a period later as the odd phases. reset_n low clears all
-* four flops and holds them, phases 0 and 1 low and 2 and 3 high in both banks, and the first rising
-* clk_even edge after reset_n rises raises phase_even0.
+* four flops and holds them, phases 0 and 1 low and 2 and 3 high in both banks; the first rising
+* clk_even edge whose delayed copy comes after reset_n has risen raises phase_even0.
 
 * reset
 XMN_reset reset reset_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ four flop gates
@@ -15,9 +15,10 @@ XMN_reset_n_buf reset_n_buf reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 
 XMP_reset_n_buf reset_n_buf reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ 2x for equal rise and fall
 
 * even clock, delayed; the flops take the rising edge of clk_even
-* Six inverters put the phases about 0.5 ns after the clock edge at tt, about 0.3 ns into the
-* data latch's hold window and 0.55 ns into the edge latch's that the other bank's phases sample.
-* On the falling edge the phases came 0.3 ns after it, too late for the edge latches.
+* Six inverters put the phases about 0.55 ns after the clock edge at tt, about 0.3 ns into the
+* data latch's hold window and 0.5 ns into the window of the edge latch that the other bank's
+* phases sample. Taken on the falling edge, the phases came 0.3 ns after it and met the edge
+* latches' next change.
 XMN_even_clock_delay1 even_clock_delay1 clk_even vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ minimum, light on the pin
 XMP_even_clock_delay1 even_clock_delay1 clk_even vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ 2x for equal rise and fall
 XMN_even_clock_delay2 even_clock_delay2 even_clock_delay1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ delay only
@@ -99,8 +100,6 @@ XMN_count1_slave_gate_a count1 reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.
 XMN_count1_slave_gate_b count1 count1_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ parallel pull-down
 XMP_count1_slave_gate_a count1_slave_gate_stack reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ feeds the next counter flop, a period later
 XMP_count1_slave_gate_b count1 count1_n count1_slave_gate_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 $ stack of two
-* The odd copy takes the count 0.4 ns after this flop at slow_cold with trims 15 and 0, too
-* soon after the NOR's slow rise, so it gets its own inverter from the slave node.
 XMN_count1_copy count1_copy count1_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 $ odd copy's setup path
 XMP_count1_copy count1_copy count1_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 $ 2x for equal rise and fall
 XMN_count1_slave_hold_data count1_slave_hold_ns count1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 $ weak keeper

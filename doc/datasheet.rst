@@ -974,7 +974,11 @@ the lowest frequency.
 ``kp_bbpd`` forms early and late for each bank from three latched bits: the bank's data bit, the edge sample after
 it and the next data bit. Early means that the edge sample equals the earlier bit, late that it equals the later
 one. The vote is taken in a flip-flop on the bank's own trimmed data clock, delayed by four inverters to centre the
-window, and held for one clock period. ``enable`` low holds every output low. ``kp_divider`` is a Johnson counter
+window, and held for one clock period. ``enable`` low holds every output low. In scratch decks with ideal 1 GHz clocks through the
+clock trims, real slicers and latches, and the data trims at 0/15 and 15/0 (bw_code 7, CI does not repeat them),
+every vote was right at every corner, the latency from the edge slicer's clock to the vote was 1.00 ns (fast) to
+1.32 ns (slow), the late data bit's setup margin at least 59 ps (slow), and ``enable`` low cleared the outputs within
+0.31 ns. ``kp_divider`` is a Johnson counter
 of two flip-flops on the delayed rising edge of the even data clock, with two more flip-flops copying it on the odd
 data clock half a period later. ``reset_n`` low holds phases 0 and 1 low and 2 and 3 high in both banks. The edge
 path is two more ``kp_slicer``, ``kp_sr_latch`` and ``kp_demux4`` on ``sig`` and ``threshold``, clocked at 90 and

@@ -968,6 +968,23 @@ Proportional loop's start taken from the bench clock phase
    already pulled it, and the third, after the divider's change, 0.371 UI. Why the same aim gives such different
    starts has not been found.
 
+Phase detector's late data bit missed the flop
+   The first ``kp_bbpd`` gave 3 wrong votes at tt and 13 to 15 at slow with the data trims at 0 and 15. The next
+   data bit, which arrives last, went through a shared, heavily loaded inverter (97 ps) and a minimum AOI (87 ps),
+   and the master's NOR rose so slowly that its keeper restored the old value; at slow the falling bit needed
+   235 ps against 84 ps available. The bit now has its own complement inverters at twice the size, picks between
+   one-hot terms of the other two bits in an AOI22 at three times with two fingers, and the flops' clocks come two
+   inverter pairs after the pin. Its setup margin is then 59 ps at slow, the least of any corner, and the latency
+   1.32 ns at most (scratch decks with ideal clocks through the clock trims, trims 0/15 and 15/0).
+
+Divider on the falling edge, and its odd copy
+   Counting on the falling edge of the even data clock put the phases 0.74 ns into the data latches' window and
+   3 ps to 17 ps before the edge latches next changed. The counter now takes the rising edge through six delay
+   inverters. At slow and slow_cold with the trims at 15 and 0 the odd copy lost the race to its keeper with
+   0.4 ns available and came a period late; it now has its own inverter, closes on a later clock complement and
+   has a slave pass PMOS three times the NMOS. The light phase buffers ran about 30 ps early against
+   ``phase_even0`` and got a long-channel middle stage.
+
 Phase detector and divider in every code run
    With the latches, phase detector and divider simulated in every one of the bench's 79 runs, the bench took
    382 CPU-s at tt against 183 CPU-s without them, even with their clocks held still in the code runs, because
