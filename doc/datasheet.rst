@@ -975,7 +975,7 @@ the lowest frequency.
 it and the next data bit. Early means that the edge sample equals the earlier bit, late that it equals the later
 one. The vote is taken in a flip-flop on the bank's own trimmed data clock, delayed by four inverters to centre the
 window, and held for one clock period. ``enable`` low holds every output low. In scratch decks with ideal 1 GHz clocks through the
-clock trims, real slicers and latches, and the data trims at 0/15 and 15/0 (bw_code 7, CI does not repeat them),
+clock trims, real slicers and latches, and the data trims at 0/15 and 15/0 (bw_code 7, schematics, CI does not repeat them),
 every vote was right at every corner, the latency from the edge slicer's clock to the vote was 1.00 ns (fast) to
 1.32 ns (slow), the late data bit's setup margin at least 59 ps (slow), and ``enable`` low cleared the outputs within
 0.31 ns. ``kp_divider`` is a Johnson counter
@@ -1013,9 +1013,9 @@ codes at the coarse code that holds 1 GHz, no vote, late and early at the code n
 at the slicers at ``bw_code`` 7 and 0. The frequencies are timed on a ring node after 1 ns to 2 ns of settling.
 Every fine step is judged from the fine legs' currents with ``vring`` held at its 1 GHz average (each bit's
 current alone, checked against direct points at the carry codes), with the transient frequencies across each carry.
-``proportional_ppm`` is half the change from both banks late to both banks early. The figures below are from
-``signoff sim signoff/kaipra.toml clocking`` on the schematics at each corner (hand runs of the bench as committed
-with this section, 183 CPU-s at tt to 312 CPU-s at fast):
+``proportional_ppm`` is half the change from both banks late to both banks early. The figures below are the
+``clocking`` bench's in the clean-clone CI run of commit 75b03eb, on the schematics of every block. Hand runs of
+the bench with ``signoff sim`` took 183 CPU-s at tt to 312 CPU-s at fast a corner:
 
 .. list-table::
    :header-rows: 1
@@ -1179,9 +1179,10 @@ edges' spread by ISI and noise, which leaves late less early changing by only ab
 it stays with no latency and with the integral path off. The rows are judged only when the model bench runs the
 CDR logic in the RTL at every corner, in a later release step, so they stay on ``signoff/pending``.
 
-Energy with clock recovery is an estimate until the lane runs on the recovered clock. From the proportional-loop run at tt and code 3 the oscillator draws 0.924 mA (0.83 pJ/bit at 1.8 V and 2 Gb/s) and
-the edge path (its two clock trims, slicers, latches and demultiplexers) 4.334 mA (3.90 pJ/bit). Added to the first
-release's 5.07 pJ/bit at the trained code at tt, the slice with clock recovery would take about 9.8 pJ/bit, plus
+Energy with clock recovery is an estimate until the lane runs on the recovered clock. From the proportional-loop run on commit 75b03eb's cells at tt and code 3 the oscillator draws 0.924 mA (0.83 pJ/bit at 1.8 V and 2 Gb/s) and
+the edge path (its two clock trims, slicers, latches and demultiplexers) 4.334 mA (3.90 pJ/bit). That run is the extracted gain core with every other block
+from its schematic. Added to the first release's 5.07 pJ/bit at the trained code at tt (lane bench, clean-clone CI
+run of 701c0bc, extracted core), the slice with clock recovery would take about 9.8 pJ/bit, plus
 the phase detector and divider, which share the data path's supply in that run and are not counted apart.
 
 Optical sensitivity

@@ -234,9 +234,9 @@ def deck(header, netlist, vdd, bw_code, trim_even, trim_odd, stop, light=None, s
     return "\n".join(lines) + "\n"
 
 
-def received_bits(waves, vdd):
+def received_bits(waves, vdd, first_word_after=FIRST_WORD_AFTER):
     time = waves["time"]
-    edges = [edge for edge in rising_edges(time, waves["v(phase_even2)"], vdd / 2) if edge > FIRST_WORD_AFTER]
+    edges = [edge for edge in rising_edges(time, waves["v(phase_even2)"], vdd / 2) if edge > first_word_after]
     words = {bank: list(zip(*(logic_levels(time, waves[f"v(data_{bank}{bit})"], edges, vdd) for bit in range(4))))
              for bank in ("even", "odd")}
     return interleave(words["even"], words["odd"])

@@ -12,9 +12,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .bits import interleave, logic_levels, rising_edges
+from .bits import rising_edges
 from .decks import DATA_START, ROOT, UI, core_source, environment, levels, pwl, read_table, simulate
-from .lane import FREE_BOUND, PREAMBLE_BITS, free_run
+from .input_range import zero_crossings
+from .lane import FREE_BOUND, PREAMBLE_BITS, free_run, received_bits
 from .prbs import prbs7
 
 BITS = 300
@@ -114,13 +115,6 @@ def prbs7_count(bits, check=SEED_CHECK):
     return BitCount(start, len(received), errors)
 
 
-def crossings(times, volts):
-    """Times at which volts crosses zero either way, linearly interpolated."""
-    above = volts >= 0
-    found = np.nonzero(above[:-1] != above[1:])[0]
-    return times[found] - volts[found] * (times[found + 1] - times[found]) / (volts[found + 1] - volts[found])
-
-
 def data_delay(ring_edge, centre):
     """How late the data starts so that the ring's even clock edge, at its slicer, comes START_OFFSET_UI after the
     eye's centre, which lies at `centre` modulo one UI when the data are not delayed."""
@@ -211,14 +205,6 @@ def ring_start(folder, header, netlist, vdd, codes, bw_code, trims):
     return float(slicer[0])
 
 
-def received_bits(waves, vdd):
-    time = waves["time"]
-    edges = [edge for edge in rising_edges(time, waves["v(phase_even2)"], vdd / 2) if edge > FIRST_WORD_AFTER]
-    words = {bank: list(zip(*(logic_levels(time, waves[f"v(data_{bank}{bit})"], edges, vdd) for bit in range(4))))
-             for bank in ("even", "odd")}
-    return interleave(words["even"], words["odd"])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--coarse", type=int, required=True, help="coarse code, 0 to 31")
@@ -237,7 +223,7 @@ def main(argv=None):
     if not free.remaining <= FREE_BOUND:
         sys.exit(f"the free run leaves the integrator {free.remaining * 1e3:.3f} mV from where it settles")
     free_waves = read_table(folder / "free")
-    free_crossings = crossings(free_waves["time"], free_waves["v(threshold)"] - free_waves["v(sig)"])
+    free_crossings = zero_crossings(free_waves["time"], free_waves["v(threshold)"] - free_waves["v(sig)"])
     free_centre = eye_centre(free_crossings[free_crossings > DATA_START + PREAMBLE_BITS * UI])
     edge = ring_start(folder / "ring", header, netlist, vdd, codes, args.code, trims)
     delay = data_delay(edge, free_centre)
@@ -248,13 +234,13 @@ def main(argv=None):
                                            {**free.loop, "threshold": free.sig}))
     time = waves["time"]
     first_data = DATA_START + delay + 2e-9
-    found_crossings = crossings(time, waves["v(threshold)"] - waves["v(sig)"])
+    found_crossings = zero_crossings(time, waves["v(threshold)"] - waves["v(sig)"])
     centre = eye_centre(found_crossings[found_crossings > first_data])
     edges = np.array(rising_edges(time, waves["v(xslice.clk_even)"], vdd / 2))
     edges = edges[edges > first_data]
     errors = phase_errors(edges, centre)
     found = lock(edges, errors)
-    count = prbs7_count(received_bits(waves, vdd))
+    count = prbs7_count(received_bits(waves, vdd, FIRST_WORD_AFTER))
 
     with open(folder / "phase_trace.csv", "w", newline="") as stream:
         writer = csv.writer(stream)

@@ -82,7 +82,7 @@ def test_data_delay_puts_the_clock_a_quarter_ui_late():
 def test_crossings_either_way():
     times = np.array([0.0, 1.0, 2.0, 3.0])
     volts = np.array([-1.0, 1.0, 3.0, -1.0])
-    assert np.allclose(loop.crossings(times, volts), [0.5, 2.75])
+    assert np.allclose(loop.zero_crossings(times, volts), [0.5, 2.75])
 
 
 def test_shifted_pwl_moves_every_edge_but_the_first():
