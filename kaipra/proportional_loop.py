@@ -7,6 +7,7 @@ PRBS7 generator, seeded from the received bits, finds in the data demultiplexers
 
 import argparse
 import csv
+import re
 import sys
 from dataclasses import dataclass
 
@@ -18,14 +19,35 @@ from .input_range import zero_crossings
 from .lane import FREE_BOUND, PREAMBLE_BITS, free_run, received_bits
 from .prbs import prbs7
 
-BITS = 300
+# Pull-in from a quarter UI at the proportional path's net slew (about 1,000 ppm at tt) takes about 125 ns, and
+# the lock figure needs a 40-period tail after it: 400 bits of PRBS7 after the preamble
+BITS = 400
 START_OFFSET_UI = 0.25
-# A ring node and the level it starts from, so the noiseless ring does not sit at its metastable point
-RING_START = ("xslice.xdco.ring0p", 0.0)
+# Every ring node starts at a rail, alternating round the ring as in the clocking bench, so the noiseless ring
+# does not sit at its metastable point and its phase does not hang on the simulator's round-off
+RING_INSTANCE = "xslice.xdco"
+RING_VOLTS = 1.2
+RING_START = {"vring": 1, "ring_p0": 1, "ring_n0": 0, "ring_p1": 0, "ring_n1": 1, "ring_p2": 1, "ring_n2": 0,
+              "ring_p3": 0, "ring_n3": 1}
+
+
+def ring_ic(instance=RING_INSTANCE, volts=RING_VOLTS):
+    return {f"{instance}.{node}": volts * level for node, level in RING_START.items()}
+
+
+def missing_ring_nodes(ring_cell, nodes=RING_START):
+    """Start nodes that the ring's subcircuit does not name; ngspice ignores an .ic on a node that does not exist."""
+    body = re.search(r"(?ms)^\.subckt kp_ring_dco\b.*?^\.ends", ring_cell)
+    if not body:
+        raise ValueError("no kp_ring_dco subcircuit to start")
+    names = set(re.findall(r"[\w.]+", body.group(0).lower()))
+    return sorted(node for node in nodes if node not in names)
+
+
 PRE_RUN = 12e-9
 RESET_END = 3e-9
 # Lock: from the first clock edge after which the phase stays within LOCK_BAND of its mean over the last
-# TAIL_PERIODS periods
+# TAIL_PERIODS periods, and the line fitted through those periods moves less than half the band across them
 LOCK_BAND_UI = 0.05
 TAIL_PERIODS = 40
 # Words before this are dropped, because the divider and the demultiplexers come out of reset
@@ -38,9 +60,14 @@ SEED_CHECK = 16
 class Lock:
     time: float
     index: int
+
+
+@dataclass
+class Tail:
     mean: float
     rms: float
     peak_to_peak: float
+    drift: float
 
 
 @dataclass
@@ -76,21 +103,32 @@ def phase_errors(edges, centre, ui=UI):
     return wrap(edges - centre, ui)
 
 
-def lock(edges, errors, band=LOCK_BAND_UI * UI, tail=TAIL_PERIODS):
-    """Time to lock and the dither over the last `tail` edges."""
+def tail(edges, errors, periods=TAIL_PERIODS):
+    """Mean, rms, peak-to-peak and fitted drift of the phase over the last `periods` edges."""
     edges, errors = np.asarray(edges, dtype=float), np.asarray(errors, dtype=float)
     if edges.shape != errors.shape or edges.ndim != 1:
         raise ValueError("edges and phase errors differ in shape")
-    if len(errors) < tail + 1:
-        raise ValueError(f"{len(errors)} edges are too few for a {tail}-edge tail")
-    final = errors[-tail:]
-    mean = float(final.mean())
-    outside = np.nonzero(np.abs(errors - mean) > band)[0]
-    if len(outside) and outside[-1] >= len(errors) - tail:
-        raise ValueError(f"the phase leaves the {band * 1e12:.0f} ps band within the last {tail} edges, so it is "
+    if len(errors) < periods + 1:
+        raise ValueError(f"{len(errors)} edges are too few for a {periods}-edge tail")
+    final = errors[-periods:]
+    drift = np.polyfit(edges[-periods:] - edges[-periods], final, 1)[0] * (edges[-1] - edges[-periods])
+    return Tail(float(final.mean()), float(final.std()), float(final.max() - final.min()), float(drift))
+
+
+def lock(edges, errors, band=LOCK_BAND_UI * UI, periods=TAIL_PERIODS):
+    """The first edge after which the phase stays in the band about the tail's mean, with the tail's fitted drift
+    under half the band."""
+    found = tail(edges, errors, periods)
+    errors = np.asarray(errors, dtype=float)
+    if abs(found.drift) > band / 2:
+        raise ValueError(f"the phase drifts {found.drift * 1e12:.1f} ps over the last {periods} edges, more than half "
+                         f"the {band * 1e12:.0f} ps band, so it is not locked")
+    outside = np.nonzero(np.abs(errors - found.mean) > band)[0]
+    if len(outside) and outside[-1] >= len(errors) - periods:
+        raise ValueError(f"the phase leaves the {band * 1e12:.0f} ps band within the last {periods} edges, so it is "
                          "not locked")
     index = int(outside[-1] + 1) if len(outside) else 0
-    return Lock(float(edges[index]), index, mean, float(final.std()), float(final.max() - final.min()))
+    return Lock(float(np.asarray(edges)[index]), index)
 
 
 def prbs7_count(bits, check=SEED_CHECK):
@@ -132,6 +170,13 @@ def shifted_pwl(bits, delay):
                     for index, (time, volts) in enumerate(zip(pairs[::2], pairs[1::2])))
 
 
+def enable_source(vdd, start):
+    """pd_enable, low until `start` as the logic holds it while no transitions arrive; always low without data."""
+    if start is None:
+        return "Venable pd_enable 0 0"
+    return f"Venable pd_enable 0 PWL(0 0 {start * 1e12:.0f}p 0 {start * 1e12 + 40:.0f}p {vdd})"
+
+
 def deck(header, netlist, vdd, codes, bw_code, trims, stop, delay=0.0, start_at=None, data=True):
     coarse, fine = codes
     lines = [
@@ -158,10 +203,10 @@ def deck(header, netlist, vdd, codes, bw_code, trims, stop, delay=0.0, start_at=
         "Xfrontend pad sig threshold code0 code1 code2 vdd_frontend 0 kp_frontend",
         levels("code", bw_code, 3, vdd),
         "",
-        "* oscillator codes, phase detector enabled, divider out of reset",
+        "* oscillator codes, divider out of reset, phase detector enabled as the data arrive",
         levels("coarse", coarse, 5, vdd),
         levels("fine", fine, 9, vdd),
-        f"Venable pd_enable 0 {vdd if data else 0}",
+        enable_source(vdd, DATA_START + delay if data else None),
         f"Vreset reset_n 0 PWL(0 0 {RESET_END * 1e12:.0f}p 0 {RESET_END * 1e12 + 40:.0f}p {vdd})",
         levels("trim_even", trims[0], 4, vdd),
         levels("trim_odd", trims[1], 4, vdd),
@@ -176,7 +221,7 @@ def deck(header, netlist, vdd, codes, bw_code, trims, stop, delay=0.0, start_at=
         *(f"Xload_{kind}_{bank}{bit} {kind}_{bank}{bit} vdd_slice 0 logic_load"
           for kind in ("data", "edge") for bank in ("even", "odd") for bit in range(4)),
         "",
-        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in {**(start_at or {}), RING_START[0]: RING_START[1]}.items()),
+        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in {**(start_at or {}), **ring_ic()}.items()),
         ".options klu",
         f".tran 5p {stop * 1e12:.0f}p 0 10p",
         ".control",
@@ -217,6 +262,9 @@ def main(argv=None):
         parser.error("codes out of range: coarse 0 to 31, fine 0 to 511, bw_code 0 to 7, trims 0 to 15")
     header, netlist, folder, vdd = environment()
     print(f"note: the gain core is simulated from its {core_source(netlist)}")
+    missing = missing_ring_nodes((ROOT / "cells" / "kp_ring_dco.spice").read_text())
+    if missing:
+        sys.exit(f"kp_ring_dco has no node {', '.join(missing)} to start the ring from")
     codes, trims = (args.coarse, args.fine), tuple(args.trims)
 
     free = free_run(folder / "free", header, netlist, vdd, args.code)
@@ -239,7 +287,12 @@ def main(argv=None):
     edges = np.array(rising_edges(time, waves["v(xslice.clk_even)"], vdd / 2))
     edges = edges[edges > first_data]
     errors = phase_errors(edges, centre)
-    found = lock(edges, errors)
+    settled = tail(edges, errors)
+    try:
+        found = lock(edges, errors)
+    except ValueError as reason:
+        found = None
+        print(f"lock: {reason}")
     count = prbs7_count(received_bits(waves, vdd, FIRST_WORD_AFTER))
 
     with open(folder / "phase_trace.csv", "w", newline="") as stream:
@@ -253,15 +306,17 @@ def main(argv=None):
     print(f"bw_code = {args.code}")
     print(f"data_delay_ps = {delay * 1e12:.1f}")
     print(f"start_phase_ui = {errors[0] / UI:.3f}")
-    print(f"lock_ns = {(found.time - first_data) * 1e9:.2f}")
-    print(f"lock_ui = {(found.time - first_data) / UI:.0f}")
-    print(f"locked_phase_ui = {found.mean / UI:.3f}")
-    print(f"dither_rms_ps = {found.rms * 1e12:.2f}")
-    print(f"dither_pp_ps = {found.peak_to_peak * 1e12:.2f}")
+    print(f"locked = {int(found is not None)}")
+    print(f"lock_ns = {(found.time - first_data) * 1e9:.2f}" if found else "lock_ns = none")
+    print(f"lock_ui = {(found.time - first_data) / UI:.0f}" if found else "lock_ui = none")
+    print(f"tail_phase_ui = {settled.mean / UI:.3f}")
+    print(f"tail_drift_ui = {settled.drift / UI:.3f}")
+    print(f"dither_rms_ps = {settled.rms * 1e12:.2f}")
+    print(f"dither_pp_ps = {settled.peak_to_peak * 1e12:.2f}")
     print(f"bits = {count.checked}")
     print(f"errors = {count.errors}")
     print(f"seeded_at_bit = {count.seeded_at}")
-    window = time > found.time
+    window = time > (found.time if found else edges[-TAIL_PERIODS])
     for share, column in (("dco", "i(vdco)"), ("edge", "i(vedge)")):
         average = -np.trapezoid(waves[column][window], time[window]) / (time[window][-1] - time[window][0])
         print(f"current_{share}_ma = {average * 1e3:.3f}")

@@ -7,22 +7,32 @@ import re
 import sys
 from pathlib import Path
 
-FIGURES = ("coarse", "fine", "bw_code", "data_delay_ps", "start_phase_ui", "lock_ns", "lock_ui", "locked_phase_ui",
-           "dither_rms_ps", "dither_pp_ps", "bits", "errors", "seeded_at_bit", "current_dco_ma", "current_edge_ma")
+FIGURES = ("coarse", "fine", "bw_code", "data_delay_ps", "start_phase_ui", "locked", "lock_ns", "lock_ui",
+           "tail_phase_ui", "tail_drift_ui", "dither_rms_ps", "dither_pp_ps", "bits", "errors", "seeded_at_bit",
+           "current_dco_ma", "current_edge_ma")
+# figures that an unlocked run prints as none
+LOCK_FIGURES = ("lock_ns", "lock_ui")
 
 
 def read_figures(log):
-    """The figures that the run printed, as numbers; a missing or garbled figure fails."""
+    """The figures that the run printed, as numbers, with None for the lock time of a run that did not lock; a
+    missing or garbled figure fails."""
     text = Path(log).read_text(errors="replace")
     found = {}
     for name in FIGURES:
         match = re.search(rf"(?m)^{name} = (\S+)$", text)
         if not match:
             raise ValueError(f"{log} holds no figure {name}")
+        if match.group(1) == "none" and name in LOCK_FIGURES:
+            found[name] = None
+            continue
         try:
             found[name] = float(match.group(1))
         except ValueError:
             raise ValueError(f"{log}: {name} = {match.group(1)} is not a number") from None
+    if found["locked"] not in (0, 1) or (found["locked"] == 1) != (found["lock_ns"] is not None) \
+            or (found["lock_ns"] is None) != (found["lock_ui"] is None):
+        raise ValueError(f"{log}: locked = {found['locked']:g} disagrees with lock_ns and lock_ui")
     return found
 
 
@@ -48,7 +58,7 @@ def write_table(path, figures, source):
         writer.writerow(["figure", "value"])
         for name in FIGURES:
             value = figures[name]
-            writer.writerow([name, f"{value:g}"])
+            writer.writerow([name, "none" if value is None else f"{value:g}"])
 
 
 def plot(path, times, phases, figures):
@@ -59,11 +69,13 @@ def plot(path, times, phases, figures):
 
     figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
     axes.plot(times, phases, ".-", markersize=3, linewidth=0.8)
-    axes.axvline(times[0] + figures["lock_ns"], color="grey", linestyle="--", linewidth=0.8)
+    if figures["locked"]:
+        axes.axvline(times[0] + figures["lock_ns"], color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("even clock late of eye centre (UI)")
-    axes.set_title(f"Proportional path on transistors, tt: {figures['bits']:.0f} bits, {figures['errors']:.0f} errors",
-                   fontsize=9)
+    state = "locked" if figures["locked"] else "not locked"
+    axes.set_title(f"Proportional path on transistors, tt: {state}, {figures['bits']:.0f} bits, "
+                   f"{figures['errors']:.0f} errors", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -36,20 +36,42 @@ def test_phase_error_sign_late_is_positive():
 def test_lock_time_and_dither():
     edges = np.arange(100) * 1e-9
     errors = np.where(np.arange(100) < 30, 200e-12 - np.arange(100) * 5e-12, np.tile([2e-12, -2e-12], 50))
-    found = loop.lock(edges, errors, band=25e-12, tail=40)
+    found = loop.lock(edges, errors, band=25e-12, periods=40)
     assert found.index == 30
     assert found.time == pytest.approx(30e-9)
-    assert found.peak_to_peak == pytest.approx(4e-12)
-    assert found.rms == pytest.approx(2e-12)
+    settled = loop.tail(edges, errors, periods=40)
+    assert settled.peak_to_peak == pytest.approx(4e-12)
+    assert settled.rms == pytest.approx(2e-12)
+    assert abs(settled.drift) < 0.5e-12
+
+
+def test_tail_drift_has_its_sign_and_size():
+    edges = np.arange(100) * 1e-9
+    late = loop.tail(edges, np.arange(100) * 1e-12, periods=40)
+    assert late.drift == pytest.approx(39e-12)
+    assert late.mean == pytest.approx(79.5e-12)
+    assert loop.tail(edges, -np.arange(100) * 1e-12, periods=40).drift == pytest.approx(-39e-12)
 
 
 def test_lock_fails_when_the_tail_wanders():
     edges = np.arange(100) * 1e-9
     errors = np.linspace(0, 200e-12, 100)
     with pytest.raises(ValueError):
-        loop.lock(edges, errors, band=25e-12, tail=40)
+        loop.lock(edges, errors, band=25e-12, periods=40)
     with pytest.raises(ValueError):
-        loop.lock(edges[:10], errors[:10], tail=40)
+        loop.lock(edges[:10], errors[:10], periods=40)
+
+
+def test_lock_fails_on_a_slow_drift_inside_the_band():
+    edges = np.arange(100) * 1e-9
+    dither = np.tile([3e-12, -3e-12], 50)
+    drifting = np.linspace(0, 40e-12, 100) + dither
+    with pytest.raises(ValueError, match="drifts"):
+        loop.lock(edges, drifting, band=25e-12, periods=40)
+    with pytest.raises(ValueError, match="drifts"):
+        loop.lock(edges, -drifting, band=25e-12, periods=40)
+    steady = np.linspace(0, 8e-12, 100) + dither
+    assert loop.lock(edges, steady, band=25e-12, periods=40).index == 0
 
 
 def test_prbs7_count_finds_the_pattern_after_garbage():
@@ -92,9 +114,12 @@ def test_shifted_pwl_moves_every_edge_but_the_first():
     assert float(later[4][:-1]) == pytest.approx(float(plain[4][:-1]) + 100)
 
 
-def loop_log(tmp_path, errors="0"):
+def loop_log(tmp_path, errors="0", locked=True):
     from kaipra.proportional_record import FIGURES
-    lines = [f"{name} = {errors if name == 'errors' else '1.5'}" for name in FIGURES]
+    values = {"errors": errors, "locked": "1" if locked else "0"}
+    if not locked:
+        values.update(lock_ns="none", lock_ui="none")
+    lines = [f"{name} = {values.get(name, '1.5')}" for name in FIGURES]
     path = tmp_path / "command.log"
     path.write_text("note: the gain core is simulated from its extracted layout\n" + "\n".join(lines) + "\n")
     return path
@@ -105,6 +130,28 @@ def test_record_reads_every_figure(tmp_path):
     figures = read_figures(loop_log(tmp_path, errors="3"))
     assert figures["errors"] == 3
     assert figures["lock_ns"] == 1.5
+
+
+def test_record_keeps_an_unlocked_run(tmp_path):
+    from kaipra.proportional_record import read_figures
+    figures = read_figures(loop_log(tmp_path, locked=False))
+    assert figures["locked"] == 0 and figures["lock_ns"] is None
+
+
+def test_record_fails_when_lock_and_its_time_disagree(tmp_path):
+    from kaipra.proportional_record import read_figures
+    path = loop_log(tmp_path, locked=False)
+    path.write_text(path.read_text().replace("locked = 0", "locked = 1"))
+    with pytest.raises(ValueError, match="disagrees"):
+        read_figures(path)
+    path = loop_log(tmp_path)
+    path.write_text(path.read_text().replace("locked = 1", "locked = 0"))
+    with pytest.raises(ValueError, match="disagrees"):
+        read_figures(path)
+    path = loop_log(tmp_path)
+    path.write_text(path.read_text().replace("bits = 1.5", "bits = none"))
+    with pytest.raises(ValueError, match="not a number"):
+        read_figures(path)
 
 
 def test_record_fails_on_a_missing_or_garbled_figure(tmp_path):
@@ -126,3 +173,36 @@ def test_record_trace_needs_its_columns(tmp_path):
     path.write_text("time,phase\n1,2\n")
     with pytest.raises(ValueError):
         read_trace(path)
+
+
+def test_phase_detector_waits_for_the_data():
+    assert loop.enable_source(1.8, None) == "Venable pd_enable 0 0"
+    source = loop.enable_source(1.8, 25e-9)
+    assert source == "Venable pd_enable 0 PWL(0 0 25000p 0 25040p 1.8)"
+    assert loop.enable_source(1.8, 30e-9) != source
+
+
+def test_ring_start_names_nodes_of_the_cells():
+    import re
+    from kaipra.decks import ROOT
+    parent = (ROOT / "cells" / "kp_slice_cdr.spice").read_text()
+    ring = (ROOT / "cells" / "kp_ring_dco.spice").read_text()
+    ring_body = ring[ring.index(".subckt kp_ring_dco"):ring.index(".ends kp_ring_dco")]
+    instance = re.search(r"(?m)^(X\w+)\s(?:[^\n]|\n\+)*?kp_ring_dco\s*$", parent).group(1).lower()
+    start = loop.ring_ic()
+    assert len(start) == 9
+    for node, volts in start.items():
+        prefix, name = node.rsplit(".", 1)
+        assert prefix == f"xslice.{instance}"
+        assert re.search(rf"\s{name}\s", ring_body), name
+    assert start["xslice.xdco.ring_p0"] == pytest.approx(1.2)
+    assert start["xslice.xdco.ring_n0"] == 0
+
+
+def test_ring_start_fails_on_a_node_the_cell_lacks():
+    from kaipra.decks import ROOT
+    ring = (ROOT / "cells" / "kp_ring_dco.spice").read_text()
+    assert loop.missing_ring_nodes(ring) == []
+    assert loop.missing_ring_nodes(ring, {"ring0p": 0, "ring_p0": 1, "vring": 1}) == ["ring0p"]
+    with pytest.raises(ValueError):
+        loop.missing_ring_nodes(ring.replace(".subckt kp_ring_dco", "* no subcircuit"))
