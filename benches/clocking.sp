@@ -45,14 +45,28 @@ Vhold hold 0 {vhold}
 Rhold xdco.vring hold {1e-3 + (1 - hold) * 1e15}
 
 * clock loads
-* A clock trim's input inverter (24 um of gate) and its wire stand as 45 fF on every phase. The level
-* shifters keep the slice's loads off the ring, so its frequency moves by only a few ppm with them, and
-* the loaded deck checks this at the code nearest 1 GHz. With the four trims and slicers in it, every
-* run of the code sweep took four times as long.
-Cload_clk0 clk0 0 45f
-Cload_clk90 clk90 0 45f
-Cload_clk180 clk180 0 45f
-Cload_clk270 clk270 0 45f
+* Each phase drives a copy of a clock trim's input inverter into 150 fF, the gate of the trim's driver. The
+* level shifters keep the rest of the slice's loads off the ring, and the loaded deck checks at the code nearest
+* 1 GHz that they move it by less than a fine step. With the four trims and slicers in it, every run of the code
+* sweep took four times as long. A bare 50 fF on each phase moved the ring 264 ppm from the loaded one at fast,
+* this copy 78 ppm.
+Vload vdd_load 0 {vdd}
+XMNL0 pre0 clk0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 mult=1
+XMPL0 pre0 clk0 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 mult=1
+Cpre0 pre0 0 150f
+XMNL90 pre90 clk90 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 mult=1
+XMPL90 pre90 clk90 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 mult=1
+Cpre90 pre90 0 150f
+XMNL180 pre180 clk180 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 mult=1
+XMPL180 pre180 clk180 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 mult=1
+Cpre180 pre180 0 150f
+XMNL270 pre270 clk270 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 mult=1
+XMPL270 pre270 clk270 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 mult=1
+Cpre270 pre270 0 150f
+Cw_clk0 clk0 0 5f
+Cw_clk90 clk90 0 5f
+Cw_clk180 clk180 0 5f
+Cw_clk270 clk270 0 5f
 
 .option noinit
 
@@ -238,28 +252,35 @@ end
 let fine_1g = floor(fine_1g + 0.5)
 
 * code nearest 1 GHz, no vote: the frequency that the loaded deck compares, and vring for the current sweep
+* The second run starts from the first one's vring, as the loaded deck does, so that the two decks differ only
+* in their loads and not in how far their start-up has settled.
 let start = vring_low[coarse_1g] + (vring_high[coarse_1g] - vring_low[coarse_1g]) * fine_1g / 511
-let t_stop = 2n + 3.3 * period_1g
-alterparam coarse = $&coarse_1g
-alterparam fine = $&fine_1g
-alterparam vring_start = $&start
-reset
-tran 20p $&t_stop
-let period = -1
-let t_end = -1
-meas tran period trig v(xdco.ring_p0) val=0.5 rise=1 td=2n targ v(xdco.ring_p0) val=0.5 rise=3 td=2n
-meas tran t_end when v(xdco.ring_p0)=0.5 rise=3 td=2n
-if period le 0 or t_end le 0
-  let failed = failed + 1
-  let period = 2
-  let t_end = t_stop
-end
-let f_code = 2 / period
-let t_begin = t_end - period
-let vring_avg = -1
-meas tran vring_avg avg v(xdco.vring) from=$&t_begin to=$&t_end
-if vring_avg le 0
-  let failed = failed + 1
+let k = 0
+while k lt 2
+  let t_stop = 2n + 3.3 * period_1g
+  alterparam coarse = $&coarse_1g
+  alterparam fine = $&fine_1g
+  alterparam vring_start = $&start
+  reset
+  tran 20p $&t_stop
+  let period = -1
+  let t_end = -1
+  meas tran period trig v(xdco.ring_p0) val=0.5 rise=1 td=2n targ v(xdco.ring_p0) val=0.5 rise=3 td=2n
+  meas tran t_end when v(xdco.ring_p0)=0.5 rise=3 td=2n
+  if period le 0 or t_end le 0
+    let failed = failed + 1
+    let period = 2
+    let t_end = t_stop
+  end
+  let f_code = 2 / period
+  let t_begin = t_end - period
+  let vring_avg = -1
+  meas tran vring_avg avg v(xdco.vring) from=$&t_begin to=$&t_end
+  if vring_avg le 0
+    let failed = failed + 1
+  end
+  let start = vring_avg
+  let k = k + 1
 end
 let vring_1g = vring_avg
 

@@ -322,8 +322,9 @@ and the CDR model is in ``model/cdr.py``, but the CDR logic is not built yet, so
      - About 14 bits (5 coarse and 9 fine, each coarse step at most half the fine range), and the proportional row
        is half the change from late to early.
      - Rows ``dco_low``, ``dco_high``, ``dco_fine_step``, ``dco_monotonic``, ``dco_proportional_min`` and
-       ``dco_proportional_max`` from the ``clocking`` bench at every corner (``benches/clocking.sp``, 5 coarse and
-       9 fine bits, the proportional figure half the change from late to early with both banks voting), and the
+       ``dco_proportional_max`` from the ``clocking`` bench at every corner (``kaipra/clocking.py`` with
+       ``benches/clocking.sp`` for the codes and ``benches/clocking_loaded.sp`` for the proportional step, 5 coarse
+       and 9 fine bits, the proportional figure half the change from late to early with both banks voting), and the
        planted fault ``fine_bits_swap``, which ``dco_monotonic`` must catch.
    * - H3
      - Two edge slicers add about 35 fF to ``sig`` and take the slow corner's 1.22 GHz bandwidth to its 1.2 GHz
@@ -332,7 +333,7 @@ and the CDR model is in ``model/cdr.py``, but the CDR logic is not built yet, so
      - The front end wins bandwidth first, and every front-end bench carries four slicers from then on.
      - Rows ``bandwidth`` and ``core_bandwidth`` at every corner with four slicers on ``sig`` and ``threshold``
        (``benches/slicer_load.spice`` in ``frontend_ac``, ``code_span``, ``frontend_noise``, ``wander``,
-       ``core_ac`` and the model's pulse and noise decks) The second release's parent ``cells/kp_slice_cdr.spice`` puts the same four
+       ``core_ac`` and the model's pulse and noise decks). The second release's parent ``cells/kp_slice_cdr.spice`` puts the same four
        slicers on ``sig``.
    * - H4
      - The logic clocked by the oscillator had no safe state: without ``ref_clk`` it could not report, and after a

@@ -964,9 +964,12 @@ Proportional loop's start taken from the bench clock phase
    The first ``make proportional-loop`` run aimed the ring a quarter UI late from the bench clocks' sampling phase
    (580 ps after a bit's start plus the trim's delay) and began 0.114 UI late instead. The eye's centre from the
    free run's crossings of the threshold lies about 68 ps from that estimate. The start is now taken from the free
-   run's crossings. The second run measured 0.164 UI at its first edge, 2 ns into the data, after the loop had
-   already pulled it, and the third, after the divider's change, 0.371 UI. Why the same aim gives such different
-   starts has not been found.
+   run's crossings. The second run measured 0.164 UI at its first edge and the third 0.371 UI with the same aim.
+   The cause was the ring's start. The runs set ``.ic`` on ``xslice.xdco.ring0p``, a node that ``kp_ring_dco``
+   does not have (its nodes are ``ring_p0`` to ``ring_n3`` and ``vring``), and ngspice ignores an ``.ic`` on a
+   missing node without a word. The noiseless ring then left its metastable point on round-off, at a phase that
+   differed between the short run that aims the data and the long run itself. The run now starts all nine ring
+   nodes at alternating rails, as the clocking bench does, and stops with an error when the cell lacks any of them.
 
 Phase detector's late data bit missed the flop
    The first ``kp_bbpd`` gave 3 wrong votes at tt and 13 to 15 at slow with the data trims at 0 and 15. The next
@@ -990,6 +993,19 @@ Phase detector and divider in every code run
    382 CPU-s at tt against 183 CPU-s without them, even with their clocks held still in the code runs, because
    ngspice evaluates every device at every step. Their load on the data clocks is one minimum inverter each, so
    the bench carries it as 2 fF on each data clock.
+
+Phase loads in every code run
+   With the four clock trims and their slicers on the ring in all 80 of its runs, the ``clocking`` bench took
+   188 CPU-s at slow (``signoff sim`` by hand, other work on the machine), and its planted fault reruns it at
+   every corner, which left CI 2 CPU-minutes under its budget. In a scratch deck at slow, twelve coarse runs took
+   24.5 s with the loads and 6.0 s without them, and holding the loads' supply at 0 V saved nothing (29.3 s),
+   since ngspice evaluates every device at every step. The code sweep now runs on the ring alone, and a second
+   deck with the loads takes the proportional step, the current and the spacing at the code that the sweep found
+   and checks that the loads move the ring by less than a fine step (200 ppm) there. With a bare 45 fF on each
+   clock output the check failed at fast (396 ppm) and slow_cold (290 ppm), because the trim's input inverter
+   loads the buffer more than its gate capacitance. Each phase now drives a copy of that inverter into 150 fF,
+   and the loads move the ring by -110 ppm (fast) to 60 ppm (tt). The bench took 55 CPU-s to 72 CPU-s a corner,
+   against 183 CPU-s to 312 CPU-s before (``signoff sim`` by hand, one corner at a time).
 
 Logic
 -----

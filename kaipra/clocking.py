@@ -12,8 +12,9 @@ from .decks import ROOT, environment
 CODE_DECK = ROOT / "benches" / "clocking.sp"
 LOADED_DECK = ROOT / "benches" / "clocking_loaded.sp"
 
-# The code sweep stands for the ring in the slice only while the loads leave its frequency alone
-LOAD_SHIFT_PPM = 100
+# The code sweep stands for the ring in the slice while the loads move it by less than a fine step (200 ppm to
+# 250 ppm), so that the code it finds nearest 1 GHz is the loaded ring's too
+LOAD_SHIFT_PPM = 200
 # Edge measures that find nothing when a clock trim passes no edge; the deck then leaves the spacing out
 MAY_FAIL = ("t_even", "t_edge_even", "t_odd", "t_edge_odd", "t_next")
 
