@@ -210,32 +210,48 @@ XCR vring vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1
 * Stages 1 and 3 carry no buffer: stages 0 and 2 match each other, so the quarter spacing holds.
 * Each is a cross-coupled level shifter, lvt inputs at twice the weak PMOS so that it flips from the
 * ring's 1.1 V swing at slow_cold, then two inverters sized for a clock trim's 40 fF input.
+* The shifter pulls a side down about 70 ps after its ring edge but pulls it up only once the other
+* side has fallen, some 85 ps later at slow, so each side alone is high for about 42 % of the period.
+* A cross-coupled inverter pair ties the two drive nodes, so they switch together between the early
+* and the late edge and the clocks come out at 50.3 to 51.8 % over the corners and 0.9 to 1.1 GHz.
+* The duty must stay above about 48 %: below it a clock trim at bw_code 0 passes no edge at slow.
 * stage 0
 XMNL0P level0_p ring_n0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 XMNL0N level0_n ring_p0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 XMPL0P level0_p level0_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 XMPL0N level0_n level0_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMND0P drive0_p level0_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMPD0P drive0_p level0_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+* light, so that the drive-node pair at the end of the stage outweighs them
+XMND0P drive0_p level0_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1
+XMPD0P drive0_p level0_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
+* P/N 2.4, which puts the duty just above half at every corner
 XMNO0P clk0 drive0_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1
-XMPO0P clk0 drive0_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1
-XMND0N drive0_n level0_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMPD0N drive0_n level0_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMPO0P clk0 drive0_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=1
+XMND0N drive0_n level0_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1
+XMPD0N drive0_n level0_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 XMNO0N clk180 drive0_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1
-XMPO0N clk180 drive0_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1
+XMPO0N clk180 drive0_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=1
+* drive-node pair, 1.5 times the drive inverters; at 2 times the current rose another 0.14 mA at slow
+XMNXD0P drive0_p drive0_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 mult=1
+XMPXD0P drive0_p drive0_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1
+XMNXD0N drive0_n drive0_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 mult=1
+XMPXD0N drive0_n drive0_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1
 * stage 2
 XMNL2P level2_p ring_n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 XMNL2N level2_n ring_p2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 XMPL2P level2_p level2_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 XMPL2N level2_n level2_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMND2P drive2_p level2_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMPD2P drive2_p level2_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMND2P drive2_p level2_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1
+XMPD2P drive2_p level2_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 XMNO2P clk90 drive2_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1
-XMPO2P clk90 drive2_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1
-XMND2N drive2_n level2_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMPD2N drive2_n level2_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMPO2P clk90 drive2_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=1
+XMND2N drive2_n level2_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1
+XMPD2N drive2_n level2_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 XMNO2N clk270 drive2_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1
-XMPO2N clk270 drive2_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1
+XMPO2N clk270 drive2_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=1
+XMNXD2P drive2_p drive2_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 mult=1
+XMPXD2P drive2_p drive2_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1
+XMNXD2N drive2_n drive2_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 mult=1
+XMPXD2N drive2_n drive2_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1
 
 * wire estimates
 Cw_vring vring vss 10f

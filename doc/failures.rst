@@ -942,23 +942,39 @@ Operating points at fast
    and vring. Every ring node now starts at full swing, rails apart, so the operating point has no cross-coupled
    pair to balance, and the fast corner runs through.
 
-Clock trim at bw_code 0 on the ring's clock (open)
-   At slow and slow_cold the data clock trim at trim 8 and ``bw_code`` 0 gives no edge at all when the ring drives
-   it, so the ``clocking`` bench cannot measure the clock spacing at the lowest code there. The trim's RC node swings
-   only 0.11 V to 1.37 V and the lvt tracking chain with all seven code loads never crosses. With the bench clocks'
-   source (50 ohm, 40 ps edges, 50% duty) the same trim at slow, code 0, trim 8 gives a full-swing clock (scratch
-   deck). The ring's ``clk0`` at slow is high for 406 ps of its 997 ps period (41% duty, 60 ps from 20% to 80%), so
-   the trim's inner nodes have too little of the high phase to complete. The buffers of stages 0 and 2 need their
-   level shifter and inverters balanced for 50% duty at slow. No fix has been tried yet.
+Clock trim at bw_code 0 on the ring's clock
+   At slow and slow_cold the data clock trim at trim 8 and ``bw_code`` 0 gave no edge at all when the ring drove
+   it, so the ``clocking`` bench could not measure the clock spacing at the lowest code there. The trim's RC node
+   swung only 0.11 V to 1.37 V and the lvt tracking chain with all seven code loads never crossed. With the bench
+   clocks' source (50 ohm, 40 ps edges, 50% duty) the same trim gave a full-swing clock. The ring's ``clk0`` at slow
+   was high for 406 ps of its 997 ps period (41% duty). Each side of a buffer's level shifter pulls down about 70 ps
+   after its ring edge but pulls up only once the other side has fallen, some 85 ps later at slow. With an ideal
+   clock into one trim at slow and code 0, 50% duty in gave 54.4% out, 49% gave 39% and 47.5% no edge, so the trim
+   needs the clock's duty a little above half. Four attempts at the buffer failed in scratch decks at slow: cross
+   pairs at the drive and output nodes with the old sizes (47.7%, no edge at code 0), a PMOS-mirror
+   differential-to-single-ended stage (46.1%, no edge), the shifter's pull-up in series with a ring-gated PMOS
+   (38.9%) and an NMOS cross pair on the level nodes (38% to 43%). The fix ties the two drive nodes of each stage
+   with a cross-coupled inverter pair at 1.5 times halved drive inverters, so they switch together, and widens the
+   output PMOS to 7.2 um. The clocks then come out at 50.3% to 51.8% over the corners and 0.9 GHz to 1.1 GHz, and
+   the bench measures the spacing at every corner. The oscillator's supply current rose by 13% to 19%. At slow_cold
+   and 1.11 GHz the trim at code 0 still passes no edge, and at slow its spacing at code 0 moves by about 10 ps with
+   the cycles measured, because the trim's nodes never fully settle there. The trim at ``bw_code`` 0 is the weak
+   point of the ring's clock path and the first place to look when the ring's buffers change.
 
-Proportional path does not hold the phase (open)
-   In both ``make proportional-loop`` runs at tt (commits 110c031 and 75b03eb) the proportional path pulls the phase
-   about 0.1 UI earlier within the first 20 ns and then lets it drift earlier at 0.1 UI to 0.15 UI in 100 ns to the
-   end of the 165 ns run. The ring runs 55 ppm slow open-loop at its code, which would move the phase later, so the
-   drift is not a frequency offset. The run's lock figure (the first edge after which the phase stays within
-   0.05 UI of its last 40 edges' mean) is met by so slow a drift, so it shows no lock. The cause is not analysed
-   yet. The first suspect is the proportional legs' response (Proportional response two periods long), which first
-   moves the frequency the wrong way and may leave a net bias that depends on how often the votes toggle.
+Proportional path does not hold the phase
+   In the first three ``make proportional-loop`` runs at tt (commits 110c031 and 75b03eb) the phase kept moving
+   earlier to the end of the run and looked like a drift with no cause. The fourth run (commit d20e73e, ring started
+   from all its nodes, 400 bits) began 0.252 UI late and moved earlier at a nearly steady 850 ppm through the eye's
+   centre to -0.09 UI at 215 ns. Its vote waveforms show why: both banks voted late on about half of the periods
+   and never early until the phase reached about -0.05 UI, and only at -0.08 UI did early and late balance. So the
+   loop was pulling in at its slew limit all along, and the point it pulls to lies about 0.09 UI before the centre
+   that the run measures. That centre is half a UI from ``sig``'s crossings of the threshold, and the phase is the
+   data clock's edge at its slicer, while the slicer samples about 35 ps (0.07 UI) after its clock edge (scratch
+   deck at tt: a 100 mV step of 100 ps edges on ``inn`` flips the decision when it crosses 30 ps to 40 ps after the
+   clock's 50% point). The edge slicer's balance and the data slicer's sampling instant move alike, so the loop
+   settles with the data sampled near the eye's centre. The 400-bit run was too short to show it: from 0.25 UI on
+   this scale the pull-in covers about 0.34 UI, about 200 ns at the slew limit, and the lock figure needs 40 more
+   periods after it.
 
 Proportional loop's start taken from the bench clock phase
    The first ``make proportional-loop`` run aimed the ring a quarter UI late from the bench clocks' sampling phase

@@ -12,9 +12,10 @@ from .decks import ROOT, environment
 CODE_DECK = ROOT / "benches" / "clocking.sp"
 LOADED_DECK = ROOT / "benches" / "clocking_loaded.sp"
 
-# The code sweep stands for the ring in the slice while the loads move it by less than a fine step (200 ppm to
-# 250 ppm), so that the code it finds nearest 1 GHz is the loaded ring's too
-LOAD_SHIFT_PPM = 200
+# The slice's loads pull the ring by about a fine step (260 ppm at tt in a scratch run, settled over 10 periods),
+# which moves the code nearest 1 GHz by a code or so. Below 1,000 ppm, about a thirtieth of a coarse step, the rows
+# taken on the ring alone (frequency range, steps, monotonic) hold for the loaded ring.
+LOAD_SHIFT_PPM = 1000
 # Edge measures that find nothing when a clock trim passes no edge; the deck then leaves the spacing out
 MAY_FAIL = ("t_even", "t_edge_even", "t_odd", "t_edge_odd", "t_next")
 
