@@ -19,9 +19,10 @@ from .input_range import zero_crossings
 from .lane import FREE_BOUND, PREAMBLE_BITS, free_run, received_bits
 from .prbs import prbs7
 
-# Pull-in from a quarter UI at the proportional path's net slew (about 1,000 ppm at tt) takes about 125 ns, and
-# the lock figure needs a 40-period tail after it: 400 bits of PRBS7 after the preamble
-BITS = 400
+# The slicers sample about 35 ps after their clock edges, so the loop settles about 0.07 UI before the centre
+# taken from the crossings, and the pull-in from a quarter UI covers about a third of a UI at the proportional
+# path's net slew of about 850 ppm, 200 ns at tt. The lock figure needs a 40-period tail after it.
+BITS = 640
 START_OFFSET_UI = 0.25
 # Every ring node starts at a rail, alternating round the ring as in the clocking bench, so the noiseless ring
 # does not sit at its metastable point and its phase does not hang on the simulator's round-off
