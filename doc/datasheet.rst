@@ -1006,16 +1006,21 @@ phases. The logic pairs each edge bit with the two data bits it lies between.
 Oscillator and clock paths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``clocking`` deck bench runs the oscillator with its phase loads as in the slice (each phase into a clock trim at
-trim 8, each trim into a slicer, and the phase detector's and divider's clock pins as 2 fF on the data clocks). It
-steps the codes with ``alterparam`` in one ngspice run: every coarse code at fine 0 and fine 511, the fine carry
-codes at the coarse code that holds 1 GHz, no vote, late and early at the code nearest 1 GHz, and the clock spacing
-at the slicers at ``bw_code`` 7 and 0. The frequencies are timed on a ring node after 1 ns to 2 ns of settling.
-Every fine step is judged from the fine legs' currents with ``vring`` held at its 1 GHz average (each bit's
-current alone, checked against direct points at the carry codes), with the transient frequencies across each carry.
-``proportional_ppm`` is half the change from both banks late to both banks early. The figures below are the
-``clocking`` bench's in the clean-clone CI run of commit 75b03eb, on the schematics of every block. Hand runs of
-the bench with ``signoff sim`` took 183 CPU-s at tt to 312 CPU-s at fast a corner:
+The ``clocking`` bench (``kaipra/clocking.py``) runs two ngspice decks a corner, each stepping its codes with
+``alterparam``. The code deck (``benches/clocking.sp``) runs the ring with each phase driving a copy of a clock
+trim's input inverter: every coarse code at fine 0 and fine 511, then the fine carry codes at the coarse code that
+holds 1 GHz, and no vote at the code nearest 1 GHz. The frequencies are timed on a ring node after 1 ns to 2 ns of
+settling. Every fine step is judged from the fine legs' currents with ``vring`` held at its 1 GHz average (each
+bit's current alone, checked against direct points at the carry codes), with the transient frequencies across each
+carry. The loaded deck (``benches/clocking_loaded.sp``) runs the ring at that code with its phase loads as in the
+slice (each phase into a clock trim at trim 8, each trim into a slicer, and the phase detector's and divider's
+clock pins as 2 fF on the data clocks). It takes no vote, late and early, and the clock spacing at the slicers at
+``bw_code`` 7 and 0. ``proportional_ppm`` is half the change from both banks late to both banks early. The bench
+stops with an error when the loads move the ring by more than a fine step (200 ppm) from the code deck's frequency,
+because the code sweep then would not stand for the ring in the slice. The split keeps the trims and slicers out
+of the 75 code runs, which made the bench three to four times cheaper (``doc/failures.rst``, Phase loads in every
+code run). The figures below are the ``clocking`` bench's in the clean-clone CI run of commit 75b03eb, on the
+schematics of every block, from the single deck that then carried the loads in every run:
 
 .. list-table::
    :header-rows: 1
@@ -1090,14 +1095,15 @@ Proportional path on transistors
 
 ``make proportional-loop`` runs the extracted gain core's front end and ``kp_slice_cdr`` (every other block from
 its schematic) at tt, at the trained code 3 with trims 8 and 8, with the oscillator held at the ``clocking``
-bench's code nearest 1 GHz (coarse 12, fine 174) and only the proportional path moving it. The offset loop starts
-from the lane's free run, the ring from ``.ic``, and the data are delayed so that the ring's even clock would come a
-quarter UI after the eye's centre (the centre taken half a UI from the circular mean of ``sig``'s crossings of the
-threshold). The run then carries the 24-bit preamble and 300 bits of PRBS7 (one ngspice transient, 899 CPU-s).
-The phase is the even data clock's edge at its slicer against the eye's centre, and lock is the first edge after
-which the phase stays within 0.05 UI of its mean over the last 40 edges. From ``doc/sweeps/proportional_loop.csv``
-and ``doc/img/proportional_loop_tt.png``, made on the cells of commit 75b03eb (the run took 33 minutes at nice 19
-beside that commit's CI run):
+bench's code nearest 1 GHz (coarse 12, fine 178) and only the proportional path moving it. The offset loop starts
+from the lane's free run, every ring node from a rail by ``.ic``, and the data are delayed so that the ring's even
+clock comes a quarter UI after the eye's centre (the centre taken half a UI from the circular mean of ``sig``'s
+crossings of the threshold). The phase detector is enabled as the data arrive. The run then carries the 24-bit
+preamble and 640 bits of PRBS7 in one ngspice transient. The phase is the even data clock's edge at its slicer
+against the eye's centre, and lock is the first edge after which the phase stays within 0.05 UI of its mean over
+the last 40 edges, with the line fitted through those 40 edges moving less than half that band. From
+``doc/sweeps/proportional_loop.csv`` and ``doc/img/proportional_loop_tt.png``, made on the cells of commit
+8c968ea (1,820 CPU-s, 30 minutes beside other simulations on the machine):
 
 .. list-table::
    :header-rows: 1
@@ -1105,27 +1111,27 @@ beside that commit's CI run):
    * - figure
      - value
    * - phase at the first edge 2 ns into the data (UI, late positive)
-     - 0.371
-   * - first edge inside the band (ns, UI)
-     - 115.2, 230
-   * - phase over the last 40 edges (UI)
-     - 0.081
+     - 0.242
+   * - lock after the first edge (ns, UI)
+     - 101, 202
+   * - phase over the last 40 edges (UI), and its fitted drift across them (UI)
+     - -0.064, -0.003
    * - phase spread over the last 40 edges (ps rms, ps pp)
-     - 10.9, 34.8
+     - 4.5, 16.0
    * - bits checked by a PRBS7 generator seeded from the data demultiplexers, errors
-     - 289, 0
+     - 625, 0
    * - oscillator and edge path supply currents (mA)
-     - 0.924, 4.334
+     - 1.072, 4.405
 
-The proportional path does not hold the phase on the transistors yet. It pulls the phase from 0.37 UI to about
-0.28 UI within 20 ns, and after that the phase keeps moving earlier at about 0.15 UI in 100 ns, nearly steadily,
-until the end of the 165 ns run. The band above is met only because that drift is slow, so the figures in its rows
-describe no lock. The ring's open-loop frequency at this code is 55 ppm slow, which would move the phase later, so
-the drift is not a plain frequency offset. Its cause has not been analysed yet, and the slow proportional response
-that first moves the wrong way is the first suspect (``doc/failures.rst``, Proportional path does not hold the
-phase). The recovered bits are a noiseless transient of 289 bits and show only that the data demultiplexers deliver
-PRBS7 on the recovered clock. The run before it, on commit 110c031's cells, started 0.164 UI late and drifted
-earlier in the same way.
+Both banks vote late on about half of the periods until the phase is close to where it settles, so the path pulls
+in at its slew limit of about 850 ppm, half the proportional step. It settles 0.064 UI before the centre taken
+from the crossings, because the slicers sample about 35 ps (0.07 UI) after their clock edges (scratch deck at tt,
+``doc/failures.rst``, Proportional path does not hold the phase). The edge slicer's balance and the data slicer's
+sampling instant move alike, so the data are sampled near the eye's centre. The phase then wanders by about
+0.03 UI with the pattern, over PRBS7's 63.5 ns period. The recovered bits are a noiseless transient and show only
+that the data demultiplexers deliver PRBS7 on the recovered clock. The first three runs (commits 110c031 and
+75b03eb) started the ring on a node that does not exist and ran 300 bits, too short for the pull-in, and were
+read as a drift (``doc/failures.rst``).
 
 CDR model
 ~~~~~~~~~

@@ -974,7 +974,8 @@ Proportional path does not hold the phase
    clock's 50% point). The edge slicer's balance and the data slicer's sampling instant move alike, so the loop
    settles with the data sampled near the eye's centre. The 400-bit run was too short to show it: from 0.25 UI on
    this scale the pull-in covers about 0.34 UI, about 200 ns at the slew limit, and the lock figure needs 40 more
-   periods after it.
+   periods after it. The run now carries 640 bits, and on commit 8c968ea's cells it locked 101 ns after the data
+   and settled at -0.064 UI with 4.5 ps rms of dither.
 
 Proportional loop's start taken from the bench clock phase
    The first ``make proportional-loop`` run aimed the ring a quarter UI late from the bench clocks' sampling phase
