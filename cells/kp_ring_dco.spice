@@ -82,7 +82,7 @@ XCFB fine_bias vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
 * base, 2 x 0.5 um units, short to keep the gate small; its headroom is only 0.35 V at slow
 XMBASE vring ring_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=60
 
-* Fine and proportional legs always conduct and their drains are steered, to vring or to vss.
+* Fine and proportional legs always conduct and their drains are steered, to vring or away from it.
 * Their bias comes from a diode of under 1 uA with 2 pF of gates on it. Switching gates onto it,
 * as the coarse chain does, would throw it by up to about 0.2 V at the 255 to 256 carry and ratchet
 * it under the proportional votes; steered drains leave it alone.
@@ -147,22 +147,46 @@ XMDUMP8 vss fine8 fine_leg8 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 a
 * proportional steering
 * The early legs feed vring unless early is high and the late legs only while late is high, so
 * with no vote the ring runs at its code's own frequency.
+* An idle leg dumps into vdump, which a follower holds at vring, so its drain hardly moves when it
+* is steered. Dumped to vss, a drain fell to one threshold and took about 2 fC from vring on every
+* vote, which made the ring step the wrong way first and biased it by the vote rate.
+* A steering switch takes its channel charge from vring as it turns on and returns it as it turns
+* off, which still moved the ring the wrong way by about 0.3 ps after every vote. A dummy on vring,
+* gated like the dump switch, gives that charge back. It is a standard-threshold device at the
+* shortest length, about half the lvt switch's charge; an lvt dummy overshot three times the other way.
 XMN_EARLY_EVEN early_even_n early_even vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
 XMP_EARLY_EVEN early_even_n early_even vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1
 XMSTEER_EARLY_EVEN vring early_even early_even_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
-XMDUMP_EARLY_EVEN vss early_even_n early_even_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
+XMDUMP_EARLY_EVEN vdump early_even_n early_even_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
+XMDUMMY_EARLY_EVEN vring early_even_n vring vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
 XMN_LATE_EVEN late_even_n late_even vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
 XMP_LATE_EVEN late_even_n late_even vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1
 XMSTEER_LATE_EVEN vring late_even_n late_even_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
-XMDUMP_LATE_EVEN vss late_even late_even_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
+XMDUMP_LATE_EVEN vdump late_even late_even_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
+XMDUMMY_LATE_EVEN vring late_even vring vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
 XMN_EARLY_ODD early_odd_n early_odd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
 XMP_EARLY_ODD early_odd_n early_odd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1
 XMSTEER_EARLY_ODD vring early_odd early_odd_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
-XMDUMP_EARLY_ODD vss early_odd_n early_odd_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
+XMDUMP_EARLY_ODD vdump early_odd_n early_odd_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
+XMDUMMY_EARLY_ODD vring early_odd_n vring vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
 XMN_LATE_ODD late_odd_n late_odd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
 XMP_LATE_ODD late_odd_n late_odd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1
 XMSTEER_LATE_ODD vring late_odd_n late_odd_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
-XMDUMP_LATE_ODD vss late_odd late_odd_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
+XMDUMP_LATE_ODD vdump late_odd late_odd_leg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
+XMDUMMY_LATE_ODD vring late_odd vring vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1
+
+* vdump follower
+* tail 0.8 of the coarse-set current, about 12 uA at tt's 1 GHz code. At a fifth of it, two dumped
+* legs held vdump 40 mV above vring; now it sits about 13 mV above.
+XMDT dump_tail coarse_set vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+* input on vring at the mirror's diode, output on vdump, which is its own feedback input
+XMDI dump_mirror vring dump_tail vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMDO vdump vdump dump_tail vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+* lvt load for headroom: vring reaches 1.56 V at slow's top code, 0.15 V under vdd
+XMDLI dump_mirror dump_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMDLO vdump dump_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+* takes the legs' drain kicks, and sets the follower's dominant pole
+XCD vdump vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
 
 * ring, four pseudo-differential stages, rails crossed at stage 0
 * lvt, so the ring reaches 1 GHz near 1.2 V and the legs keep their headroom at slow. The main
@@ -202,9 +226,10 @@ XMNXB3 ring_p3 ring_n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.75 nf=1 ad
 XMPXB3 ring_p3 ring_n3 vring vring sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1
 
 * vring decoupling
-* Small on purpose: with the ring's own resistance near 1 kohm it gives about 0.3 ns, so a
-* proportional leg moves the frequency within half a clock period. The ripple it leaves is harmless.
-XCR vring vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1
+* A quarter of the first 12 x 12 um, which delayed half of a proportional step by 0.2 ns more at
+* slow. With none at all it came 0.1 ns sooner still, but vring rippled 6 mV and the clocking bench
+* ran 6 to 12 % longer.
+XCR vring vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=1
 
 * level-restoring buffers, stage 0 for clk0 and clk180, stage 2 for clk90 and clk270
 * Stages 1 and 3 carry no buffer: stages 0 and 2 match each other, so the quarter spacing holds.
@@ -296,5 +321,8 @@ Cw_early_even_leg early_even_leg vss 1f
 Cw_late_even_leg late_even_leg vss 1f
 Cw_early_odd_leg early_odd_leg vss 1f
 Cw_late_odd_leg late_odd_leg vss 1f
+Cw_vdump vdump vss 3f
+Cw_dump_mirror dump_mirror vss 1f
+Cw_dump_tail dump_tail vss 1f
 
 .ends kp_ring_dco
