@@ -1019,8 +1019,8 @@ clock pins as 2 fF on the data clocks). It takes no vote, late and early, and th
 stops with an error when the loads move the ring by more than a fine step (200 ppm) from the code deck's frequency,
 because the code sweep then would not stand for the ring in the slice. The split keeps the trims and slicers out
 of the 75 code runs, which made the bench three to four times cheaper (``doc/failures.rst``, Phase loads in every
-code run). The figures below are the ``clocking`` bench's in the clean-clone CI run of commit 75b03eb, on the
-schematics of every block, from the single deck that then carried the loads in every run:
+code run). The figures below are from hand runs of the bench with ``signoff sim``, one corner at a time, on the
+schematics of commit c57a6ff, which took 86 CPU-s to 105 CPU-s a corner beside other simulations:
 
 .. list-table::
    :header-rows: 1
@@ -1031,64 +1031,91 @@ schematics of every block, from the single deck that then carried the loads in e
      - slow_cold
      - fast
    * - lowest codes (GHz, ``dco_low`` at most 0.90)
-     - 0.631
-     - 0.508
-     - 0.487
-     - 0.814
+     - 0.628
+     - 0.500
+     - 0.478
+     - 0.810
    * - highest codes (GHz, ``dco_high`` at least 1.10)
-     - 1.642
-     - 1.229
-     - 1.485
-     - 2.187
+     - 1.639
+     - 1.227
+     - 1.484
+     - 2.184
    * - code nearest 1 GHz (coarse, fine)
-     - 12, 174
-     - 19, 218
-     - 18, 138
-     - 5, 147
+     - 12, 178
+     - 19, 222
+     - 18, 142
+     - 5, 150
    * - largest fine step (ppm, ``dco_fine_step`` at most 300)
-     - 229
+     - 230
      - 198
-     - 237
-     - 237
+     - 236
+     - 234
    * - largest coarse step over the fine range (at most 0.5 in ``dco_monotonic``)
-     - 0.41
+     - 0.42
      - 0.40
      - 0.42
-     - 0.44
+     - 0.42
    * - proportional step (ppm, 1,000 to 4,000)
-     - 2,100
-     - 1,715
-     - 2,281
-     - 2,207
+     - 2,060
+     - 1,740
+     - 2,220
+     - 2,178
    * - clock spacing error at the slicers (ps, ``clock_spacing`` at most 20)
-     - 5.2
-     - not measured
-     - not measured
-     - 4.5
+     - 4.9
+     - 11.5
+     - 11.6
+     - 4.3
    * - oscillator supply current at 1 GHz (mA)
-     - 0.921
-     - 0.966
-     - 0.829
-     - 0.891
+     - 1.081
+     - 1.117
+     - 0.949
+     - 1.068
    * - ring swing at 1 GHz (V)
      - 1.24
      - 1.42
      - 1.30
      - 1.09
+   * - the loads' pull on the ring at that code (ppm, at most 1,000)
+     - 320
+     - 20
+     - -100
+     - 80
 
-Every coarse step and every fine step rises at every corner (``monotonic`` is 1). At slow and slow_cold the data
-clock trim gives no edge at ``bw_code`` 0, trim 8, so the spacing there is not measured and ``clock_spacing`` stays
-on ``signoff/pending``. At the top code the spacing error is 4.3 ps (slow) and 5.0 ps (slow_cold). The ring's
-``clk0`` is high for only 41% of the period at slow, and the trim's code-0 tracking loads then have too little of
-the high phase to complete, while the bench clocks' 50% duty drives the same trim there (``doc/failures.rst``, Clock
-trim at bw_code 0 on the ring's clock). Training does not reach code 0 at those corners, but the row holds the
-lowest code.
+Every coarse step and every fine step rises at every corner (``monotonic`` is 1). The clocks leave the buffers at
+50% to 52% duty, which the data trim at ``bw_code`` 0 needs at slow and slow_cold (``doc/failures.rst``, Clock trim
+at bw_code 0 on the ring's clock). There the trim's nodes never fully settle, so its spacing moves by several
+picoseconds with the cycles measured, and at slow_cold with the ring at 1.11 GHz the trim at code 0 passes no edge.
 
-The proportional path is slower than its budget. At tt, half of a proportional step reaches the ring about 2.0 ns
-after the vote (scratch deck, ``doc/failures.rst``, Proportional response two periods long), so the latency from
-the edge sample to the oscillator's change is near 3.4 ns with the phase detector's own (under 1.4 ns in its design
-runs, which CI does not repeat), against the 2 ns budget.
-It stands on ``signoff/pending`` as ``proportional_latency``.
+Idle proportional legs dump into a node that a follower holds at ``vring``, so a vote moves no charge on or off
+``vring`` and the ring follows it within a period. ``make proportional-latency`` times the path at every corner at
+the codes above: ``kp_bbpd`` wired as in the slice, with the trims, slicers and latches, takes one edge sample a
+period that votes late (or early) and drives the ring, and the latency is the time from that sample's clock edge
+to half of the steady period change, read from the ring's phase against a run with no vote. From
+``doc/sweeps/proportional_latency.csv`` (commit c57a6ff's schematics, 780 CPU-s for the four corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - edge sample to half of the ring's change, worst of late and early (ns, at most 2)
+     - 1.50
+     - 1.82
+     - 1.59
+     - 1.35
+   * - of which edge sample to the vote (ns)
+     - 1.11
+     - 1.24
+     - 1.24
+     - 1.03
+   * - steady step of one bank's vote every period (ppm, late)
+     - 1,002
+     - 839
+     - 1,095
+     - 1,002
 
 Proportional path on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1148,11 +1175,12 @@ voltage). The frequency search is not modelled yet, so lock is timed from the se
 
 At tt, with the trained code's pulse and noise from the model bench of the clean-clone CI run of bb1a379 (code 3,
 1.58 mV rms of noise, 3 ps rms of random jitter, the 25 mV slicer offset bound, an opening of 0.688 UI at 1e-12)
-and the ``clocking`` bench's tt figures above (0.999945 GHz at the searched code, 229 ppm fine step, 2,100 ppm
-proportional step, 0.921 mA and 1.24 V for the thermal jitter, which gives 0.25 ps rms a period), with a latency of
-3.4 ns assumed from the proportional response above and the clamp at 8 fine codes, the model gives these estimates
-(``/usr/bin/time`` 329 CPU-s, a scratch script that CI does not run; eight named seeds, 1,000,000 UI each for the
-offset and jitter searches):
+and the ``clocking`` bench's tt figures of the clean-clone CI run of 75b03eb, before the buffer and proportional
+leg changes (0.999945 GHz at the searched code, 229 ppm fine step, 2,100 ppm proportional step, 0.921 mA and 1.24 V
+for the thermal jitter, which gives 0.25 ps rms a period), with a latency of 3.4 ns assumed from the proportional
+response of that ring and the clamp at 8 fine codes, the model gave these estimates (``/usr/bin/time`` 329 CPU-s, a
+scratch script that CI does not run; eight named seeds, 1,000,000 UI each for the offset and jitter searches). They
+have not been rerun with the ring above, whose latency is 1.50 ns at tt and whose current is 1.081 mA:
 
 .. list-table::
    :header-rows: 1

@@ -927,14 +927,22 @@ A fine current sweep over all 512 codes
    The bench now takes each fine bit's current alone with vring held, at reltol 1e-7, which gives all nine possible
    step values, and checks their sums against direct points at the carry codes.
 
-Proportional response two periods long (open)
-   At tt, half of the proportional step arrives about 2.0 ns after the late input's edge, against the 0.5 ns that
-   the 2 ns budget from edge sample to oscillator leaves after the phase detector, and the period first moves the
-   wrong way for about 0.5 ns. A dumped proportional leg's drain sits near 0.57 V. Steered to vring it must charge
-   2 fF to 3 fF by 0.6 V, more charge than its 0.65 uA delivers in a nanosecond, and it takes that charge from
-   vring first. The fix to try is to hold the dumped drains near vring, with the dump switches' gates driven to
-   about vring less one threshold instead of 0 V, or gate-switched proportional legs on a stiff bias of their own.
-   No attempt has been made yet, and ``proportional_latency`` stands on ``signoff/pending``.
+Proportional response two periods long
+   At tt, half of the proportional step arrived about 2.0 ns after the vote, and the edge sample to the ring's
+   change took 2.66 ns (fast) to 3.20 ns (slow) through ``kp_bbpd`` against the 2 ns budget, with the period
+   first moving the wrong way for about 0.5 ns. A dumped proportional leg's drain sat near 0.57 V, one threshold
+   above ground. Steered to ``vring`` it had to charge 2 fF to 3 fF by 0.6 V, more charge than its 0.65 uA
+   delivers in a nanosecond, and it took that charge from ``vring`` first. Toggled at 250 MHz, the votes then
+   slowed the ring by more than a whole step on average in both directions. Idle legs now dump into ``vdump``,
+   which a five-transistor follower holds about 13 mV above ``vring`` from ``vdd``. With a weak follower tail
+   (m=2) ``vdump`` sat 40 mV off and drifted for several ns (2.05 ns at tt). With the drains held, the steering
+   switches' channel charge still kicked the ring the wrong way by 0.25 ps to 0.33 ps a vote (1.77 ns at tt,
+   1.98 ns at slow). Smaller dump switches of two or three units compensated only the late direction, and an lvt
+   dummy overshot three times the other way. A standard-threshold dummy on ``vring`` for each switch, gated like
+   the dump switch, gives the charge back. The ``vring`` capacitor went from 12 x 12 um to 6 x 6 um, since at the
+   full size slow reached 1.92 ns and with none the ring's supply rippled 6 mV. The latency bench
+   (``make proportional-latency``) then gives 1.35 ns (fast) to 1.82 ns (slow). The fine legs keep dumping to
+   ground, because at fine code 0 they dump about 66 uA, far more than a small follower can take.
 
 Operating points at fast
    At fast the bench's operating point did not converge at the 54th of its 64 coarse runs, and ngspice fell back

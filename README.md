@@ -44,7 +44,7 @@ Two commands do everything on a fresh machine with the tools below; each install
 channel-loss and layout plots. `make flow` takes `kp_logic` through the stock OpenROAD flow into `build/flow/`. The
 longer sweeps run outside CI and record their tables in `doc/sweeps/`: `make sweep-trim-unit`,
 `sweep-slicer-offset`, `sweep-discharged-start`, `sweep-lane-corners`, `sweep-crossed-corners` and
-`sweep-input-range`, which runs the whole lane at both ends of the optical input range at each corner's trained code. `make proportional-loop` runs the front end and the second release's recovered-clock slice at tt with the oscillator held at its code nearest 1 GHz, and records the proportional path's lock in `doc/sweeps/proportional_loop.csv` and `doc/img/proportional_loop_tt.png`. `make frontend-schematic` runs the front-end rows on the schematic at every corner and
+`sweep-input-range`, which runs the whole lane at both ends of the optical input range at each corner's trained code. `make proportional-loop` runs the front end and the second release's recovered-clock slice at tt with the oscillator held at its code nearest 1 GHz, and records the proportional path's lock in `doc/sweeps/proportional_loop.csv` and `doc/img/proportional_loop_tt.png`. `make proportional-latency` times the proportional path from the edge sample through the phase detector to the oscillator's change at every corner and records it in `doc/sweeps/proportional_latency.csv`. `make frontend-schematic` runs the front-end rows on the schematic at every corner and
 records them in `doc/results/frontend_schematic.csv`, beside the extracted figures of a whole run. `make model-case`
 rewrites `tests/cases/model_typical.json`, the logic bench's typical-corner case, from the model bench at tt.
 
