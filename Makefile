@@ -103,7 +103,7 @@ sweep-input-range: setup cells layout
 
 # The proportional path on transistors at tt: the oscillator held at the clocking bench's code nearest 1 GHz there
 # (COARSE:FINE), the lane's trained code and trims, the ring a quarter UI late at the start
-LOOP_CODES ?= 12:178
+LOOP_CODES ?= 12:168
 LOOP_TRAINED ?= 3:8:8
 LOOP_RUN := build/sweeps/proportional_loop
 proportional-loop: setup cells layout

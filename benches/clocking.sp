@@ -48,8 +48,8 @@ Rhold xdco.vring hold {1e-3 + (1 - hold) * 1e15}
 * Each phase drives a copy of a clock trim's input inverter into 150 fF, the gate of the trim's driver. The
 * level shifters keep the rest of the slice's loads off the ring, and the loaded deck checks at the code nearest
 * 1 GHz that they move it by less than a fine step. With the four trims and slicers in it, every run of the code
-* sweep took four times as long. A bare 50 fF on each phase moved the ring 264 ppm from the loaded one at fast,
-* this copy 78 ppm.
+* sweep took four times as long. At a 20 ps step a bare 50 fF on each phase read 264 ppm from the loaded ring
+* at fast and this copy 78 ppm.
 Vload vdd_load 0 {vdd}
 XMNL0 pre0 clk0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 mult=1
 XMPL0 pre0 clk0 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 mult=1
@@ -97,7 +97,7 @@ let f_max_ghz = 0
 let coarse_monotonic = 1
 let coarse_step_ratio = 0
 let start = 1
-let fine = 0
+let fine_code = 0
 let t_stop = 1n
 let t_begin = 0
 let t_end = 0
@@ -123,37 +123,40 @@ let i_sum = 0
 let i_direct = 0
 let i_unit = 1
 
-* Every run starts the ring from .ic on one ring node and vring from an estimate, and waits
-* settle before it measures. The frequency is then within about 0.1 % of its settled value, and
-* codes that are compared in ppm run over identical windows, so what is left cancels.
-* Periods are timed on a ring node rather than a buffered clock, whose edges are too fast for the
-* 20 ps step to place to better than a few hundred ppm.
+* Every run starts the ring from .ic at full swing and vring from an estimate, and waits settle
+* before it measures. The frequency is then within about 0.1 % of its settled value, and codes that
+* are compared in ppm run over identical windows, so what is left cancels. Periods are timed on a
+* ring node rather than a buffered clock, whose edges are too fast to place.
+* Every transient takes at most 5 ps a step. At 20 ps the ring read about 0.2 % slow against 2 ps,
+* nine fine codes, and at 5 ps about 120 ppm.
+* The loop's fine code is fine_code, not fine: a control vector named like the node fine takes the
+* node's waveform after the first transient.
 
 * coarse sweep
 * One run for each coarse code at fine 0 and one at fine 511; vring starts where the previous codes
 * say it will settle.
 let settle = 1n
 while c lt 32
-  let fine = 0
-  while fine le 511
+  let fine_code = 0
+  while fine_code le 511
     if c eq 0
-      let start = 1 + 0.04 * fine / 511
+      let start = 1 + 0.04 * fine_code / 511
     end
-    if c eq 1 and fine eq 0
+    if c eq 1 and fine_code eq 0
       let start = vring_low[0] + 0.02
     end
-    if c gt 1 and fine eq 0
+    if c gt 1 and fine_code eq 0
       let start = 2 * vring_low[c - 1] - vring_low[c - 2]
     end
-    if c gt 0 and fine gt 0
+    if c gt 0 and fine_code gt 0
       let start = vring_low[c] + vring_high[c - 1] - vring_low[c - 1]
     end
     let t_stop = settle + 2.1 * period_guess
     alterparam coarse = $&c
-    alterparam fine = $&fine
+    alterparam fine = $&fine_code
     alterparam vring_start = $&start
     reset
-    tran 20p $&t_stop
+    tran 5p $&t_stop
     let period = -1
     let vring_mean = -1
     meas tran period trig v(xdco.ring_p0) val=0.5 rise=1 td=$&settle targ v(xdco.ring_p0) val=0.5 rise=2 td=$&settle
@@ -162,7 +165,7 @@ while c lt 32
       let failed = failed + 1
       let period = 1
     end
-    if fine eq 0
+    if fine_code eq 0
       let f_low[c] = 1 / period
       let vring_low[c] = vring_mean
       let period_guess = period
@@ -170,7 +173,7 @@ while c lt 32
       let f_high[c] = 1 / period
       let vring_high[c] = vring_mean
     end
-    let fine = fine + 511
+    let fine_code = fine_code + 511
   end
   let c = c + 1
 end
@@ -226,7 +229,7 @@ while k lt 9
   alterparam fine = $&code
   alterparam vring_start = $&start
   reset
-  tran 20p $&t_stop
+  tran 5p $&t_stop
   let period = -1
   meas tran period trig v(xdco.ring_p0) val=0.5 rise=1 td=2n targ v(xdco.ring_p0) val=0.5 rise=3 td=2n
   if period le 0
@@ -262,7 +265,7 @@ while k lt 2
   alterparam fine = $&fine_1g
   alterparam vring_start = $&start
   reset
-  tran 20p $&t_stop
+  tran 5p $&t_stop
   let period = -1
   let t_end = -1
   meas tran period trig v(xdco.ring_p0) val=0.5 rise=1 td=2n targ v(xdco.ring_p0) val=0.5 rise=3 td=2n

@@ -110,7 +110,7 @@ while k lt 3
     alterparam vote_early = 1
   end
   reset
-  tran 20p $&t_stop
+  tran 5p $&t_stop
   let period = -1
   let t_end = -1
   meas tran period trig v(xdco.ring_p0) val=0.5 rise=1 td=2n targ v(xdco.ring_p0) val=0.5 rise=3 td=2n
@@ -150,7 +150,7 @@ let t_stop = 9.5n
 foreach bw_code 7 0
   alterparam bw = $bw_code
   reset
-  tran 20p $&t_stop
+  tran 5p $&t_stop
   let half = mean(v(vdd_load)) / 2
   let t_even = -1
   let t_edge_even = -1

@@ -1020,7 +1020,8 @@ stops with an error when the loads move the ring by more than a fine step (200 p
 because the code sweep then would not stand for the ring in the slice. The split keeps the trims and slicers out
 of the 75 code runs, which made the bench three to four times cheaper (``doc/failures.rst``, Phase loads in every
 code run). The figures below are from hand runs of the bench with ``signoff sim``, one corner at a time, on the
-schematics of commit c57a6ff, which took 86 CPU-s to 105 CPU-s a corner beside other simulations:
+schematics of the commit that follows c57a6ff, with every transient at a 5 ps step, which took 125 CPU-s to
+140 CPU-s a corner beside other simulations:
 
 .. list-table::
    :header-rows: 1
@@ -1031,55 +1032,55 @@ schematics of commit c57a6ff, which took 86 CPU-s to 105 CPU-s a corner beside o
      - slow_cold
      - fast
    * - lowest codes (GHz, ``dco_low`` at most 0.90)
-     - 0.628
+     - 0.629
      - 0.500
      - 0.478
-     - 0.810
+     - 0.811
    * - highest codes (GHz, ``dco_high`` at least 1.10)
-     - 1.639
-     - 1.227
-     - 1.484
-     - 2.184
+     - 1.648
+     - 1.231
+     - 1.491
+     - 2.201
    * - code nearest 1 GHz (coarse, fine)
-     - 12, 178
-     - 19, 222
-     - 18, 142
-     - 5, 150
+     - 12, 168
+     - 19, 209
+     - 18, 135
+     - 5, 143
    * - largest fine step (ppm, ``dco_fine_step`` at most 300)
-     - 230
-     - 198
-     - 236
-     - 234
+     - 231
+     - 199
+     - 241
+     - 240
    * - largest coarse step over the fine range (at most 0.5 in ``dco_monotonic``)
      - 0.42
      - 0.40
      - 0.42
-     - 0.42
+     - 0.43
    * - proportional step (ppm, 1,000 to 4,000)
-     - 2,060
-     - 1,740
-     - 2,220
-     - 2,178
+     - 2,147
+     - 1,747
+     - 2,274
+     - 2,281
    * - clock spacing error at the slicers (ps, ``clock_spacing`` at most 20)
      - 4.9
-     - 11.5
-     - 11.6
-     - 4.3
+     - 9.9
+     - 7.2
+     - 3.9
    * - oscillator supply current at 1 GHz (mA)
-     - 1.081
-     - 1.117
+     - 1.082
+     - 1.118
      - 0.949
-     - 1.068
+     - 1.066
    * - ring swing at 1 GHz (V)
      - 1.24
      - 1.42
      - 1.30
      - 1.09
    * - the loads' pull on the ring at that code (ppm, at most 1,000)
-     - 320
-     - 20
-     - -100
-     - 80
+     - 10
+     - 0
+     - 2
+     - 10
 
 Every coarse step and every fine step rises at every corner (``monotonic`` is 1). The clocks leave the buffers at
 50% to 52% duty, which the data trim at ``bw_code`` 0 needs at slow and slow_cold (``doc/failures.rst``, Clock trim

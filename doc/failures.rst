@@ -1032,6 +1032,21 @@ Phase loads in every code run
    and the loads move the ring by -110 ppm (fast) to 60 ppm (tt). The bench took 55 CPU-s to 72 CPU-s a corner,
    against 183 CPU-s to 312 CPU-s before (``signoff sim`` by hand, one corner at a time).
 
+Ring frequencies read 0.2% low at a 20 ps step
+   On the ring with the ``vdump`` follower, ``make proportional-loop`` at tt slipped cycles: the phase passed the
+   point where the earlier ring had settled and kept moving earlier at about 850 ppm against the proportional
+   path's pull, to -0.5 UI at 300 ns (commit c57a6ff, code 12/178). The latency bench's run with no vote had the
+   ring at 1.00204 GHz at that code, where the ``clocking`` bench had read 0.99998 GHz. The difference was the
+   transient's largest step. The latency deck at tt read 1.00022 GHz at 20 ps, 1.00170 GHz at 10 ps, 1.00212 GHz at
+   5 ps and 1.00224 GHz at 2 ps, and the ring alone read 1.00004 GHz at 20 ps and 1.00213 GHz at 5 ps. The bench's
+   20 ps step therefore put every frequency about 0.2% low, about nine fine codes, and the loop's ring ran that far
+   fast at the code the bench called nearest 1 GHz. The earlier ring locked only because its votes, toggling, slowed
+   it by about a step on average (``Proportional response two periods long``). The bench now takes every
+   transient at a 5 ps step (about 1.5 times the CPU), which leaves about 120 ppm against 2 ps, and its tt code
+   moved to 12/168. The same step had made the loads seem to pull the ring by up to 320 ppm; at 5 ps they pull it
+   10 ppm. The proportional-loop run keeps its 10 ps step, which reads about 400 ppm slower than 5 ps, inside the
+   proportional path's pull.
+
 Logic
 -----
 

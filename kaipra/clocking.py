@@ -12,9 +12,9 @@ from .decks import ROOT, environment
 CODE_DECK = ROOT / "benches" / "clocking.sp"
 LOADED_DECK = ROOT / "benches" / "clocking_loaded.sp"
 
-# The slice's loads pull the ring by about a fine step (260 ppm at tt in a scratch run, settled over 10 periods),
-# which moves the code nearest 1 GHz by a code or so. Below 1,000 ppm, about a thirtieth of a coarse step, the rows
-# taken on the ring alone (frequency range, steps, monotonic) hold for the loaded ring.
+# The slice's loads move the ring by 10 ppm or less at the code nearest 1 GHz at a 5 ps step. Below 1,000 ppm,
+# about a thirtieth of a coarse step, the rows taken on the ring alone (frequency range, steps, monotonic) hold
+# for the loaded ring.
 LOAD_SHIFT_PPM = 1000
 # Edge measures that find nothing when a clock trim passes no edge; the deck then leaves the spacing out
 MAY_FAIL = ("t_even", "t_edge_even", "t_odd", "t_edge_odd", "t_next")

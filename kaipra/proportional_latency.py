@@ -16,7 +16,7 @@ from .clocking import compose, run
 DECK = ROOT / "benches" / "proportional_latency.sp"
 # Codes nearest 1 GHz and vring there, from the clocking bench's hand runs in the datasheet (Oscillator and clock
 # paths); the run stops when the ring is not within 2% of 1 GHz
-CODES = {"tt": (12, 178, 1.17), "slow": (19, 222, 1.35), "slow_cold": (18, 142, 1.23), "fast": (5, 150, 1.03)}
+CODES = {"tt": (12, 168, 1.17), "slow": (19, 209, 1.34), "slow_cold": (18, 135, 1.23), "fast": (5, 143, 1.03)}
 SETTLE = 4e-9
 # The step is fitted from this long after the sample to the end of the run
 STEADY_AFTER = 5e-9
