@@ -129,8 +129,8 @@ let i_unit = 1
 * ring node rather than a buffered clock, whose edges are too fast to place.
 * Every transient takes at most 5 ps a step. At 20 ps the ring read about 0.2 % slow against 2 ps,
 * nine fine codes, and at 5 ps about 120 ppm.
-* The loop's fine code is fine_code, not fine: a control vector named like the node fine takes the
-* node's waveform after the first transient.
+* The loop's fine code is fine_code, not fine. Named like the node fine, it gave "alterparam: too
+* many args" after the first transient at slow, and the coarse runs kept their first codes.
 
 * coarse sweep
 * One run for each coarse code at fine 0 and one at fine 511; vring starts where the previous codes
