@@ -1123,7 +1123,7 @@ Proportional path on transistors
 
 ``make proportional-loop`` runs the extracted gain core's front end and ``kp_slice_cdr`` (every other block from
 its schematic) at tt, at the trained code 3 with trims 8 and 8, with the oscillator held at the ``clocking``
-bench's code nearest 1 GHz (coarse 12, fine 178) and only the proportional path moving it. The offset loop starts
+bench's code nearest 1 GHz (coarse 12, fine 168) and only the proportional path moving it. The offset loop starts
 from the lane's free run, every ring node from a rail by ``.ic``, and the data are delayed so that the ring's even
 clock comes a quarter UI after the eye's centre (the centre taken half a UI from the circular mean of ``sig``'s
 crossings of the threshold). The phase detector is enabled as the data arrive. The run then carries the 24-bit
@@ -1131,7 +1131,7 @@ preamble and 640 bits of PRBS7 in one ngspice transient. The phase is the even d
 against the eye's centre, and lock is the first edge after which the phase stays within 0.05 UI of its mean over
 the last 40 edges, with the line fitted through those 40 edges moving less than half that band. From
 ``doc/sweeps/proportional_loop.csv`` and ``doc/img/proportional_loop_tt.png``, made on the cells of commit
-8c968ea (1,820 CPU-s, 30 minutes beside other simulations on the machine):
+bddc977, the ring with the ``vdump`` follower (1,704 CPU-s, 45 minutes at nice 19 beside a CI run):
 
 .. list-table::
    :header-rows: 1
@@ -1139,27 +1139,31 @@ the last 40 edges, with the line fitted through those 40 edges moving less than 
    * - figure
      - value
    * - phase at the first edge 2 ns into the data (UI, late positive)
-     - 0.242
+     - 0.234
    * - lock after the first edge (ns, UI)
-     - 101, 202
+     - 190, 380
    * - phase over the last 40 edges (UI), and its fitted drift across them (UI)
-     - -0.064, -0.003
+     - -0.084, -0.021
    * - phase spread over the last 40 edges (ps rms, ps pp)
-     - 4.5, 16.0
+     - 3.8, 11.9
    * - bits checked by a PRBS7 generator seeded from the data demultiplexers, errors
      - 625, 0
    * - oscillator and edge path supply currents (mA)
-     - 1.072, 4.405
+     - 1.083, 4.406
 
 Both banks vote late on about half of the periods until the phase is close to where it settles, so the path pulls
-in at its slew limit of about 850 ppm, half the proportional step. It settles 0.064 UI before the centre taken
-from the crossings, because the slicers sample about 35 ps (0.07 UI) after their clock edges (scratch deck at tt,
-``doc/failures.rst``, Proportional path does not hold the phase). The edge slicer's balance and the data slicer's
-sampling instant move alike, so the data are sampled near the eye's centre. The phase then wanders by about
-0.03 UI with the pattern, over PRBS7's 63.5 ns period. The recovered bits are a noiseless transient and show only
-that the data demultiplexers deliver PRBS7 on the recovered clock. The first three runs (commits 110c031 and
-75b03eb) started the ring on a node that does not exist and ran 300 bits, too short for the pull-in, and were
-read as a drift (``doc/failures.rst``).
+in at its slew limit, about 700 ppm here. The run's transient steps at most 10 ps, which reads the ring about
+400 ppm slower than the 5 ps of the ``clocking`` bench, and that offset takes part of the pull. The phase passes
+the centre taken from the crossings and settles before it, because the slicers sample about 35 ps (0.07 UI) after
+their clock edges (scratch deck at tt, ``doc/failures.rst``, Proportional path does not hold the phase). The edge
+slicer's balance and the data slicer's sampling instant move alike, so the data are sampled near the eye's centre.
+The lock figure is met, but over the last 40 periods the phase still creeps 0.021 UI earlier, toward the point
+where early and late balance (about -0.09 UI in the run on the earlier ring). The proportional path alone holds a
+frequency offset only with a standing phase error, which the integral path of the CDR logic removes. The recovered
+bits are a noiseless transient and show only that the data demultiplexers deliver PRBS7 on the recovered clock.
+On the earlier ring (commit 8c968ea's cells, code 12/178) the same run locked 101 ns after the data at -0.064 UI.
+The first three runs (commits 110c031 and 75b03eb) started the ring on a node that does not exist and ran 300 bits,
+too short for the pull-in, and were read as a drift (``doc/failures.rst``).
 
 CDR model
 ~~~~~~~~~
@@ -1214,11 +1218,13 @@ edges' spread by ISI and noise, which leaves late less early changing by only ab
 it stays with no latency and with the integral path off. The rows are judged only when the model bench runs the
 CDR logic in the RTL at every corner, in a later release step, so they stay on ``signoff/pending``.
 
-Energy with clock recovery is an estimate until the lane runs on the recovered clock. From the proportional-loop run on commit 75b03eb's cells at tt and code 3 the oscillator draws 0.924 mA (0.83 pJ/bit at 1.8 V and 2 Gb/s) and
-the edge path (its two clock trims, slicers, latches and demultiplexers) 4.334 mA (3.90 pJ/bit). That run is the extracted gain core with every other block
-from its schematic. Added to the first release's 5.07 pJ/bit at the trained code at tt (lane bench, clean-clone CI
-run of 701c0bc, extracted core), the slice with clock recovery would take about 9.8 pJ/bit, plus
-the phase detector and divider, which share the data path's supply in that run and are not counted apart.
+Energy with clock recovery is an estimate until the lane runs on the recovered clock. From the proportional-loop
+run on commit bddc977's cells at tt and code 3 the oscillator draws 1.083 mA (0.97 pJ/bit at 1.8 V and 2 Gb/s) and
+the edge path (its two clock trims, slicers, latches and demultiplexers) 4.406 mA (3.97 pJ/bit). That run is the
+extracted gain core with every other block from its schematic. Added to the first release's 5.07 pJ/bit at the
+trained code at tt (lane bench, clean-clone CI run of 701c0bc, extracted core), the slice with clock recovery
+would take about 10.0 pJ/bit, plus the phase detector and divider, which share the data path's supply in that
+run and are not counted apart.
 
 Optical sensitivity
 -------------------

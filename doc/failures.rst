@@ -1047,6 +1047,14 @@ Ring frequencies read 0.2% low at a 20 ps step
    10 ppm. The proportional-loop run keeps its 10 ps step, which reads about 400 ppm slower than 5 ps, inside the
    proportional path's pull.
 
+Coarse runs that kept their first codes
+   The first runs of the ``clocking`` bench at a 5 ps step at slow and slow_cold ran over ten minutes and printed
+   "alterparam: too many args" after every transient but the first, and every run read the first run's period
+   (a scratch copy of the slow deck). The coarse loop counted its fine code in a control vector named ``fine``,
+   like the deck's node, and after a transient the name no longer held one number, so the runs kept the codes
+   they had. At 20 ps the same deck showed no such error. The loop's vector is now ``fine_code``, and the runs
+   step their codes at every corner with no such error.
+
 Logic
 -----
 
