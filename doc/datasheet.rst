@@ -1092,7 +1092,10 @@ Idle proportional legs dump into a node that a follower holds at ``vring``, so a
 the codes above: ``kp_bbpd`` wired as in the slice, with the trims, slicers and latches, takes one edge sample a
 period that votes late (or early) and drives the ring, and the latency is the time from that sample's clock edge
 to half of the steady period change, read from the ring's phase against a run with no vote. From
-``doc/sweeps/proportional_latency.csv`` (commit c57a6ff's schematics, 780 CPU-s for the four corners):
+``doc/sweeps/proportional_latency.csv`` (commit c57a6ff's schematics, 780 CPU-s for the four corners). That run
+took the codes that the bench then read at a 20 ps step (12/178, 19/222, 18/142 and 5/150), where the ring ran
+0.14% to 0.23% above 1 GHz. ``kaipra/proportional_latency.py`` now holds the codes above, and the record has not
+been made again on them:
 
 .. list-table::
    :header-rows: 1
