@@ -154,14 +154,20 @@ in `doc/img/` are drawn from the tt runs of that CI run. `channel_loss.png` is t
 `kp_gain_core_layout.png` is drawn from the GDS by `doc/plots/layout.py`.
 
 CI must stay within 45 minutes and 200 CPU-minutes on a clean clone with 8 cores, with at most 16 GB of memory in
-use. The clean-clone run of commit 75b03eb (`/usr/bin/time -v bash .ci/run` with an empty HOME and `CI=true`, exit 0)
-took 2,180 s and 198 CPU-minutes (11,761 s user and 134 s system), with one `make proportional-loop` run at nice 19
-beside it. The unit tests took 84 s (550 passed), `kp_gain_core` ended SIGNOFF PASS, the slice's specification rows
-took 1,498 s (44 of 50, the 6 others on `signoff/pending`) and its four planted faults 586 s, all caught. The
-`clocking` bench, new in that run, takes 183 CPU-s (tt) to 312 CPU-s (fast) a corner in hand runs, and its planted
-fault reruns it at every corner, so the second release's first blocks leave CI 2 CPU-minutes under its budget.
-The bench's 64 coarse runs carry the trims and slicers as phase loads and are its largest share; they are the first
-place to save before the next bench lands. The run before it, of bb1a379, follows.
+use. Two clean-clone runs were made of the code of this release step (`/usr/bin/time -v bash .ci/run` with an
+empty HOME and `CI=true`, exit 0 in both). The run of commit 9a41b6d took 2,556 s and 219 CPU-minutes (13,075 s
+user and 93 s system), with one `make proportional-loop` run at nice 19 beside it for its first 30 minutes. The
+unit tests took 68 s (576 passed), `kp_gain_core` ended SIGNOFF PASS, the slice's specification rows took 1,690 s
+(45 of 50, the 5 others on `signoff/pending`) and its four planted faults 787 s, all caught. The run of commit
+279b582, which differs only in documents, had the machine to itself and took 3,156 s and 293 CPU-minutes
+(17,451 s user and 114 s system), with the specification rows at 2,248 s. In it the same benches took 1.6 to 1.8
+times the CPU of the first run (the model bench's block characterisation 527 CPU-s at fast against 303 CPU-s, the
+lane's tt run 1,758 s against 1,282 s of wall time), so the machine ran slower, and neither run shows CI within 200 CPU-minutes.
+The budget stands on `signoff/pending` as `ci_budget`. The `clocking` bench now takes 132 s to 139 s of wall time a
+corner in the first run (two decks, the code sweep on the ring alone, every transient at a 5 ps step), against 183 CPU-s to
+312 CPU-s for the single deck that carried the phase loads in every run (`doc/failures.rst`, Phase loads in every
+code run). The run of 75b03eb took 2,180 s and 198 CPU-minutes with a `make proportional-loop` run beside it,
+and the run of bb1a379 follows.
 The clean-clone run of commit bb1a379 (`/usr/bin/time -v bash .ci/run` with an empty HOME, `CI=true` and
 nothing else on the machine, exit 0) took 1,850 s and 151 CPU-minutes (8,973 s user and 101 s system). Used memory,
 sampled every 5 s, peaked at 8.2 GB, and at most 8 ngspice runs were at work at once. The unit tests took 75 s
