@@ -11,6 +11,7 @@ import numpy as np
 
 from .bits import rising_edges
 from .decks import ROOT, environment, read_table
+from .input_range import zero_crossings
 from .clocking import compose, run
 
 DECK = ROOT / "benches" / "proportional_latency.sp"
@@ -27,10 +28,7 @@ RING = ("v(xdco.ring_p0)", "v(xdco.ring_n0)", "v(xdco.ring_p2)", "v(xdco.ring_n2
 
 def crossings(time, first, second, after=0.0):
     """Times at which first crosses second either way, after `after`, by linear interpolation."""
-    difference = np.asarray(first, dtype=float) - np.asarray(second, dtype=float)
-    time = np.asarray(time, dtype=float)
-    index = np.nonzero(np.signbit(difference[:-1]) != np.signbit(difference[1:]))[0]
-    found = time[index] - difference[index] * (time[index + 1] - time[index]) / (difference[index + 1] - difference[index])
+    found = zero_crossings(time, np.asarray(first, dtype=float) - np.asarray(second, dtype=float))
     return found[found > after]
 
 
