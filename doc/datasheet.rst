@@ -91,7 +91,7 @@ is the model's estimate at 1e-12 with 3 ps rms of random jitter.
      - 
      - 
      - extracted core
-   * - baseline wander after 32 identical bits (% of swing)
+   * - baseline wander after 32 identical bits, top code (% of swing)
      - at most 10
      - 2.2
      - 1.8
@@ -140,14 +140,14 @@ is the model's estimate at 1e-12 with 3 ps rms of random jitter.
      - 
      - 
      - extracted core
-   * - largest phase-trim step (ps)
+   * - largest phase-trim step, at bw_code 7 (ps)
      - at most 10
      - 7.16
      - 9.22
      - 9.29
      - 5.17
      - schematic
-   * - phase-trim range (ps)
+   * - phase-trim range over trims 0 to 15, at bw_code 7 (ps)
      - at least 60
      - 84.4
      - 100.0
@@ -300,8 +300,10 @@ swing, is 3.7% at tt, 6.5% at slow, 9.3% at slow_cold and 2.1% at fast.
 The slicer decides 10 mV at code 0's common mode in 360 ps at tt (0.697 V), from ``signoff sim`` of
 ``slicer_decision`` on commit df9e24d (extracted gain core, other cells schematic). At slow_cold code 0's common
 mode is 0.752 V, and there the slicer decides only after the clock's high phase (558 ps), so code 0 is not usable
-at slow_cold and training never reaches it there (see ``doc/failures.rst``, Lower common mode at code 0). With the
-replica loop it decided in 307 ps at tt (0.720 V) and 411 ps at slow_cold (0.776 V).
+at slow_cold and training never reaches it there (see ``doc/failures.rst``, Lower common mode at code 0). At code 0
+at slow_cold the baseline wander after 32 identical bits also exceeds 10% of the swing, and the phase trim is not
+monotonic, with a step over 10 ps. With the replica loop the slicer decided in 307 ps at tt (0.720 V) and 411 ps
+at slow_cold (0.776 V).
 
 Gain core layout
 ----------------

@@ -352,6 +352,15 @@ Lower common mode at code 0 (finding)
    0.77 V, 416 ps at 0.78 V and 348 ps at 0.80 V, so the slicer wants about 0.775 V there, which code 1 (0.774 V)
    only just has.
 
+Wander and phase trim at code 0 (finding)
+   The ``wander`` and ``phase_trim`` decks run at bw_code 7 alone, and the documents gave their rows with no code.
+   Scratch runs recorded in issue 31, not kept, found both rows failing at code 0 at slow_cold: the wander after
+   32 identical bits is over 10% of the swing, the drift being on ``sig`` itself, and the phase trim is not
+   monotonic, with a step over 10 ps, because at code 0 every tracking load is in and the trim's nodes do not
+   settle within half a period. The cause of the wander at code 0 was not analysed further. No circuit was
+   changed: code 0 is already unusable at slow_cold and training never keeps it. The README and the datasheet
+   now label both rows with the code they are measured at and say that both fail at code 0 at slow_cold.
+
 Slicer and latch
 ----------------
 

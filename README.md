@@ -90,16 +90,16 @@ of `signoff/kaipra.limits.toml`: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, 
 | largest power step between codes, over top-code power | ≤ 0.20 at tt | 0.132 | | | | extracted |
 | power rises at every code step | 1 at tt | 1 | | | | extracted |
 | input-referred noise, 100 kHz to 1.5 GHz, top code (µA rms) | ≤ 2 | 0.37 | 0.40 | 0.31 | 0.40 | extracted |
-| baseline wander after 32 identical bits (% of swing) | ≤ 10 | 2.2 | 1.8 | 1.4 | 2.5 | extracted |
+| baseline wander after 32 identical bits, top code (% of swing) | ≤ 10 | 2.2 | 1.8 | 1.4 | 2.5 | extracted |
 | photocurrent left after the offset loop settles, worse of codes 7 and 0 (% of 67 µA) | ≤ 10 | 1.3 | 1.3 | 1.7 | 1.2 | extracted |
 | eye at -10 dBm OMA, 3 dB extinction (80 µA pp on 120 µA) (mV) | ≥ 100 | 333 | 278 | 265 | 346 | extracted |
 | eye at -6 dBm OMA, 6 dB extinction (201 µA pp on 168 µA) (mV) | ≥ 100 | 685 | 547 | 474 | 751 | extracted |
 | pulse-width distortion at the slicer input, worse input point (UI) | ≤ 0.10 | 0.010 | 0.025 | 0.089 | 0.010 | extracted |
 | photocurrent left by the offset loop, worse input point (% of its pp photocurrent) | ≤ 10 | 1.5 | 1.5 | 1.7 | 1.4 | extracted |
 | slicer offset, worst of 30 mismatch samples at codes 7 and 0 (mV) | ≤ 25 | 18.6 | | | | extracted core |
-| largest phase-trim step (ps) | ≤ 10 | 7.16 | 9.22 | 9.29 | 5.17 | schematic clock trim, 4 um unit |
-| phase-trim range, code 0 to 15 (ps) | ≥ 60 | 84.4 | 100.0 | 100.8 | 67.4 | schematic clock trim |
-| phase trim monotonic | 1 | 1 | 1 | 1 | 1 | schematic clock trim |
+| largest phase-trim step, at bw_code 7 (ps) | ≤ 10 | 7.16 | 9.22 | 9.29 | 5.17 | schematic clock trim, 4 um unit |
+| phase-trim range over trims 0 to 15, at bw_code 7 (ps) | ≥ 60 | 84.4 | 100.0 | 100.8 | 67.4 | schematic clock trim |
+| phase trim monotonic, at bw_code 7 | 1 | 1 | 1 | 1 | 1 | schematic clock trim |
 | clock-trim tracking error over the codes (ps) | ≤ 25 | 16.6 | 24.8 | 18.3 | 22.7 | model |
 | trained bandwidth code | | 3 | 3 | 4 | 2 | model and RTL |
 | horizontal opening at 1e-12 at the trained code (UI) | ≥ 0.40 (0.50 stretch) | 0.686 | 0.625 | 0.638 | 0.704 | model |
