@@ -28,6 +28,14 @@ Comparisons in ngspice's control language
    ``<`` and ``>`` in a ``.control`` block redirect output to a file, so a bisection and a monotonic check read wrong
    values and left stray files. The decks use ``lt`` and ``gt``.
 
+ngspice reads freed memory after many transients in one deck (open)
+   In the clean-clone CI run of f4e7762 on 2026-12-23, ngspice aborted with ``malloc(): invalid next size`` in the
+   test case ``test_slicer_offset_reads_each_code[equal]`` (``slicer_offset`` on its ideal stand-in), and pytest
+   failed with 575 of 576 passed. The same case ran 200 times in a row here without a crash. Under valgrind that
+   deck reads memory freed by a ``realloc`` inside ngspice during its 15th transient; with ``destroy all`` after
+   each bisection step valgrind reports no invalid read and the figures are unchanged. No deck has been changed yet,
+   so any deck that keeps many transient plots can still crash now and then; a crash voids its run.
+
 Front end
 ---------
 
