@@ -34,7 +34,7 @@ ngspice reads freed memory after many transients in one deck (open)
    failed with 575 of 576 passed. The same case ran 200 times in a row here without a crash. Under valgrind that
    deck reads memory freed by a ``realloc`` inside ngspice during its 15th transient; with ``destroy all`` after
    each bisection step valgrind reports no invalid read and the figures are unchanged. No deck has been changed yet,
-   so any deck that keeps many transient plots can still crash now and then; a crash voids its run.
+   and other decks that keep many transient plots may meet the same read; a crash voids its run.
 
 Front end
 ---------
