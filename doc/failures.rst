@@ -367,7 +367,7 @@ Wander and phase trim at code 0 (finding)
    monotonic, with a step over 10 ps, because at code 0 every tracking load is in and the trim's nodes do not
    settle within half a period. The cause of the wander at code 0 was not analysed further. No circuit was
    changed: code 0 is already unusable at slow_cold and training never keeps it. The README and the datasheet
-   now label both rows with the code they are measured at and say that both fail at code 0 at slow_cold.
+   now label both rows with their code.
 
 Slicer and latch
 ----------------
